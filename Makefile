@@ -1,0 +1,71 @@
+# hive-columns: one target per step.  `make library` builds every cell and its
+# views and runs signoff; `make test` runs the own tests, then the same.
+# Each timed step prints its minutes against its line in the CI budget
+# (architecture section 14) and fails when over it.
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+# the system Python, not a shim that needs HOME
+PYTHON_BOOT ?= $(shell for p in /usr/bin/python3 python3; do command -v $$p >/dev/null 2>&1 && { echo $$p; break; }; done)
+VENV := .venv
+PY := $(VENV)/bin/python
+STEP = $(PY) -m hvcol.steps run
+CONFIG := signoff/hvcol.toml
+
+.PHONY: library test unit setup gds lef views extract signoff area steps-reset report clean
+
+$(VENV)/.installed: pyproject.toml
+	@test -n "$(PYTHON_BOOT)" || { echo "make: no python3 found"; exit 1; }
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q --disable-pip-version-check -e .
+	touch $@
+
+setup: $(VENV)/.installed
+
+steps-reset: setup
+	@rm -f build/steps.tsv
+
+gds: setup
+	$(STEP) layout 1 -- $(PY) -m hvcol build
+
+lef: setup
+	$(STEP) views 1 -- $(PY) -m hvcol lef
+
+views: lef
+
+extract: gds
+	$(STEP) extraction 2 -- signoff extract $(CONFIG)
+
+# the sign-off command's own verdict: only a last line SIGNOFF PASS is signed off;
+# SIGNOFF OPEN (exit 0) means what signoff/pending lists is still open
+signoff: gds lef
+	$(STEP) signoff 15 -- signoff run $(CONFIG)
+
+area: signoff
+	$(PY) -m hvcol.areacheck
+
+library: steps-reset gds lef extract signoff area report
+
+unit: setup
+	$(STEP) tests 3 -- $(PY) -m pytest -q tests
+
+test: steps-reset unit gds lef extract signoff area report
+
+report: setup
+	@$(PY) -m hvcol.steps report
+
+clean:
+	rm -rf build
+
+# shortest simulations for the cases of the second plan review (doc/design_review.rst)
+CORNER_tt := .lib cornerMOShv.lib mos_tt\n.param vdd=3.3\n.temp 25
+CORNER_ss := .lib cornerMOShv.lib mos_ss\n.param vdd=3.0\n.temp 125
+study-cases: extract
+	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \
+	  if [ $$c = tt ]; then printf '$(CORNER_tt)\n' > $$d/corner.inc; else printf '$(CORNER_ss)\n' > $$d/corner.inc; fi; \
+	  for b in case1_source_lead threshold_inv; do \
+	    (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/$$b.sp > $$b.log 2>&1) || { echo "$$b $$c: ngspice failed"; exit 1; }; \
+	    grep -qE '^[A-Za-z0-9_]+ = -?[0-9]' $$d/$$b.log || { echo "$$b $$c: no figure"; exit 1; }; \
+	    grep -E '^[A-Za-z0-9_]+ = ' $$d/$$b.log | sed "s/^/$$c $$b: /"; \
+	  done; done

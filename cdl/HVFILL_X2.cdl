@@ -1,0 +1,5 @@
+* HVFILL_X2: filler: guard rings, rails and wells only; no devices.
+* Written by hand; LVS compares the layout against it.
+.SUBCKT HVFILL_X2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS HVFILL_X2

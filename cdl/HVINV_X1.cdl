@@ -1,0 +1,7 @@
+* HVINV_X1: Y = !A; thick-oxide inverter, drive reference for X naming.
+* Written by hand from the circuit; LVS compares the layout against it.
+.SUBCKT HVINV_X1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+.ENDS HVINV_X1

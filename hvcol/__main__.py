@@ -1,0 +1,39 @@
+"""Command line: python -m hvcol build [CELL...] | lef | list."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m hvcol")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="write build/gds/CELL.gds")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--out", default="build/gds")
+    lf = sub.add_parser("lef", help="write LEF of every cell and the site")
+    lf.add_argument("--out", default="build/lef")
+    sub.add_parser("list", help="list the cells")
+    args = ap.parse_args(argv)
+    try:
+        from . import cells
+        if args.cmd == "build":
+            from .build import build
+            for p in build(args.cells, Path(args.out)):
+                print(f"wrote {p}")
+        elif args.cmd == "lef":
+            from .lef import write_all
+            for p in write_all(Path(args.out)):
+                print(f"wrote {p}")
+        elif args.cmd == "list":
+            for c in cells.all_cells():
+                print(c.name)
+    except ValueError as e:     # rule table, unknown cell, grid: one clear line, nothing written
+        print(f"hvcol: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+"""`python -m hvcol build [CELL...]` writes build/gds/CELL.gds (all cells when none are named)."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+from . import cells
+
+
+def build(names: list[str], out: Path) -> list[Path]:
+    # resolve every name and generate every layout before anything is written
+    defs = [cells.get(n) for n in names] if names else cells.all_cells()
+    layouts = [d.generate() for d in defs]
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for lay in layouts:
+        lib = gdstk.Library("hvcol", unit=1e-6, precision=1e-9)
+        lib.add(lay.to_gdstk())
+        path = out / f"{lay.name}.gds"
+        lib.write_gds(str(path))
+        written.append(path)
+    return written

@@ -1,0 +1,128 @@
+"""Thick-oxide MOS finger rows (sg13_hv_nmos, sg13_hv_pmos) inside the template's rings.
+
+A row is one Activ strip with gates across it; source/drain columns carry a
+contact column and a Metal1 strip.  NMOS gate contacts sit above the Activ,
+PMOS gate contacts below it, both towards the middle of the cell, so no
+GatPoly ever crosses a ring.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import template as T
+from .draw import Layout, rnm
+from .rules import v
+
+
+@dataclass
+class MosRow:
+    kind: str                 # "n" or "p"
+    x0: int                   # centre of the first source/drain column, nm
+    w: int                    # finger width (Activ), nm
+    sd: list[str]             # net of each source/drain column
+    gates: list[str]          # net of each gate, len(sd) - 1
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p"):
+            raise ValueError(f"MOS row kind {self.kind!r} is not n or p")
+        if len(self.gates) != len(self.sd) - 1 or not self.gates:
+            raise ValueError("a MOS row needs one gate between each pair of source/drain columns")
+        lim = T.WN_MAX if self.kind == "n" else T.WP_MAX
+        if self.w > lim or self.w < rnm("act_w"):
+            raise ValueError(f"finger width {self.w} nm outside {rnm('act_w')}..{lim} nm")
+
+    # geometry -----------------------------------------------------------
+    @property
+    def pitch(self) -> int:
+        return T.L + T.SD_MID
+
+    def sd_x(self, i: int) -> int:
+        return self.x0 + i * self.pitch
+
+    def gate_x(self, j: int) -> int:
+        return self.x0 + T.CNT // 2 + rnm("cnt_act_s_gat") + T.L // 2 + j * self.pitch
+
+    @property
+    def act_y(self) -> tuple[int, int]:
+        if self.kind == "n":
+            return T.N_ACT_TOP - self.w, T.N_ACT_TOP
+        return T.P_ACT_BOT, T.P_ACT_BOT + self.w
+
+    @property
+    def act_x(self) -> tuple[int, int]:
+        e = T.CNT // 2 + rnm("cnt_enc_act")
+        return self.sd_x(0) - e, self.sd_x(len(self.sd) - 1) + e
+
+    @property
+    def pad_y(self) -> int:
+        """Centre of the gate contacts."""
+        y0, y1 = self.act_y
+        return y1 + T.GATE_CNT_OFF if self.kind == "n" else y0 - T.GATE_CNT_OFF
+
+    def cont_ys(self) -> list[int]:
+        y0, y1 = self.act_y
+        e = rnm("cnt_enc_act") + T.CNT // 2
+        lo, hi = y0 + e, y1 - e
+        p = T.CNT + rnm("cnt_s")
+        n = (hi - lo) // p + 1
+        mid = (lo + hi) // 2
+        mid -= mid % 5
+        first = mid - (n - 1) * p // 2
+        first -= first % 5
+        return [first + i * p for i in range(n)]
+
+    def sd_span(self) -> tuple[int, int]:
+        """Metal1 strip y range over a contact column (endcap M1.c1)."""
+        ys = self.cont_ys()
+        e = T.CNT // 2 + rnm("m1_endcap_cnt")
+        return ys[0] - e, ys[-1] + e
+
+    # drawing ------------------------------------------------------------
+    def draw(self, lay: Layout, to_rail: tuple[int, ...] = (), strip_w: dict[int, tuple[int, int]] | None = None):
+        """Activ, GatPoly, contacts and source/drain Metal1.
+
+        to_rail: source/drain columns whose strip runs to the rail (VSS for n, VDD for p).
+        strip_w: column -> (x0, x1) of a wider Metal1 strip (to reach a via).
+        """
+        strip_w = strip_w or {}
+        ax0, ax1 = self.act_x
+        ay0, ay1 = self.act_y
+        lay.rect("Activ", ax0, ay0, ax1, ay1)
+        endcap = rnm("gat_endcap")
+        pad_far = T.GATE_CNT_OFF + T.CNT // 2 + rnm("cnt_enc_gat")
+        for j, _ in enumerate(self.gates):
+            x = self.gate_x(j)
+            if self.kind == "n":
+                lay.rect("GatPoly", x - T.L // 2, ay0 - endcap, x + T.L // 2, ay1 + pad_far)
+            else:
+                lay.rect("GatPoly", x - T.L // 2, ay0 - pad_far, x + T.L // 2, ay1 + endcap)
+            lay.cont(x, self.pad_y)
+        s0, s1 = self.sd_span()
+        for i, net in enumerate(self.sd):
+            x = self.sd_x(i)
+            for y in self.cont_ys():
+                lay.cont(x, y)
+            y0, y1 = s0, s1
+            if i in to_rail:
+                if self.kind == "n":
+                    y0 = 0
+                else:
+                    y1 = T.HEIGHT
+            x0, x1 = strip_w.get(i, (x - T.SD_M1 // 2, x + T.SD_M1 // 2))
+            lay.rect("Metal1", x0, y0, x1, y1, net)
+
+    def gate_pad(self, lay: Layout, j: int, via_x: int | None = None) -> tuple[int, int]:
+        """Metal1 pad over gate j's contact, with a Via1 at via_x (default: over the contact).
+
+        Returns the via centre."""
+        x = self.gate_x(j)
+        net = self.gates[j]
+        hy = rnm("v1_w") // 2 + rnm("v1_endcap_m1")         # V1.c1 above and below the via
+        area_nm2 = round(v("m1_area") * 1e6)
+        wid = -(-area_nm2 // (2 * hy))                        # M1.d with that height
+        wid = -(-wid // 10) * 10                              # even nm count of 5 nm steps
+        hx = max(wid // 2, T.CNT // 2 + rnm("m1_endcap_cnt"), hy)
+        lay.rect("Metal1", x - hx, self.pad_y - hy, x + hx, self.pad_y + hy, net)
+        vx = x if via_x is None else via_x
+        lay.via1(vx, self.pad_y, net)
+        return vx, self.pad_y

@@ -1,0 +1,60 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+from tests.conftest import ROOT
+
+CELLS = {"HVINV_X1", "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4"}
+
+
+def run(args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "hvcol", *args], cwd=cwd, capture_output=True, text=True)
+
+
+def test_build_writes_every_cell(tmp_path):
+    r = run(["build", "--out", str(tmp_path)])
+    assert r.returncode == 0, r.stderr
+    assert {p.stem for p in tmp_path.glob("*.gds")} == CELLS
+    for p in tmp_path.glob("*.gds"):
+        lib = gdstk.read_gds(str(p))
+        assert [c.name for c in lib.top_level()] == [p.stem]
+
+
+def test_unknown_cell_names_it_and_writes_nothing(tmp_path):
+    out = tmp_path / "gds"
+    r = run(["build", "HVINV_X1", "HVNOPE_X9", "--out", str(out)])
+    assert r.returncode == 2
+    assert "HVNOPE_X9" in r.stderr
+    assert not out.exists()
+
+
+def test_garbled_rule_table_names_entry_and_writes_nothing(tmp_path):
+    pkg = tmp_path / "hvcol"
+    shutil.copytree(ROOT / "hvcol", pkg, ignore=shutil.ignore_patterns("__pycache__"))
+    rules = pkg / "rules.py"
+    text = rules.read_text()
+    old = 'R("cnt_s", "Cnt.b", "space", "Cont", 0.18,'
+    assert old in text
+    rules.write_text(text.replace(old, 'R("cnt_s", "Cnt.b", "space", "Cont", 0.183,'))
+    out = tmp_path / "gds"
+    r = run(["build", "--out", str(out)], cwd=tmp_path)
+    assert r.returncode == 2
+    assert "cnt_s" in r.stderr and "grid" in r.stderr
+    assert not out.exists()
+
+
+def test_lef_of_every_cell(tmp_path):
+    r = run(["lef", "--out", str(tmp_path)])
+    assert r.returncode == 0, r.stderr
+    assert {p.stem for p in tmp_path.glob("*.lef")} == CELLS | {"hvcol_site"}
+    site = (tmp_path / "hvcol_site.lef").read_text()
+    assert "SIZE 0.48 BY 9.66 ;" in site and "SYMMETRY Y ;" in site
+
+
+def test_committed_docs_equal_the_generator(tmp_path):
+    from hvcol import docgen
+    for p in docgen.write(tmp_path):
+        assert p.read_text() == (ROOT / "doc" / p.name).read_text(), f"doc/{p.name} is stale: python -m hvcol.docgen"
