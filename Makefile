@@ -14,15 +14,17 @@ CONFIG := signoff/hvcol.toml
 
 .PHONY: library test unit setup gds lef views extract signoff area steps-reset report clean
 
+# hvcol.steps needs only the standard library, so it times the set-up too
 $(VENV)/.installed: pyproject.toml
 	@test -n "$(PYTHON_BOOT)" || { echo "make: no python3 found"; exit 1; }
-	$(PYTHON_BOOT) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q --disable-pip-version-check -e .
+	rm -rf $(VENV)
+	PYTHONPATH=. $(PYTHON_BOOT) -m hvcol.steps run setup 3 -- sh -c '$(PYTHON_BOOT) -m venv $(VENV) && \
+	  $(VENV)/bin/pip install --no-cache-dir -q --disable-pip-version-check -e .'
 	touch $@
 
 setup: $(VENV)/.installed
 
-steps-reset: setup
+steps-reset:
 	@rm -f build/steps.tsv
 
 gds: setup
@@ -44,12 +46,12 @@ signoff: gds lef
 area: signoff
 	$(PY) -m hvcol.areacheck
 
-library: steps-reset gds lef extract signoff area report
+library: steps-reset setup gds lef extract study-cases signoff area report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset unit gds lef extract signoff area report
+test: steps-reset setup unit gds lef extract study-cases signoff area report
 
 report: setup
 	@$(PY) -m hvcol.steps report

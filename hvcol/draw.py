@@ -93,9 +93,20 @@ class Layout:
         self.rect("Metal2", x - hw, a0, x + hw, a1, net)
 
     def pin(self, net: str, layer: str, x: int, y: int) -> None:
-        """Pin label at (x, y), which must lie on metal of that net."""
-        self.labels.append(Label(TEXT_OF[layer], net, x, y))
+        """Pin label on the pin datatype at (x, y), which must lie on metal of that net."""
+        self._on_net(net, layer, x, y)
+        self.labels.append(Label(PIN_OF[layer], net, x, y))
         self.pins[net] = layer
+
+    def probe(self, net: str, layer: str, x: int, y: int) -> None:
+        """Text label of an inner net that a bench probes (architecture section 5)."""
+        self._on_net(net, layer, x, y)
+        self.labels.append(Label(TEXT_OF[layer], net, x, y))
+
+    def _on_net(self, net: str, layer: str, x: int, y: int) -> None:
+        if not any(s.net == net and s.layer == layer and s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3]
+                   for s in self.shapes):
+            raise ValueError(f"{self.name}: label {net} at ({x / 1000}, {y / 1000}) is not on {layer} of net {net}")
 
     def net_shapes(self, net: str | None) -> list[Shape]:
         return [s for s in self.shapes if s.net == net and s.layer in ("Metal1", "Metal2")]

@@ -58,3 +58,28 @@ def test_committed_docs_equal_the_generator(tmp_path):
     from hvcol import docgen
     for p in docgen.write(tmp_path):
         assert p.read_text() == (ROOT / "doc" / p.name).read_text(), f"doc/{p.name} is stale: python -m hvcol.docgen"
+
+
+def test_signal_pins_sit_on_track_crossings():
+    from hvcol import cells
+    from hvcol import template as T
+    for c in cells.all_cells():
+        lay = c.generate()
+        pins = [lb for lb in lay.labels if lb.layer.endswith(".pin") and lb.text not in ("VDD", "VSS")]
+        assert {lb.text for lb in pins} == {p for p in c.ports if p not in ("VDD", "VSS")}, c.name
+        for lb in pins:
+            assert lb.layer == "Metal2.pin", (c.name, lb.text)
+            assert lb.x % T.M2_PITCH == 0 and lb.y % T.TRACK == 0, (c.name, lb.text, lb.x, lb.y)
+            assert 0 < lb.x < lay.width and 0 < lb.y < lay.height
+
+
+def test_label_off_its_net_is_refused():
+    import pytest
+    from hvcol.draw import Layout
+    lay = Layout("t", 960, 9660)
+    lay.rect("Metal2", 380, 1000, 580, 2000, "A")
+    lay.pin("A", "Metal2", 480, 1260)
+    with pytest.raises(ValueError, match="not on Metal2"):
+        lay.pin("A", "Metal2", 480, 2005)          # one grid step past the metal
+    with pytest.raises(ValueError):
+        lay.probe("B", "Metal2", 480, 1260)        # metal of another net

@@ -65,6 +65,8 @@ def _tie() -> Layout:
     yhi = p.cont_ys()[len(p.cont_ys()) // 2]
     lay.via1(hi_x, yhi, "HI")
     lay.m2_line(hi_x, yhi, yhi, "HI")
+    lay.probe("X", "Metal2", nx, (ny + py) // 2)
+    lay.probe("Y", "Metal2", py1[0], (py1[1] + ny1[1]) // 2)
     lay.pin("LO", "Metal2", lo_x, _track_near(ylo))
     lay.pin("HI", "Metal2", hi_x, _track_near(yhi))
     return lay
