@@ -23,8 +23,15 @@ def site_lef() -> str:
             "END HVColSite\n\nEND LIBRARY\n")
 
 
-def _rects(shapes, layer):
-    return [s.box for s in shapes if s.layer == layer]
+def _geometry(shapes, indent: str) -> list[str]:
+    """LAYER and RECT lines of the metal shapes, Metal1 first."""
+    lines = []
+    for layer in METALS:
+        rs = [s.box for s in shapes if s.layer == layer]
+        if rs:
+            lines.append(f"{indent}LAYER {layer} ;\n")
+            lines.extend(f"{indent}  RECT {um(a)} {um(b)} {um(c)} {um(d)} ;\n" for a, b, c, d in rs)
+    return lines
 
 
 def cell_lef(cdef: cells.CellDef) -> str:
@@ -42,20 +49,12 @@ def cell_lef(cdef: cells.CellDef) -> str:
         if port in USE:
             out.append("    SHAPE ABUTMENT ;\n")
         out.append("    PORT\n")
-        for layer in METALS:
-            rs = _rects(shapes, layer)
-            if rs:
-                out.append(f"      LAYER {layer} ;\n")
-                out.extend(f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;\n" for a, b, c, d in rs)
+        out.extend(_geometry(shapes, "      "))
         out.append(f"    END\n  END {port}\n")
     inner = [s for s in lay.shapes if s.layer in METALS and s.net not in cdef.ports]
     if inner:
         out.append("  OBS\n")
-        for layer in METALS:
-            rs = _rects(inner, layer)
-            if rs:
-                out.append(f"    LAYER {layer} ;\n")
-                out.extend(f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;\n" for a, b, c, d in rs)
+        out.extend(_geometry(inner, "    "))
         out.append("  END\n")
     out.append(f"END {cdef.name}\n\nEND LIBRARY\n")
     return "".join(out)
