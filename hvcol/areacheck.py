@@ -2,8 +2,8 @@
 
 For each cell: width x height from the LEF SIZE, width x height of the
 prBoundary box read from the GDS, and signoff's CELL.area_um2 from
-report.json must agree.  signoff prints five significant digits, so its
-figure may differ by 0.01 %; LEF and GDS must agree to the grid.
+report.json must agree.  signoff prints its figures with five significant
+digits, so the figure may differ by 0.01 %; LEF and GDS must agree to the grid.
 
     python -m hvcol.areacheck [--report build/signoff/hvcol/report.json] CELL ...
 """
@@ -19,7 +19,7 @@ import gdstk
 
 from .layers import LAYERS
 
-FIGURE_REL = 1e-4       # signoff's figures carry five significant digits
+FIGURE_REL = 1e-4       # signoff prints five significant digits (report.json held more, e.g. 18.5472)
 GRID_AREA = 1e-6        # um2; LEF and GDS are on the same 0.005 um grid
 
 
