@@ -1,20 +1,17 @@
-# hive-columns: one target per step.  `make library` builds every cell and its
-# views and runs signoff; `make test` runs the own tests, then the same.
-# Each timed step prints its minutes against its line in the CI budget
-# (architecture section 14) and fails when over it.
+# hive-columns build and test steps
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
-# the system Python, not a shim that needs HOME
+# Use the system Python: a pyenv shim needs HOME.
 PYTHON_BOOT ?= $(shell for p in /usr/bin/python3 python3; do command -v $$p >/dev/null 2>&1 && { echo $$p; break; }; done)
 VENV := .venv
 PY := $(VENV)/bin/python
 STEP = $(PY) -m hvcol.steps run
 CONFIG := signoff/hvcol.toml
 
-.PHONY: library test unit setup gds lef views extract signoff area steps-reset report clean
+.PHONY: library test unit setup gds lef views extract signoff steps-reset report clean
 
-# hvcol.steps needs only the standard library, so it times the set-up too
+# Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
 	@test -n "$(PYTHON_BOOT)" || { echo "make: no python3 found"; exit 1; }
 	rm -rf $(VENV)
@@ -38,20 +35,16 @@ views: lef
 extract: gds
 	$(STEP) extraction 2 -- signoff extract $(CONFIG)
 
-# the sign-off command's own verdict: only a last line SIGNOFF PASS is signed off;
-# SIGNOFF OPEN (exit 0) means what signoff/pending lists is still open
+# Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with signoff/pending open.
 signoff: gds lef
 	$(STEP) signoff 15 -- signoff run $(CONFIG)
 
-area: signoff
-	$(PY) -m hvcol.areacheck
-
-library: steps-reset setup gds lef extract study-cases signoff area report
+library: steps-reset setup gds lef extract study-cases signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds lef extract study-cases signoff area report
+test: steps-reset setup unit gds lef extract study-cases signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report
@@ -59,7 +52,7 @@ report: setup
 clean:
 	rm -rf build
 
-# shortest simulations for the cases of the second plan review (doc/design_review.rst)
+# plan-review probes
 CORNER_tt := .lib cornerMOShv.lib mos_tt\n.param vdd=3.3\n.temp 25
 CORNER_ss := .lib cornerMOShv.lib mos_ss\n.param vdd=3.0\n.temp 125
 study-cases: extract

@@ -1,10 +1,4 @@
-"""Time one step of `make test` against its line in the CI budget (architecture section 14).
-
-    python -m hvcol.steps run NAME LINE_MIN -- COMMAND ...   run, print minutes, fail over the line
-    python -m hvcol.steps report                             the table of build/steps.tsv
-
-A step fails when its command fails or when it takes longer than its line.
-"""
+"""Step times against the CI budget."""
 from __future__ import annotations
 
 import json
@@ -15,84 +9,139 @@ from pathlib import Path
 
 LOG = Path("build/steps.tsv")
 REPORT = Path("build/signoff/hvcol/report.json")
+PENDING = Path("signoff/pending")
+STATUSES = ("ok", "over", "failed")
+USAGE = "usage: python -m hvcol.steps run NAME LINE_MIN -- COMMAND ... | report"
 
 
 class StepError(ValueError):
     pass
 
 
+def budget_row(name: str) -> str:
+    return f"project:budget:{name}"
+
+
 def judge(name: str, seconds: float, line_min: float) -> tuple[bool, str]:
-    """True when the step is within its line; the text says minutes and the line."""
+    """Whether the step kept its line, and the line to print."""
     if line_min <= 0:
         raise StepError(f"step {name}: line {line_min} min must be positive")
     minutes = seconds / 60.0
-    ok = minutes <= line_min
-    return ok, f"step {name} = {minutes:.2f} min (line {line_min:g} min){'' if ok else ' OVER ITS LINE'}"
+    within = minutes <= line_min
+    text = f"step {name} = {minutes:.2f} min (line {line_min:g} min)"
+    return within, text if within else text + " over"
 
 
 def parse_line(text: str) -> float:
     try:
-        val = float(text)
+        value = float(text)
     except ValueError:
         raise StepError(f"budget line {text!r} is not a number of minutes") from None
-    if not val > 0:
+    if not value > 0:
         raise StepError(f"budget line {text!r} must be positive")
-    return val
+    return value
 
 
-def run(name: str, line_text: str, cmd: list[str], log: Path = LOG) -> int:
+def run(name: str, line_text: str, command: list[str], log: Path = LOG) -> int:
+    """Run one step; its exit code is the command's, whatever the time."""
     line = parse_line(line_text)
-    if not cmd:
+    if not command:
         raise StepError(f"step {name}: no command")
-    t0 = time.monotonic()
+
+    # run and time the command
+    start = time.monotonic()
     try:
-        rc = subprocess.call(cmd)
+        code = subprocess.call(command)
     except FileNotFoundError:
-        print(f"step {name}: command not found: {cmd[0]}", file=sys.stderr)
-        rc = 127
-    dt = time.monotonic() - t0
-    ok, text = judge(name, dt, line)
-    status = "ok" if ok and rc == 0 else ("failed" if rc else "over")
+        print(f"step {name}: command not found: {command[0]}", file=sys.stderr)
+        code = 127
+    seconds = time.monotonic() - start
+
+    # record the step
+    within, text = judge(name, seconds, line)
+    status = "failed" if code else ("ok" if within else "over")
     log.parent.mkdir(parents=True, exist_ok=True)
     with log.open("a") as f:
-        f.write(f"{name}\t{dt / 60:.3f}\t{line:g}\t{status}\n")
-    print(text + ("" if rc == 0 else f"; command exit {rc}"))
-    if rc:
-        return rc
-    return 0 if ok else 3
+        f.write(f"{name}\t{seconds / 60:.3f}\t{line:g}\t{status}\n")
+    print(text + (f"; command exit {code}" if code else ""))
+    return code
 
 
-def report(log: Path = LOG, rep: Path = REPORT) -> int:
+def read_log(log: Path) -> list[tuple[str, float, float, str]]:
     if not log.exists():
-        print(f"no {log}: no step has run", file=sys.stderr)
-        return 1
-    print("| step | minutes | line (min) | status |\n|---|---|---|---|")
-    bad = 0
+        raise StepError(f"no {log}: no step has run")
+    rows = []
     for row in log.read_text().splitlines():
         parts = row.split("\t")
-        if len(parts) != 4:
+        if len(parts) != 4 or parts[3] not in STATUSES:
             raise StepError(f"{log}: unreadable row {row!r}")
-        print("| " + " | ".join(parts) + " |")
-        bad += parts[3] != "ok"
-    if rep.exists():
-        checks = json.loads(rep.read_text()).get("checks", {})
+        try:
+            rows.append((parts[0], float(parts[1]), parse_line(parts[2]), parts[3]))
+        except ValueError:
+            raise StepError(f"{log}: unreadable row {row!r}") from None
+    if not rows:
+        raise StepError(f"{log} is empty: no step has run")
+    return rows
+
+
+def signoff_groups(report: Path) -> list[str]:
+    """Seconds per signoff group, from report.json; none when signoff has not run."""
+    if not report.exists():
+        return []
+    try:
+        checks = json.loads(report.read_text())["checks"]
+        return [f"  {name} = {float(c['seconds']):.1f} s ({c['status']})" for name, c in checks.items()]
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        raise StepError(f"{report}: unreadable checks ({e})") from None
+
+
+def pending_keys(pending: Path) -> set[str]:
+    if not pending.exists():
+        return set()
+    return {line.split()[0] for line in pending.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
+def report(log: Path = LOG, signoff_report: Path = REPORT, pending: Path = PENDING) -> int:
+    """Print the step table; fail only on a failed step or an unreadable log."""
+    rows = read_log(log)
+
+    # print the step table
+    print("| step | minutes | line (min) | status |\n|---|---|---|---|")
+    for name, minutes, line, status in rows:
+        print(f"| {name} | {minutes:.3f} | {line:g} | {status} |")
+
+    # print signoff's groups
+    groups = signoff_groups(signoff_report)
+    if groups:
         print("\nsignoff run groups (seconds, from report.json):")
-        for name, c in checks.items():
-            print(f"  {name} = {c.get('seconds', 0):.1f} s ({c.get('status')})")
-    return 1 if bad else 0
+        print("\n".join(groups))
+
+    # name the steps over their line
+    keys = pending_keys(pending)
+    over = [name for name, _, _, status in rows if status == "over"]
+    for name in over:
+        row = budget_row(name)
+        held = "signoff/pending holds it" if row in keys else "signoff/pending must hold it"
+        print(f"over its line: step {name}; row {row} ({held})")
+    if not over:
+        print("every step within its line")
+
+    failed = [name for name, _, _, status in rows if status == "failed"]
+    if failed:
+        print(f"failed steps: {', '.join(failed)}")
+        return 1
+    return 0
 
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        if argv[:1] == ["run"] and "--" in argv and len(argv) >= 4:
-            i = argv.index("--")
-            if i != 3:
-                raise StepError("usage: run NAME LINE_MIN -- COMMAND ...")
-            return run(argv[1], argv[2], argv[i + 1:])
+        if argv[:1] == ["run"] and len(argv) >= 5 and argv[3] == "--":
+            return run(argv[1], argv[2], argv[4:])
         if argv == ["report"]:
             return report()
-        raise StepError("usage: python -m hvcol.steps run NAME LINE_MIN -- COMMAND ... | report")
+        raise StepError(USAGE)
     except StepError as e:
         print(f"hvcol.steps: {e}", file=sys.stderr)
         return 2

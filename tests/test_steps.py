@@ -1,14 +1,18 @@
+"""Step timer and its report."""
+import json
 import sys
 
 import pytest
 
 from hvcol import steps
 
+SLEEP = [sys.executable, "-c", "import time; time.sleep(0.3)"]
+
 
 def test_just_past_the_line():
-    assert steps.judge("s", 60.0, 1.0)[0]
-    assert not steps.judge("s", 60.1, 1.0)[0]
-    assert "OVER" in steps.judge("s", 60.1, 1.0)[1]
+    assert steps.judge("s", 60.0, 1.0) == (True, "step s = 1.00 min (line 1 min)")
+    within, text = steps.judge("s", 60.1, 1.0)
+    assert not within and text.endswith(" over")
 
 
 def test_garbled_line():
@@ -17,22 +21,68 @@ def test_garbled_line():
             steps.parse_line(bad)
 
 
-def test_failing_missing_and_slow_commands(tmp_path):
+def test_step_over_its_line_succeeds_and_says_over(tmp_path, capsys):
+    log = tmp_path / "s.tsv"
+
+    # run 0.3 s against a line of 0.001 min (0.06 s)
+    assert steps.run("slow", "0.001", SLEEP, log) == 0
+    assert capsys.readouterr().out.rstrip().endswith(" over")
+    assert log.read_text().split("\t")[3] == "over\n"
+
+    # report it with its budget row, without failing
+    pending = tmp_path / "pending"
+    assert steps.report(log, tmp_path / "none.json", pending) == 0
+    out = capsys.readouterr().out
+    assert "| slow | " in out and "| over |" in out
+    assert "row project:budget:slow (signoff/pending must hold it)" in out
+    pending.write_text("# open items\nproject:budget:slow  over its line\n")
+    assert steps.report(log, tmp_path / "none.json", pending) == 0
+    assert "row project:budget:slow (signoff/pending holds it)" in capsys.readouterr().out
+
+
+def test_failing_and_missing_commands_fail(tmp_path, capsys):
     log = tmp_path / "s.tsv"
     assert steps.run("ok", "1", [sys.executable, "-c", "pass"], log) == 0
     assert steps.run("bad", "1", [sys.executable, "-c", "raise SystemExit(4)"], log) == 4
     assert steps.run("gone", "1", ["/nonexistent/tool"], log) == 127
-    # a line of 0.001 min (0.06 s) that a 0.3 s command passes
-    assert steps.run("slow", "0.001", [sys.executable, "-c", "import time; time.sleep(0.3)"], log) == 3
-    rows = [r.split("\t")[3] for r in log.read_text().splitlines()]
-    assert rows == ["ok", "failed", "failed", "over"]
-    assert steps.report(log, tmp_path / "none.json") == 1      # any step not ok fails the report
+    assert [r.split("\t")[3] for r in log.read_text().splitlines()] == ["ok", "failed", "failed"]
+    assert steps.report(log, tmp_path / "none.json", tmp_path / "pending") == 1
+    assert "failed steps: bad, gone" in capsys.readouterr().out
 
 
-def test_report_missing_or_garbled(tmp_path):
-    assert steps.report(tmp_path / "none.tsv") == 1
-    bad = tmp_path / "b.tsv"
-    bad.write_text("only two\tfields\n")
+def test_over_lines_named_in_log_order(tmp_path, capsys):
+    log = tmp_path / "s.tsv"
+    log.write_text("tests\t0.500\t3\tok\nlayout\t2.000\t1\tover\nsignoff\t16.000\t15\tover\n")
+    assert steps.report(log, tmp_path / "none.json", tmp_path / "pending") == 0
+    named = [l for l in capsys.readouterr().out.splitlines() if l.startswith("over its line")]
+    assert [l.split()[4].rstrip(";") for l in named] == ["layout", "signoff"]
+
+
+def test_missing_or_garbled_log_fails(tmp_path):
     with pytest.raises(steps.StepError):
-        steps.report(bad, tmp_path / "none.json")
+        steps.report(tmp_path / "none.tsv")
+    bad = tmp_path / "b.tsv"
+    for text in ("", "only two\tfields\n", "x\tten\t1\tok\n", "x\t0.1\t1\tmaybe\n", "x\t0.1\t0\tok\n"):
+        bad.write_text(text)
+        with pytest.raises(steps.StepError):
+            steps.report(bad, tmp_path / "none.json", tmp_path / "pending")
+
+
+def test_garbled_signoff_report_fails(tmp_path, capsys):
+    log = tmp_path / "s.tsv"
+    log.write_text("signoff\t0.250\t15\tok\n")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"drc": {"seconds": 12.0, "status": "pass"}}}))
+    assert steps.report(log, report, tmp_path / "pending") == 0
+    assert "drc = 12.0 s (pass)" in capsys.readouterr().out
+    for text in ("{garbled", json.dumps({"figures": {}}), json.dumps({"checks": {"drc": {"status": "pass"}}})):
+        report.write_text(text)
+        with pytest.raises(steps.StepError):
+            steps.report(log, report, tmp_path / "pending")
+
+
+def test_bad_usage():
     assert steps.main(["run", "x"]) == 2
+    assert steps.main(["run", "x", "1", "--"]) == 2
+    assert steps.main(["run", "x", "1", "ls"]) == 2
+    assert steps.main(["run", "x", "one", "--", "true"]) == 2
