@@ -1,61 +1,212 @@
-Cases from the second review of the plan
-========================================
+Design review table
+===================
 
-Each case that held for the plan, in short, with the shortest run that shows
-it and what the plan now says. Runs: ``make study-cases`` (decks in
-``benches/studies/``, on the netlist that ``signoff extract signoff/hvcol.toml``
-writes, kit models, one ngspice process per run).
+This table holds the result of the design review of the plan: the findings
+O1 to O5, L1 to L5 and B1 to B5 of the first round, P1 to P5 of the review of
+the plan changes, and the two cases of the second plan review. For each you
+find the failing case, its severity, the fix in the plan, and what shows the
+fix. Where the part is not built yet, the last column names its row in
+``signoff/pending``.
 
-Case 1: source-lead charge is not shoot-through
------------------------------------------------
+Severity is one of three:
 
-Held. When Z (here Y of HVINV_X1) rises, the NMOS gate falls and its channel
-and overlap charge leave through the source lead, opposite to shoot-through;
-the drain junction charge of the rising output returns through the bulk, which
-is the same VSS lead. A source-lead integral therefore reads a large charge of
-the wrong sign and hides the real conduction.
+- high: a faulty cell, figure or block would pass sign-off, or CI would fail
+  on every run;
+- medium: a figure or check would be missing or weak, and another check would
+  still catch most faulty parts;
+- low: cost or tidiness only.
 
-Shortest run: HVINV_X1, A falling 3.3 V to 0 V in 0.1 ns, 10 fF load, charge
-from 1 ns to 3 ns (``benches/studies/case1_source_lead.sp``):
+The runs named are ``make test`` (the unit tests under ``tests/``, then
+``make study-cases`` and ``signoff run signoff/hvcol.toml``).
 
-====== ============================== ============================
-corner source-lead charge, shoot-      channel charge, PSP ``ids``
-       through sense (fC)              drain to source (fC)
-====== ============================== ============================
-tt     -4.90                           +1.92
-ss     -3.94                           +1.38
-====== ============================== ============================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
 
-Plan now: shoot-through is the integral of each output device's channel
-conduction current (the model's drain-source current, no charge terms; in
-ngspice ``@n.<instance>.nsg13_hv_nmos[ids]`` of the OSDI PSP device, as the
-run above reads it), from the input edge until Z settles, checked against a
-no-overlap case that must read near zero. The second simulation on the
-schematic netlist uses the same definition. Part not built yet: row
-``project:case:1`` and ``project:bench:shoot_through`` in ``signoff/pending``;
-the rule stands in ``doc/plan.md``.
-
-Case 2: no row measures the skewed inverters' thresholds
---------------------------------------------------------
-
-Held for the plan: LVS, logic and Liberty all pass a skewed inverter whose
-threshold is on the wrong side of VDD/2, and the shoot-through and order
-benches test the drivers' own pre-drive devices, not these library cells.
-
-Shortest run (the skewed cells are not built; the DC-sweep bench is tried on
-HVINV_X1, ``benches/studies/threshold_inv.sp``): threshold where Y = A.
-
-====== ============ ================
-corner VDD (V)      threshold / VDD
-====== ============ ================
-tt     3.3          0.452
-ss     3.0          0.468
-====== ============ ================
-
-So an ordinary Wp/Wn = 2 thick-oxide inverter already sits below VDD/2, and
-moves with the corner: the side of VDD/2 has to be measured per cell and
-corner, not assumed from the sizes. Plan now: a DC-sweep bench on both
-extracted skewed cells with binding rows threshold/VDD > 0.5 for HVINVHT_X1
-and < 0.5 for HVINVLT_X1 at tt and ss. Part not built yet: rows
-``project:case:2`` and ``project:bench:threshold``; the rule stands in
-``doc/plan.md``.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - O1
+     - HVINV_X1 alone: ring Activ outside ThickGateOx trips TGO.a and TGO.b,
+       and side ntap1 segments lack NWell past the side edges (NW.e1)
+     - high
+     - ThickGateOx, NWell and pSD reach past the PR boundary by ring
+       half-width + 0.27, 0.62 and 0.03 um in every cell
+     - ``tests/test_template.py::test_extensions_past_the_boundary``; signoff
+       ``drc`` on each lone cell and ``abutment``, both passing in
+       ``make test``
+   * - O2
+     - HVFILL_X1: Activ and pSD notches (Act.b, pSD.b) in every one-site gap
+       of a block
+     - high
+     - side ring segments exactly one site wide, centred on the side edges;
+       a one-site cell is one solid tap column
+     - signoff ``abutment`` with HVFILL_X1 among the cells, passing in
+       ``make test``; signoff picks the flips it places, so both flips in a
+       routed row wait for ``project:block:column_slice``
+   * - O3
+     - the flow rejects two three-state drivers on one bus, removes a buffer
+       or swaps a skewed inverter, and the block loses cells silently
+     - high
+     - netlist in as SYNTH_NETLIST_FILES, repairs skipped, set_dont_touch on
+       every instance and the bus, master counts checked against the netlist
+     - not built: ``project:block:column_slice``, ``hvcol:routed``
+   * - O4
+     - HVCOLDRV_X4: segment-gate charge on the supply pins hides a near-zero
+       through-current, and the swapped-skew fault stays inside it
+     - high
+     - shoot-through measured per output device, with the definition that
+       case 1 below fixes (channel current, not source-lead current)
+     - not built: ``project:bench:shoot_through``, ``project:case:1``
+   * - O5
+     - HVTCNT_X1 node with a 50 ps tail: keeper charge about equals C x VDD/2,
+       so the Qcrit hand check cannot catch a factor of 2
+     - medium
+     - hand check on a plain cross-coupled latch with a short pulse; DICE pairs
+       struck together give a finite Qcrit
+     - not built: ``project:second:qcrit``, ``project:bench:qcrit``
+   * - L1
+     - swapped HVINVHT/HVINVLT sizes fail only bbm_gap_ps, and no
+       shoot-through row exists for the fault to name
+     - high
+     - binding rows shoot_rise_fC and shoot_fall_fC at tt and ss; the fault
+       names the shoot-through row
+     - not built: ``project:bench:shoot_through``,
+       ``project:fault:swapped_skew``
+   * - L2
+     - EN rising with Z at the opposite rail turns all segments on at once
+       while A-edge benches pass; EN falling leaves Z floating, so a 50 %
+       disable measure never crosses
+     - high
+     - order and noise benches add EN edges for A = 0 and 1; hand-over bench
+       with handover_fC; disable measurement stated in the library header and
+       tried with ``signoff run --only arcs`` first
+     - not built: ``project:bench:order``, ``project:bench:handover``,
+       ``project:bench:driver_noise``
+   * - L3
+     - a fixed 20 ps order margin passes the no-delay-element fault, and
+       sorted crossing times hide an inverted order
+     - high
+     - signed gaps in the designed order, bound a stated fraction of the
+       designed spacing per corner, unit tests in both orders and with a
+       missing crossing
+     - not built: ``project:bench:order``, ``project:fault:no_delay_element``
+   * - L4
+     - every single-node strike on a DICE latch reaches the ceiling, and a
+       wrong-sign pulse or a pulse on the wrong net reads the same
+     - high
+     - pair strikes, sign per stored state, the struck node must pass VDD/2 at
+       the ceiling or the run fails, floor and ceiling flagged
+     - not built: ``project:bench:qcrit``
+   * - L5
+     - LU.d1 drawn one grid step past 6.00 um passes the kit deck (contacts
+       grown in 0.21 um steps), and LU windows reach each other's ties
+     - medium
+     - table keeps 6.00 and 20.00 um; LU.c, LU.c1, LU.d and LU.d1 past cases
+       stay as listed kit-deck misses, our ring check holds 6.00 um; LU
+       windows more than 20 um apart
+     - not built: ``project:ruletest:R7``, ``project:ruletest:LU.c``,
+       ``project:ruletest:LU.c1``, ``project:ruletest:LU.d``,
+       ``project:ruletest:LU.d1``
+   * - B1
+     - about 3,400 ngspice runs for tt and ss take about 95 min on 2 workers,
+       against a budget that summed to the whole CI limit
+     - high
+     - run-count table per cell, time step from the edge rate, ``stop when``,
+       warm-started searches, one point per job; budget keeps 10 min free
+     - not built: ``project:budget:characterise``; step minutes are reported
+       by ``make test`` (``tests/test_steps.py``)
+   * - B2
+     - adding sf and fs for the speed-select study forces Liberty, logic and
+       arcs at those corners for every cell
+     - medium
+     - the library stays at tt and ss (the locked corners); the corner study
+       is the project's own script; ff only with its own budget line
+     - signoff ``lock`` passing in ``make test`` holds the two corners; not
+       built: ``project:study:speed_select``, ``project:corner:ff``
+   * - B3
+     - fault builds re-characterise and re-route, about 110 min for three
+       faults, and the EN/A swap crashes instead of being caught
+     - high
+     - each fault's build remakes only the patched cell's layout, and its
+       ``fails`` names one item
+     - not built: ``project:fault:no_delay_element``,
+       ``project:fault:swapped_skew``, ``project:fault:swapped_en_a``,
+       ``project:fault:opened_ring``, ``project:budget:faults``
+   * - B4
+     - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
+       block placement to a full budget
+     - medium
+     - kept as library cells only while the measured budget holds, otherwise
+       bench-only references with DRC, LVS and extraction
+     - not built: ``project:cell:HVTBUF_X4``, ``project:cell:HVTBUF_X8``
+   * - B5
+     - planted HR cases as GDS files break the rule against committed GDS
+     - medium
+     - cases are rectangle lists drawn into a temporary GDS at test time; a
+       unit test fails on any tracked built file
+     - ``tests/test_repo.py::test_no_built_layout_or_waveform_is_tracked``,
+       passing in ``make test``; the HR cases wait for
+       ``project:check:HR.RING``
+   * - P1
+     - the tap step only cuts rows, so HVTAP_X1 is never placed; the flow can
+       leave HVFILL_X2 out; routed fails
+     - high
+     - HVTAP_X1 as end cap at every row end, one instance of each fill width
+       in the netlist, tap and fill counted as at least the netlist's
+     - not built: ``project:block:column_slice``, ``hvcol:routed``
+   * - P2
+     - a POST_FLOORPLAN hook runs after repair_tie_fanout and repair_timing:
+       one HVTIE_X1 becomes two, a skewed inverter becomes HVINV_X1
+     - high
+     - set_dont_touch in PRE_FLOORPLAN_TCL, SKIP_REPAIR_TIE_FANOUT = 1
+     - not built: ``project:block:column_slice``
+   * - P3
+     - characterisation over its line passes, while its budget row still says
+       "not built yet"
+     - medium
+     - the step report names each step over its line and the
+       ``project:budget:`` row that ``signoff/pending`` must then hold; time
+       never fails CI
+     - ``tests/test_steps.py::test_step_over_its_line_succeeds_and_says_over``
+       and ``tests/test_steps.py::test_over_lines_named_in_log_order``,
+       passing in ``make test``
+   * - P4
+     - a bench row moved into the lock while an item is open fails signoff's
+       lock check on every run until the copy is made
+     - high
+     - every lock change comes with an item taken first, which copies the
+       lock and removes the moved rows from ``signoff/hvcol.toml`` in one
+       commit
+     - signoff ``lock`` passing in ``make test`` after the copy of the
+       locked specification
+   * - P5
+     - a bench exists but the cell's layout does not, so ROW/schematic fails
+       with no pending row and the run ends FAIL
+     - high
+     - a pending row for a locked row covers ROW and ROW/schematic until the
+       cell is drawn
+     - signoff ``spec`` in ``make test``: threshold_ht and threshold_lt open
+       under ``hvcol:spec:threshold_ht*`` and ``hvcol:spec:threshold_lt*``
+   * - case 1
+     - source-lead charge is not shoot-through: on a rising output the NMOS
+       gate and junction charge leave through the source lead with the wrong
+       sign
+     - high
+     - shoot-through is the integral of each output device's channel current
+       (PSP ``ids``, no charge terms) from the input edge until Z settles,
+       checked against a no-overlap case; the same on the schematic
+     - ``make study-cases`` on HVINV_X1: source lead -4.90 fC against
+       channel +1.92 fC at tt, -3.94 fC against +1.38 fC at ss; not built:
+       ``project:case:1``, ``project:bench:shoot_through``
+   * - case 2
+     - no row measures the skewed inverters' thresholds, so LVS, logic and
+       Liberty pass one whose threshold sits on the wrong side of VDD/2
+     - high
+     - binding rows threshold_ht (above 0.5 VDD) and threshold_lt (below) on
+       a DC sweep of both extracted cells at tt and ss, now locked
+     - ``make study-cases`` on HVINV_X1: threshold 0.452 VDD at tt and
+       0.468 VDD at ss; not built: ``hvcol:spec:threshold_ht*``,
+       ``hvcol:spec:threshold_lt*``, ``project:case:2``

@@ -1,10 +1,12 @@
-# Parts not built yet, with the rules they must meet
+# Rules for parts not built yet
 
-The plan is architecture sections 1 to 15; this page adds the rules that the
-cases of the second plan review (doc/design_review.rst) put on parts that are
-not built yet. Each part has its row in `signoff/pending`.
+The plan is the architecture. This page adds the rules that the second plan
+review put on two parts that do not exist yet. When you build one of them,
+meet its rule here and remove its rows from `signoff/pending`.
 
-| part | rule | source | pending row |
+| part | rule | review | pending rows |
 |---|---|---|---|
-| shoot-through bench (drivers and HVTBUF references) | shoot-through of an edge = integral of each output device's channel conduction current (PSP `ids`, drain to source, no charge terms) from the input edge until Z settles; never the source-lead current; a no-overlap case must read near zero; the schematic-netlist second simulation uses the same definition | case 1 | project:bench:shoot_through |
-| HVINVHT_X1, HVINVLT_X1 | DC-sweep bench on the extracted cells; binding rows threshold/VDD > 0.5 (HVINVHT_X1) and < 0.5 (HVINVLT_X1) at tt and ss | case 2 | project:bench:threshold |
+| shoot-through bench, for each driver and its HVTBUF reference | Shoot-through of an edge is the integral of each output device's channel conduction current (PSP `ids`, drain to source, no charge terms) from the input edge until Z settles, never the source-lead current. A no-overlap case must read near zero. The second simulation on the schematic netlist uses the same definition. | case 1 | project:bench:shoot_through, project:case:1 |
+| HVINVHT_X1 and HVINVLT_X1 | A DC sweep of each extracted cell gives its switching threshold over VDD. The locked rows threshold_ht (above 0.5) and threshold_lt (below 0.5) hold it at tt and ss. | case 2 | hvcol:spec:threshold_ht*, hvcol:spec:threshold_lt*, project:case:2 |
+
+`doc/design_review.rst` gives both cases with the probe runs that showed them.
