@@ -1,5 +1,4 @@
-* HVFILL_X1: filler: guard rings, rails and wells only; no devices.
-* Written by hand; LVS compares the layout against it.
+* HVFILL_X1 filler
 .SUBCKT HVFILL_X1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS HVFILL_X1

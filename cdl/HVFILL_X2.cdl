@@ -1,5 +1,4 @@
-* HVFILL_X2: filler: guard rings, rails and wells only; no devices.
-* Written by hand; LVS compares the layout against it.
+* HVFILL_X2 filler
 .SUBCKT HVFILL_X2 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS HVFILL_X2

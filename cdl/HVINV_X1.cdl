@@ -1,5 +1,4 @@
-* HVINV_X1: Y = !A; thick-oxide inverter, drive reference for X naming.
-* Written by hand from the circuit; LVS compares the layout against it.
+* HVINV_X1 inverter
 .SUBCKT HVINV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1

@@ -1,4 +1,4 @@
-"""Command line: python -m hvcol build [CELL...] | lef | list."""
+"""hvcol command line."""
 from __future__ import annotations
 
 import argparse
@@ -7,6 +7,7 @@ from pathlib import Path
 
 
 def main(argv=None) -> int:
+    # parse the command
     ap = argparse.ArgumentParser(prog="python -m hvcol")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="write build/gds/CELL.gds")
@@ -16,6 +17,8 @@ def main(argv=None) -> int:
     lf.add_argument("--out", default="build/lef")
     sub.add_parser("list", help="list the cells")
     args = ap.parse_args(argv)
+
+    # import inside try, since the rule table is checked on import
     try:
         from . import cells
         if args.cmd == "build":
@@ -29,7 +32,7 @@ def main(argv=None) -> int:
         elif args.cmd == "list":
             for c in cells.all_cells():
                 print(c.name)
-    except ValueError as e:     # rule table, unknown cell, grid: one clear line, nothing written
+    except ValueError as e:     # bad rule, cell name or grid
         print(f"hvcol: error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -1,4 +1,4 @@
-"""`python -m hvcol build [CELL...]` writes build/gds/CELL.gds (all cells when none are named)."""
+"""GDS build command."""
 from __future__ import annotations
 
 import sys
@@ -10,9 +10,11 @@ from . import cells
 
 
 def build(names: list[str], out: Path) -> list[Path]:
-    # resolve every name and generate every layout before anything is written
+    # generate all layouts first, so an error writes nothing
     defs = [cells.get(n) for n in names] if names else cells.all_cells()
     layouts = [d.generate() for d in defs]
+
+    # write one library per cell
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for lay in layouts:

@@ -1,10 +1,4 @@
-"""Thick-oxide MOS finger rows (sg13_hv_nmos, sg13_hv_pmos) inside the template's rings.
-
-A row is one Activ strip with gates across it; source/drain columns carry a
-contact column and a Metal1 strip.  NMOS gate contacts sit above the Activ,
-PMOS gate contacts below it, both towards the middle of the cell, so no
-GatPoly ever crosses a ring.
-"""
+"""Thick-oxide MOS rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -31,7 +25,6 @@ class MosRow:
         if self.w > lim or self.w < rnm("act_w"):
             raise ValueError(f"finger width {self.w} nm outside {rnm('act_w')}..{lim} nm")
 
-    # geometry -----------------------------------------------------------
     @property
     def pitch(self) -> int:
         return T.L + T.SD_MID
@@ -65,6 +58,8 @@ class MosRow:
         lo, hi = y0 + e, y1 - e
         p = T.CNT + rnm("cnt_s")
         n = (hi - lo) // p + 1
+
+        # centre the column on the grid
         mid = (lo + hi) // 2
         mid -= mid % 5
         first = mid - (n - 1) * p // 2
@@ -72,22 +67,21 @@ class MosRow:
         return [first + i * p for i in range(n)]
 
     def sd_span(self) -> tuple[int, int]:
-        """Metal1 strip y range over a contact column (endcap M1.c1)."""
+        """Metal1 strip y range over a contact column."""
         ys = self.cont_ys()
         e = T.CNT // 2 + rnm("m1_endcap_cnt")
         return ys[0] - e, ys[-1] + e
 
-    # drawing ------------------------------------------------------------
     def draw(self, lay: Layout, to_rail: tuple[int, ...] = (), strip_w: dict[int, tuple[int, int]] | None = None):
-        """Activ, GatPoly, contacts and source/drain Metal1.
-
-        to_rail: source/drain columns whose strip runs to the rail (VSS for n, VDD for p).
-        strip_w: column -> (x0, x1) of a wider Metal1 strip (to reach a via).
-        """
+        """Draw the row; to_rail strips reach the rail, strip_w sets wider strips (x0, x1)."""
         strip_w = strip_w or {}
+
+        # draw the Activ
         ax0, ax1 = self.act_x
         ay0, ay1 = self.act_y
         lay.rect("Activ", ax0, ay0, ax1, ay1)
+
+        # run gates to contacts towards the cell middle, so no GatPoly crosses a ring
         endcap = rnm("gat_endcap")
         pad_far = T.GATE_CNT_OFF + T.CNT // 2 + rnm("cnt_enc_gat")
         for j, _ in enumerate(self.gates):
@@ -97,6 +91,8 @@ class MosRow:
             else:
                 lay.rect("GatPoly", x - T.L // 2, ay0 - pad_far, x + T.L // 2, ay1 + endcap)
             lay.cont(x, self.pad_y)
+
+        # contact the source/drain columns
         s0, s1 = self.sd_span()
         for i, net in enumerate(self.sd):
             x = self.sd_x(i)
@@ -112,17 +108,21 @@ class MosRow:
             lay.rect("Metal1", x0, y0, x1, y1, net)
 
     def gate_pad(self, lay: Layout, j: int, via_x: int | None = None) -> tuple[int, int]:
-        """Metal1 pad over gate j's contact, with a Via1 at via_x (default: over the contact).
-
-        Returns the via centre."""
+        """Draw gate j's Metal1 pad and Via1 (at via_x, else over the contact); return the via centre."""
         x = self.gate_x(j)
         net = self.gates[j]
-        hy = rnm("v1_w") // 2 + rnm("v1_endcap_m1")         # V1.c1 above and below the via
+
+        # size the pad for V1.c1 and M1.d
+        hy = rnm("v1_w") // 2 + rnm("v1_endcap_m1")
         area_nm2 = round(v("m1_area") * 1e6)
-        wid = -(-area_nm2 // (2 * hy))                        # M1.d with that height
-        wid = -(-wid // 10) * 10                              # even nm count of 5 nm steps
+        wid = -(-area_nm2 // (2 * hy))
+
+        # round the width up to 10 nm to keep its half on the grid
+        wid = -(-wid // 10) * 10
         hx = max(wid // 2, T.CNT // 2 + rnm("m1_endcap_cnt"), hy)
         lay.rect("Metal1", x - hx, self.pad_y - hy, x + hx, self.pad_y + hy, net)
+
+        # add the via
         vx = x if via_x is None else via_x
         lay.via1(vx, self.pad_y, net)
         return vx, self.pad_y

@@ -1,7 +1,4 @@
-"""Writes doc/rules.md and doc/template.md from hvcol/rules.py and hvcol/template.py.
-
-    python -m hvcol.docgen [--out doc]
-"""
+"""Rule and template pages."""
 from __future__ import annotations
 
 import argparse
@@ -24,9 +21,15 @@ def rules_md() -> str:
         kit = r.kit_rule or rules.HR_NAMES.get(r.name, "team")
         unit = {"area": " um2", "count": ""}.get(r.kind, " um")
         rows.append(f"| {r.name} | {kit} | {r.kind} | {r.layers} | {r.value:g}{unit} | {r.note} |")
-    return (HEAD + "# Rule table\n\nEvery layout number of the library, from `hvcol/rules.py`. Kit rule names "
-            "are as the ihp-sg13g2 KLayout deck outputs them; thick-oxide values throughout. "
-            "`team` rows are the project's template choices (architecture section 5, proposed values).\n\n"
+    return (HEAD + "# Rule table\n\n"
+            "Every layout number of the library comes from `hvcol/rules.py`, and this page lists them. "
+            "Lengths are in um on the 0.005 um manufacturing grid, areas in um2, counts plain.\n\n"
+            "A kit entry carries the rule name exactly as the ihp-sg13g2 KLayout DRC deck outputs it. "
+            "Where the deck has a thin-oxide and a thick-oxide value, the table holds the thick-oxide one "
+            "(NW.c1, NW.d1, NW.e1, NW.f1, pSD.i1, pSD.j1, Gat.a3, Gat.a4, Gat.b1 and the TGO rules). "
+            "No cell draws DigiBnd, so the relaxed digital values never apply.\n\n"
+            "The HR rows are the hardening rules that the project's own checks enforce. "
+            "The `team` rows are the template's own choices (architecture section 5, proposed values).\n\n"
             + "\n".join(rows) + "\n")
 
 
@@ -66,18 +69,32 @@ def template_md() -> str:
     rows = ["| quantity | um | from | note |", "|---|---|---|---|"]
     rows += [f"| {a} | {um(b)} | {c} | {d} |" for a, b, c, d in t]
     return (HEAD + "# Row template\n\n"
-            "Site `HVColSite`: CLASS CORE, SYMMETRY Y, "
-            f"{um(T.SITE)} um x {um(T.HEIGHT)} um ({T.N_TRACKS} tracks of {um(T.TRACK)} um). "
-            "Cells are whole sites wide. Metal1 tracks are horizontal at 0.42 um pitch, Metal2 tracks "
-            "vertical at 0.48 um pitch from x = 0 (the technology LEF's pitches); signal pins are Metal2 "
-            "lines on a Metal2 track, labelled at a Metal1 track crossing.\n\n"
-            "Vertical stack from the bottom edge: VSS rail over the bottom ptap1 segment (both centred on "
-            "y = 0); NMOS region with gate contacts above the Activ; top ptap1 segment; NWell edge; bottom "
-            "ntap1 segment; PMOS region with gate contacts below the Activ; top ntap1 segment under the VDD "
-            "rail (centred on the top edge). GatPoly never crosses a ring: each gate is contacted inside its "
-            "own ring and joined to the other half on Metal2. Side ring segments are one site wide and "
-            "centred on the side edges, so a lone cell is closed and abutted cells share the segment; a "
-            "one-site cell is one solid tap column (design review O2).\n\n"
+            "Every cell sits on the site `HVColSite` (CLASS CORE, SYMMETRY Y), whose width and height "
+            "the table at the end gives. A cell is a whole number of sites wide and draws its own closed guard rings, so you can "
+            "place it alone, at a row end or beside any other cell of the library. The rows do not abut "
+            "`sg13g2_stdcell`.\n\n"
+            "## Vertical stack\n\n"
+            "From the bottom edge up:\n\n"
+            "1. VSS rail on Metal1 over the bottom ptap1 ring segment, both centred on the bottom edge.\n"
+            "2. NMOS region, with the gate contacts above the NMOS Activ.\n"
+            "3. Top ptap1 ring segment, then the NWell edge NW.f1 above it.\n"
+            "4. Bottom ntap1 ring segment, NW.e1 inside the NWell.\n"
+            "5. PMOS region, with the gate contacts below the PMOS Activ.\n"
+            "6. Top ntap1 ring segment under the VDD rail, both centred on the top edge.\n\n"
+            "The left and right ring segments are exactly one site wide and centred on the side edges. "
+            "A lone cell is therefore closed on its own, abutted cells share the segment, and a one-site "
+            "cell is one solid tap column (design review O2). GatPoly never crosses a ring: each gate is "
+            "contacted inside its own ring, and the NMOS and PMOS halves meet on Metal2.\n\n"
+            "ThickGateOx, NWell and pSD reach past the PR boundary by the fixed amounts in the table below, "
+            "the same in every cell, so neighbours overlap exactly (design review O1).\n\n"
+            "## Tracks and pins\n\n"
+            "Metal1 tracks run horizontally at the track pitch, Metal2 tracks vertically at the site pitch "
+            "from x = 0: these are the technology LEF's pitches. A signal pin is a Metal2 line on a Metal2 "
+            "track, labelled on the pin datatype at a Metal1 track crossing.\n\n"
+            "## Units\n\n"
+            "The rule table gives lengths in um. The generators turn them into whole nanometres and hold all "
+            "geometry that way, so sums stay on the 0.005 um grid; GDS and LEF are written in um.\n\n"
+            "## Dimensions\n\n"
             + "\n".join(rows) + "\n")
 
 

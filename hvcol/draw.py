@@ -1,8 +1,4 @@
-"""gdstk helpers: rectangles on the 0.005 um grid, contact and via arrays, labels, pins.
-
-Geometry is held in integer nanometres so that sums stay on the grid; it is
-turned into um only when GDS or LEF is written.
-"""
+"""gdstk drawing helpers."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -20,7 +16,7 @@ class GridError(ValueError):
 
 
 def nm(um: float) -> int:
-    """um to integer nm; the value must lie on the 0.005 um grid."""
+    """Convert um to integer nm, refusing values off the grid."""
     n = round(um * 1000)
     if abs(n - um * 1000) > 1e-6 or n % GRID_NM:
         raise GridError(f"{um} um is off the 0.005 um grid")
@@ -28,7 +24,7 @@ def nm(um: float) -> int:
 
 
 def rnm(name: str) -> int:
-    """A rule table value in nm."""
+    """Rule table value in nm."""
     return nm(v(name))
 
 
@@ -49,7 +45,7 @@ class Label:
 
 @dataclass
 class Layout:
-    """One cell's drawn geometry, in nm, with the net of every metal shape."""
+    """One cell's geometry in nm, with the net of each metal shape."""
     name: str
     width: int
     height: int
@@ -60,11 +56,13 @@ class Layout:
     def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> None:
         if layer not in LAYERS:
             raise KeyError(f"unknown layer {layer!r}")
+
         for c in (x0, y0, x1, y1):
             if c % GRID_NM:
                 raise GridError(f"{self.name}: {layer} edge {c / 1000} um is off the 0.005 um grid")
         if x1 <= x0 or y1 <= y0:
             raise GridError(f"{self.name}: empty {layer} rectangle {(x0, y0, x1, y1)}")
+
         self.shapes.append(Shape(layer, (x0, y0, x1, y1), net))
 
     def cont(self, x: int, y: int) -> None:
@@ -72,20 +70,23 @@ class Layout:
         self.rect("Cont", x - h, y - h, x + h, y + h)
 
     def via1(self, x: int, y: int, net: str) -> None:
-        """Via1 with a Metal1 pad that meets V1.c1 on all sides; Metal2 is drawn by m2_line."""
+        """Draw Via1 and its Metal1 pad; m2_line draws the Metal2."""
         h = rnm("v1_w") // 2
         self.rect("Via1", x - h, y - h, x + h, y + h)
         e1 = h + rnm("v1_endcap_m1")
         self.rect("Metal1", x - e1, y - e1, x + e1, y + e1, net)
 
     def m2_line(self, x: int, y0: int, y1: int, net: str) -> None:
-        """Vertical Metal2 line over vias at y0 and y1: M2.c at the sides, M2.c1 at the ends,
-        at least M2.d in area."""
+        """Draw vertical Metal2 over vias at y0 and y1, long enough for M2.d."""
         if y1 < y0:
             y0, y1 = y1, y0
+
+        # enclose the end vias
         hw = rnm("v1_w") // 2 + rnm("m2_enc_v1")
         end = rnm("v1_w") // 2 + rnm("m2_endcap_v1")
         a0, a1 = y0 - end, y1 + end
+
+        # grow both ends to meet M2.d
         need = round(v("m2_area") * 1e6) // (2 * hw) + 1
         if a1 - a0 < need:
             grow = -(-(need - (a1 - a0)) // 10) * 5
@@ -93,13 +94,13 @@ class Layout:
         self.rect("Metal2", x - hw, a0, x + hw, a1, net)
 
     def pin(self, net: str, layer: str, x: int, y: int) -> None:
-        """Pin label on the pin datatype at (x, y), which must lie on metal of that net."""
+        """Label a pin at (x, y), which must lie on metal of the net."""
         self._on_net(net, layer, x, y)
         self.labels.append(Label(PIN_OF[layer], net, x, y))
         self.pins[net] = layer
 
     def probe(self, net: str, layer: str, x: int, y: int) -> None:
-        """Text label of an inner net that a bench probes (architecture section 5)."""
+        """Label an inner net that a bench probes."""
         self._on_net(net, layer, x, y)
         self.labels.append(Label(TEXT_OF[layer], net, x, y))
 
@@ -113,17 +114,22 @@ class Layout:
 
     def to_gdstk(self) -> gdstk.Cell:
         cell = gdstk.Cell(self.name)
+
+        # draw the shapes
         for s in self.shapes:
             ly, dt = LAYERS[s.layer]
             x0, y0, x1, y1 = (c / 1000 for c in s.box)
             cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ly, datatype=dt))
-        # pin shapes: every metal piece of a pin's net on its pin layer
+
+        # copy pin nets to pin datatype
         for net, layer in self.pins.items():
             ly, dt = LAYERS[PIN_OF[layer]]
             for s in self.shapes:
                 if s.net == net and s.layer == layer:
                     x0, y0, x1, y1 = (c / 1000 for c in s.box)
                     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ly, datatype=dt))
+
+        # add labels and boundary
         for lb in self.labels:
             ly, dt = LAYERS[lb.layer]
             cell.add(gdstk.Label(lb.text, (lb.x / 1000, lb.y / 1000), layer=ly, texttype=dt))

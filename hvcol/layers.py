@@ -1,4 +1,4 @@
-"""The kit's layer names to GDS (layer, datatype), as in ihp-sg13g2 sg13g2.lyp."""
+"""SG13G2 GDS layer map."""
 
 LAYERS = {
     "Activ": (1, 0),

@@ -1,4 +1,4 @@
-"""LEF of each cell from the same geometry as its GDS, and the site LEF."""
+"""Cell and site LEF writer."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -24,7 +24,7 @@ def site_lef() -> str:
 
 
 def _geometry(shapes, indent: str) -> list[str]:
-    """LAYER and RECT lines of the metal shapes, Metal1 first."""
+    """LAYER and RECT lines of metal shapes, Metal1 first."""
     lines = []
     for layer in METALS:
         rs = [s.box for s in shapes if s.layer == layer]
@@ -36,10 +36,14 @@ def _geometry(shapes, indent: str) -> list[str]:
 
 def cell_lef(cdef: cells.CellDef) -> str:
     lay = cdef.generate()
+
+    # write the macro header
     out = [HEADER, "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"]
     out.append(f"MACRO {cdef.name}\n  CLASS {CLASS[cdef.kind]} ;\n  ORIGIN 0 0 ;\n"
                f"  FOREIGN {cdef.name} 0 0 ;\n  SIZE {um(lay.width)} BY {um(lay.height)} ;\n"
                f"  SYMMETRY X Y ;\n  SITE HVColSite ;\n")
+
+    # write one pin per port
     for port in cdef.ports:
         shapes = lay.net_shapes(port)
         if not shapes:
@@ -51,19 +55,24 @@ def cell_lef(cdef: cells.CellDef) -> str:
         out.append("    PORT\n")
         out.extend(_geometry(shapes, "      "))
         out.append(f"    END\n  END {port}\n")
+
+    # put inner nets under OBS
     inner = [s for s in lay.shapes if s.layer in METALS and s.net not in cdef.ports]
     if inner:
         out.append("  OBS\n")
         out.extend(_geometry(inner, "    "))
         out.append("  END\n")
+
     out.append(f"END {cdef.name}\n\nEND LIBRARY\n")
     return "".join(out)
 
 
 def write_all(out: Path) -> list[Path]:
+    # render every file before writing any
     texts = {"hvcol_site.lef": site_lef()}
     for c in cells.all_cells():
         texts[f"{c.name}.lef"] = cell_lef(c)
+
     out.mkdir(parents=True, exist_ok=True)
     paths = []
     for name, text in texts.items():

@@ -1,17 +1,4 @@
-"""The rule table: every layout number of hive-columns lives here.
-
-Kit entries carry the rule name exactly as the kit's KLayout DRC deck
-(libs.tech/klayout/tech/drc of ihp-sg13g2) outputs it.  Thick-oxide values
-are used wherever a thin and a thick value exist (NW.c1, NW.d1, NW.e1,
-NW.f1, pSD.i1, pSD.j1, Gat.a3, Gat.a4, Gat.b1, TGO.*); DigiBnd is never
-drawn, so the relaxed *.dig values never apply.
-
-Hardening entries (HR.*) have kit_rule None; team entries (T.*) are the
-project's own choices of the template (architecture section 5) and are
-marked proposed there.
-
-Lengths are um on the 0.005 um manufacturing grid, areas um2, counts plain.
-"""
+"""Rule table."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -117,17 +104,17 @@ TABLE: tuple[Rule, ...] = (
     R("m2_area", "M2.d", "area", "Metal2", 0.144, "Min. Metal2 area (um2)"),
     R("m2_s_wide", "M2.e", "space", "Metal2", 0.24,
       "Min. Metal2 space where one line is wider than 0.39 um over a run above 1.0 um"),
-    # latch-up (ties are our rings; architecture section 4 on LU.c/LU.d steps)
+    # latch-up; our rings are the ties
     R("lu_nact_ptap", "LU.b", "max", "Activ pSD", 20.0, "Max. space from N+Activ in PWell to a pSD-PWell tie"),
     R("lu_pact_ntap", "LU.a", "max", "Activ pSD NWell", 20.0, "Max. space from P+Activ in NWell to an NWell tie"),
     R("lu_ntap_ext", "LU.d", "max", "Activ Cont NWell", 6.0, "Max. extension of NWell tie Activ beyond Cont"),
     R("lu_ptap_ext", "LU.d1", "max", "Activ Cont pSD", 6.0, "Max. extension of substrate tie Activ beyond Cont"),
-    # hardening rules (own checks, architecture section 9)
+    # hardening rules
     R("hr_ring", None, "width", "Activ pSD Cont NWell", 0.48,
       "HR.RING: closed ptap1 ring round every NMOS, closed ntap1 ring round every PMOS; ring width"),
     R("hr_np", None, "space", "Activ", 2.5, "HR.NP: min. NMOS Activ to PMOS Activ distance"),
     R("hr_cnt", None, "count", "Cont Activ GatPoly", 2, "HR.CNT: min. Cont on each Activ or GatPoly of a storage node"),
-    # team template choices (architecture section 5, proposed values)
+    # team template choices
     R("t_site_w", None, "length", "prBoundary", 0.48, "T.SITE: site width"),
     R("t_track", None, "length", "Metal1", 0.42, "T.TRACK: Metal1 horizontal track pitch = row height unit"),
     R("t_m2_pitch", None, "length", "Metal2", 0.48, "T.M2PITCH: Metal2 vertical track pitch"),

@@ -1,3 +1,4 @@
+"""Test setup."""
 import os
 import sys
 from pathlib import Path

@@ -1,3 +1,4 @@
+"""Build and LEF command tests."""
 import shutil
 import subprocess
 import sys

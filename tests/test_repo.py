@@ -1,3 +1,4 @@
+"""Repository content tests."""
 import subprocess
 
 from tests.conftest import ROOT

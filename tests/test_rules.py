@@ -1,3 +1,4 @@
+"""Rule table tests."""
 import os
 import re
 from pathlib import Path
@@ -11,20 +12,21 @@ DECKS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ru
 
 
 def deck_outputs():
-    """Rule name -> message text, for every output() of the kit's deck files.
-
-    The Metal2-5 deck writes its names as M#{met_no}.x; those are expanded."""
+    """Map each output() rule name of the kit decks to its message."""
     files = list(DECKS.rglob("*.drc"))
     assert files, f"no kit deck files under {DECKS}"
+
     out = {}
     for f in files:
         for name, msg in re.findall(r"""output\(\s*["']([^"']+)["']\s*,\s*["']([^"']*)["']""",
                                     f.read_text(errors="replace")):
+            # expand the Metal2-5 deck's M#{met_no} names
             if "#{met_no}" in name:
                 for n in (2, 3, 4, 5):
                     out[name.replace("#{met_no}", str(n))] = msg
             else:
                 out[name] = msg
+
     assert out, "no rule names read from the kit deck"
     return out
 
@@ -36,7 +38,8 @@ def test_every_kit_rule_is_in_the_kit_deck():
 
 
 def kit_value(rule, d, msgs):
-    """The kit's value: the default JSON (Metal2-5 as Mn_*), else the number the deck's message ends with."""
+    """Kit value from the default JSON, else from the end of the deck message."""
+    # look up Metal2-5 rules as Mn_*
     key = rule.replace(".", "_")
     if re.match(r"M[2-5]_", key):
         key = "Mn_" + key.split("_", 1)[1]
@@ -77,7 +80,7 @@ def test_validate_accepts_good_entry():
 
 
 @pytest.mark.parametrize("bad, words", [
-    (Rule("x_w", "Act.a", "width", "Activ", 0.153), "off the"),          # one nm past the grid
+    (Rule("x_w", "Act.a", "width", "Activ", 0.153), "off the"),          # 3 nm off the grid
     (Rule("x_w", "Act.a", "widht", "Activ", 0.15), "kind"),
     (Rule("x_w", "Act.a", "width", "Activ", -0.15), "positive"),
     (Rule("x_w", "Act.a", "width", "Activ", "0.15"), "not a number"),

@@ -1,7 +1,8 @@
+"""Template geometry tests."""
+import pytest
+
 from hvcol import template as T
 from hvcol.draw import GridError, Layout, nm
-
-import pytest
 
 
 def test_height_is_whole_tracks_and_holds_the_stack():
@@ -11,7 +12,7 @@ def test_height_is_whole_tracks_and_holds_the_stack():
 
 
 def test_hr_np_and_well_spacings_by_hand():
-    # NMOS Activ top to PMOS Activ bottom: 0.44 + 0.48 + 1.72 + 0.48 + 0.44 = 3.32 um >= HR.NP 2.5 um
+    # NMOS to PMOS Activ, 0.44 + 0.48 + 1.72 + 0.48 + 0.44 um
     assert T.P_ACT_BOT - T.N_ACT_TOP == 3320
     assert T.Y_NW - (T.Y_PTAP + T.RING_H) == 620          # NW.f1
     assert (T.Y_NTAP - T.RING_H) - T.Y_NW >= 620          # NW.e1

@@ -1,7 +1,7 @@
-case 1 of the second plan review: HVINV_X1 source-lead charge against channel charge on a rising Y
-* Runs in build/studies/CORNER/ (make study-cases), which holds corner.inc and the kit's .spiceinit.
-* Rising Y: A falls 3.3 V -> 0 V in 0.1 ns.  i(vsn) is the current from VSS into the NMOS source lead
-* (shoot-through flows the other way); [ids] is the PSP channel current drain -> source, no charge terms.
+Source-lead and channel charge of HVINV_X1
+* Runs in build/studies/CORNER/ beside corner.inc and the kit's .spiceinit.
+* i(vsn) counts current from VSS into the NMOS source lead, so shoot-through reads negative.
+* [ids] is the PSP channel current, drain to source, without charge terms.
 .include corner.inc
 .include ../../extracted/HVINV_X1.spice
 vdd vdd 0 {vdd}

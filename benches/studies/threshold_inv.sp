@@ -1,5 +1,5 @@
-case 2 of the second plan review: switching threshold of HVINV_X1 by a DC sweep of A
-* Runs in build/studies/CORNER/ (make study-cases).  Threshold: the A at which Y = A.
+Switching threshold of HVINV_X1
+* Runs in build/studies/CORNER/ beside corner.inc and the kit's .spiceinit.
 .include corner.inc
 .include ../../extracted/HVINV_X1.spice
 vdd vdd 0 {vdd}

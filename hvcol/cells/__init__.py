@@ -1,5 +1,4 @@
-"""Cell registry: each module registers name, ports, pin directions, function,
-storage and probe nodes, and its generator."""
+"""Cell registry."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -2,7 +2,11 @@
 
 # Rule table
 
-Every layout number of the library, from `hvcol/rules.py`. Kit rule names are as the ihp-sg13g2 KLayout deck outputs them; thick-oxide values throughout. `team` rows are the project's template choices (architecture section 5, proposed values).
+Every layout number of the library comes from `hvcol/rules.py`, and this page lists them. Lengths are in um on the 0.005 um manufacturing grid, areas in um2, counts plain.
+
+A kit entry carries the rule name exactly as the ihp-sg13g2 KLayout DRC deck outputs it. Where the deck has a thin-oxide and a thick-oxide value, the table holds the thick-oxide one (NW.c1, NW.d1, NW.e1, NW.f1, pSD.i1, pSD.j1, Gat.a3, Gat.a4, Gat.b1 and the TGO rules). No cell draws DigiBnd, so the relaxed digital values never apply.
+
+The HR rows are the hardening rules that the project's own checks enforce. The `team` rows are the template's own choices (architecture section 5, proposed values).
 
 | name | kit rule | kind | layers | value | note |
 |---|---|---|---|---|---|

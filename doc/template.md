@@ -2,9 +2,32 @@
 
 # Row template
 
-Site `HVColSite`: CLASS CORE, SYMMETRY Y, 0.480 um x 9.660 um (23 tracks of 0.420 um). Cells are whole sites wide. Metal1 tracks are horizontal at 0.42 um pitch, Metal2 tracks vertical at 0.48 um pitch from x = 0 (the technology LEF's pitches); signal pins are Metal2 lines on a Metal2 track, labelled at a Metal1 track crossing.
+Every cell sits on the site `HVColSite` (CLASS CORE, SYMMETRY Y), whose width and height the table at the end gives. A cell is a whole number of sites wide and draws its own closed guard rings, so you can place it alone, at a row end or beside any other cell of the library. The rows do not abut `sg13g2_stdcell`.
 
-Vertical stack from the bottom edge: VSS rail over the bottom ptap1 segment (both centred on y = 0); NMOS region with gate contacts above the Activ; top ptap1 segment; NWell edge; bottom ntap1 segment; PMOS region with gate contacts below the Activ; top ntap1 segment under the VDD rail (centred on the top edge). GatPoly never crosses a ring: each gate is contacted inside its own ring and joined to the other half on Metal2. Side ring segments are one site wide and centred on the side edges, so a lone cell is closed and abutted cells share the segment; a one-site cell is one solid tap column (design review O2).
+## Vertical stack
+
+From the bottom edge up:
+
+1. VSS rail on Metal1 over the bottom ptap1 ring segment, both centred on the bottom edge.
+2. NMOS region, with the gate contacts above the NMOS Activ.
+3. Top ptap1 ring segment, then the NWell edge NW.f1 above it.
+4. Bottom ntap1 ring segment, NW.e1 inside the NWell.
+5. PMOS region, with the gate contacts below the PMOS Activ.
+6. Top ntap1 ring segment under the VDD rail, both centred on the top edge.
+
+The left and right ring segments are exactly one site wide and centred on the side edges. A lone cell is therefore closed on its own, abutted cells share the segment, and a one-site cell is one solid tap column (design review O2). GatPoly never crosses a ring: each gate is contacted inside its own ring, and the NMOS and PMOS halves meet on Metal2.
+
+ThickGateOx, NWell and pSD reach past the PR boundary by the fixed amounts in the table below, the same in every cell, so neighbours overlap exactly (design review O1).
+
+## Tracks and pins
+
+Metal1 tracks run horizontally at the track pitch, Metal2 tracks vertically at the site pitch from x = 0: these are the technology LEF's pitches. A signal pin is a Metal2 line on a Metal2 track, labelled on the pin datatype at a Metal1 track crossing.
+
+## Units
+
+The rule table gives lengths in um. The generators turn them into whole nanometres and hold all geometry that way, so sums stay on the 0.005 um grid; GDS and LEF are written in um.
+
+## Dimensions
 
 | quantity | um | from | note |
 |---|---|---|---|
