@@ -1,7 +1,6 @@
 """GDS build command."""
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
 import gdstk
