@@ -97,13 +97,13 @@ def signoff_groups(report: Path) -> list[str]:
 
 def pending_keys(pending: Path) -> set[str]:
     if not pending.exists():
-        return set()
+        raise StepError(f"no {pending}: cannot tell which budget rows it holds")
     return {line.split()[0] for line in pending.read_text().splitlines()
             if line.strip() and not line.startswith("#")}
 
 
 def report(log: Path = LOG, signoff_report: Path = REPORT, pending: Path = PENDING) -> int:
-    """Print the step table; fail only on a failed step or an unreadable log."""
+    """Print the step table; fail only on a failed step or an unreadable input."""
     rows = read_log(log)
 
     # print the step table

@@ -31,6 +31,7 @@ def test_step_over_its_line_succeeds_and_says_over(tmp_path, capsys):
 
     # report it with its budget row, without failing
     pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
     assert steps.report(log, tmp_path / "none.json", pending) == 0
     out = capsys.readouterr().out
     assert "| slow | " in out and "| over |" in out
@@ -40,45 +41,59 @@ def test_step_over_its_line_succeeds_and_says_over(tmp_path, capsys):
     assert "row project:budget:slow (signoff/pending holds it)" in capsys.readouterr().out
 
 
-def test_failing_and_missing_commands_fail(tmp_path, capsys):
+@pytest.fixture
+def pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n")
+    return path
+
+
+def test_failing_and_missing_commands_fail(tmp_path, pending, capsys):
     log = tmp_path / "s.tsv"
     assert steps.run("ok", "1", [sys.executable, "-c", "pass"], log) == 0
     assert steps.run("bad", "1", [sys.executable, "-c", "raise SystemExit(4)"], log) == 4
     assert steps.run("gone", "1", ["/nonexistent/tool"], log) == 127
     assert [r.split("\t")[3] for r in log.read_text().splitlines()] == ["ok", "failed", "failed"]
-    assert steps.report(log, tmp_path / "none.json", tmp_path / "pending") == 1
+    assert steps.report(log, tmp_path / "none.json", pending) == 1
     assert "failed steps: bad, gone" in capsys.readouterr().out
 
 
-def test_over_lines_named_in_log_order(tmp_path, capsys):
+def test_over_lines_named_in_log_order(tmp_path, pending, capsys):
     log = tmp_path / "s.tsv"
     log.write_text("tests\t0.500\t3\tok\nlayout\t2.000\t1\tover\nsignoff\t16.000\t15\tover\n")
-    assert steps.report(log, tmp_path / "none.json", tmp_path / "pending") == 0
+    assert steps.report(log, tmp_path / "none.json", pending) == 0
     named = [l for l in capsys.readouterr().out.splitlines() if l.startswith("over its line")]
     assert [l.split()[4].rstrip(";") for l in named] == ["layout", "signoff"]
 
 
-def test_missing_or_garbled_log_fails(tmp_path):
+def test_missing_or_garbled_log_fails(tmp_path, pending):
     with pytest.raises(steps.StepError):
         steps.report(tmp_path / "none.tsv")
     bad = tmp_path / "b.tsv"
     for text in ("", "only two\tfields\n", "x\tten\t1\tok\n", "x\t0.1\t1\tmaybe\n", "x\t0.1\t0\tok\n"):
         bad.write_text(text)
         with pytest.raises(steps.StepError):
-            steps.report(bad, tmp_path / "none.json", tmp_path / "pending")
+            steps.report(bad, tmp_path / "none.json", pending)
 
 
-def test_garbled_signoff_report_fails(tmp_path, capsys):
+def test_missing_pending_list_fails(tmp_path):
+    log = tmp_path / "s.tsv"
+    log.write_text("layout\t2.000\t1\tover\n")
+    with pytest.raises(steps.StepError, match="pending"):
+        steps.report(log, tmp_path / "none.json", tmp_path / "none")
+
+
+def test_garbled_signoff_report_fails(tmp_path, pending, capsys):
     log = tmp_path / "s.tsv"
     log.write_text("signoff\t0.250\t15\tok\n")
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"checks": {"drc": {"seconds": 12.0, "status": "pass"}}}))
-    assert steps.report(log, report, tmp_path / "pending") == 0
+    assert steps.report(log, report, pending) == 0
     assert "drc = 12.0 s (pass)" in capsys.readouterr().out
     for text in ("{garbled", json.dumps({"figures": {}}), json.dumps({"checks": {"drc": {"status": "pass"}}})):
         report.write_text(text)
         with pytest.raises(steps.StepError):
-            steps.report(log, report, tmp_path / "pending")
+            steps.report(log, report, pending)
 
 
 def test_bad_usage():
