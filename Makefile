@@ -9,7 +9,9 @@ PY := $(VENV)/bin/python
 STEP = $(PY) -m hvcol.steps run
 CONFIG := signoff/hvcol.toml
 
-.PHONY: library test unit setup gds lef views extract signoff steps-reset report clean
+TT_LIB := lib/hvcol_tt_3p30V_25C.lib
+
+.PHONY: library test unit setup gds lef views extract characterise refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -27,24 +29,36 @@ steps-reset:
 gds: setup
 	$(STEP) layout 1 -- $(PY) -m hvcol build
 
-lef: setup
-	$(STEP) views 1 -- $(PY) -m hvcol lef
+# Verilog reads the committed tt Liberty, which rebuilt holds equal to a fresh one.
+views: setup
+	$(STEP) views 1 -- sh -c '$(PY) -m hvcol lef && $(PY) -m hvcol.verilog $(TT_LIB)'
 
-views: lef
+lef: views
 
 extract: gds
 	$(STEP) extraction 2 -- signoff extract $(CONFIG)
 
+characterise: extract
+	$(STEP) characterise 12 -- sh -c '$(PY) -m hvcol.characterise && \
+	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner tt --point 0,0 && \
+	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner ss --point 4,0'
+
+# Copy freshly built views over the committed ones, after a change to a cell.
+refresh-views: views characterise
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(PY) -m hvcol.verilog $(TT_LIB) --out verilog
+
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with signoff/pending open.
-signoff: gds lef
+signoff: gds views characterise
 	$(STEP) signoff 15 -- signoff run $(CONFIG)
 
-library: steps-reset setup gds lef extract study-cases signoff report
+library: steps-reset setup gds views extract characterise study-cases signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds lef extract study-cases signoff report
+test: steps-reset setup unit gds views extract characterise study-cases signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report

@@ -1,0 +1,78 @@
+"""Characterisation conventions and index grids."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# thresholds, as shares of VDD
+DELAY = 0.5
+SLEW_LOW = 0.1
+SLEW_HIGH = 0.9
+
+# output settled, as a share of VDD
+SETTLED = 0.002
+
+# Leakage is written to this resolution, in W; a value below its negative fails.
+LEAK_RESOLUTION = 1e-15
+
+# time step: the largest step is the input ramp over this count
+STEPS_PER_RAMP = 40
+
+# Unit of the Liberty tables: ns, pF, pJ, pW.
+TIME = 1e-9
+CAP = 1e-12
+ENERGY = 1e-12
+POWER = 1e-12
+
+HEADER = f"""\
+Conventions of every measurement in this library:
+  Delay: from the input crossing {DELAY:.0%} of VDD to the output crossing {DELAY:.0%} of VDD.
+  Slew: the output's time between {SLEW_LOW:.0%} and {SLEW_HIGH:.0%} of VDD, not derated.
+  Input driver: an ideal source with a straight ramp from rail to rail, lasting the table's
+    input slew over {SLEW_HIGH - SLEW_LOW:.2f}; the other edge follows once the output has settled.
+  Load: an ideal capacitor from the output to ground, the table's output capacitance.
+  Settled: the output within {SETTLED:.1%} of VDD of its rail at the end of each edge's window.
+  Time step: at most the faster of the input ramp and the output slew over {STEPS_PER_RAMP}; a
+    point whose output is faster than its input ramp runs a second time at that step.
+  Pin capacitance: charge drawn from the input source over an edge and its window, over VDD.
+  Internal energy: energy from VDD over the edge's window, less the leakage of the state after
+    the edge over the window, less C_load VDD^2 where the output rises.
+  Leakage: VDD times its current in the DC operating point of each input state, written to
+    {LEAK_RESOLUTION / POWER:g} pW; a cell whose devices are all off reads 0.
+  Netlist: build/extracted/CELL.spice from signoff extract; models: the kit's cornerMOShv.lib."""
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews_ns: tuple[float, ...]
+    loads_pf: tuple[float, ...]
+    settle_kohm: float      # sizes each edge's window; a short window fails its point
+    self_pf: float          # the cell's own output capacitance, for the window only
+    pin_point: tuple[int, int] = (2, 2)   # slew and load index where pin capacitance is read
+
+    def template(self, cell: str) -> str:
+        return f"{cell.lower()}_{len(self.slews_ns)}x{len(self.loads_pf)}"
+
+
+# HVINV_X1 is rated for 0.15 pF; its slowest output edge at ss (about 2 ns) sets the top slew.
+GRIDS = {
+    "HVINV_X1": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+                     loads_pf=(0.002, 0.01, 0.03, 0.07, 0.15),
+                     settle_kohm=10.0, self_pf=0.01),
+}
+
+
+def ramp(slew_s: float) -> float:
+    """Rail-to-rail ramp time of an input whose measured slew is slew_s."""
+    return slew_s / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(slew_s: float, load_f: float, grid: Grid) -> float:
+    """Time allowed to one edge: two ramps and ten output time constants."""
+    return 2 * ramp(slew_s) + 10 * grid.settle_kohm * 1e3 * (load_f + grid.self_pf * CAP) + 0.2e-9
+
+
+def largest_step(*ramps_s: float) -> float:
+    """The largest time step: the fastest edge over STEPS_PER_RAMP."""
+    if not ramps_s or min(ramps_s) <= 0:
+        raise ValueError("a time step needs positive edge times")
+    return min(ramps_s) / STEPS_PER_RAMP
