@@ -17,7 +17,8 @@ Severity is one of three:
 - low: cost or tidiness only.
 
 The runs named are ``make test`` (the unit tests under ``tests/``, then
-``make study-cases`` and ``signoff run signoff/hvcol.toml``).
+``make characterise``, ``make study-cases`` and ``signoff run
+signoff/hvcol.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +117,11 @@ The runs named are ``make test`` (the unit tests under ``tests/``, then
      - high
      - run-count table per cell, time step from the edge rate, ``stop when``,
        warm-started searches, one point per job; budget keeps 10 min free
-     - not built: ``project:budget:characterise``; step minutes are reported
-       by ``make test`` (``tests/test_steps.py``)
+     - ``make characterise`` in ``make test``: HVINV_X1 and HVTIE_X1 at tt
+       and ss in 6.2 s on 2 cores, and the step check against a step 4x
+       finer at two points; the run-count table and the projection of all
+       13 logic cells (10.65 min against the 12-min line) in
+       ``doc/characterise.md``; ``tests/test_characterise.py``
    * - B2
      - adding sf and fs for the speed-select study forces Liberty, logic and
        arcs at those corners for every cell

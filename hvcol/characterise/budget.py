@@ -121,7 +121,8 @@ def report(corner: Corner, workers: int, folder: Path) -> str:
     total = sum(r[3] for r in rows)
     out = ["HVINV_X1, measured:",
            "",
-           "| arcs | points | runs per point | corners | runs | seconds per run | seconds |",
+           "| arcs | points per corner | runs per point | corners | runs | seconds per run "
+           "| seconds, summed over runs |",
            "|---|---|---|---|---|---|---|",
            f"| 2 (rise and fall, one run) | {m['points'] // m['corners']} | "
            f"{m['runs_per_point']:.2f} | {m['corners']} | {m['runs']} | {m['per_run']:.3f} | "

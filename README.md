@@ -9,9 +9,11 @@ the NMOS and an ntap1 ring round the PMOS, on its own site `HVColSite`
 
 The layouts are gdstk polygons computed from one rule table, `hvcol/rules.py`
 (`doc/rules.md`). Each cell has a hand-written CDL netlist in `cdl/` and a
-generated LEF abstract in `lef/`. Liberty and Verilog from the project's own
-ngspice runs come next; `signoff/pending` lists them with everything else that
-is not built yet.
+generated LEF abstract in `lef/`. The Liberty files in `lib/` come from the
+project's own ngspice runs on the extracted cells at the corners tt and ss,
+and the Verilog models in `verilog/` from the tt Liberty
+(`doc/characterise.md`). `signoff/pending` lists everything that is not
+built yet.
 
 ## Cells
 
@@ -29,12 +31,14 @@ The areas are signoff's `CELL.area_um2` figures, as the figures line of
 
 ## Use
 
-    make library     # build every cell's GDS and LEF, extract, run signoff
+    make library     # build every cell's GDS and views, extract, characterise, run signoff
     make test        # the unit tests, then the same as make library
 
 Both work on a fresh clone: they make `.venv` with the pinned Python packages
-of `pyproject.toml`. To run one step, use `make gds`, `make lef`,
-`make extract`, `make signoff` or `make report`.
+of `pyproject.toml`. To run one step, use `make gds`, `make views`,
+`make extract`, `make characterise`, `make signoff` or `make report`.
+After you change a cell, `make refresh-views` copies the fresh LEF, Liberty
+and Verilog over the committed ones.
 `python -m hvcol build [CELL...]` writes `build/gds/CELL.gds`.
 
 Each step prints its minutes beside its line in the CI budget (architecture
@@ -59,7 +63,8 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
 - `signoff`
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (KLayout DRC deck, ngspice models)
-- KLayout, Magic, Netgen and ngspice, which `signoff` uses
+- KLayout, Magic, Netgen and ngspice, which `signoff` uses; ngspice also runs
+  the characterisation
 - GNU make and Python 3.11 or newer
 
 `.ci/run` installs the Debian packages it uses, runs `make test` and prints
@@ -67,10 +72,13 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
 ## Repository
 
-    hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py, steps.py
+    hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
+                  characterise/ (Liberty), verilog.py, steps.py
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
+    lib/          generated Liberty (python -m hvcol.characterise), one per corner
+    verilog/      generated Verilog models (python -m hvcol.verilog), one per cell
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
-    doc/          template.md and rules.md (generated), design_review.rst, plan.md
+    doc/          template.md and rules.md (generated), characterise.md, design_review.rst, plan.md
     benches/      SPICE benches; studies/ holds the plan-review probes (make study-cases)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)

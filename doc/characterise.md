@@ -1,0 +1,181 @@
+# Characterisation
+
+The characteriser turns each cell's extracted netlist into Liberty timing,
+power and capacitance at the two locked corners, tt (3.3 V, 25 C) and ss
+(3.0 V, 125 C, worst-case models). It simulates
+`build/extracted/CELL.spice`, the very netlist that `signoff extract
+signoff/hvcol.toml CELL` writes and that signoff's `arcs` check simulates
+again. It never reads the CDL. The Verilog models are then written from the
+tt Liberty.
+
+| file | written by | holds |
+|---|---|---|
+| `lib/hvcol_tt_3p30V_25C.lib` | `python -m hvcol.characterise` | every cell at tt |
+| `lib/hvcol_ss_3p00V_125C.lib` | `python -m hvcol.characterise` | every cell at ss |
+| `verilog/CELL.v` | `python -m hvcol.verilog lib/hvcol_tt_3p30V_25C.lib` | one behavioural model per cell |
+
+## Running it
+
+`make characterise` extracts the cells, runs every job and writes
+`build/lib/`. It then runs the step check below at two points. `make test`
+and `make library` include it, and signoff's `rebuilt` check holds the
+committed `lib/` and `verilog/` equal to the fresh ones (Liberty figures
+within 1 % or 0.5 ps).
+
+After you change a cell, run `make refresh-views`. It copies the fresh LEF and
+Liberty over the committed files and writes `verilog/` from the new tt
+Liberty. Commit all three.
+
+To work on one cell or corner:
+
+    .venv/bin/python -m hvcol.characterise HVINV_X1 --corner ss
+
+Each job is one ngspice process in batch with one thread, with the kit's
+`.spiceinit` and `cornerMOShv.lib`. The jobs share out over as many workers as
+the process may use (`nproc`), and each worker has its own run folder,
+`build/characterise/workerN/`, where its last deck, log and waveform stay.
+The leakage jobs of a corner run first, because the arc jobs subtract
+leakage from their energy. Every table point is one job. Its deck drives the
+input up and, once the output has settled, down again, so one run gives both
+edges. `build/characterise/runs.tsv` records the runs and seconds of each
+job.
+
+## Conventions
+
+The header of each Liberty file states them, and every measurement follows
+them:
+
+| quantity | definition |
+|---|---|
+| delay | input at 50 % of VDD to output at 50 % of VDD |
+| slew | output between 10 % and 90 % of VDD, not derated |
+| input driver | ideal source, straight ramp from rail to rail over slew / 0.8 |
+| load | ideal capacitor from the output to ground |
+| pin capacitance | charge drawn from the input source over one edge, over VDD |
+| internal energy | energy from VDD over the edge's window, less leakage and less C_load VDD^2 where the output rises |
+| leakage | VDD times its current at the DC operating point of each input state, written to 0.001 pW |
+
+The driver is a straight ramp because signoff's `[models] waveform` is not
+set. If it is ever set, the characteriser stops with an error rather than
+measure with another edge than signoff.
+
+Each edge has a window of two input ramps plus ten output time constants,
+sized from a pessimistic output resistance that the cell's grid states. At
+the end of the window the output must lie within 0.2 % of VDD of its rail.
+A window too short therefore fails its point; it never shortens a figure.
+
+### Index grids
+
+| cell | input slew (ns) | load (pF) | settle resistance (kohm) |
+|---|---|---|---|
+| HVINV_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.01, 0.03, 0.07, 0.15 | 10 |
+
+HVINV_X1 is rated for 0.15 pF. Its slowest output edge, about 2 ns at ss,
+sets the top of the slew index. Pin capacitance is read at the middle point
+of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
+HI = 1 and LO = 0 and its leakage. HVTAP_X1 and the fillers carry area only,
+with `dont_use`.
+
+### Time step
+
+The largest time step is the faster edge, input ramp or output slew, over
+40. A point first runs at the input ramp's step. Where its output edge
+turns out faster than the ramp, it runs again at the output's step. About
+two thirds of HVINV_X1's points run twice.
+
+The step check runs one point at this step and at a step four times finer,
+and fails when any delay or slew moves by more than 1 %. `make
+characterise` runs it at tt on the fastest point (slew 0.05 ns, load
+0.002 pF) and at ss on the point whose output is much faster than its input
+(slew 2.5 ns, load 0.002 pF). Run on all 25 points of HVINV_X1
+(`--step-check HVINV_X1 --point all`), the largest change was 0.322 % at tt
+and 0.104 % at ss. A step from the input ramp alone moved the ss slew at
+2.5 ns and 0.002 pF by 4.2 %, which is why the second run exists.
+
+## Failures
+
+Nothing is guessed or defaulted. The run stops, names the cell, corner, arc
+and point, and exits 1 when:
+
+- ngspice is missing, exits non-zero, prints an error or a time-step
+  failure, or runs past 600 s;
+- the waveform file is missing, garbled or ends early;
+- a crossing is missing, or the output has not settled at the end of its
+  window;
+- a leakage or pin capacitance comes out of the wrong sign.
+
+For example, a garbled waveform stops the run with
+`HVINV_X1 tt arc A->Y point (1,2) slew 0.15 ns load 0.03 pF: ...`.
+
+## Verilog
+
+Each model has the Liberty function as a continuous assignment and one
+`specify` path per arc. The path's rise and fall delays are `cell_rise` and
+`cell_fall` of the tt Liberty at an input slew of 0.15 ns and a load of
+0.01 pF, read between grid points where needed. For HVINV_X1 that is
+`(A => Y) = (0.101, 0.079)`. The supplies are not ports of the models.
+
+## HVINV_X1 at a glance
+
+From `lib/hvcol_tt_3p30V_25C.lib` and `lib/hvcol_ss_3p00V_125C.lib` as
+`make characterise` wrote them, at an input slew of 0.15 ns and a load of
+0.01 pF:
+
+| figure | tt | ss |
+|---|---|---|
+| delay, Y rising (ps) | 101 | 134 |
+| delay, Y falling (ps) | 79 | 106 |
+| slew, Y rising (ps) | 125 | 183 |
+| slew, Y falling (ps) | 98 | 126 |
+| pin capacitance A (fF) | 6.89 | 6.64 |
+| leakage, mean of A = 0 and A = 1 (pW) | 0.553 | 66.6 |
+
+`signoff run signoff/hvcol.toml` re-simulates one grid point of each table
+per corner, and each delay and slew lay within 1 % of ngspice there.
+
+## Budget
+
+Design review B1 found that characterisation could outgrow its 12-minute line
+on two cores. Here is where it stands. The figures come from `taskset -c 0,1
+.venv/bin/python -m hvcol.characterise` followed by `--budget --workers 2`,
+both held to two cores of an eight-core development machine.
+
+HVINV_X1, both corners:
+
+| arcs | points per corner | runs per point | corners | runs | seconds per run | seconds, summed over runs |
+|---|---|---|---|---|---|---|
+| 2 (rise and fall, one run) | 25 | 1.64 | 2 | 84 | 0.118 | 10.0 |
+
+The runs include one leakage run per corner. There are no searches yet. The
+whole characterise step took 6.2 s of wall time on two cores, both corners
+and both cells.
+
+The projection counts the runs of each of the 13 logic cells of the
+architecture. A delay table is 5 x 5 points with 1.64 runs per point, as
+measured. A constraint table is 3 x 3 points with a bisection of 12 steps,
+and a pulse width is one search. Seconds per run grow linearly with the
+transistor count, between HVINV_X1's 0.118 s and the 0.50 s that one run
+of a chain of 20 HVINV_X1 (40 transistors) took.
+
+| cell | transistors | runs | seconds per run | minutes |
+|---|---|---|---|---|
+| HVINV_X1 | 2 | 84 | 0.118 | 0.08 |
+| HVINVHT_X1 | 2 | 84 | 0.118 | 0.08 |
+| HVINVLT_X1 | 2 | 84 | 0.118 | 0.08 |
+| HVINV_X4 | 2 | 84 | 0.118 | 0.08 |
+| HVBUF_X2 | 4 | 84 | 0.138 | 0.10 |
+| HVTBUF_X4 | 10 | 248 | 0.198 | 0.41 |
+| HVTBUF_X8 | 10 | 248 | 0.198 | 0.41 |
+| HVCOLDRV_X4 | 30 | 248 | 0.398 | 0.82 |
+| HVCOLDRV_X8 | 30 | 248 | 0.398 | 0.82 |
+| HVSSDRV_X4 | 20 | 166 | 0.298 | 0.41 |
+| HVSSDRVM_X4 | 20 | 166 | 0.298 | 0.41 |
+| HVHITLAT_X1 | 24 | 1674 | 0.338 | 4.72 |
+| HVTCNT_X1 | 30 | 670 | 0.398 | 2.22 |
+| all 13 | | 4088 | | 10.65 |
+
+That is 10.65 minutes against the 12-minute line. The transistor counts are
+the plan's estimates, and the windows of the drivers' 2 pF loads and of the
+constraint searches are taken as long as the inverter's. The hit latch takes
+44 % of the total, most of it in its setup, hold, recovery and removal
+searches, so warm-started searches come with the latch.
