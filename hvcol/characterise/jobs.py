@@ -186,7 +186,7 @@ def run_arc(job: Job, folder: Path, finer: float = 1) -> dict:
     runs = 1
 
     # run again where the output edge is faster than the input ramp
-    fastest = min(e["slew"] for e in edges.values() if isinstance(e, dict))
+    fastest = min(edges[e]["slew"] for e in ("rise", "fall"))
     needed = C.largest_step(ramp, fastest) / finer
     if needed < step * (1 - 1e-9):
         edges = simulate_arc(job, folder, needed)
