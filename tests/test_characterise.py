@@ -93,6 +93,11 @@ def test_step_is_the_least_of_the_edges():
             C.largest_step(*bad)
 
 
+def test_pin_point_outside_the_grid_fails():
+    with pytest.raises(ValueError, match="outside"):
+        C.Grid((0.1, 0.2), (0.01, 0.02), 10.0, 0.01, pin_point=(2, 0))
+
+
 def test_ramp_spans_rail_to_rail():
     assert C.ramp(0.8e-9) == pytest.approx(1e-9)
 

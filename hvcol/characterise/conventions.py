@@ -49,6 +49,11 @@ class Grid:
     self_pf: float          # the cell's own output capacitance, for the window only
     pin_point: tuple[int, int] = (2, 2)   # slew and load index where pin capacitance is read
 
+    def __post_init__(self):
+        i, j = self.pin_point
+        if not (0 <= i < len(self.slews_ns) and 0 <= j < len(self.loads_pf)):
+            raise ValueError(f"pin capacitance point {self.pin_point} lies outside the grid")
+
     def template(self, cell: str) -> str:
         return f"{cell.lower()}_{len(self.slews_ns)}x{len(self.loads_pf)}"
 

@@ -221,7 +221,9 @@ def simulate_arc(job: Job, folder: Path, step: float) -> dict:
 
         # energy and input charge
         after = {arc.pin: 1 if in_sense == "rise" else 0}
-        leak = job.leakage[state_name(after)]
+        leak = job.leakage.get(state_name(after))
+        if leak is None:
+            raise CharacteriseError(f"no leakage of state {state_name(after)}")
         energy = -vdd * measure.integral(t, idd, start, end) - leak * tm["window"]
         if out_rises:
             energy -= tm["load"] * vdd * vdd
@@ -240,6 +242,6 @@ def execute(job: Job, folder: Path) -> tuple[Job, object, float]:
     try:
         spice.prepare(folder)
         result = run_leakage(job, folder) if job.kind == "leakage" else run_arc(job, folder)
-    except (spice.SpiceError, measure.MeasureError, CharacteriseError, KeyError, OSError) as e:
+    except (spice.SpiceError, measure.MeasureError, CharacteriseError, OSError) as e:
         raise CharacteriseError(f"{job.title()}: {e}") from None
     return job, result, time.perf_counter() - began
