@@ -11,7 +11,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds lef views extract characterise refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -35,6 +35,10 @@ views: setup
 
 lef: views
 
+# One run of the kit's run_drc.py on every kit entry of the rule table.
+ruletest: setup
+	$(STEP) ruletest 3 -- $(PY) -m hvcol.ruletest
+
 extract: gds
 	$(STEP) extraction 2 -- signoff extract $(CONFIG)
 
@@ -53,12 +57,12 @@ refresh-views: views characterise
 signoff: gds views characterise
 	$(STEP) signoff 15 -- signoff run $(CONFIG)
 
-library: steps-reset setup gds views extract characterise study-cases signoff report
+library: steps-reset setup gds ruletest views extract characterise study-cases signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds views extract characterise study-cases signoff report
+test: steps-reset setup unit gds ruletest views extract characterise study-cases signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report

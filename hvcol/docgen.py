@@ -16,6 +16,15 @@ def um(n: int) -> str:
 
 
 def rules_md() -> str:
+    """The rule table, then the acceptance section as committed (hvcol/ruletest.py writes it)."""
+    from .ruletest import committed_section
+
+    section = committed_section(Path(__file__).resolve().parents[1] / "doc" / "rules.md")
+    head = rules_head()
+    return head.rstrip("\n") + "\n\n" + section if section else head
+
+
+def rules_head() -> str:
     rows = ["| name | kit rule | kind | layers | value | note |", "|---|---|---|---|---|---|"]
     for r in rules.TABLE:
         kit = r.kit_rule or rules.HR_NAMES.get(r.name, "team")

@@ -107,6 +107,10 @@ TABLE: tuple[Rule, ...] = (
     # latch-up; our rings are the ties
     R("lu_nact_ptap", "LU.b", "max", "Activ pSD", 20.0, "Max. space from N+Activ in PWell to a pSD-PWell tie"),
     R("lu_pact_ntap", "LU.a", "max", "Activ pSD NWell", 20.0, "Max. space from P+Activ in NWell to an NWell tie"),
+    R("lu_butted_ntap", "LU.c", "max", "Activ Cont NWell pSD", 6.0,
+      "Max. extension of a butted NWell tie beyond Cont; no cell butts a tie"),
+    R("lu_butted_ptap", "LU.c1", "max", "Activ Cont pSD", 6.0,
+      "Max. extension of a butted substrate tie beyond Cont; no cell butts a tie"),
     R("lu_ntap_ext", "LU.d", "max", "Activ Cont NWell", 6.0, "Max. extension of NWell tie Activ beyond Cont"),
     R("lu_ptap_ext", "LU.d1", "max", "Activ Cont pSD", 6.0, "Max. extension of substrate tie Activ beyond Cont"),
     # hardening rules

@@ -71,6 +71,8 @@ The HR rows are the hardening rules that the project's own checks enforce. The `
 | m2_s_wide | M2.e | space | Metal2 | 0.24 um | Min. Metal2 space where one line is wider than 0.39 um over a run above 1.0 um |
 | lu_nact_ptap | LU.b | max | Activ pSD | 20 um | Max. space from N+Activ in PWell to a pSD-PWell tie |
 | lu_pact_ntap | LU.a | max | Activ pSD NWell | 20 um | Max. space from P+Activ in NWell to an NWell tie |
+| lu_butted_ntap | LU.c | max | Activ Cont NWell pSD | 6 um | Max. extension of a butted NWell tie beyond Cont; no cell butts a tie |
+| lu_butted_ptap | LU.c1 | max | Activ Cont pSD | 6 um | Max. extension of a butted substrate tie beyond Cont; no cell butts a tie |
 | lu_ntap_ext | LU.d | max | Activ Cont NWell | 6 um | Max. extension of NWell tie Activ beyond Cont |
 | lu_ptap_ext | LU.d1 | max | Activ Cont pSD | 6 um | Max. extension of substrate tie Activ beyond Cont |
 | hr_ring | HR.RING | width | Activ pSD Cont NWell | 0.48 um | HR.RING: closed ptap1 ring round every NMOS, closed ntap1 ring round every PMOS; ring width |
@@ -83,3 +85,92 @@ The HR rows are the hardening rules that the project's own checks enforce. The `
 | t_wn_max | team | length | Activ | 2 um | T.WN: tallest NMOS finger width |
 | t_wp_max | team | length | Activ | 3 um | T.WP: tallest PMOS finger width |
 | t_l | team | length | GatPoly | 0.45 um | T.L: channel length of sg13_hv_nmos and sg13_hv_pmos |
+
+<!-- acceptance: written by python -m hvcol.ruletest --write-doc; do not edit -->
+
+## Acceptance against the kit deck
+
+`make ruletest` draws, for each of the 65 kit entries, one structure at the value and one a grid step (0.005 um) past it, two for an exact size, each in its own window of one GDS (132 windows). An area entry is stepped in one dimension. One run of the kit's `run_drc.py` with the full deck and `--no_density` checks them all. A window at the value must stay clean, and a window past it must hold markers of its own kit rule and of no other. The latch-up windows lie more than 20 um from every other tie, and every other window carries its own ptap1 and ntap1.
+
+Where the kit deck judges a case otherwise, the case stays in as a listed miss with its row `project:ruletest:RULE` in `signoff/pending`, and `make ruletest` fails if a row and a miss do not match. HR.RING holds the ring contacts of every cell within 6.00 um of each other, which stands in for the latch-up misses.
+
+| kit rule | case | reason |
+|---|---|---|
+| Cnt.a | over | kit deck: a square Cont over 0.16 um is also a ContBar, held to CntB.a and CntB.a1 |
+| Cnt.b1 | under | kit deck: contacts are merged by 2 x 0.095 um, so an array is flagged only from 0.19 um down |
+| M1.c | under | kit deck: a Cont not inside Metal1 also trips Cnt.h and M1.c1 |
+| V1.c | under | kit deck: V1.c1 repeats the V1.c test |
+| LU.c | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
+| LU.c1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
+| LU.d | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
+| LU.d1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
+
+The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run_drc.py`, and `make ruletest` fails when it differs from a fresh run.
+
+| entry | kit rule | value | at the value | one grid step past |
+|---|---|---|---|---|
+| act_w | Act.a | 0.15 um | clean | under: flagged, markers Act.a x1 |
+| act_s | Act.b | 0.21 um | clean | under: flagged, markers Act.b x1 |
+| act_sd_ext | Act.c | 0.23 um | clean | under: flagged, markers Act.c x2 |
+| act_area | Act.d | 0.122 um2 | clean | under: flagged, markers Act.d x1 |
+| act_hole | Act.e | 0.15 um2 | clean | under: flagged, markers Act.e x1 |
+| nw_w | NW.a | 0.62 um | clean | under: flagged, markers NW.a x1 |
+| nw_s | NW.b | 0.62 um | clean | under: flagged, markers NW.b x1 |
+| nw_enc_pact | NW.c1 | 0.62 um | clean | under: flagged, markers NW.c1 x1 |
+| nw_s_nact | NW.d1 | 0.62 um | clean | under: flagged, markers NW.d1 x1 |
+| nw_enc_ntap | NW.e1 | 0.62 um | clean | under: flagged, markers NW.e1 x1 |
+| nw_s_ptap | NW.f1 | 0.62 um | clean | under: flagged, markers NW.f1 x1 |
+| tgo_ext_act | TGO.a | 0.27 um | clean | under: flagged, markers TGO.a x1 |
+| tgo_s_act | TGO.b | 0.27 um | clean | under: flagged, markers TGO.b x1 |
+| tgo_ext_gate | TGO.c | 0.34 um | clean | under: flagged, markers TGO.c x1 |
+| tgo_s_gate | TGO.d | 0.34 um | clean | under: flagged, markers TGO.d x1 |
+| tgo_s | TGO.e | 0.86 um | clean | under: flagged, markers TGO.e x1 |
+| tgo_w | TGO.f | 0.86 um | clean | under: flagged, markers TGO.f x1 |
+| gat_l_n | Gat.a3 | 0.45 um | clean | under: flagged, markers Gat.a3 x1 |
+| gat_l_p | Gat.a4 | 0.4 um | clean | under: flagged, markers Gat.a4 x1 |
+| gat_s | Gat.b | 0.18 um | clean | under: flagged, markers Gat.b x1 |
+| gat_s_hv | Gat.b1 | 0.25 um | clean | under: flagged, markers Gat.b1 x1 |
+| gat_endcap | Gat.c | 0.18 um | clean | under: flagged, markers Gat.c x2 |
+| gat_s_act | Gat.d | 0.07 um | clean | under: flagged, markers Gat.d x1 |
+| gat_area | Gat.e | 0.09 um2 | clean | under: flagged, markers Gat.e x1 |
+| psd_w | pSD.a | 0.31 um | clean | under: flagged, markers pSD.a x1 |
+| psd_s | pSD.b | 0.31 um | clean | under: flagged, markers pSD.b x1 |
+| psd_enc_pact | pSD.c | 0.18 um | clean | under: flagged, markers pSD.c x4 |
+| psd_enc_ptap | pSD.c1 | 0.03 um | clean | under: flagged, markers pSD.c1 x4 |
+| psd_s_nact | pSD.d | 0.18 um | clean | under: flagged, markers pSD.d x1 |
+| psd_s_ntap | pSD.d1 | 0.03 um | clean | under: flagged, markers pSD.d1 x1 |
+| psd_enc_pgate | pSD.i1 | 0.4 um | clean | under: flagged, markers pSD.i1 x2 |
+| psd_s_ngate | pSD.j1 | 0.4 um | clean | under: flagged, markers pSD.j1 x1 |
+| psd_area | pSD.k | 0.25 um2 | clean | under: flagged, markers pSD.k x1 |
+| psd_hole | pSD.l | 0.25 um2 | clean | under: flagged, markers pSD.l x1 |
+| cnt_w | Cnt.a | 0.16 um | clean | under: flagged, markers Cnt.a x1<br>over: listed miss, markers Cnt.a x1, CntB.a x1, CntB.a1 x1 |
+| cnt_s | Cnt.b | 0.18 um | clean | under: flagged, markers Cnt.b x1 |
+| cnt_s_array | Cnt.b1 | 0.2 um | clean | under: listed miss, markers none |
+| cnt_enc_act | Cnt.c | 0.07 um | clean | under: flagged, markers Cnt.c x1 |
+| cnt_enc_gat | Cnt.d | 0.07 um | clean | under: flagged, markers Cnt.d x1 |
+| cnt_gat_s_act | Cnt.e | 0.14 um | clean | under: flagged, markers Cnt.e x1 |
+| cnt_act_s_gat | Cnt.f | 0.11 um | clean | under: flagged, markers Cnt.f x1 |
+| cnt_nsd_s_psd | Cnt.g1 | 0.09 um | clean | under: flagged, markers Cnt.g1 x1 |
+| cnt_psd_ovl | Cnt.g2 | 0.09 um | clean | under: flagged, markers Cnt.g2 x1 |
+| m1_w | M1.a | 0.16 um | clean | under: flagged, markers M1.a x1 |
+| m1_s | M1.b | 0.18 um | clean | under: flagged, markers M1.b x1 |
+| m1_enc_cnt | M1.c | 0 um | clean | under: listed miss, markers Cnt.h x1, M1.c x1, M1.c1 x1 |
+| m1_endcap_cnt | M1.c1 | 0.05 um | clean | under: flagged, markers M1.c1 x1 |
+| m1_area | M1.d | 0.09 um2 | clean | under: flagged, markers M1.d x1 |
+| m1_s_wide | M1.e | 0.22 um | clean | under: flagged, markers M1.e x1 |
+| v1_w | V1.a | 0.19 um | clean | under: flagged, markers V1.a x2<br>over: flagged, markers V1.a x2 |
+| v1_s | V1.b | 0.22 um | clean | under: flagged, markers V1.b x1 |
+| v1_enc_m1 | V1.c | 0.01 um | clean | under: listed miss, markers V1.c x1, V1.c1 x1 |
+| v1_endcap_m1 | V1.c1 | 0.05 um | clean | under: flagged, markers V1.c1 x1 |
+| m2_w | M2.a | 0.2 um | clean | under: flagged, markers M2.a x1 |
+| m2_s | M2.b | 0.21 um | clean | under: flagged, markers M2.b x1 |
+| m2_enc_v1 | M2.c | 0.005 um | clean | under: flagged, markers M2.c x1 |
+| m2_endcap_v1 | M2.c1 | 0.05 um | clean | under: flagged, markers M2.c1 x1 |
+| m2_area | M2.d | 0.144 um2 | clean | under: flagged, markers M2.d x1 |
+| m2_s_wide | M2.e | 0.24 um | clean | under: flagged, markers M2.e x1 |
+| lu_nact_ptap | LU.b | 20 um | clean | over: flagged, markers LU.b x1 |
+| lu_pact_ntap | LU.a | 20 um | clean | over: flagged, markers LU.a x1 |
+| lu_butted_ntap | LU.c | 6 um | clean | over: listed miss, markers none |
+| lu_butted_ptap | LU.c1 | 6 um | clean | over: listed miss, markers none |
+| lu_ntap_ext | LU.d | 6 um | clean | over: listed miss, markers none |
+| lu_ptap_ext | LU.d1 | 6 um | clean | over: listed miss, markers none |
