@@ -26,8 +26,9 @@ setup: $(VENV)/.installed
 steps-reset:
 	@rm -f build/steps.tsv
 
+# Every built cell goes through HR.RING, HR.NP and HR.CNT before signoff sees it.
 gds: setup
-	$(STEP) layout 1 -- $(PY) -m hvcol build
+	$(STEP) layout 1 -- sh -c '$(PY) -m hvcol build && $(PY) -m hvcol.harden build/gds/*.gds'
 
 # Verilog reads the committed tt Liberty, which rebuilt holds equal to a fresh one.
 views: setup
@@ -54,8 +55,9 @@ refresh-views: views characterise
 	$(PY) -m hvcol.verilog $(TT_LIB) --out verilog
 
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with signoff/pending open.
+# A fault's build and command call `python`: put the venv's first.
 signoff: gds views characterise
-	$(STEP) signoff 15 -- signoff run $(CONFIG)
+	$(STEP) signoff 15 -- env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 library: steps-reset setup gds ruletest views extract characterise study-cases signoff report
 

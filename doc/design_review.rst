@@ -108,9 +108,16 @@ signoff/hvcol.toml``).
      - table keeps 6.00 and 20.00 um; LU.c, LU.c1, LU.d and LU.d1 past cases
        stay as listed kit-deck misses, our ring check holds 6.00 um; LU
        windows more than 20 um apart
-     - not built: ``project:ruletest:R7``, ``project:ruletest:LU.c``,
-       ``project:ruletest:LU.c1``, ``project:ruletest:LU.d``,
-       ``project:ruletest:LU.d1``
+     - ``make ruletest`` (``hvcol/ruletest.py``): one run of the kit's
+       ``run_drc.py`` over 132 windows, of which 65 at the value are clean
+       and 59 past it carry exactly their own rule. The LU windows lie more
+       than 20 um from every other tie, which
+       ``tests/test_ruletest.py`` checks on the drawn windows. The LU.c, LU.c1,
+       LU.d and LU.d1 cases past the value are listed misses
+       (``project:ruletest:LU.*``), and so are four cases where the deck
+       adds or drops a marker (Cnt.a, Cnt.b1, M1.c, V1.c). The table is in
+       ``doc/rules.md``. HR.RING (``python -m hvcol.harden``) holds ring
+       contacts within 6.00 um on every built cell in ``make gds``
    * - B1
      - about 3,400 ngspice runs for tt and ss take about 95 min on 2 workers,
        against a budget that summed to the whole CI limit
@@ -136,9 +143,11 @@ signoff/hvcol.toml``).
      - high
      - each fault's build remakes only the patched cell's layout, and its
        ``fails`` names one item
-     - not built: ``project:fault:no_delay_element``,
-       ``project:fault:swapped_skew``, ``project:fault:swapped_en_a``,
-       ``project:fault:opened_ring``, ``project:budget:faults``
+     - the opened_ring fault rebuilds HVINV_X1 alone and names the HR.RING
+       command. signoff's faults group caught it in 2 s of the 5-minute
+       line, which ``make report`` prints. Not built:
+       ``project:fault:no_delay_element``, ``project:fault:swapped_skew``,
+       ``project:fault:swapped_en_a``
    * - B4
      - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
        block placement to a full budget
@@ -152,8 +161,9 @@ signoff/hvcol.toml``).
      - cases are rectangle lists drawn into a temporary GDS at test time; a
        unit test fails on any tracked built file
      - ``tests/test_repo.py::test_no_built_layout_or_waveform_is_tracked``,
-       passing in ``make test``; the HR cases wait for
-       ``project:check:HR.RING``
+       passing in ``make test``. The 18 HR cases in ``tests/cases/harden/``
+       are JSON rectangle lists that ``tests/test_harden.py`` draws into a
+       temporary GDS, and every one ends as stated
    * - P1
      - the tap step only cuts rows, so HVTAP_X1 is never placed; the flow can
        leave HVFILL_X2 out; routed fails

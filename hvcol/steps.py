@@ -11,6 +11,7 @@ LOG = Path("build/steps.tsv")
 REPORT = Path("build/signoff/hvcol/report.json")
 PENDING = Path("signoff/pending")
 STATUSES = ("ok", "over", "failed")
+GROUP_LINES = {"faults": 5.0}        # signoff groups with their own budget line, minutes
 USAGE = "usage: python -m hvcol.steps run NAME LINE_MIN -- COMMAND ... | report"
 
 
@@ -84,13 +85,26 @@ def read_log(log: Path) -> list[tuple[str, float, float, str]]:
     return rows
 
 
-def signoff_groups(report: Path) -> list[str]:
-    """Seconds per signoff group, from report.json; none when signoff has not run."""
+def signoff_groups(report: Path) -> tuple[list[str], list[str]]:
+    """Seconds per signoff group from report.json, and the groups over their own line.
+
+    None when signoff has not run.
+    """
     if not report.exists():
-        return []
+        return [], []
     try:
         checks = json.loads(report.read_text())["checks"]
-        return [f"  {name} = {float(c['seconds']):.1f} s ({c['status']})" for name, c in checks.items()]
+        lines, over = [], []
+        for name, c in checks.items():
+            seconds = float(c["seconds"])
+            text = f"  {name} = {seconds:.1f} s ({c['status']})"
+            if name in GROUP_LINES:
+                text += f", line {GROUP_LINES[name]:g} min"
+                if seconds / 60 > GROUP_LINES[name]:
+                    text += " over"
+                    over.append(name)
+            lines.append(text)
+        return lines, over
     except (ValueError, KeyError, TypeError, AttributeError) as e:
         raise StepError(f"{report}: unreadable checks ({e})") from None
 
@@ -112,14 +126,14 @@ def report(log: Path = LOG, signoff_report: Path = REPORT, pending: Path = PENDI
         print(f"| {name} | {minutes:.3f} | {line:g} | {status} |")
 
     # print signoff's groups
-    groups = signoff_groups(signoff_report)
+    groups, groups_over = signoff_groups(signoff_report)
     if groups:
         print("\nsignoff run groups (seconds, from report.json):")
         print("\n".join(groups))
 
     # name the steps over their line
     keys = pending_keys(pending)
-    over = [name for name, _, _, status in rows if status == "over"]
+    over = [name for name, _, _, status in rows if status == "over"] + groups_over
     for name in over:
         row = budget_row(name)
         held = "signoff/pending holds it" if row in keys else "signoff/pending must hold it"

@@ -96,6 +96,21 @@ def test_garbled_signoff_report_fails(tmp_path, pending, capsys):
             steps.report(log, report, pending)
 
 
+def test_signoff_group_over_its_line(tmp_path, pending, capsys):
+    log = tmp_path / "s.tsv"
+    log.write_text("signoff\t6.000\t15\tok\n")
+    report = tmp_path / "report.json"
+
+    # just within, then just over the five-minute faults line
+    report.write_text(json.dumps({"checks": {"faults": {"seconds": 300.0, "status": "pass"}}}))
+    assert steps.report(log, report, pending) == 0
+    out = capsys.readouterr().out
+    assert "faults = 300.0 s (pass), line 5 min" in out and "every step within its line" in out
+    report.write_text(json.dumps({"checks": {"faults": {"seconds": 300.1, "status": "pass"}}}))
+    assert steps.report(log, report, pending) == 0
+    assert "over its line: step faults; row project:budget:faults" in capsys.readouterr().out
+
+
 def test_bad_usage():
     assert steps.main(["run", "x"]) == 2
     assert steps.main(["run", "x", "1", "--"]) == 2

@@ -35,8 +35,9 @@ The areas are signoff's `CELL.area_um2` figures, as the figures line of
     make test        # the unit tests, then the same as make library
 
 Both work on a fresh clone: they make `.venv` with the pinned Python packages
-of `pyproject.toml`. To run one step, use `make gds`, `make views`,
-`make extract`, `make characterise`, `make signoff` or `make report`.
+of `pyproject.toml`. To run one step, use `make gds`, `make ruletest`,
+`make views`, `make extract`, `make characterise`, `make signoff` or
+`make report`.
 After you change a cell, `make refresh-views` copies the fresh LEF, Liberty
 and Verilog over the committed ones.
 `python -m hvcol build [CELL...]` writes `build/gds/CELL.gds`.
@@ -46,6 +47,27 @@ section 14), and `make report` prints the table of all steps with signoff's
 seconds per check. A step over its line is marked "over" and does not fail;
 the report then names the `project:budget:` row that `signoff/pending` must
 hold. Only a failed command fails a step.
+
+## Own checks
+
+`make gds` runs the hardening checks on every built cell, and a cell that
+breaks one stops the build:
+
+| rule | what it holds |
+|---|---|
+| HR.RING | every NMOS gate inside a closed, contacted ptap1 ring on VSS, every PMOS gate inside a closed ntap1 ring on VDD, ring contacts at most 6.00 um apart along the ring |
+| HR.NP | NMOS device Activ at least 2.5 um from PMOS device Activ |
+| HR.CNT | every Activ region and GatPoly shape of a storage node on at least two Cont |
+
+Run them on any GDS with `python -m hvcol.harden [--rule HR.RING] FILE.gds`.
+Each line names the cell, the rule and the place in um, and the exit code is
+1 for a violation and 2 for a check that could not run.
+
+`make ruletest` holds the rule table to the kit's own deck. It draws each kit
+entry at its value and a grid step past it, runs the kit's `run_drc.py` once
+on all of them, and fails unless every case ends as the acceptance table in
+`doc/rules.md` says. Cases the kit deck judges otherwise are listed misses in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -73,7 +95,7 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 ## Repository
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
-                  characterise/ (Liberty), verilog.py, steps.py
+                  harden/ (HR checks), ruletest.py, characterise/ (Liberty), verilog.py, steps.py
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner
