@@ -109,7 +109,8 @@ signoff/hvcol.toml``).
        stay as listed kit-deck misses, our ring check holds 6.00 um; LU
        windows more than 20 um apart
      - ``make ruletest`` (``hvcol/ruletest.py``): one run of the kit's
-       ``run_drc.py`` over 132 windows, of which 65 at the value are clean
+       ``run_drc.py`` over 132 windows, 1.01 min on 2 cores in ``make test``
+       against the 3-minute line. The 65 windows at the value are clean
        and 59 past it carry exactly their own rule. The LU windows lie more
        than 20 um from every other tie, which
        ``tests/test_ruletest.py`` checks on the drawn windows. The LU.c, LU.c1,
@@ -144,8 +145,9 @@ signoff/hvcol.toml``).
      - each fault's build remakes only the patched cell's layout, and its
        ``fails`` names one item
      - the opened_ring fault rebuilds HVINV_X1 alone and names the HR.RING
-       command. signoff's faults group caught it in 2 s of the 5-minute
-       line, which ``make report`` prints. Not built:
+       command. In ``make test`` on 2 cores, signoff's faults group caught it
+       in 1.8 s, which ``make report`` prints beside the 5-minute line. Not
+       built:
        ``project:fault:no_delay_element``, ``project:fault:swapped_skew``,
        ``project:fault:swapped_en_a``
    * - B4

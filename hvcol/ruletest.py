@@ -30,14 +30,14 @@ TOP = "RULETEST"
 # Cases the kit deck judges otherwise than the table: each is a listed miss with
 # a signoff/pending row project:ruletest:RULE, never a pass.  A miss either has
 # its own marker with companions the deck adds to any such layout, or none.
-GROWN = "kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um"
+GROWN = "kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.09 um"
 MISSES = {
     ("LU.c", "over"): (None, GROWN),
     ("LU.c1", "over"): (None, GROWN),
     ("LU.d", "over"): (None, GROWN),
     ("LU.d1", "over"): (None, GROWN),
-    ("Cnt.b1", "under"): (None, "kit deck: contacts are merged by 2 x 0.095 um, so an array is flagged "
-                                "only from 0.19 um down"),
+    ("Cnt.b1", "under"): (None, "kit deck: contacts are merged by 2 x 0.095 um, so an array a grid step "
+                                "under 0.20 um is not flagged"),
     ("Cnt.a", "over"): ({"CntB.a", "CntB.a1"}, "kit deck: a square Cont over 0.16 um is also a ContBar, "
                                                "held to CntB.a and CntB.a1"),
     ("M1.c", "under"): ({"Cnt.h", "M1.c1"}, "kit deck: a Cont not inside Metal1 also trips Cnt.h and M1.c1"),
@@ -114,22 +114,26 @@ def pmos(x: int, y: int, w: int, length: int, ext: int = 600, endcap: int = 300,
 # Each takes delta (0 at the value, -STEP under a minimum, +STEP over a maximum)
 # and returns the structure's shapes in window coordinates.
 
-def s_act_w(d):
-    return [box("Activ", X, Y, X + n("act_w") + d, Y + 1000)]
+def line(layer: str, rule: str, length: int = 1000):
+    """A line as wide as the rule."""
+    return lambda d: [box(layer, X, Y, X + n(rule) + d, Y + length)]
 
 
-def s_act_s(d):
-    s = n("act_s") + d
-    return [box("Activ", X, Y, X + 1000, Y + 1000), box("Activ", X + 1000 + s, Y, X + 2000 + s, Y + 1000)]
+def pair(first: str, second: str, rule: str, width: int = 1000, height: int = 1000, far: int | None = None):
+    """Two shapes side by side, as far apart as the rule; far is the second one's width."""
+    def shapes(d):
+        x = X + width + n(rule) + d
+        return [box(first, X, Y, X + width, Y + height), box(second, x, Y, x + (far or width), Y + height)]
+    return shapes
+
+
+def patch(layer: str, width: int, height: int):
+    """A rectangle of the rule's area; delta shortens it."""
+    return lambda d: [box(layer, X, Y, X + width, Y + height + d)]
 
 
 def s_act_ext(d):
     return mos(X, Y, 1000, n("gat_l_n"), ext=n("act_sd_ext") + d)
-
-
-def s_act_area(d):
-    # 0.305 x 0.400 = 0.122 um2
-    return [box("Activ", X, Y, X + 305, Y + 400 + d)]
 
 
 def s_act_hole(d):
@@ -137,10 +141,6 @@ def s_act_hole(d):
     hw, hh, r = 300, 500 + d, 300
     return [box("Activ", X, Y, X + hw + 2 * r, Y + r), box("Activ", X, Y + r + hh, X + hw + 2 * r, Y + 2 * r + hh),
             box("Activ", X, Y, X + r, Y + 2 * r + hh), box("Activ", X + r + hw, Y, X + 2 * r + hw, Y + 2 * r + hh)]
-
-
-def s_nw_w(d):
-    return [box("NWell", X, Y, X + n("nw_w") + d, Y + 2000)]
 
 
 def _nwell_pair(gap):
@@ -214,26 +214,12 @@ def s_tgo_s_gate(d):
     return m + [box("ThickGateOx", X - 600, Y + 1000 + s, x1 + 600, Y + 1000 + s + 1500)]
 
 
-def s_tgo_s(d):
-    s = n("tgo_s") + d
-    return [box("ThickGateOx", X, Y, X + 1500, Y + 1500), box("ThickGateOx", X + 1500 + s, Y, X + 3000 + s, Y + 1500)]
-
-
-def s_tgo_w(d):
-    return [box("ThickGateOx", X, Y, X + n("tgo_w") + d, Y + 2000)]
-
-
 def s_gat_l_n(d):
     return mos(X, Y, 1000, n("gat_l_n") + d)
 
 
 def s_gat_l_p(d):
     return pmos(X, Y, 1000, n("gat_l_p") + d)
-
-
-def s_gat_s(d):
-    s = n("gat_s") + d
-    return [box("GatPoly", X, Y, X + 500, Y + 1000), box("GatPoly", X + 500 + s, Y, X + 1000 + s, Y + 1000)]
 
 
 def s_gat_s_hv(d):
@@ -249,24 +235,6 @@ def s_gat_endcap(d):
     return mos(X, Y, 1000, n("gat_l_n"), endcap=n("gat_endcap") + d)
 
 
-def s_gat_s_act(d):
-    s = n("gat_s_act") + d
-    return [box("GatPoly", X, Y, X + 500, Y + 1000), box("Activ", X + 500 + s, Y, X + 1500 + s, Y + 1000)]
-
-
-def s_gat_area(d):
-    return [box("GatPoly", X, Y, X + 300, Y + 300 + d)]
-
-
-def s_psd_w(d):
-    return [box("pSD", X, Y, X + n("psd_w") + d, Y + 2000)]
-
-
-def s_psd_s(d):
-    s = n("psd_s") + d
-    return [box("pSD", X, Y, X + 1000, Y + 1000), box("pSD", X + 1000 + s, Y, X + 2000 + s, Y + 1000)]
-
-
 def s_psd_enc_pact(d):
     p = n("psd_enc_pact") + d
     e = n("nw_enc_pact")
@@ -280,11 +248,6 @@ def s_psd_enc_pact(d):
 def s_psd_enc_ptap(d):
     p = n("psd_enc_ptap") + d
     return [box("Activ", X, Y, X + 1000, Y + 1000), box("pSD", X - p, Y - p, X + 1000 + p, Y + 1000 + p)]
-
-
-def s_psd_s_nact(d):
-    s = n("psd_s_nact") + d
-    return [box("pSD", X, Y, X + 1000, Y + 1000), box("Activ", X + 1000 + s, Y, X + 2000 + s, Y + 1000)]
 
 
 def s_psd_s_ntap(d):
@@ -305,10 +268,6 @@ def s_psd_s_ngate(d):
     s = n("psd_s_ngate") + d
     m = mos(X, Y, 1000, n("gat_l_n"))
     return m + [box("pSD", X, Y + 1000 + s, X + 1200 + n("gat_l_n"), Y + 1000 + s + 500)]
-
-
-def s_psd_area(d):
-    return [box("pSD", X, Y, X + 500, Y + 500 + d)]
 
 
 def s_psd_hole(d):
@@ -349,20 +308,15 @@ def s_cnt_s_array(d):
     return out
 
 
-def s_cnt_enc_act(d):
-    e = n("cnt_enc_act") + d
-    c = n("cnt_w")
-    return [box("Activ", X, Y, X + 1000, Y + 1000),
-            box("Cont", X + e, Y + 420, X + e + c, Y + 420 + c),
-            box("Metal1", X - 100, Y + 320, X + 600, Y + 680)]
-
-
-def s_cnt_enc_gat(d):
-    e = n("cnt_enc_gat") + d
-    c = n("cnt_w")
-    return [box("GatPoly", X, Y, X + 1000, Y + 1000),
-            box("Cont", X + e, Y + 420, X + e + c, Y + 420 + c),
-            box("Metal1", X - 100, Y + 320, X + 600, Y + 680)]
+def enclosed_cont(layer: str, rule: str):
+    """A Cont inside a square of the layer, the rule's distance from its left edge."""
+    def shapes(d):
+        e = n(rule) + d
+        c = n("cnt_w")
+        return [box(layer, X, Y, X + 1000, Y + 1000),
+                box("Cont", X + e, Y + 420, X + e + c, Y + 420 + c),
+                box("Metal1", X - 100, Y + 320, X + 600, Y + 680)]
+    return shapes
 
 
 def s_cnt_gat_s_act(d):
@@ -427,25 +381,12 @@ def _m1_cont(side: int, end: int) -> list[Box]:
     return out
 
 
-def s_m1_w(d):
-    return [box("Metal1", X, Y, X + n("m1_w") + d, Y + 1000)]
-
-
-def s_m1_s(d):
-    s = n("m1_s") + d
-    return [box("Metal1", X, Y, X + 250, Y + 1000), box("Metal1", X + 250 + s, Y, X + 500 + s, Y + 1000)]
-
-
 def s_m1_enc_cnt(d):
     return _m1_cont(n("m1_enc_cnt") + d, n("m1_endcap_cnt"))
 
 
 def s_m1_endcap_cnt(d):
     return _m1_cont(n("m1_enc_cnt"), n("m1_endcap_cnt") + d)
-
-
-def s_m1_area(d):
-    return [box("Metal1", X, Y, X + 300, Y + 300 + d)]
 
 
 def s_m1_s_wide(d):
@@ -489,26 +430,12 @@ def s_v1_endcap_m1(d):
     return _via(m1=(n("v1_enc_m1"), n("v1_endcap_m1") + d))
 
 
-def s_m2_w(d):
-    return [box("Metal2", X, Y, X + n("m2_w") + d, Y + 1000)]
-
-
-def s_m2_s(d):
-    s = n("m2_s") + d
-    return [box("Metal2", X, Y, X + 250, Y + 1000), box("Metal2", X + 250 + s, Y, X + 500 + s, Y + 1000)]
-
-
 def s_m2_enc_v1(d):
     return _via(m2=(n("m2_enc_v1") + d, n("m2_endcap_v1")))
 
 
 def s_m2_endcap_v1(d):
     return _via(m2=(n("m2_enc_v1"), n("m2_endcap_v1") + d))
-
-
-def s_m2_area(d):
-    # 0.360 x 0.400 = 0.144 um2
-    return [box("Metal2", X, Y, X + 360, Y + 400 + d)]
 
 
 def s_m2_s_wide(d):
@@ -586,24 +513,24 @@ def s_lu_butted_ptap(d):
 
 
 STRUCTURES = {
-    "act_w": s_act_w, "act_s": s_act_s, "act_sd_ext": s_act_ext, "act_area": s_act_area, "act_hole": s_act_hole,
-    "nw_w": s_nw_w, "nw_s": s_nw_s, "nw_enc_pact": s_nw_enc_pact, "nw_s_nact": s_nw_s_nact,
+    "act_w": line("Activ", "act_w"), "act_s": pair("Activ", "Activ", "act_s"), "act_sd_ext": s_act_ext, "act_area": patch("Activ", 305, 400), "act_hole": s_act_hole,
+    "nw_w": line("NWell", "nw_w", 2000), "nw_s": s_nw_s, "nw_enc_pact": s_nw_enc_pact, "nw_s_nact": s_nw_s_nact,
     "nw_enc_ntap": s_nw_enc_ntap, "nw_s_ptap": s_nw_s_ptap,
     "tgo_ext_act": s_tgo_ext_act, "tgo_s_act": s_tgo_s_act, "tgo_ext_gate": s_tgo_ext_gate,
-    "tgo_s_gate": s_tgo_s_gate, "tgo_s": s_tgo_s, "tgo_w": s_tgo_w,
-    "gat_l_n": s_gat_l_n, "gat_l_p": s_gat_l_p, "gat_s": s_gat_s, "gat_s_hv": s_gat_s_hv,
-    "gat_endcap": s_gat_endcap, "gat_s_act": s_gat_s_act, "gat_area": s_gat_area,
-    "psd_w": s_psd_w, "psd_s": s_psd_s, "psd_enc_pact": s_psd_enc_pact, "psd_enc_ptap": s_psd_enc_ptap,
-    "psd_s_nact": s_psd_s_nact, "psd_s_ntap": s_psd_s_ntap, "psd_enc_pgate": s_psd_enc_pgate,
-    "psd_s_ngate": s_psd_s_ngate, "psd_area": s_psd_area, "psd_hole": s_psd_hole,
-    "cnt_w": s_cnt_w, "cnt_s": s_cnt_s, "cnt_s_array": s_cnt_s_array, "cnt_enc_act": s_cnt_enc_act,
-    "cnt_enc_gat": s_cnt_enc_gat, "cnt_gat_s_act": s_cnt_gat_s_act, "cnt_act_s_gat": s_cnt_act_s_gat,
+    "tgo_s_gate": s_tgo_s_gate, "tgo_s": pair("ThickGateOx", "ThickGateOx", "tgo_s", 1500, 1500), "tgo_w": line("ThickGateOx", "tgo_w", 2000),
+    "gat_l_n": s_gat_l_n, "gat_l_p": s_gat_l_p, "gat_s": pair("GatPoly", "GatPoly", "gat_s", 500), "gat_s_hv": s_gat_s_hv,
+    "gat_endcap": s_gat_endcap, "gat_s_act": pair("GatPoly", "Activ", "gat_s_act", 500, far=1000), "gat_area": patch("GatPoly", 300, 300),
+    "psd_w": line("pSD", "psd_w", 2000), "psd_s": pair("pSD", "pSD", "psd_s"), "psd_enc_pact": s_psd_enc_pact, "psd_enc_ptap": s_psd_enc_ptap,
+    "psd_s_nact": pair("pSD", "Activ", "psd_s_nact"), "psd_s_ntap": s_psd_s_ntap, "psd_enc_pgate": s_psd_enc_pgate,
+    "psd_s_ngate": s_psd_s_ngate, "psd_area": patch("pSD", 500, 500), "psd_hole": s_psd_hole,
+    "cnt_w": s_cnt_w, "cnt_s": s_cnt_s, "cnt_s_array": s_cnt_s_array, "cnt_enc_act": enclosed_cont("Activ", "cnt_enc_act"),
+    "cnt_enc_gat": enclosed_cont("GatPoly", "cnt_enc_gat"), "cnt_gat_s_act": s_cnt_gat_s_act, "cnt_act_s_gat": s_cnt_act_s_gat,
     "cnt_nsd_s_psd": s_cnt_nsd_s_psd, "cnt_psd_ovl": s_cnt_psd_ovl,
-    "m1_w": s_m1_w, "m1_s": s_m1_s, "m1_enc_cnt": s_m1_enc_cnt, "m1_endcap_cnt": s_m1_endcap_cnt,
-    "m1_area": s_m1_area, "m1_s_wide": s_m1_s_wide,
+    "m1_w": line("Metal1", "m1_w"), "m1_s": pair("Metal1", "Metal1", "m1_s", 250), "m1_enc_cnt": s_m1_enc_cnt, "m1_endcap_cnt": s_m1_endcap_cnt,
+    "m1_area": patch("Metal1", 300, 300), "m1_s_wide": s_m1_s_wide,
     "v1_w": s_v1_w, "v1_s": s_v1_s, "v1_enc_m1": s_v1_enc_m1, "v1_endcap_m1": s_v1_endcap_m1,
-    "m2_w": s_m2_w, "m2_s": s_m2_s, "m2_enc_v1": s_m2_enc_v1, "m2_endcap_v1": s_m2_endcap_v1,
-    "m2_area": s_m2_area, "m2_s_wide": s_m2_s_wide,
+    "m2_w": line("Metal2", "m2_w"), "m2_s": pair("Metal2", "Metal2", "m2_s", 250), "m2_enc_v1": s_m2_enc_v1, "m2_endcap_v1": s_m2_endcap_v1,
+    "m2_area": patch("Metal2", 360, 400), "m2_s_wide": s_m2_s_wide,
     "lu_nact_ptap": s_lu_nact_ptap, "lu_pact_ntap": s_lu_pact_ntap, "lu_ntap_ext": s_lu_ntap_ext,
     "lu_ptap_ext": s_lu_ptap_ext, "lu_butted_ntap": s_lu_butted_ntap, "lu_butted_ptap": s_lu_butted_ptap,
 }

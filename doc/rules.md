@@ -97,13 +97,13 @@ Where the kit deck judges a case otherwise, the case stays in as a listed miss w
 | kit rule | case | reason |
 |---|---|---|
 | Cnt.a | over | kit deck: a square Cont over 0.16 um is also a ContBar, held to CntB.a and CntB.a1 |
-| Cnt.b1 | under | kit deck: contacts are merged by 2 x 0.095 um, so an array is flagged only from 0.19 um down |
+| Cnt.b1 | under | kit deck: contacts are merged by 2 x 0.095 um, so an array a grid step under 0.20 um is not flagged |
 | M1.c | under | kit deck: a Cont not inside Metal1 also trips Cnt.h and M1.c1 |
 | V1.c | under | kit deck: V1.c1 repeats the V1.c test |
-| LU.c | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
-| LU.c1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
-| LU.d | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
-| LU.d1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.1 um |
+| LU.c | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.09 um |
+| LU.c1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.09 um |
+| LU.d | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.09 um |
+| LU.d1 | over | kit deck: contacts are grown in 0.21 um steps, so the deck flags only from about 6.09 um |
 
 The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run_drc.py`, and `make ruletest` fails when it differs from a fresh run.
 
