@@ -28,7 +28,7 @@ steps-reset:
 
 # Every built cell goes through HR.RING, HR.NP and HR.CNT before signoff sees it.
 gds: setup
-	$(STEP) layout 1 -- sh -c '$(PY) -m hvcol build && $(PY) -m hvcol.harden build/gds/*.gds'
+	$(STEP) layout 1 -- sh -c 'rm -rf build/gds && $(PY) -m hvcol build && $(PY) -m hvcol.harden build/gds/*.gds'
 
 # Verilog reads the committed tt Liberty, which rebuilt holds equal to a fresh one.
 views: setup

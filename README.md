@@ -77,6 +77,10 @@ benches, faults and rebuilt views. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that everything that
 failed is listed in `signoff/pending`, which is then still open.
 
+Run it as `make signoff`, which puts the venv's `python` first on `PATH`:
+the fault `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
+runs HR.RING on it.
+
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
 is locked: it is an equal copy of the locked file, and you never edit it.
 `signoff/hvcol.toml` includes it, and `signoff lock` compares the two.
