@@ -1,35 +1,35 @@
 """Rule table acceptance tests."""
 import math
-import os
 import sys
 import textwrap
 
 import pytest
 
-from hvcol import rules
-from hvcol import ruletest as T
+from hvcol import docgen, rules
+from hvcol.layers import LAYERS
+from hvcol.ruletest import deck, judge, windows
 
 
 def rdb(items, categories=("Act.a", "Act.b")):
     """A small marker database: items are (rule, value text) in the top cell."""
     cats = "".join(f"<category><name>{c}</name><categories/></category>" for c in categories)
-    its = "".join(f"<item><category>'{r}'</category><cell>{T.TOP}</cell><values><value>{v}</value></values></item>"
+    its = "".join(f"<item><category>'{r}'</category><cell>{windows.TOP}</cell><values><value>{v}</value></values></item>"
                   for r, v in items)
     return f"<?xml version='1.0'?><report-database><categories>{cats}</categories><items>{its}</items></report-database>"
 
 
 def one_case(kit_rule, side):
     r = [x for x in rules.TABLE if x.kit_rule == kit_rule][0]
-    c = T.Case(r, side, 0, [])
-    c.window = T.WINDOW
+    c = windows.Case(r, side, 0, [])
+    c.window = windows.WINDOW
     return c
 
 
 # --- cases and windows ---
 
 def test_every_kit_entry_has_its_cases():
-    cases = T.cases()
-    entries = T.kit_entries()
+    cases = windows.cases()
+    entries = windows.kit_entries()
     print(f"{len(entries)} kit entries, {len(cases)} windows")
     for r in entries:
         got = sorted(c.side for c in cases if c.rule is r)
@@ -38,17 +38,17 @@ def test_every_kit_entry_has_its_cases():
 
 
 def test_a_kit_entry_without_structure_fails(monkeypatch):
-    structures = dict(T.STRUCTURES)
+    structures = dict(windows.STRUCTURES)
     del structures["act_w"]
-    monkeypatch.setattr(T, "STRUCTURES", structures)
-    with pytest.raises(T.RuletestError, match="act_w"):
-        T.cases()
+    monkeypatch.setattr(windows, "STRUCTURES", structures)
+    with pytest.raises(windows.RuletestError, match="act_w"):
+        windows.cases()
 
 
 def test_every_shape_is_on_the_grid():
-    for c in T.cases():
+    for c in windows.cases():
         for layer, *xy in c.shapes:
-            assert all(v % T.STEP == 0 for v in xy), (c.label, layer, xy)
+            assert all(v % windows.STEP == 0 for v in xy), (c.label, layer, xy)
 
 
 def boxes(c, layers):
@@ -69,7 +69,7 @@ def ties(c):
 
 
 def test_windows_do_not_overlap():
-    cases = T.cases()
+    cases = windows.cases()
     frames = []
     for c in cases:
         x0, y0, x1, y1 = c.window
@@ -77,15 +77,15 @@ def test_windows_do_not_overlap():
     for i, a in enumerate(frames):
         for b in frames[i + 1:]:
             assert gap(a, b) > 0, (a, b)
-        inside = [s for s in boxes(cases[i], T.LAYERS) if not (a[0] <= s[0] and s[2] <= a[2] and a[1] <= s[1] and s[3] <= a[3])]
+        inside = [s for s in boxes(cases[i], LAYERS) if not (a[0] <= s[0] and s[2] <= a[2] and a[1] <= s[1] and s[3] <= a[3])]
         assert not inside, (cases[i].label, inside)
 
 
 def test_latchup_windows_lie_beyond_every_other_tie():
-    cases = T.cases()
+    cases = windows.cases()
     reach = max(rules.v("lu_nact_ptap"), rules.v("lu_pact_ntap")) * 1000
     for c in (c for c in cases if c.latchup):
-        mine = boxes(c, T.LAYERS)
+        mine = boxes(c, LAYERS)
         for other in cases:
             if other is c:
                 continue
@@ -94,7 +94,7 @@ def test_latchup_windows_lie_beyond_every_other_tie():
 
 
 def test_ordinary_windows_carry_both_ties_within_reach():
-    for c in (c for c in T.cases() if not c.latchup):
+    for c in (c for c in windows.cases() if not c.latchup):
         ox, oy = c.origin
         wells = boxes(c, ("NWell",))
         own = ties(c)
@@ -110,7 +110,7 @@ def test_read_markers(tmp_path):
     p = tmp_path / "m.lyrdb"
     p.write_text(rdb([("Act.a", "edge-pair: (18,5;18,6)|(18.145,6;18.145,5)"),
                       ("Act.b", "polygon: (1,2;1,3;4,3;4,2)")]))
-    m = T.read_markers(p)
+    m = deck.read_markers(p)
     assert m.categories == {"Act.a", "Act.b"}
     assert m.boxes == [("Act.a", 18, 5, 18.145, 6), ("Act.b", 1, 2, 4, 3)]
 
@@ -121,14 +121,14 @@ def test_read_markers(tmp_path):
     ("<other/>", "not a KLayout marker database"),
     (rdb([("Act.a", "text: 'x'")]), "not understood"),
     (rdb([("Act.a", "polygon: (1,2;3)")]), "not understood"),
-    (rdb([("Act.a", "box: (1,2;3,4)")]).replace(f"<cell>{T.TOP}</cell>", "<cell>SUB</cell>"), "SUB"),
+    (rdb([("Act.a", "box: (1,2;3,4)")]).replace(f"<cell>{windows.TOP}</cell>", "<cell>SUB</cell>"), "SUB"),
 ])
 def test_unreadable_markers_fail(tmp_path, text, words):
     p = tmp_path / "m.lyrdb"
     if text is not None:
         p.write_text(text)
-    with pytest.raises(T.RuletestError, match=words):
-        T.read_markers(p)
+    with pytest.raises(windows.RuletestError, match=words):
+        deck.read_markers(p)
 
 
 # --- judging ---
@@ -140,7 +140,7 @@ def at(c, x=5.0, y=8.0):
 
 
 def judged(c, rule_names):
-    return T.verdict(c, {r: 1 for r in rule_names})
+    return judge.verdict(c, {r: 1 for r in rule_names})
 
 
 def test_at_value_must_be_clean():
@@ -173,55 +173,55 @@ def test_listed_misses():
 
 
 def test_judge_sorts_markers_into_windows():
-    cases = T.cases()[:4]          # Act.a at, Act.a under, Act.b at, Act.b under
-    m = T.Markers({"Act.a", "Act.b"}, [("Act.a", *at(cases[1])), ("Act.b", *at(cases[3]))])
-    results, problems = T.judge(cases, m)
+    cases = windows.cases()[:4]          # Act.a at, Act.a under, Act.b at, Act.b under
+    m = deck.Markers({"Act.a", "Act.b"}, [("Act.a", *at(cases[1])), ("Act.b", *at(cases[3]))])
+    results, problems = judge.judge(cases, m)
     assert [r.verdict for r in results] == ["pass"] * 4 and not problems
 
     # swap the markers between the windows
-    m = T.Markers({"Act.a", "Act.b"}, [("Act.b", *at(cases[1])), ("Act.a", *at(cases[3]))])
-    results, _ = T.judge(cases, m)
+    m = deck.Markers({"Act.a", "Act.b"}, [("Act.b", *at(cases[1])), ("Act.a", *at(cases[3]))])
+    results, _ = judge.judge(cases, m)
     assert [r.verdict for r in results] == ["pass", "fail", "pass", "fail"]
 
 
 def test_a_rule_the_deck_did_not_run_fails():
-    cases = T.cases()[:4]
-    _, problems = T.judge(cases, T.Markers({"Act.a"}, []))
+    cases = windows.cases()[:4]
+    _, problems = judge.judge(cases, deck.Markers({"Act.a"}, []))
     assert any("Act.b" in p and "did not run" in p for p in problems)
 
 
 def test_a_marker_in_no_window_fails():
-    cases = T.cases()[:2]
-    _, problems = T.judge(cases, T.Markers({"Act.a"}, [("Act.a", -500, -500, -499, -499)]))
+    cases = windows.cases()[:2]
+    _, problems = judge.judge(cases, deck.Markers({"Act.a"}, [("Act.a", -500, -500, -499, -499)]))
     assert any("no window" in p for p in problems)
 
 
 # --- pending rows ---
 
 def test_pending_rows_match_the_misses(tmp_path):
-    lu = T.Result(one_case("LU.d", "over"), {}, "miss")
-    ok = T.Result(one_case("Act.a", "under"), {"Act.a": 1}, "pass")
+    lu = judge.Result(one_case("LU.d", "over"), {}, "miss")
+    ok = judge.Result(one_case("Act.a", "under"), {"Act.a": 1}, "pass")
     p = tmp_path / "pending"
 
     p.write_text("# head\nproject:ruletest:LU.d  kit deck: grown contacts\n")
-    assert T.check_pending([lu, ok], p) == []
+    assert judge.check_pending([lu, ok], p) == []
 
     p.write_text("project:other  x\n")
-    assert "no row project:ruletest:LU.d" in T.check_pending([lu], p)[0]
+    assert "no row project:ruletest:LU.d" in judge.check_pending([lu], p)[0]
 
     p.write_text("project:ruletest:LU.d  x\nproject:ruletest:Act.a  x\n")
-    assert "remove the row" in T.check_pending([lu, ok], p)[0]
+    assert "remove the row" in judge.check_pending([lu, ok], p)[0]
 
-    assert "no " in T.check_pending([lu], tmp_path / "missing")[0]
+    assert "no " in judge.check_pending([lu], tmp_path / "missing")[0]
 
 
 # --- the kit's run ---
 
 def fake_deck(tmp_path, monkeypatch, body):
-    deck = tmp_path / "deck"
-    deck.mkdir()
-    (deck / "run_drc.py").write_text(textwrap.dedent(body))
-    monkeypatch.setattr(T, "DECK", deck)
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    (folder / "run_drc.py").write_text(textwrap.dedent(body))
+    monkeypatch.setattr(deck, "DECK", folder)
     monkeypatch.setenv("PYTHON_EXE", sys.executable)
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"")
@@ -229,21 +229,21 @@ def fake_deck(tmp_path, monkeypatch, body):
 
 
 def test_missing_run_drc_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(T, "DECK", tmp_path / "nokit")
-    with pytest.raises(T.RuletestError, match="missing"):
-        T.run_drc(tmp_path / "x.gds", tmp_path / "run", 1)
+    monkeypatch.setattr(deck, "DECK", tmp_path / "nokit")
+    with pytest.raises(windows.RuletestError, match="missing"):
+        deck.run_drc(tmp_path / "x.gds", tmp_path / "run", 1)
 
 
 def test_crashed_run_fails(tmp_path, monkeypatch):
     gds = fake_deck(tmp_path, monkeypatch, "import sys\nprint('Traceback: boom')\nsys.exit(1)\n")
-    with pytest.raises(T.RuletestError, match="exited with 1"):
-        T.run_drc(gds, tmp_path / "run", 1)
+    with pytest.raises(windows.RuletestError, match="exited with 1"):
+        deck.run_drc(gds, tmp_path / "run", 1)
 
 
 def test_run_without_database_fails(tmp_path, monkeypatch):
     gds = fake_deck(tmp_path, monkeypatch, "print('done')\n")
-    with pytest.raises(T.RuletestError, match="lyrdb"):
-        T.run_drc(gds, tmp_path / "run", 1)
+    with pytest.raises(windows.RuletestError, match="lyrdb"):
+        deck.run_drc(gds, tmp_path / "run", 1)
 
 
 def test_run_with_violations_is_read(tmp_path, monkeypatch):
@@ -255,21 +255,21 @@ def test_run_with_violations_is_read(tmp_path, monkeypatch):
         print("Violated rules are : {'Act.a', 'M1.b'}")
         sys.exit(1)
         """)
-    lyrdb, minutes, flagged = T.run_drc(gds, tmp_path / "run", 2)
+    lyrdb, minutes, flagged = deck.run_drc(gds, tmp_path / "run", 2)
     assert lyrdb.name == "x_full.lyrdb" and flagged == {"Act.a", "M1.b"} and minutes >= 0
 
 
 def test_hung_run_fails(tmp_path, monkeypatch):
     gds = fake_deck(tmp_path, monkeypatch, "import time\ntime.sleep(30)\n")
-    monkeypatch.setattr(T, "HANG_GUARD", 1)
-    with pytest.raises(T.RuletestError, match="did not finish"):
-        T.run_drc(gds, tmp_path / "run", 1)
+    monkeypatch.setattr(deck, "HANG_GUARD", 1)
+    with pytest.raises(windows.RuletestError, match="did not finish"):
+        deck.run_drc(gds, tmp_path / "run", 1)
 
 
 def test_committed_doc_holds_an_acceptance_section():
     from tests.conftest import ROOT
-    text = T.committed_section(ROOT / "doc" / "rules.md")
-    assert text.startswith(T.DOC_MARK)
-    assert f"{len(T.kit_entries())} kit entries" in text
+    text = docgen.committed_section(ROOT / "doc" / "rules.md")
+    assert text.startswith(docgen.DOC_MARK)
+    assert f"{len(windows.kit_entries())} kit entries" in text
     assert "FAIL" not in text
     print(f"doc/rules.md acceptance section: {len(text.splitlines())} lines")

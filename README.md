@@ -67,7 +67,16 @@ Each line names the cell, the rule and the place in um, and the exit code is
 entry at its value and a grid step past it, runs the kit's `run_drc.py` once
 on all of them, and fails unless every case ends as the acceptance table in
 `doc/rules.md` says. Cases the kit deck judges otherwise are listed misses in
-`signoff/pending`.
+`signoff/pending`. The windows are computed from the rule table, and
+`tests/test_ruletest_windows.py` measures each one from its drawn rectangles:
+at the value it measures the value, past it exactly one grid step past, and
+an entry moved in the table moves its windows.
+
+The package `hvcol/ruletest/` follows the run: `diffusion.py`,
+`interconnect.py` and `latchup.py` draw the structures, `windows.py` places
+them, `deck.py` runs the kit deck and reads its markers, `judge.py` gives
+each window its verdict, and `report.py` writes the acceptance section of
+`doc/rules.md`.
 
 ## Sign-off
 
@@ -99,7 +108,7 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 ## Repository
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
-                  harden/ (HR checks), ruletest.py, characterise/ (Liberty), verilog.py, steps.py
+                  harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, steps.py
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner

@@ -90,13 +90,13 @@ The HR rows are the hardening rules that the project's own checks enforce. The `
 
 ## Acceptance against the kit deck
 
-`make ruletest` draws, for each of the 65 kit entries, one structure at the value and one a grid step (0.005 um) past it, two for an exact size, each in its own window of one GDS (132 windows). An area entry is stepped in one dimension. One run of the kit's `run_drc.py` with the full deck and `--no_density` checks them all. A window at the value must stay clean, and a window past it must hold markers of its own kit rule and of no other. The latch-up windows lie more than 20 um from every other tie, and every other window carries its own ptap1 and ntap1.
+`make ruletest` draws, for each of the 65 kit entries, one structure at the value and one a grid step (0.005 um) past it, each in its own window of one GDS (132 windows). An exact size gets two past it, a square one grid step under and one a grid step over, each grown from the same corner. An area window holds the on-grid rectangle of the entry's area, or of the least area above it where no on-grid rectangle is exact, and the value column gives the rectangle drawn. Its window past the value is the same rectangle with one side a grid step shorter. One run of the kit's `run_drc.py` with the full deck and `--no_density` checks them all. A window at the value must stay clean, and a window past it must hold markers of its own kit rule and of no other. The latch-up windows lie more than 20 um from every other tie, and every other window carries its own ptap1 and ntap1.
 
 Where the kit deck judges a case otherwise, the case stays in as a listed miss with its row `project:ruletest:RULE` in `signoff/pending`, and `make ruletest` fails if a row and a miss do not match. HR.RING holds the ring contacts of every cell within 6.00 um of each other, which stands in for the latch-up misses.
 
 | kit rule | case | reason |
 |---|---|---|
-| Cnt.a | over | kit deck: a square Cont over 0.16 um is also a ContBar, held to CntB.a and CntB.a1 |
+| Cnt.a | over | kit deck: a Cont of more than 0.16 x 0.16 um2 is also a ContBar, so the 0.165 um square trips CntB.a and CntB.a1 |
 | Cnt.b1 | under | kit deck: contacts are merged by 2 x 0.095 um, so an array a grid step under 0.20 um is not flagged |
 | M1.c | under | kit deck: a Cont not inside Metal1 also trips Cnt.h and M1.c1 |
 | V1.c | under | kit deck: V1.c1 repeats the V1.c test |
@@ -112,8 +112,8 @@ The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run
 | act_w | Act.a | 0.15 um | clean | under: flagged, markers Act.a x1 |
 | act_s | Act.b | 0.21 um | clean | under: flagged, markers Act.b x1 |
 | act_sd_ext | Act.c | 0.23 um | clean | under: flagged, markers Act.c x2 |
-| act_area | Act.d | 0.122 um2 | clean | under: flagged, markers Act.d x1 |
-| act_hole | Act.e | 0.15 um2 | clean | under: flagged, markers Act.e x1 |
+| act_area | Act.d | 0.122 um2, drawn 0.305 x 0.400 um = 0.122 um2 | clean | under: flagged, markers Act.d x1 |
+| act_hole | Act.e | 0.15 um2, drawn 0.375 x 0.400 um = 0.15 um2 | clean | under: flagged, markers Act.e x1 |
 | nw_w | NW.a | 0.62 um | clean | under: flagged, markers NW.a x1 |
 | nw_s | NW.b | 0.62 um | clean | under: flagged, markers NW.b x1 |
 | nw_enc_pact | NW.c1 | 0.62 um | clean | under: flagged, markers NW.c1 x1 |
@@ -132,7 +132,7 @@ The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run
 | gat_s_hv | Gat.b1 | 0.25 um | clean | under: flagged, markers Gat.b1 x1 |
 | gat_endcap | Gat.c | 0.18 um | clean | under: flagged, markers Gat.c x2 |
 | gat_s_act | Gat.d | 0.07 um | clean | under: flagged, markers Gat.d x1 |
-| gat_area | Gat.e | 0.09 um2 | clean | under: flagged, markers Gat.e x1 |
+| gat_area | Gat.e | 0.09 um2, drawn 0.300 x 0.300 um = 0.09 um2 | clean | under: flagged, markers Gat.e x1 |
 | psd_w | pSD.a | 0.31 um | clean | under: flagged, markers pSD.a x1 |
 | psd_s | pSD.b | 0.31 um | clean | under: flagged, markers pSD.b x1 |
 | psd_enc_pact | pSD.c | 0.18 um | clean | under: flagged, markers pSD.c x4 |
@@ -141,8 +141,8 @@ The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run
 | psd_s_ntap | pSD.d1 | 0.03 um | clean | under: flagged, markers pSD.d1 x1 |
 | psd_enc_pgate | pSD.i1 | 0.4 um | clean | under: flagged, markers pSD.i1 x2 |
 | psd_s_ngate | pSD.j1 | 0.4 um | clean | under: flagged, markers pSD.j1 x1 |
-| psd_area | pSD.k | 0.25 um2 | clean | under: flagged, markers pSD.k x1 |
-| psd_hole | pSD.l | 0.25 um2 | clean | under: flagged, markers pSD.l x1 |
+| psd_area | pSD.k | 0.25 um2, drawn 0.500 x 0.500 um = 0.25 um2 | clean | under: flagged, markers pSD.k x1 |
+| psd_hole | pSD.l | 0.25 um2, drawn 0.500 x 0.500 um = 0.25 um2 | clean | under: flagged, markers pSD.l x1 |
 | cnt_w | Cnt.a | 0.16 um | clean | under: flagged, markers Cnt.a x1<br>over: listed miss, markers Cnt.a x1, CntB.a x1, CntB.a1 x1 |
 | cnt_s | Cnt.b | 0.18 um | clean | under: flagged, markers Cnt.b x1 |
 | cnt_s_array | Cnt.b1 | 0.2 um | clean | under: listed miss, markers none |
@@ -156,7 +156,7 @@ The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run
 | m1_s | M1.b | 0.18 um | clean | under: flagged, markers M1.b x1 |
 | m1_enc_cnt | M1.c | 0 um | clean | under: listed miss, markers Cnt.h x1, M1.c x1, M1.c1 x1 |
 | m1_endcap_cnt | M1.c1 | 0.05 um | clean | under: flagged, markers M1.c1 x1 |
-| m1_area | M1.d | 0.09 um2 | clean | under: flagged, markers M1.d x1 |
+| m1_area | M1.d | 0.09 um2, drawn 0.300 x 0.300 um = 0.09 um2 | clean | under: flagged, markers M1.d x1 |
 | m1_s_wide | M1.e | 0.22 um | clean | under: flagged, markers M1.e x1 |
 | v1_w | V1.a | 0.19 um | clean | under: flagged, markers V1.a x2<br>over: flagged, markers V1.a x2 |
 | v1_s | V1.b | 0.22 um | clean | under: flagged, markers V1.b x1 |
@@ -166,7 +166,7 @@ The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run
 | m2_s | M2.b | 0.21 um | clean | under: flagged, markers M2.b x1 |
 | m2_enc_v1 | M2.c | 0.005 um | clean | under: flagged, markers M2.c x1 |
 | m2_endcap_v1 | M2.c1 | 0.05 um | clean | under: flagged, markers M2.c1 x1 |
-| m2_area | M2.d | 0.144 um2 | clean | under: flagged, markers M2.d x1 |
+| m2_area | M2.d | 0.144 um2, drawn 0.360 x 0.400 um = 0.144 um2 | clean | under: flagged, markers M2.d x1 |
 | m2_s_wide | M2.e | 0.24 um | clean | under: flagged, markers M2.e x1 |
 | lu_nact_ptap | LU.b | 20 um | clean | over: flagged, markers LU.b x1 |
 | lu_pact_ntap | LU.a | 20 um | clean | over: flagged, markers LU.a x1 |
