@@ -53,13 +53,21 @@ def test_planted_case(path, tmp_path):
     assert case["word"] in r.stdout, r.stdout
 
 
+# HR.NP must hold at the database unit: a limit moved by less than a grid step
+# passes every on-grid case, so one case lies a nanometre under it.
+OFF_GRID = {"np_one_nm_under_limit.json"}
+
+
 def test_cases_sit_on_the_grid():
     for path in CASES:
         case = json.loads(path.read_text())
         values = [c for rect in case["rects"] for c in rect[1:]] + [c for label in case["labels"] for c in label[2:]]
+        grid = 1 if path.name in OFF_GRID else 5
         for c in values:
             nm = round(c * 1000)
-            assert abs(nm - c * 1000) < 1e-6 and nm % 5 == 0, (path.name, c)
+            assert abs(nm - c * 1000) < 1e-6 and nm % grid == 0, (path.name, c)
+        if path.name in OFF_GRID:
+            assert any(round(c * 1000) % 5 for c in values), f"{path.name} sits on the grid after all"
 
 
 @pytest.fixture(scope="module")
