@@ -4,7 +4,7 @@ from __future__ import annotations
 from .. import template as T
 from ..devices import MosRow
 from ..draw import Layout, rnm
-from . import CellDef, register
+from .registry import CellDef, register
 
 WN = 1000
 WP = 2000
