@@ -108,11 +108,13 @@ signoff/hvcol.toml``).
      - table keeps 6.00 and 20.00 um; LU.c, LU.c1, LU.d and LU.d1 past cases
        stay as listed kit-deck misses, our ring check holds 6.00 um; LU
        windows more than 20 um apart
-     - ``make ruletest`` (``hvcol/ruletest.py``): one run of the kit's
-       ``run_drc.py`` over 132 windows, 1.01 min on 2 cores in ``make test``
+     - ``make ruletest`` (``hvcol/ruletest/``): one run of the kit's
+       ``run_drc.py`` over 132 windows, 1.95 min on 2 cores in ``make test``
        against the 3-minute line. The 65 windows at the value are clean
-       and 59 past it carry exactly their own rule. The LU windows lie more
-       than 20 um from every other tie, which
+       and 59 past it carry exactly their own rule.
+       ``tests/test_ruletest_windows.py`` measures every window from its
+       drawn rectangles against the table, also with each entry moved both
+       ways. The LU windows lie more than 20 um from every other tie, which
        ``tests/test_ruletest.py`` checks on the drawn windows. The LU.c, LU.c1,
        LU.d and LU.d1 cases past the value are listed misses
        (``project:ruletest:LU.*``), and so are four cases where the deck
@@ -163,7 +165,7 @@ signoff/hvcol.toml``).
      - cases are rectangle lists drawn into a temporary GDS at test time; a
        unit test fails on any tracked built file
      - ``tests/test_repo.py::test_no_built_layout_or_waveform_is_tracked``,
-       passing in ``make test``. The 18 HR cases in ``tests/cases/harden/``
+       passing in ``make test``. The 19 HR cases in ``tests/cases/harden/``
        are JSON rectangle lists that ``tests/test_harden.py`` draws into a
        temporary GDS, and every one ends as stated
    * - P1
