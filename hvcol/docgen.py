@@ -27,7 +27,11 @@ def committed_section(doc: Path) -> str:
 
 def rules_md() -> str:
     """The rule table, then the acceptance section as committed (hvcol/ruletest/report.py writes it)."""
-    section = committed_section(Path(__file__).resolve().parents[1] / "doc" / "rules.md")
+    return rules_page(committed_section(Path(__file__).resolve().parents[1] / "doc" / "rules.md"))
+
+
+def rules_page(section: str) -> str:
+    """The rule table followed by an acceptance section, if there is one."""
     head = rules_head()
     return head.rstrip("\n") + "\n\n" + section if section else head
 

@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from ..docgen import rules_page
 from . import deck, judge, report, windows
 from .shapes import RuletestError
 
@@ -69,7 +70,7 @@ def main(argv=None) -> int:
 
     # compare with, or write, the committed table
     doc = Path(a.doc)
-    fresh = report.doc_with(report.section(results))
+    fresh = rules_page(report.section(results))
     if a.write_doc:
         doc.write_text(fresh)
         print(f"ruletest: wrote {doc}")

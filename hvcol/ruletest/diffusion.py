@@ -2,7 +2,8 @@
 from __future__ import annotations
 
 from .. import rules
-from .shapes import X, Y, area_sides, box, mos, n, ntap, pmos, ptap
+from ..draw import rnm
+from .shapes import X, Y, area_sides, box, mos, ntap, pmos, ptap
 
 # Each structure takes delta (0 at the value, -STEP under a minimum) and returns
 # its shapes in window coordinates.
@@ -10,13 +11,13 @@ from .shapes import X, Y, area_sides, box, mos, n, ntap, pmos, ptap
 
 def line(layer: str, rule: str, length: int = 1000):
     """A line as wide as the rule."""
-    return lambda d: [box(layer, X, Y, X + n(rule) + d, Y + length)]
+    return lambda d: [box(layer, X, Y, X + rnm(rule) + d, Y + length)]
 
 
 def pair(first: str, second: str, rule: str, width: int = 1000, height: int = 1000, far: int | None = None):
     """Two shapes side by side, as far apart as the rule; far is the second one's width."""
     def shapes(d):
-        x = X + width + n(rule) + d
+        x = X + width + rnm(rule) + d
         return [box(first, X, Y, X + width, Y + height), box(second, x, Y, x + (far or width), Y + height)]
     return shapes
 
@@ -28,7 +29,7 @@ class Patch:
         self.layer, self.rule, self.least = layer, rule, least
 
     def sides(self) -> tuple[int, int]:
-        return area_sides(rules.v(self.rule), n(self.least) if self.least else 0)
+        return area_sides(rules.v(self.rule), rnm(self.least) if self.least else 0)
 
     def __call__(self, d):
         w, h = self.sides()
@@ -55,7 +56,7 @@ class Hole(Patch):
 # Activ
 
 def s_act_ext(d):
-    return mos(X, Y, 1000, n("gat_l_n"), ext=n("act_sd_ext") + d)
+    return mos(X, Y, 1000, rnm("gat_l_n"), ext=rnm("act_sd_ext") + d)
 
 
 # NWell
@@ -63,7 +64,7 @@ def s_act_ext(d):
 def _nwell_pair(gap):
     """Two tied NWells joined on Metal1, so NW.b1 (different nets) does not apply."""
     left = ntap(X, Y)
-    e = n("nw_enc_ntap")
+    e = rnm("nw_enc_ntap")
     x2 = X + 600 + e + gap + e
     right = ntap(x2, Y)
     strap = box("Metal1", X + 300, Y + 120, x2 + 300, Y + 480)
@@ -71,13 +72,13 @@ def _nwell_pair(gap):
 
 
 def s_nw_s(d):
-    return _nwell_pair(n("nw_s") + d)
+    return _nwell_pair(rnm("nw_s") + d)
 
 
 def s_nw_enc_pact(d):
     # the left edge is the one at the value
-    e = n("nw_enc_pact") + d
-    p = n("psd_enc_pact")
+    e = rnm("nw_enc_pact") + d
+    p = rnm("psd_enc_pact")
     out = [box("Activ", X, Y, X + 1000, Y + 1000), box("pSD", X - p, Y - p, X + 1000 + p, Y + 1000 + p)]
     out += ntap(X + 1000 + p + 400, Y + 200, well=False)
     out.append(box("NWell", X - e, Y - 1000, X + 1000 + p + 400 + 600 + 1000, Y + 2000))
@@ -86,67 +87,67 @@ def s_nw_enc_pact(d):
 
 def s_nw_s_nact(d):
     out = ntap(X, Y)
-    e = n("nw_enc_ntap")
-    xa = X + 600 + e + n("nw_s_nact") + d
+    e = rnm("nw_enc_ntap")
+    xa = X + 600 + e + rnm("nw_s_nact") + d
     return out + [box("Activ", xa, Y - 200, xa + 1000, Y + 800)]
 
 
 def s_nw_enc_ntap(d):
-    e = n("nw_enc_ntap") + d
+    e = rnm("nw_enc_ntap") + d
     return ntap(X, Y, well=False) + [box("NWell", X - e, Y - 800, X + 600 + 800, Y + 600 + 800)]
 
 
 def s_nw_s_ptap(d):
     out = ntap(X, Y)
-    e = n("nw_enc_ntap")
-    xa = X + 600 + e + n("nw_s_ptap") + d
+    e = rnm("nw_enc_ntap")
+    xa = X + 600 + e + rnm("nw_s_ptap") + d
     return out + ptap(xa, Y)
 
 
 # ThickGateOx
 
 def s_tgo_ext_act(d):
-    e = n("tgo_ext_act") + d
+    e = rnm("tgo_ext_act") + d
     return [box("Activ", X, Y, X + 1000, Y + 1000),
             box("ThickGateOx", X - e, Y - 600, X + 1000 + 600, Y + 1000 + 600)]
 
 
 def s_tgo_s_act(d):
-    s = n("tgo_s_act") + d
+    s = rnm("tgo_s_act") + d
     return [box("ThickGateOx", X, Y, X + 1500, Y + 1500),
             box("Activ", X + 1500 + s, Y, X + 2500 + s, Y + 1000)]
 
 
 def s_tgo_ext_gate(d):
     # ThickGateOx edge across the drain Activ, d from the gate
-    e = n("tgo_ext_gate") + d
-    length = n("gat_l_n")
+    e = rnm("tgo_ext_gate") + d
+    length = rnm("gat_l_n")
     m = mos(X, Y, 1000, length)
     return m + [box("ThickGateOx", X - 600, Y - 600, X + 600 + length + e, Y + 1000 + 600)]
 
 
 def s_tgo_s_gate(d):
     # a thin-oxide NMOS below ThickGateOx, gate edge on the Activ edge
-    s = n("tgo_s_gate") + d
-    m = mos(X, Y, 1000, n("gat_l_n"))
-    x1 = X + 1200 + n("gat_l_n")
+    s = rnm("tgo_s_gate") + d
+    m = mos(X, Y, 1000, rnm("gat_l_n"))
+    x1 = X + 1200 + rnm("gat_l_n")
     return m + [box("ThickGateOx", X - 600, Y + 1000 + s, x1 + 600, Y + 1000 + s + 1500)]
 
 
 # GatPoly
 
 def s_gat_l_n(d):
-    return mos(X, Y, 1000, n("gat_l_n") + d)
+    return mos(X, Y, 1000, rnm("gat_l_n") + d)
 
 
 def s_gat_l_p(d):
-    return pmos(X, Y, 1000, n("gat_l_p") + d)
+    return pmos(X, Y, 1000, rnm("gat_l_p") + d)
 
 
 def s_gat_s_hv(d):
     # two gates on one Activ, d apart
-    s = n("gat_s_hv") + d
-    length = n("gat_l_n")
+    s = rnm("gat_s_hv") + d
+    length = rnm("gat_l_n")
     g2 = X + 600 + length + s
     return [box("Activ", X, Y, g2 + length + 600, Y + 1000),
             box("GatPoly", X + 600, Y - 300, X + 600 + length, Y + 1300),
@@ -154,30 +155,30 @@ def s_gat_s_hv(d):
 
 
 def s_gat_endcap(d):
-    return mos(X, Y, 1000, n("gat_l_n"), endcap=n("gat_endcap") + d)
+    return mos(X, Y, 1000, rnm("gat_l_n"), endcap=rnm("gat_endcap") + d)
 
 
 # pSD
 
 def s_psd_enc_pact(d):
-    p = n("psd_enc_pact") + d
-    e = n("nw_enc_pact")
+    p = rnm("psd_enc_pact") + d
+    e = rnm("nw_enc_pact")
     out = [box("Activ", X, Y, X + 1000, Y + 1000), box("pSD", X - p, Y - p, X + 1000 + p, Y + 1000 + p)]
     tx = X + 1000 + 600
     out += ntap(tx, Y + 200, well=False)
-    out.append(box("NWell", X - e, Y - e, tx + 600 + n("nw_enc_ntap"), Y + 1000 + e))
+    out.append(box("NWell", X - e, Y - e, tx + 600 + rnm("nw_enc_ntap"), Y + 1000 + e))
     return out
 
 
 def s_psd_enc_ptap(d):
-    p = n("psd_enc_ptap") + d
+    p = rnm("psd_enc_ptap") + d
     return [box("Activ", X, Y, X + 1000, Y + 1000), box("pSD", X - p, Y - p, X + 1000 + p, Y + 1000 + p)]
 
 
 def s_psd_s_ntap(d):
-    s = n("psd_s_ntap") + d
+    s = rnm("psd_s_ntap") + d
     out = ntap(X, Y, well=False)
-    e = n("nw_enc_ntap")
+    e = rnm("nw_enc_ntap")
     out.append(box("pSD", X + 600 + s, Y - 200, X + 600 + s + 500, Y + 800))
     out.append(box("NWell", X - e, Y - e, X + 600 + s + 500 + e, Y + 600 + e))
     return out
@@ -185,13 +186,13 @@ def s_psd_s_ntap(d):
 
 def s_psd_enc_pgate(d):
     # gate edges lie on the Activ edges, so the pSD margin above and below is the rule
-    return pmos(X, Y, 1000, n("gat_l_p"), psd_enc=n("psd_enc_pgate") + d)
+    return pmos(X, Y, 1000, rnm("gat_l_p"), psd_enc=rnm("psd_enc_pgate") + d)
 
 
 def s_psd_s_ngate(d):
-    s = n("psd_s_ngate") + d
-    m = mos(X, Y, 1000, n("gat_l_n"))
-    return m + [box("pSD", X, Y + 1000 + s, X + 1200 + n("gat_l_n"), Y + 1000 + s + 500)]
+    s = rnm("psd_s_ngate") + d
+    m = mos(X, Y, 1000, rnm("gat_l_n"))
+    return m + [box("pSD", X, Y + 1000 + s, X + 1200 + rnm("gat_l_n"), Y + 1000 + s + 500)]
 
 
 STRUCTURES = {

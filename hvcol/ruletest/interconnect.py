@@ -1,8 +1,9 @@
 """Cont, Metal1, Via1 and Metal2 structures."""
 from __future__ import annotations
 
+from ..draw import rnm
 from .diffusion import Patch, line, pair
-from .shapes import X, Y, box, cont, mos, n
+from .shapes import X, Y, box, cont, mos
 
 # Each structure takes delta (0 at the value, -STEP under a minimum, +STEP over
 # an exact size) and returns its shapes in window coordinates.
@@ -13,15 +14,15 @@ from .shapes import X, Y, box, cont, mos, n
 def s_cnt_w(d):
     # grown from its lower-left corner, so one grid step past stays one step and on the grid
     x, y = X + 420, Y + 420
-    c = n("cnt_w") + d
+    c = rnm("cnt_w") + d
     return [box("Activ", X, Y, X + 1000, Y + 1000), box("Cont", x, y, x + c, y + c),
             box("Metal1", X + 320, Y + 320, X + 680, Y + 680)]
 
 
 def _act_conts(xs, y):
     """Activ strip under contacts at xs, all on one Metal1 bar."""
-    c = n("cnt_w")
-    e = n("cnt_enc_act")
+    c = rnm("cnt_w")
+    e = rnm("cnt_enc_act")
     out = [box("Activ", xs[0] - c // 2 - e - 200, y - 500, xs[-1] + c // 2 + e + 200, y + 500)]
     for x in xs:
         out += cont(x, y, m1=False)
@@ -30,13 +31,13 @@ def _act_conts(xs, y):
 
 
 def s_cnt_s(d):
-    p = n("cnt_w") + n("cnt_s") + d
+    p = rnm("cnt_w") + rnm("cnt_s") + d
     return _act_conts([X + 500, X + 500 + p], Y + 500)
 
 
 def s_cnt_s_array(d):
-    c = n("cnt_w")
-    p = c + n("cnt_s_array") + d
+    c = rnm("cnt_w")
+    p = c + rnm("cnt_s_array") + d
     out = [box("Activ", X, Y, X + 400 + 4 * p + c, Y + 400 + 4 * p + c),
            box("Metal1", X + 100, Y + 100, X + 300 + 4 * p + c, Y + 300 + 4 * p + c)]
     for i in range(5):
@@ -49,8 +50,8 @@ def s_cnt_s_array(d):
 def enclosed_cont(layer: str, rule: str):
     """A Cont inside a square of the layer, the rule's distance from its left edge."""
     def shapes(d):
-        e = n(rule) + d
-        c = n("cnt_w")
+        e = rnm(rule) + d
+        c = rnm("cnt_w")
         return [box(layer, X, Y, X + 1000, Y + 1000),
                 box("Cont", X + e, Y + 420, X + e + c, Y + 420 + c),
                 box("Metal1", X - 100, Y + 320, X + 600, Y + 680)]
@@ -59,21 +60,21 @@ def enclosed_cont(layer: str, rule: str):
 
 def s_cnt_gat_s_act(d):
     # NMOS whose gate contact sits above the Activ
-    s = n("cnt_gat_s_act") + d
-    c = n("cnt_w")
-    length = n("gat_l_n")
+    s = rnm("cnt_gat_s_act") + d
+    c = rnm("cnt_w")
+    length = rnm("gat_l_n")
     m = mos(X, Y, 1000, length, endcap=300)
     gx = X + 600 + length // 2
     cy = Y + 1000 + s + c // 2
-    pad = box("GatPoly", gx - 150, Y + 1000, gx + 150, cy + c // 2 + n("cnt_enc_gat") + 50)
+    pad = box("GatPoly", gx - 150, Y + 1000, gx + 150, cy + c // 2 + rnm("cnt_enc_gat") + 50)
     return m + [pad, *cont(gx, cy)]
 
 
 def s_cnt_act_s_gat(d):
-    s = n("cnt_act_s_gat") + d
-    c = n("cnt_w")
-    length = n("gat_l_n")
-    ext = n("cnt_enc_act") + c + s
+    s = rnm("cnt_act_s_gat") + d
+    c = rnm("cnt_w")
+    length = rnm("gat_l_n")
+    ext = rnm("cnt_enc_act") + c + s
     m = mos(X, Y, 1000, length, ext=ext)
     cx = X + ext - s - c // 2
     return m + cont(cx, Y + 500)
@@ -81,14 +82,14 @@ def s_cnt_act_s_gat(d):
 
 def _butted(d_g1: int, d_g2: int) -> list:
     """NMOS source butted to a substrate tie, each part contacted."""
-    c = n("cnt_w")
-    length = n("gat_l_n")
+    c = rnm("cnt_w")
+    length = rnm("gat_l_n")
     m = mos(X, Y, 1000, length, ext=600)                 # Activ X .. X+1200+L
     x1 = X + 1200 + length
     nc = X + 600 + length + 300                          # n contact column, clear of Cnt.f and pSD.j1
     edge = nc + c // 2 + d_g1                            # pSD edge
     pc = edge + d_g2 + c // 2                            # p contact column
-    act_end = pc + c // 2 + n("cnt_enc_act") + 200
+    act_end = pc + c // 2 + rnm("cnt_enc_act") + 200
     out = m + [box("Activ", x1, Y, act_end, Y + 1000),
                box("pSD", edge, Y - 300, act_end + 300, Y + 1300)]
     out += cont(nc, Y + 500, m1=False)
@@ -98,11 +99,11 @@ def _butted(d_g1: int, d_g2: int) -> list:
 
 
 def s_cnt_nsd_s_psd(d):
-    return _butted(n("cnt_nsd_s_psd") + d, 400)
+    return _butted(rnm("cnt_nsd_s_psd") + d, 400)
 
 
 def s_cnt_psd_ovl(d):
-    return _butted(400, n("cnt_psd_ovl") + d)
+    return _butted(400, rnm("cnt_psd_ovl") + d)
 
 
 # Metal1
@@ -112,24 +113,24 @@ def _m1_cont(side: int, end: int) -> list:
 
     The right side keeps M1.c1 so the line stays wider than M1.a; the top runs on for M1.d.
     """
-    c = n("cnt_w")
+    c = rnm("cnt_w")
     cx, cy = X + 500, Y + 500
     h = c // 2
     out = [box("Activ", X, Y, X + 1000, Y + 1000), box("Cont", cx - h, cy - h, cx + h, cy + h)]
-    out.append(box("Metal1", cx - h - side, cy - h - end, cx + h + n("m1_endcap_cnt"), cy + h + 450))
+    out.append(box("Metal1", cx - h - side, cy - h - end, cx + h + rnm("m1_endcap_cnt"), cy + h + 450))
     return out
 
 
 def s_m1_enc_cnt(d):
-    return _m1_cont(n("m1_enc_cnt") + d, n("m1_endcap_cnt"))
+    return _m1_cont(rnm("m1_enc_cnt") + d, rnm("m1_endcap_cnt"))
 
 
 def s_m1_endcap_cnt(d):
-    return _m1_cont(n("m1_enc_cnt"), n("m1_endcap_cnt") + d)
+    return _m1_cont(rnm("m1_enc_cnt"), rnm("m1_endcap_cnt") + d)
 
 
 def s_m1_s_wide(d):
-    s = n("m1_s_wide") + d
+    s = rnm("m1_s_wide") + d
     return [box("Metal1", X, Y, X + 500, Y + 2000), box("Metal1", X + 500 + s, Y, X + 700 + s, Y + 2000)]
 
 
@@ -143,7 +144,7 @@ def _via(grow: int = 0, m1: tuple[int, int] | None = None, m2: tuple[int, int] |
     (side, end) enclosures apply on the left and below; the right side keeps
     at least 0.1 um and the top runs on, so width and area rules stay met.
     """
-    v = n("v1_w") + grow
+    v = rnm("v1_w") + grow
     x0, y0 = X + 405, Y + 405
     s1, e1 = m1 or (100, 100)
     s2, e2 = m2 or (100, 100)
@@ -160,27 +161,27 @@ def s_v1_w(d):
 
 
 def s_v1_s(d):
-    return _via(pitch=n("v1_w") + n("v1_s") + d)
+    return _via(pitch=rnm("v1_w") + rnm("v1_s") + d)
 
 
 def s_v1_enc_m1(d):
-    return _via(m1=(n("v1_enc_m1") + d, n("v1_endcap_m1")))
+    return _via(m1=(rnm("v1_enc_m1") + d, rnm("v1_endcap_m1")))
 
 
 def s_v1_endcap_m1(d):
-    return _via(m1=(n("v1_enc_m1"), n("v1_endcap_m1") + d))
+    return _via(m1=(rnm("v1_enc_m1"), rnm("v1_endcap_m1") + d))
 
 
 def s_m2_enc_v1(d):
-    return _via(m2=(n("m2_enc_v1") + d, n("m2_endcap_v1")))
+    return _via(m2=(rnm("m2_enc_v1") + d, rnm("m2_endcap_v1")))
 
 
 def s_m2_endcap_v1(d):
-    return _via(m2=(n("m2_enc_v1"), n("m2_endcap_v1") + d))
+    return _via(m2=(rnm("m2_enc_v1"), rnm("m2_endcap_v1") + d))
 
 
 def s_m2_s_wide(d):
-    s = n("m2_s_wide") + d
+    s = rnm("m2_s_wide") + d
     return [box("Metal2", X, Y, X + 600, Y + 2000), box("Metal2", X + 600 + s, Y, X + 850 + s, Y + 2000)]
 
 

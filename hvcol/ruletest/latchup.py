@@ -1,7 +1,8 @@
 """Latch-up structures."""
 from __future__ import annotations
 
-from .shapes import box, cont, n, ntap, ptap
+from ..draw import rnm
+from .shapes import box, cont, ntap, ptap
 
 # Each structure takes delta (0 at the value, +STEP over the maximum) and returns
 # its shapes in window coordinates.  A latch-up window carries no tie but its own.
@@ -9,16 +10,16 @@ from .shapes import box, cont, n, ntap, ptap
 
 def s_lu_nact_ptap(d):
     # The deck flags an N+ Activ polygon that lies wholly beyond the reach, so the near edge is at d.
-    g = n("lu_nact_ptap") + d
+    g = rnm("lu_nact_ptap") + d
     out = ptap(0, 0)
     return out + [box("Activ", 600 + g, 0, 600 + g + 1000, 600)]
 
 
 def s_lu_pact_ntap(d):
     # The far edge of the P+ Activ is at d.
-    g = n("lu_pact_ntap") + d
-    e = n("nw_enc_pact")
-    p = n("psd_enc_pact")
+    g = rnm("lu_pact_ntap") + d
+    e = rnm("nw_enc_pact")
+    p = rnm("psd_enc_pact")
     x1 = 600 + g
     out = ntap(0, 0, well=False)
     out += [box("Activ", x1 - 1000, 0, x1, 600), box("pSD", x1 - 1000 - p, -p, x1 + p, 600 + p),
@@ -28,18 +29,18 @@ def s_lu_pact_ntap(d):
 
 def s_lu_ntap_ext(d):
     # NWell tie Activ reaching past its one contact
-    g = n("lu_ntap_ext") + d
-    c = n("cnt_w")
-    e = n("cnt_enc_act")
+    g = rnm("lu_ntap_ext") + d
+    c = rnm("cnt_w")
+    e = rnm("cnt_enc_act")
     x1 = e + c + g
-    w = n("nw_enc_ntap")
+    w = rnm("nw_enc_ntap")
     return [box("Activ", 0, 0, x1, 600), *cont(e + c // 2, 300), box("NWell", -w, -w, x1 + w, 600 + w)]
 
 
 def s_lu_ptap_ext(d):
-    g = n("lu_ptap_ext") + d
-    c = n("cnt_w")
-    e = n("cnt_enc_act")
+    g = rnm("lu_ptap_ext") + d
+    c = rnm("cnt_w")
+    e = rnm("cnt_enc_act")
     x1 = e + c + g
     p = 100
     return [box("Activ", 0, 0, x1, 600), *cont(e + c // 2, 300), box("pSD", -p, -p, x1 + p, 600 + p)]
@@ -47,25 +48,25 @@ def s_lu_ptap_ext(d):
 
 def s_lu_butted_ntap(d):
     # PMOS source butted to an NWell tie that reaches past the source contact
-    g = n("lu_butted_ntap") + d
-    c = n("cnt_w")
-    length = n("gat_l_p")
+    g = rnm("lu_butted_ntap") + d
+    c = rnm("cnt_w")
+    length = rnm("gat_l_p")
     src = 600                                           # gate to butting edge
-    cx = 600 + length + n("cnt_act_s_gat") + c // 2     # source contact centre
+    cx = 600 + length + rnm("cnt_act_s_gat") + c // 2     # source contact centre
     edge = 600 + length + src                           # pSD ends, tie starts
     x1 = cx + c // 2 + g
-    p = n("psd_enc_pgate")
-    w = n("nw_enc_pact")
+    p = rnm("psd_enc_pgate")
+    w = rnm("nw_enc_pact")
     return [box("Activ", 0, 0, x1, 1000), box("GatPoly", 600, -300, 600 + length, 1300),
             box("pSD", -p, -p, edge, 1000 + p), *cont(cx, 500), box("NWell", -w, -w, x1 + w, 1000 + w)]
 
 
 def s_lu_butted_ptap(d):
-    g = n("lu_butted_ptap") + d
-    c = n("cnt_w")
-    length = n("gat_l_n")
+    g = rnm("lu_butted_ptap") + d
+    c = rnm("cnt_w")
+    length = rnm("gat_l_n")
     src = 600
-    cx = 600 + length + n("cnt_act_s_gat") + c // 2
+    cx = 600 + length + rnm("cnt_act_s_gat") + c // 2
     edge = 600 + length + src
     x1 = cx + c // 2 + g
     return [box("Activ", 0, 0, x1, 1000), box("GatPoly", 600, -300, 600 + length, 1300),

@@ -1,13 +1,9 @@
 """Acceptance section of the rule page."""
 from __future__ import annotations
 
-from ..docgen import DOC_MARK, rules_head
+from ..docgen import DOC_MARK, um
 from .deck import SWITCHES
 from .judge import Result
-
-
-def um(nm: int) -> str:
-    return f"{nm / 1000:.3f}"
 
 
 def value(res: Result) -> str:
@@ -68,8 +64,3 @@ def section(results: list[Result]) -> str:
             "The table below is the output of `python -m hvcol.ruletest` on ihp-sg13g2's `run_drc.py`, and "
             "`make ruletest` fails when it differs from a fresh run.\n\n"
             + table(results))
-
-
-def doc_with(text: str) -> str:
-    """The rule page with the given acceptance section."""
-    return rules_head().rstrip("\n") + "\n\n" + text

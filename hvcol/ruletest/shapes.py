@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from math import isqrt
 
-from .. import rules
+from ..draw import rnm
 from ..layers import LAYERS
 
 STEP = 5                     # nm, the manufacturing grid
@@ -16,11 +16,6 @@ class RuletestError(RuntimeError):
     """The acceptance run can't be drawn or judged; the message says why."""
 
 
-def n(name: str) -> int:
-    """A rule table value in nm."""
-    return round(rules.v(name) * 1000)
-
-
 def box(layer: str, x0: int, y0: int, x1: int, y1: int) -> Box:
     if layer not in LAYERS:
         raise KeyError(layer)
@@ -29,7 +24,7 @@ def box(layer: str, x0: int, y0: int, x1: int, y1: int) -> Box:
 
 def cont(x: int, y: int, m1: bool = True) -> list[Box]:
     """Cont of the table's size centred at (x, y), with a Metal1 pad meeting M1.c1 and M1.d."""
-    h = n("cnt_w") // 2
+    h = rnm("cnt_w") // 2
     out = [box("Cont", x - h, y - h, x + h, y + h)]
     if m1:
         e = 180
@@ -47,7 +42,7 @@ def ntap(x: int, y: int, well: bool = True) -> list[Box]:
     """NWell tie: 0.6 um Activ, one contact, in its own NWell unless told."""
     out = [box("Activ", x, y, x + 600, y + 600), *cont(x + 300, y + 300)]
     if well:
-        e = n("nw_enc_ntap")
+        e = rnm("nw_enc_ntap")
         out.append(box("NWell", x - e, y - e, x + 600 + e, y + 600 + e))
     return out
 
@@ -61,10 +56,10 @@ def mos(x: int, y: int, w: int, length: int, ext: int = 600, endcap: int = 300) 
 def pmos(x: int, y: int, w: int, length: int, ext: int = 600, endcap: int = 300,
          psd_enc: int | None = None) -> list[Box]:
     """PMOS in its own NWell with a tie; pSD round the Activ."""
-    p = psd_enc if psd_enc is not None else n("psd_enc_pgate")
+    p = psd_enc if psd_enc is not None else rnm("psd_enc_pgate")
     a = mos(x, y, w, length, ext, endcap)
     x1 = x + 2 * ext + length
-    e = n("nw_enc_pact")
+    e = rnm("nw_enc_pact")
     out = a + [box("pSD", x - p, y - p, x1 + p, y + w + p)]
     tie_x = x1 + p + 400
     out += ntap(tie_x, y, well=False)
