@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 # Use the system Python: a pyenv shim needs HOME.
 PYTHON_BOOT ?= $(shell for p in /usr/bin/python3 python3; do command -v $$p >/dev/null 2>&1 && { echo $$p; break; }; done)
 VENV := .venv
@@ -11,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -48,6 +49,15 @@ characterise: extract
 	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner tt --point 0,0 && \
 	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner ss --point 4,0'
 
+# The column slice through the flow on our own platform, then its master counts.
+block: gds
+	$(STEP) block 6 -- sh -c '$(MAKE) -C block flow && $(PY) -m hvcol.block'
+
+# Render doc/block.png from the routed GDS, after a change to the block; commit it.
+block-picture:
+	klayout -zz -r block/render.py -rd gds=build/block/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/block.png
+
 # Copy freshly built views over the committed ones, after a change to a cell.
 refresh-views: views characterise
 	cp build/lef/*.lef lef/
@@ -56,15 +66,15 @@ refresh-views: views characterise
 
 # Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with signoff/pending open.
 # A fault's build and command call `python`: put the venv's first.
-signoff: gds views characterise
+signoff: gds views characterise block
 	$(STEP) signoff 15 -- env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
-library: steps-reset setup gds ruletest views extract characterise study-cases signoff report
+library: steps-reset setup gds ruletest views extract characterise study-cases block signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds ruletest views extract characterise study-cases signoff report
+test: steps-reset setup unit gds ruletest views extract characterise study-cases block signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report
