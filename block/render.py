@@ -5,7 +5,7 @@
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 640
+WIDTH_PX = 480
 
 # Load the block with the kit's layer colours
 view = lay.LayoutView()

@@ -17,7 +17,7 @@ Severity is one of three:
 - low: cost or tidiness only.
 
 The runs named are ``make test`` (the unit tests under ``tests/``, then
-``make characterise``, ``make study-cases`` and ``signoff run
+``make characterise``, ``make study-cases``, ``make block`` and ``signoff run
 signoff/hvcol.toml``).
 
 .. list-table::
@@ -45,15 +45,21 @@ signoff/hvcol.toml``).
      - side ring segments exactly one site wide, centred on the side edges;
        a one-site cell is one solid tap column
      - signoff ``abutment`` with HVFILL_X1 among the cells, passing in
-       ``make test``; signoff picks the flips it places, so both flips in a
-       routed row wait for ``project:block:column_slice``
+       ``make test``; signoff ``routed`` on the column slice of
+       ``make block``, whose rows alternate N and FS and hold HVFILL_X1 in
+       both, passing DRC in ``make test``
    * - O3
      - the flow rejects two three-state drivers on one bus, removes a buffer
        or swaps a skewed inverter, and the block loses cells silently
      - high
      - netlist in as SYNTH_NETLIST_FILES, repairs skipped, set_dont_touch on
        every instance and the bus, master counts checked against the netlist
-     - not built: ``project:block:column_slice``, ``hvcol:routed``
+     - ``make block``: ``python -m hvcol.block`` finds every master of
+       ``block/column_slice.v`` in ``6_final.odb``, and signoff ``routed``
+       passes, both in ``make test``. ``tests/test_block.py`` fails the check
+       on an instance missing, one extra, a fill width absent, an unknown
+       master, a garbled netlist or listing, and a check that cannot run.
+       The bus waits for the drivers: ``project:block:column_bus``
    * - O4
      - HVCOLDRV_X4: segment-gate charge on the supply pins hides a near-zero
        through-current, and the swapped-skew fault stays inside it
@@ -174,13 +180,21 @@ signoff/hvcol.toml``).
      - high
      - HVTAP_X1 as end cap at every row end, one instance of each fill width
        in the netlist, tap and fill counted as at least the netlist's
-     - not built: ``project:block:column_slice``, ``hvcol:routed``
+     - ``make block`` places HVTAP_X1 at both ends of its five rows and keeps
+       every fill width, and signoff ``routed`` passes, both in
+       ``make test``.
+       ``tests/test_block.py::test_each_miscount_fails_naming_its_master``
+       (a fill width absent) and
+       ``tests/test_block.py::test_tap_one_under_the_netlist_fails``
    * - P2
      - a POST_FLOORPLAN hook runs after repair_tie_fanout and repair_timing:
        one HVTIE_X1 becomes two, a skewed inverter becomes HVINV_X1
      - high
      - set_dont_touch in PRE_FLOORPLAN_TCL, SKIP_REPAIR_TIE_FANOUT = 1
-     - not built: ``project:block:column_slice``
+     - signoff fault ``late_dont_touch``, passing in ``make test``: with
+       dont_touch in a POST_FLOORPLAN hook and the tie repair on, the flow
+       gives two HVTIE_X1 and the master-count check fails naming HVTIE_X1.
+       ``tests/test_block.py::test_tie_counts_exactly_in_both_directions``
    * - P3
      - characterisation over its line passes, while its budget row still says
        "not built yet"

@@ -36,11 +36,16 @@ The areas are signoff's `CELL.area_um2` figures, as the figures line of
 
 Both work on a fresh clone: they make `.venv` with the pinned Python packages
 of `pyproject.toml`. To run one step, use `make gds`, `make ruletest`,
-`make views`, `make extract`, `make characterise`, `make signoff` or
+`make views`, `make extract`, `make characterise`, `make block`, `make signoff` or
 `make report`.
 After you change a cell, `make refresh-views` copies the fresh LEF, Liberty
 and Verilog over the committed ones.
 `python -m hvcol build [CELL...]` writes `build/gds/CELL.gds`.
+
+`make block` routes the column slice `block/column_slice.v` through
+OpenROAD-flow-scripts on HVColSite rows and checks that the routed block holds
+every instance of the netlist; `make signoff` then judges it in its `routed`
+check (`doc/block.md`).
 
 Each step prints its minutes beside its line in the CI budget (architecture
 section 14), and `make report` prints the table of all steps with signoff's
@@ -82,13 +87,15 @@ each window its verdict, and `report.py` writes the acceptance section of
 
 `signoff`, the sign-off command installed on the machine, is the project's
 sign-off. It checks DRC, abutment, LVS, extraction, LEF, logic, Liberty,
-benches, faults and rebuilt views. Its last line is the verdict, and only
+the routed block, benches, faults and rebuilt views. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that everything that
 failed is listed in `signoff/pending`, which is then still open.
 
-Run it as `make signoff`, which puts the venv's `python` first on `PATH`:
-the fault `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
-runs HR.RING on it.
+Run it as `make signoff`, which puts the venv's `python` first on `PATH`.
+Each fault of `signoff/hvcol.toml` runs an own check with `python` on a
+patched copy: `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
+runs HR.RING on it, and `late_dont_touch` routes the block with dont_touch set
+too late and runs the master-count check, which must find a second HVTIE_X1.
 
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
 is locked: it is an equal copy of the locked file, and you never edit it.
@@ -100,6 +107,8 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (KLayout DRC deck, ngspice models)
 - KLayout, Magic, Netgen and ngspice, which `signoff` uses; ngspice also runs
   the characterisation
+- OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) with its
+  ihp-sg13g2 platform, and OpenROAD, for `make block`
 - GNU make and Python 3.11 or newer
 
 `.ci/run` installs the Debian packages it uses, runs `make test` and prints
@@ -108,12 +117,13 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 ## Repository
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
-                  harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, steps.py
+                  harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner
     verilog/      generated Verilog models (python -m hvcol.verilog), one per cell
+    block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
-    doc/          template.md and rules.md (generated), characterise.md, design_review.rst, plan.md
+    doc/          template.md and rules.md (generated), characterise.md, block.md, design_review.rst, plan.md
     benches/      SPICE benches; studies/ holds the plan-review probes (make study-cases)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)
