@@ -12,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise block block-picture refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -69,12 +69,12 @@ refresh-views: views characterise
 signoff: gds views characterise block
 	$(STEP) signoff 15 -- env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
-library: steps-reset setup gds ruletest views extract characterise study-cases block signoff report
+library: steps-reset setup gds ruletest views extract characterise study-cases study-coldrv block signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds ruletest views extract characterise study-cases block signoff report
+test: steps-reset setup unit gds ruletest views extract characterise study-cases study-coldrv block signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report
@@ -94,3 +94,16 @@ study-cases: extract
 	    grep -qE '^[A-Za-z0-9_]+ = -?[0-9]' $$d/$$b.log || { echo "$$b $$c: no figure"; exit 1; }; \
 	    grep -E '^[A-Za-z0-9_]+ = ' $$d/$$b.log | sed "s/^/$$c $$b: /"; \
 	  done; done
+
+# HVCOLDRV_X4 design study on the schematic (doc/coldrv.md): the CDL becomes a
+# simulation subcircuit by calling each device, which the kit models as a subcircuit.
+study-coldrv:
+	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \
+	  if [ $$c = tt ]; then printf '$(CORNER_tt)\n' > $$d/corner.inc; else printf '$(CORNER_ss)\n' > $$d/corner.inc; fi; \
+	  sed -e 's/^M/XM/' -e '/^\*\.PININFO/d' cdl/HVCOLDRV_X4.cdl > $$d/coldrv_schematic.sp; \
+	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/coldrv_design.sp > coldrv_design.log 2>&1) || { echo "coldrv_design $$c: ngspice failed"; exit 1; }; \
+	  if grep -qE '^[A-Za-z0-9_]+ = *$$' $$d/coldrv_design.log || ! grep -q '^z_fall_slew_ps = -\?[0-9]' $$d/coldrv_design.log; then \
+	    echo "coldrv_design $$c: a figure is missing; see $$d/coldrv_design.log"; exit 1; fi; \
+	  grep -E '^[A-Za-z0-9_]+ = ' $$d/coldrv_design.log | sed "s/^/$$c coldrv_design: /"; \
+	done

@@ -1,11 +1,13 @@
 // Column slice for the routed-block test
 
 // Every row cell of the library appears at least once: four hit paths of six
-// HVINV_X1 each, one HVTIE_X1 on both outputs, one HVTAP_X1 and one fill of each
-// width, since the flow's filler step may leave a width out.
-module column_slice (hit, column, level_hi, level_lo);
+// HVINV_X1 each, a skewed pre-drive pair, one HVTIE_X1 on both outputs, one HVTAP_X1
+// and one fill of each width, since the flow's filler step may leave a width out.
+module column_slice (hit, column, pull_up_n, pull_down_n, level_hi, level_lo);
   input [3:0] hit;
   output [3:0] column;
+  output pull_up_n;
+  output pull_down_n;
   output level_hi;
   output level_lo;
 
@@ -45,6 +47,10 @@ module column_slice (hit, column, level_hi, level_lo);
   HVINV_X1 path3_stage3 (.A(path3[2]), .Y(path3[3]));
   HVINV_X1 path3_stage4 (.A(path3[3]), .Y(path3[4]));
   HVINV_X1 path3_stage5 (.A(path3[4]), .Y(column[3]));
+
+  // Pre-drive pair on hit path 3
+  HVINVHT_X1 predrive_up (.A(path3[4]), .Y(pull_up_n));
+  HVINVLT_X1 predrive_down (.A(path3[4]), .Y(pull_down_n));
 
   // Tie levels
   HVTIE_X1 levels (.HI(level_hi), .LO(level_lo));

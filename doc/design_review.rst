@@ -240,5 +240,6 @@ signoff/hvcol.toml``).
      - binding rows threshold_ht (above 0.5 VDD) and threshold_lt (below) on
        a DC sweep of both extracted cells at tt and ss, now locked
      - ``make study-cases`` on HVINV_X1: threshold 0.452 VDD at tt and
-       0.468 VDD at ss; not built: ``hvcol:spec:threshold_ht*``,
-       ``hvcol:spec:threshold_lt*``, ``project:case:2``
+       0.468 VDD at ss. signoff ``spec`` rows threshold_ht and threshold_lt
+       on ``benches/threshold.sp``, passing in ``make test``: HVINVHT_X1 at
+       0.585 (tt) and 0.590 (ss), HVINVLT_X1 at 0.282 (tt) and 0.302 (ss)

@@ -105,6 +105,15 @@ class MosRow:
                 else:
                     y1 = T.HEIGHT
             x0, x1 = strip_w.get(i, (x - T.SD_M1 // 2, x + T.SD_M1 // 2))
+
+            # lengthen a short strip for M1.d, away from the gate contacts
+            short = -(-round(v("m1_area") * 1e6) // (x1 - x0)) - (y1 - y0)
+            if short > 0:
+                short = -(-short // 5) * 5
+                if self.kind == "n":
+                    y0 -= short
+                else:
+                    y1 += short
             lay.rect("Metal1", x0, y0, x1, y1, net)
 
     def gate_pad(self, lay: Layout, j: int, via_x: int | None = None) -> tuple[int, int]:

@@ -2,7 +2,9 @@
 import pytest
 
 from hvcol import template as T
+from hvcol.devices import MosRow
 from hvcol.draw import GridError, Layout, nm
+from hvcol.rules import v
 
 
 def test_height_is_whole_tracks_and_holds_the_stack():
@@ -32,3 +34,33 @@ def test_grid_guards():
         lay.rect("Activ", 0, 0, 0, 100)
     with pytest.raises(KeyError):
         lay.rect("Actv", 0, 0, 150, 100)
+
+
+# Source and drain strips of narrow devices
+
+def strips(kind: str, w: int) -> tuple[MosRow, list]:
+    lay = Layout("strip_probe", 2880, T.HEIGHT)
+    row = MosRow(kind, 1000, w, ["S", "D"], ["G"])
+    row.draw(lay)
+    return row, [s for s in lay.shapes if s.layer == "Metal1" and s.net in ("S", "D")]
+
+
+def test_narrow_strips_meet_metal1_area_away_from_the_gate_contacts():
+    area = round(v("m1_area") * 1e6)
+    for kind in ("n", "p"):
+        row, found = strips(kind, 300)
+        span = row.sd_span()
+        for s in found:
+            x0, y0, x1, y1 = s.box
+            assert (x1 - x0) * (y1 - y0) >= area
+            assert (x1 - x0) * (y1 - y0 - 5) < area
+            if kind == "n":
+                assert y1 == span[1] and y0 < span[0]
+            else:
+                assert y0 == span[0] and y1 > span[1]
+
+
+def test_long_strips_keep_the_contact_span():
+    for kind, w in (("n", 1000), ("p", 2000)):
+        row, found = strips(kind, w)
+        assert all((s.box[1], s.box[3]) == row.sd_span() for s in found)

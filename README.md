@@ -20,6 +20,8 @@ built yet.
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
 | HVINV_X1 | Y = !A | 2.88 x 9.66 | 27.821 |
+| HVINVHT_X1 | Y = !A, switching threshold above VDD/2 | 2.88 x 9.66 | 27.821 |
+| HVINVLT_X1 | Y = !A, switching threshold below VDD/2 | 2.88 x 9.66 | 27.821 |
 | HVTIE_X1 | HI = 1 and LO = 0, each through a transistor | 2.88 x 9.66 | 27.821 |
 | HVTAP_X1 | tap, also an end cap | 0.96 x 9.66 | 9.2736 |
 | HVFILL_X1 | filler | 0.48 x 9.66 | 4.6368 |
@@ -124,6 +126,6 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     verilog/      generated Verilog models (python -m hvcol.verilog), one per cell
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
-    doc/          template.md and rules.md (generated), characterise.md, block.md, design_review.rst, plan.md
-    benches/      SPICE benches; studies/ holds the plan-review probes (make study-cases)
+    doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
+    benches/      SPICE benches (threshold.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)
