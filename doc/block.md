@@ -14,6 +14,7 @@ touches it.
 | instance | master | count | job |
 |---|---|---|---|
 | `pathN_stageM` | HVINV_X1 | 24 | four hit paths of six inverters, from `hit[N]` to `column[N]` |
+| `predrive_up`, `predrive_down` | HVINVHT_X1, HVINVLT_X1 | 1 each | a skewed pre-drive pair on hit path 3, to `pull_up_n` and `pull_down_n` |
 | `levels` | HVTIE_X1 | 1 | `level_hi` and `level_lo`, one tie for both |
 | `tap` | HVTAP_X1 | 1 | a tap besides the flow's end caps |
 | `fill_x1`, `fill_x2`, `fill_x4` | HVFILL_X1, X2, X4 | 1 each | every fill width, whatever the filler step leaves out |
@@ -22,6 +23,7 @@ touches it.
 |---|---|---|
 | `hit` | input | 4 |
 | `column` | output | 4 |
+| `pull_up_n`, `pull_down_n` | output | 1 each |
 | `level_hi`, `level_lo` | output | 1 each |
 
 `block/constraint.sdc` times the slice, which has no clock, against a virtual
@@ -112,8 +114,8 @@ To look at the block, run `make block-picture`, which renders
 
 ## Results
 
-These figures come from the flow's reports in the CI run of commit 52fa062
-on 2 cores. A run of the same commit on 8 cores wrote the same databases at
+These figures come from the flow's reports in the CI run of commit 81b31d3
+on 2 cores. A run of the same netlist on 8 cores wrote the same databases at
 every stage.
 
 | figure | value |
@@ -121,15 +123,16 @@ every stage.
 | rows | 5 of 90 sites |
 | die | 52.80 x 67.62 um |
 | core | 43.20 x 48.30 um |
-| instances | 113: the netlist's 29, 10 end caps and 74 fillers |
-| utilisation | 38 % (797.5 um2 of inverters, the tie and the taps) |
-| routed wire length | 227 um, on Metal2 and Metal3 |
+| instances | 116: the netlist's 31, 10 end caps and 75 fillers |
+| utilisation | 41 % (853.2 um2 of inverters, the tie and the taps) |
+| routed wire length | 265 um, on Metal2 and Metal3 |
 | detailed-route violations | 0 |
-| slowest path at tt | `hit[3]` to `column[3]`, 0.482 ns, slack 5.518 ns |
-| slowest path at ss | `hit[3]` to `column[3]`, 0.751 ns, slack 5.249 ns |
+| slowest path at tt | `hit[3]` to `pull_down_n`, 1.065 ns, slack 4.935 ns |
+| slowest path at ss | `hit[3]` to `pull_down_n`, 1.713 ns, slack 4.287 ns |
 
 In signoff's `routed` check of the same run, the block's DRC found no
-violation and its LVS matched 52 devices.
+violation and its LVS matched 56 devices. The slowest path ends in
+HVINVLT_X1, whose 0.3 um PMOS charges the output's 20 fF.
 
 The picture is `doc/block.png`, rendered from the same run's
 `6_final.gds`.
