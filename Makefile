@@ -106,4 +106,8 @@ study-coldrv:
 	  if grep -qE '^[A-Za-z0-9_]+ = *$$' $$d/coldrv_design.log || ! grep -q '^z_fall_slew_ps = -\?[0-9]' $$d/coldrv_design.log; then \
 	    echo "coldrv_design $$c: a figure is missing; see $$d/coldrv_design.log"; exit 1; fi; \
 	  grep -E '^[A-Za-z0-9_]+ = ' $$d/coldrv_design.log | sed "s/^/$$c coldrv_design: /"; \
+	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/coldrv_handover.sp > coldrv_handover.log 2>&1) || { echo "coldrv_handover $$c: ngspice failed"; exit 1; }; \
+	  test "$$(grep -cE '^handover .* gap -?[0-9.]+ ps, charge through both -?[0-9.eE+-]+ fC' $$d/coldrv_handover.log)" = 6 || \
+	    { echo "coldrv_handover $$c: a case is missing; see $$d/coldrv_handover.log"; exit 1; }; \
+	  grep -E '^handover ' $$d/coldrv_handover.log | sed "s/^/$$c coldrv_handover: /"; \
 	done

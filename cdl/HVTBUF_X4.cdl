@@ -16,6 +16,6 @@ MNN1 GN EN_N VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 MPN0 GN_S A VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 MPN1 GN EN_N GN_S VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 * output stage
-MP Z GP VDD VDD sg13_hv_pmos w=8.0u l=0.45u ng=3 m=1
+MP Z GP VDD VDD sg13_hv_pmos w=8.0u l=0.45u ng=4 m=1
 MN Z GN VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 .ENDS HVTBUF_X4

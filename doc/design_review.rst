@@ -3,7 +3,8 @@ Design review table
 
 This table holds the result of the design review of the plan: the findings
 O1 to O5, L1 to L5 and B1 to B5 of the first round, P1 to P5 of the review of
-the plan changes, and the two cases of the second plan review. For each you
+the plan changes, the two cases of the second plan review, and D1 to D4 of the
+review of the column driver's design (``doc/coldrv.md``) before its layout. For each you
 find the failing case, its severity, the fix in the plan, and what shows the
 fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -90,7 +91,14 @@ signoff/hvcol.toml``).
      - order and noise benches add EN edges for A = 0 and 1; hand-over bench
        with handover_fC; disable measurement stated in the library header and
        tried with ``signoff run --only arcs`` first
-     - not built: ``project:bench:order``, ``project:bench:handover``,
+     - ``make study-coldrv`` on the schematic: EN rising with A = 0 and
+       A = 1 turns the segments on in order (gaps of 329 and 368 ps at tt).
+       The disable measurement (a 100 kohm pull to the opposite rail, Z
+       leaving its rail by 10 % of VDD) is stated in the Liberty header, and
+       signoff ``arcs`` passes HVTBUF_X4 in ``make test`` but notes that it
+       does not simulate three_state_disable entries: the own tests in
+       ``tests/test_three_state.py`` stand in (``project:tool:disable_arcs``).
+       Not built: ``project:bench:order``, ``project:bench:handover``,
        ``project:bench:driver_noise``
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
@@ -99,7 +107,12 @@ signoff/hvcol.toml``).
      - signed gaps in the designed order, bound a stated fraction of the
        designed spacing per corner, unit tests in both orders and with a
        missing crossing
-     - not built: ``project:bench:order``, ``project:fault:no_delay_element``
+     - ``hvcol/order.py`` with ``tests/test_order.py`` (unequal times in both
+       orders, a missing crossing, a gap one step under the bound), passing in
+       ``make test``. Bound: half the designed spacing, 164.5 ps at tt and
+       250.5 ps at ss. A schematic probe with the first delay element
+       bypassed gave 60 ps (tt) and 100 ps (ss), below it (``doc/coldrv.md``).
+       Not built: ``project:bench:order``, ``project:fault:no_delay_element``
    * - L4
      - every single-node strike on a DICE latch reaches the ceiling, and a
        wrong-sign pulse or a pulse on the wrong net reads the same
@@ -153,9 +166,11 @@ signoff/hvcol.toml``).
      - each fault's build remakes only the patched cell's layout, and its
        ``fails`` names one item
      - the opened_ring fault rebuilds HVINV_X1 alone and names the HR.RING
-       command. In ``make test`` on 2 cores, signoff's faults group caught it
-       in 1.8 s, which ``make report`` prints beside the 5-minute line. Not
-       built:
+       command. The late_dont_touch fault of the block reruns only the flow
+       (``make -C block flow``), no characterisation, and names the
+       master-count command. In the CI run of 81b31d3 on 2 cores, signoff's
+       faults group caught both in 85 s, which ``make report`` prints
+       beside the 5-minute line. Not built:
        ``project:fault:no_delay_element``, ``project:fault:swapped_skew``,
        ``project:fault:swapped_en_a``
    * - B4
@@ -164,7 +179,10 @@ signoff/hvcol.toml``).
      - medium
      - kept as library cells only while the measured budget holds, otherwise
        bench-only references with DRC, LVS and extraction
-     - not built: ``project:cell:HVTBUF_X4``, ``project:cell:HVTBUF_X8``
+     - HVTBUF_X4 is a library cell; its characterisation took 228 ngspice
+       runs and 769 s of run time in the ``make characterise`` of its first
+       build (8 cores), and CI's characterise step stays within its line.
+       Not built: ``project:cell:HVTBUF_X8``
    * - B5
      - planted HR cases as GDS files break the rule against committed GDS
      - medium
@@ -243,3 +261,46 @@ signoff/hvcol.toml``).
        0.468 VDD at ss. signoff ``spec`` rows threshold_ht and threshold_lt
        on ``benches/threshold.sp``, passing in ``make test``: HVINVHT_X1 at
        0.585 (tt) and 0.590 (ss), HVINVLT_X1 at 0.282 (tt) and 0.302 (ss)
+   * - D1
+     - two drivers handing the bus over: driver 1 at A = 1 turns its pull-up
+       off three stages after EN falls (EN_N, UP, GP), driver 2's pull-down
+       turns on two stages after EN rises (DN_N, GN): a 36 ps overlap at tt
+       and 51 ps at ss with the edges together
+     - medium
+     - a PMOS from VDD to each of GP1 to GP3, gated by EN, takes the pull-up
+       off one stage after EN falls; the hand-over bench reports the signed
+       gap beside its charge
+     - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``: gap
+       +81 ps at tt and +132 ps at ss with the edges together, and break
+       before make while driver 2 is up to about 80 ps early at tt. Not
+       built: ``project:bench:handover``
+   * - D2
+     - the noise reference hides what the staggering buys: on 20 nH leads at
+       tt the droop is 132 mV segmented, 167 mV with the delays bypassed and
+       722 mV for HVTBUF_X4, so a cell with a dead delay line still beats the
+       reference by four times
+     - medium
+     - the driver noise bench reports the ratio to HVTBUF_X4 and to the same
+       cell with its delay elements bypassed; ``doc/coldrv.md`` states the
+       gain as measured
+     - ``doc/coldrv.md``, section on what the segmentation buys. Not built:
+       ``project:bench:driver_noise``
+   * - D3
+     - the fast turn-off PMOS on GP2 and GP3 fought the pre-driver's 0.3 um
+       NMOS for up to two delay elements and held the gate only 0.26 V above
+       the on-level at ss
+     - medium
+     - GP2 and GP3 come from NAND2 gates of UP and the delayed input, GN2 and
+       GN3 from NOR2 gates of DN_N and the delayed input, so the series device
+       lets go before the turn-off device pulls
+     - ``make study-coldrv``: the three pull-up gates go off within 32 ps of
+       each other at tt and 48 ps at ss, and the break-before-make gap on A
+       falling grew from 82 to 112 ps at tt
+   * - D4
+     - the design said no node floats in the Z state, but the series nodes of
+       the gating float: DN_S at -0.27 V with A = 1, UP_S pumped above VDD
+       after A toggles
+     - low
+     - ``doc/coldrv.md`` names the series nodes that are not held, for the
+       benches that start in the Z state
+     - ``make study-coldrv`` prints ``dn_s_held_V`` (-0.27 V at tt)

@@ -116,7 +116,7 @@ class MosRow:
                     y1 += short
             lay.rect("Metal1", x0, y0, x1, y1, net)
 
-    def gate_pad(self, lay: Layout, j: int, via_x: int | None = None) -> tuple[int, int]:
+    def gate_pad(self, lay: Layout, j: int, via_x: int | None = None, via: bool = True) -> tuple[int, int]:
         """Draw gate j's Metal1 pad and Via1 (at via_x, else over the contact); return the via centre."""
         x = self.gate_x(j)
         net = self.gates[j]
@@ -133,5 +133,29 @@ class MosRow:
 
         # add the via
         vx = x if via_x is None else via_x
-        lay.via1(vx, self.pad_y, net)
+        if via:
+            lay.via1(vx, self.pad_y, net)
         return vx, self.pad_y
+
+    def gate_bar(self, lay: Layout, first: int, last: int) -> None:
+        """Join gates first..last in GatPoly across their contact row."""
+        h = T.CNT // 2 + rnm("cnt_enc_gat")
+        lay.rect("GatPoly", self.gate_x(first) - T.L // 2, self.pad_y - h,
+                 self.gate_x(last) + T.L // 2, self.pad_y + h)
+
+    def strip_via(self, lay: Layout, i: int, near: bool = False) -> tuple[int, int]:
+        """Via1 on source/drain strip i; return its centre.
+
+        The via sits on the contact farthest from the gate pads, or with near on the second
+        nearest, since a via pad on the nearest contact comes within M1.b of a gate pad.
+        """
+        ys = self.cont_ys()
+        if near:
+            if len(ys) < 3:
+                raise ValueError(f"{self.kind} strip {i}: too few contacts for a via near the gate pads")
+            y = ys[-2] if self.kind == "n" else ys[1]
+        else:
+            y = ys[0] if self.kind == "n" else ys[-1]
+        x = self.sd_x(i)
+        lay.via1(x, y, self.sd[i])
+        return x, y

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 # Half the designed segment spacing at each corner (doc/coldrv.md, designed order)
 GAP_FRACTION = 0.5
-DESIGNED_SPACING_PS = {"tt": 323.0, "ss": 491.0}
+DESIGNED_SPACING_PS = {"tt": 329.0, "ss": 501.0}
 
 
 class OrderError(ValueError):

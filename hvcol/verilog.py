@@ -57,6 +57,46 @@ def expression(function: str) -> str:
     return text.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
+def enable_expression(three_state: str) -> str:
+    """The condition that drives a three-state output: its Liberty three_state negated."""
+    text = three_state.strip().strip('"').strip()
+    if re.fullmatch(r"!\s*[A-Za-z_][A-Za-z0-9_]*", text):
+        return text[1:].strip()
+    return f"~({expression(text)})"
+
+
+def _delays(name: str, out: str, timing) -> tuple[float, float]:
+    """cell_rise and cell_fall of one timing group at the stated slew and load."""
+    rise = timing.get_groups("cell_rise")
+    fall = timing.get_groups("cell_fall")
+    if len(rise) != 1 or len(fall) != 1:
+        raise VerilogError(f"{name}: arc to {out} lacks cell_rise or cell_fall")
+    return table_value(rise[0], SLEW_NS, LOAD_PF), table_value(fall[0], SLEW_NS, LOAD_PF)
+
+
+def _paths(name: str, out: str, timings) -> list[str]:
+    """One path per related pin; an enable pin's six delays: 01, 10, 0z, z1, 1z, z0."""
+    paths, switched = [], {}
+    for t in timings:
+        pin = str(t["related_pin"]).strip('"')
+        kind = str(t["timing_type"] or "combinational").strip('"')
+        r, f = _delays(name, out, t)
+        if kind == "combinational":
+            paths.append(f"    ({pin} => {out}) = ({r:.3f}, {f:.3f});")
+        elif kind in ("three_state_enable", "three_state_disable"):
+            switched.setdefault(pin, {})[kind] = (r, f)
+        else:
+            raise VerilogError(f"{name}: timing_type {kind} of {pin} to {out} is not modelled")
+    for pin, kinds in switched.items():
+        if set(kinds) != {"three_state_enable", "three_state_disable"}:
+            raise VerilogError(f"{name}: {pin} to {out} needs both an enable and a disable arc")
+        (z1, z0), (to_z_from_0, to_z_from_1) = (kinds["three_state_enable"],
+                                                kinds["three_state_disable"])
+        six = (z1, z0, to_z_from_0, z1, to_z_from_1, z0)
+        paths.append(f"    ({pin} => {out}) = ({', '.join(f'{d:.3f}' for d in six)});")
+    return paths
+
+
 def module(cell) -> str:
     name = _name(cell)
     pins = cell.get_groups("pin")
@@ -71,20 +111,15 @@ def module(cell) -> str:
     for p in outs:
         if p["function"] is None:
             raise VerilogError(f"{name}: output {_name(p)} has no function")
-        lines.append(f"  assign {_name(p)} = {expression(str(p['function']))};")
+        value = expression(str(p["function"]))
+        if p["three_state"] is not None:
+            value = f"{enable_expression(str(p['three_state']))} ? {value} : 1'bz"
+        lines.append(f"  assign {_name(p)} = {value};")
 
-    # write one specify path per arc
+    # write one specify path per related pin
     paths = []
     for p in outs:
-        for t in p.get_groups("timing"):
-            rise = t.get_groups("cell_rise")
-            fall = t.get_groups("cell_fall")
-            if len(rise) != 1 or len(fall) != 1:
-                raise VerilogError(f"{name}: arc to {_name(p)} lacks cell_rise or cell_fall")
-            r = table_value(rise[0], SLEW_NS, LOAD_PF)
-            f = table_value(fall[0], SLEW_NS, LOAD_PF)
-            pin = str(t["related_pin"]).strip('"')
-            paths.append(f"    ({pin} => {_name(p)}) = ({r:.3f}, {f:.3f});")
+        paths += _paths(name, _name(p), p.get_groups("timing"))
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
@@ -108,6 +143,9 @@ def write_all(liberty: Path, out: Path) -> list[Path]:
         if "specify" in body:
             head += (f"// specify delays: cell_rise and cell_fall at input slew {SLEW_NS} ns"
                      f" and load {LOAD_PF} pF.\n")
+        if "1'bz" in body:
+            head += ("// An enable path gives 01, 10, 0z, z1, 1z, z0: the enable tables for z1 and"
+                     " z0,\n// and for 01 and 10 too; the disable tables for 0z and 1z.\n")
         path.write_text(head + body)
         written.append(path)
     return written

@@ -49,8 +49,8 @@ def test_break_before_make_with_a_missing_turn_off_fails():
 
 
 def test_bounds_are_half_the_designed_spacing():
-    assert order.gap_bound_ps("tt") == pytest.approx(161.5)
-    assert order.gap_bound_ps("ss") == pytest.approx(245.5)
+    assert order.gap_bound_ps("tt") == pytest.approx(164.5)
+    assert order.gap_bound_ps("ss") == pytest.approx(250.5)
     with pytest.raises(order.OrderError, match="nokit"):
         order.gap_bound_ps("nokit")
 

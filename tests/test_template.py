@@ -64,3 +64,37 @@ def test_long_strips_keep_the_contact_span():
     for kind, w in (("n", 1000), ("p", 2000)):
         row, found = strips(kind, w)
         assert all((s.box[1], s.box[3]) == row.sd_span() for s in found)
+
+
+# Strip vias and gate bars
+
+def test_strip_vias_keep_away_from_the_gate_pads():
+    for kind, w in (("n", 2000), ("p", 2000)):
+        lay = Layout("via_probe", 2880, T.HEIGHT)
+        row = MosRow(kind, 1000, w, ["S", "D"], ["G"])
+        row.draw(lay)
+        ys = row.cont_ys()
+        far = row.strip_via(lay, 0)[1]
+        near = row.strip_via(lay, 1, near=True)[1]
+        if kind == "n":
+            assert (far, near) == (ys[0], ys[-2])
+        else:
+            assert (far, near) == (ys[-1], ys[1])
+
+
+def test_a_near_via_needs_three_contacts():
+    lay = Layout("via_probe", 2880, T.HEIGHT)
+    row = MosRow("n", 1000, 500, ["S", "D"], ["G"])
+    row.draw(lay)
+    with pytest.raises(ValueError, match="too few contacts"):
+        row.strip_via(lay, 0, near=True)
+
+
+def test_gate_bar_spans_first_to_last_gate_on_the_contact_row():
+    lay = Layout("bar_probe", 4800, T.HEIGHT)
+    row = MosRow("p", 1000, 2000, ["S", "D", "S", "D"], ["G", "G", "G"])
+    row.gate_bar(lay, 0, 2)
+    (bar,) = [s for s in lay.shapes if s.layer == "GatPoly"]
+    x0, y0, x1, y1 = bar.box
+    assert (x0, x1) == (row.gate_x(0) - T.L // 2, row.gate_x(2) + T.L // 2)
+    assert y0 < row.pad_y < y1

@@ -16,8 +16,9 @@ vdp dp 0 {vdd-0.1}
 vgp gp 0 {vdd}
 xprobe_p dp gp vdd vdd sg13_hv_pmos w=1u l=0.45u
 
-* driver on a 2 pF bus held at VDD until EN rises at 5 ns with A = 0
-ven en 0 pwl(0 0 5n 0 5.1n {vdd} 90n {vdd} 90.1n 0 110n 0 110.1n {vdd})
+* driver on a 2 pF bus held at VDD until EN rises at 5 ns with A = 0; EN falls at 90 ns
+* with A = 0 and again at 125 ns with A = 1
+ven en 0 pwl(0 0 5n 0 5.1n {vdd} 90n {vdd} 90.1n 0 110n 0 110.1n {vdd} 125n {vdd} 125.1n 0)
 va a 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd})
 x1 a en z vdd vss HVCOLDRV_X4
 cl z 0 2p
@@ -40,7 +41,7 @@ echo "vtp_V = $&vtp"
 set vtp_value = $&vtp
 
 * transient
-tran 5p 130n uic
+tran 5p 140n uic
 let on_n = $vtn_value
 let on_p = v(vdd)[0] - $vtp_value
 let half = v(vdd)[0]/2
@@ -76,11 +77,18 @@ meas tran f_z10 when v(z)=0.1*v(vdd)[0] fall=1 from=60n
 meas tran d_n1off when v(x1.gn1)=on_n fall=1 from=90n
 meas tran d_n3off when v(x1.gn3)=on_n fall=1 from=90n
 meas tran z_held find v(z) at=109n
+meas tran up_s_held find v(x1.up_s) at=109n
+meas tran dn_s_held find v(x1.dn_s) at=109n
 
 * EN rising at 110 ns, A = 1, Z at VSS: pull-up on in order
 meas tran e1p1 when v(x1.gp1)=on_p fall=1 from=110n
 meas tran e1p2 when v(x1.gp2)=on_p fall=1 from=110n
 meas tran e1p3 when v(x1.gp3)=on_p fall=1 from=110n
+
+* EN falling at 125 ns, A = 1: every pull-up segment off
+meas tran u_p1off when v(x1.gp1)=on_p rise=1 from=125n
+meas tran u_p2off when v(x1.gp2)=on_p rise=1 from=125n
+meas tran u_p3off when v(x1.gp3)=on_p rise=1 from=125n
 
 * gaps in the designed order, in ps
 let ps = 1e12
@@ -100,7 +108,8 @@ let z_rise_delay = (r_z - 30.05n)*ps
 let z_fall_delay = (f_z - 60.05n)*ps
 let z_rise_slew = (r_z90 - r_z10)*ps
 let z_fall_slew = (f_z10 - f_z90)*ps
-let disable_ps = (d_n3off - 90.05n)*ps
+let disable_down = (max(d_n1off, d_n3off) - 90.05n)*ps
+let disable_up = (max(max(u_p1off, u_p2off), u_p3off) - 125.05n)*ps
 echo "a_rise_gap12_ps = $&a_rise_gap12"
 echo "a_rise_gap23_ps = $&a_rise_gap23"
 echo "a_rise_bbm_ps = $&a_rise_bbm"
@@ -113,8 +122,11 @@ echo "en_a1_gap12_ps = $&en_a1_gap12"
 echo "en_a1_gap23_ps = $&en_a1_gap23"
 echo "off_spread_up_ps = $&off_spread_up"
 echo "off_spread_down_ps = $&off_spread_down"
-echo "disable_ps = $&disable_ps"
+echo "disable_down_ps = $&disable_down"
+echo "disable_up_ps = $&disable_up"
 echo "z_held_V = $&z_held"
+echo "up_s_held_V = $&up_s_held"
+echo "dn_s_held_V = $&dn_s_held"
 echo "z_rise_delay_ps = $&z_rise_delay"
 echo "z_fall_delay_ps = $&z_fall_delay"
 echo "z_rise_slew_ps = $&z_rise_slew"

@@ -1,7 +1,7 @@
 """Cell definitions and their registry."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Callable
 
 from ..draw import Layout
@@ -18,6 +18,7 @@ class CellDef:
     storage: tuple[str, ...] = ()
     probes: tuple[str, ...] = ()
     about: str = ""
+    three_state: dict = field(default_factory=dict)   # output -> Liberty three_state (disabled when true)
 
 
 REGISTRY: dict[str, CellDef] = {}
@@ -31,5 +32,8 @@ def register(cell: CellDef) -> CellDef:
     for p in cell.ports:
         if p not in cell.directions:
             raise ValueError(f"cell {cell.name}: port {p} has no direction")
+    for out in cell.three_state:
+        if cell.directions.get(out) != "OUTPUT TRISTATE":
+            raise ValueError(f"cell {cell.name}: three-state output {out} is not OUTPUT TRISTATE")
     REGISTRY[cell.name] = cell
     return cell

@@ -25,17 +25,19 @@ class Planned:
     delay_runs: int      # runs per delay table point
     searches: int        # constraint searches per constraint point
     widths: int          # pulse-width searches, at one point each
+    single: int = 1      # single runs: leakage, and a three-state output's capacitance
 
     def runs(self, runs_per_point: float) -> float:
-        """Runs at one corner: delay points, searches, one leakage run."""
+        """Runs at one corner: delay points, searches and single runs."""
         return (DELAY_POINTS * self.delay_runs * runs_per_point
                 + self.searches * CONSTRAINT_POINTS * SEARCH_STEPS
-                + self.widths * SEARCH_STEPS + 1)
+                + self.widths * SEARCH_STEPS + self.single)
 
 
 # The 13 logic cells of architecture section 6; transistor counts are the plan's estimates.
 # delay_runs: an inverter's run holds both edges; a three-state cell adds EN with A = 0 and
-# A = 1; a latch adds G with D = 0 and 1, and RN; searches: setup and hold for each D edge,
+# A = 1, each run giving an enable and a disable edge, and one run for Z's capacitance with the
+# driver off; a latch adds G with D = 0 and 1, and RN; searches: setup and hold for each D edge,
 # recovery and removal.
 PLANNED = (
     Planned("HVINV_X1", 2, 1, 0, 0),
@@ -43,10 +45,10 @@ PLANNED = (
     Planned("HVINVLT_X1", 2, 1, 0, 0),
     Planned("HVINV_X4", 2, 1, 0, 0),
     Planned("HVBUF_X2", 4, 1, 0, 0),
-    Planned("HVTBUF_X4", 10, 3, 0, 0),
-    Planned("HVTBUF_X8", 10, 3, 0, 0),
-    Planned("HVCOLDRV_X4", 30, 3, 0, 0),
-    Planned("HVCOLDRV_X8", 30, 3, 0, 0),
+    Planned("HVTBUF_X4", 10, 3, 0, 0, 2),
+    Planned("HVTBUF_X8", 10, 3, 0, 0, 2),
+    Planned("HVCOLDRV_X4", 30, 3, 0, 0, 2),
+    Planned("HVCOLDRV_X8", 30, 3, 0, 0, 2),
     Planned("HVSSDRV_X4", 20, 2, 0, 0),
     Planned("HVSSDRVM_X4", 20, 2, 0, 0),
     Planned("HVHITLAT_X1", 24, 4, 6, 2),

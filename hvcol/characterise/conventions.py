@@ -17,6 +17,15 @@ LEAK_RESOLUTION = 1e-15
 # time step: the largest step is the input ramp over this count
 STEPS_PER_RAMP = 40
 
+# three-state outputs: the other rail's hold before an enable, the pull after a disable
+HOLD_KOHM = 1.0
+HOLD_END = 0.1e-9       # the hold conducts until here, then fades out over HOLD_FADE
+HOLD_FADE = 0.05e-9
+ENABLE_START = 0.2e-9   # the enable pin starts to move here, with the output floating
+DISABLE_KOHM = 100.0
+DISABLE_LEVEL = 0.1     # a disabled output has left its rail by this share of VDD
+PULL_FADE = 0.01e-9     # the disable pull comes in over this time from the start of the edge
+
 # Unit of the Liberty tables: ns, pF, pJ, pW.
 TIME = 1e-9
 CAP = 1e-12
@@ -37,7 +46,16 @@ Conventions of every measurement in this library:
   Internal energy: energy from VDD over the edge's window, less the leakage of the state after
     the edge over the window, less C_load VDD^2 where the output rises.
   Leakage: VDD times its current in the DC operating point of each input state, written to
-    {LEAK_RESOLUTION / POWER:g} pW; a cell whose devices are all off reads 0.
+    {LEAK_RESOLUTION / POWER:g} pW; a cell whose devices are all off reads 0. A disabled output floats.
+  Three-state enable: before the enable edge the output is held at the rail opposite to its
+    destination through {HOLD_KOHM:g} kohm, released {(ENABLE_START - HOLD_END - HOLD_FADE) * 1e12:.0f} ps before the edge starts; the output must then
+    lie within {SETTLED:.1%} of VDD of that rail.
+  Three-state disable: from the enable pin crossing {DELAY:.0%} of VDD to the output leaving its
+    rail by {DISABLE_LEVEL:.0%} of VDD, pulled to the opposite rail through {DISABLE_KOHM:g} kohm beside
+    the table's load; the pull comes in as the edge starts. cell_rise is 0 to Z, cell_fall 1
+    to Z, and its transition tables hold 0. The crossing must come within the edge's window.
+  Three-state pin capacitance: the output driven as an input, with the driver off and its data
+    input at 0. The enable pin's internal power holds the disable energy at the least load.
   Netlist: build/extracted/CELL.spice from signoff extract; models: the kit's cornerMOShv.lib."""
 
 
@@ -71,6 +89,11 @@ GRIDS = {
     "HVINVLT_X1": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
                        loads_pf=(0.002, 0.005, 0.01, 0.02, 0.03),
                        settle_kohm=40.0, self_pf=0.01),
+    # HVTBUF_X4 is rated for the 2 pF column bus. Its weak side, the 4 um pull-down behind the
+    # NOR2, sets the settle resistance.
+    "HVTBUF_X4": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+                      loads_pf=(0.01, 0.05, 0.2, 0.7, 2.0),
+                      settle_kohm=4.0, self_pf=0.03),
 }
 
 

@@ -33,11 +33,23 @@ class Arc:
     pin: str            # input
     output: str
     sense: str          # positive_unate or negative_unate
+    kind: str = "combinational"     # or three_state_enable, three_state_disable, three_state
+    side: tuple = ()    # other inputs held during the run: (pin, level) pairs
+
+    def key(self) -> tuple:
+        """The arc's place in a cell's results."""
+        if self.kind == "combinational":
+            return self.pin, self.output
+        return self.pin, self.output, self.kind
+
+    def name(self) -> str:
+        held = " ".join(f"{p}={v}" for p, v in self.side)
+        return f"{self.pin}->{self.output}" + (f" with {held}" if held else "")
 
 
 @dataclass(frozen=True)
 class Job:
-    kind: str           # leakage or arc
+    kind: str           # leakage, arc, three_state or off
     cell: str
     corner: Corner
     arc: Arc | None = None
@@ -50,7 +62,10 @@ class Job:
             return f"{where} leakage"
         grid = C.GRIDS[self.cell]
         i, j = self.point
-        return (f"{where} arc {self.arc.pin}->{self.arc.output} point ({i},{j}) "
+        if self.kind == "off":
+            return (f"{where} capacitance of {self.arc.output} with the driver off, "
+                    f"slew {grid.slews_ns[i]:g} ns")
+        return (f"{where} arc {self.arc.name()} point ({i},{j}) "
                 f"slew {grid.slews_ns[i]:g} ns load {grid.loads_pf[j]:g} pF")
 
 
@@ -70,13 +85,15 @@ def evaluate(function: str, state: dict[str, int]) -> int:
 
 
 def arcs(cdef: cells.CellDef) -> list[Arc]:
-    """Arcs of a one-input combinational cell, with their sense from the function."""
+    """Liberty arcs of a one-input combinational cell or a three-state buffer, with their senses."""
     ins = inputs(cdef)
     if cdef.kind == "tie":
         return []
+    if cdef.three_state:
+        return three_state_arcs(cdef)
     if len(ins) != 1:
         raise CharacteriseError(f"{cdef.name}: {len(ins)} inputs; only one-input combinational "
-                                "cells and ties are characterised yet")
+                                "cells, three-state buffers and ties are characterised yet")
     pin = ins[0]
     found = []
     for out in outputs(cdef):
@@ -85,6 +102,82 @@ def arcs(cdef: cells.CellDef) -> list[Arc]:
             raise CharacteriseError(f"{cdef.name}: {out} does not depend on {pin}")
         found.append(Arc(pin, out, "positive_unate" if high else "negative_unate"))
     return found
+
+
+def enable_of(cdef: cells.CellDef, out: str) -> tuple[str, int]:
+    """The input that enables a three-state output, and its level that enables it."""
+    text = cdef.three_state[out]
+    try:
+        pins = sorted(str(s.name) for s in parse_boolean_function(text).free_symbols)
+    except Exception:        # the parser raises its own errors
+        raise CharacteriseError(f"{cdef.name}: three_state {text!r} of {out} is unreadable") from None
+    if len(pins) != 1 or pins[0] not in inputs(cdef):
+        raise CharacteriseError(f"{cdef.name}: three_state {text!r} of {out} is not a function "
+                                "of one input")
+    pin = pins[0]
+    off = [evaluate(text, {pin: v}) for v in (0, 1)]
+    if off[0] == off[1]:
+        raise CharacteriseError(f"{cdef.name}: three_state {text!r} of {out} never changes")
+    return pin, off.index(0)
+
+
+def three_state_arcs(cdef: cells.CellDef) -> list[Arc]:
+    """Data, enable and disable arcs of a three-state buffer, data arcs with the driver on."""
+    found = []
+    for out in outputs(cdef):
+        if out not in cdef.three_state:
+            raise CharacteriseError(f"{cdef.name}: output {out} has no three_state beside "
+                                    "three-state outputs")
+        enable, on = enable_of(cdef, out)
+        data = [p for p in inputs(cdef) if p != enable]
+        if len(data) != 1:
+            raise CharacteriseError(f"{cdef.name}: {len(data)} data inputs beside {enable}; only "
+                                    "three-state buffers are characterised yet")
+        pin = data[0]
+        low, high = (evaluate(cdef.function[out], {pin: v}) for v in (0, 1))
+        if low == high:
+            raise CharacteriseError(f"{cdef.name}: {out} does not depend on {pin}")
+        positive, negative = "positive_unate", "negative_unate"
+        found.append(Arc(pin, out, positive if high else negative, side=((enable, on),)))
+        found.append(Arc(enable, out, positive if on else negative, "three_state_enable"))
+        found.append(Arc(enable, out, negative if on else positive, "three_state_disable"))
+    return found
+
+
+def simulated_arcs(cdef: cells.CellDef) -> list[Arc]:
+    """The arcs that jobs run; one run of an enable pin per data level gives enable and disable."""
+    found = []
+    liberty_arcs = arcs(cdef)
+    for arc in liberty_arcs:
+        if arc.kind == "combinational":
+            found.append(arc)
+        elif arc.kind == "three_state_enable":
+            data = next(a.pin for a in liberty_arcs
+                        if a.kind == "combinational" and a.output == arc.output)
+            found += [Arc(arc.pin, arc.output, arc.sense, "three_state", ((data, level),))
+                      for level in (0, 1)]
+    return found
+
+
+def off_arcs(cdef: cells.CellDef) -> list[Arc]:
+    """One run per three-state output with its driver off, for the output's capacitance."""
+    found = []
+    for arc in arcs(cdef):
+        if arc.kind == "three_state_enable":
+            enable, on = enable_of(cdef, arc.output)
+            held = tuple((p, 1 - on if p == enable else 0) for p in inputs(cdef))
+            found.append(Arc(arc.output, arc.output, "", "off", held))
+    return found
+
+
+def job_kind(arc: Arc) -> str:
+    return {"combinational": "arc", "three_state": "three_state", "off": "off"}[arc.kind]
+
+
+def state_after(cdef: cells.CellDef, arc: Arc, level: int) -> dict[str, int]:
+    """The input state once the arc's pin has reached level, in port order."""
+    levels = dict(arc.side) | {arc.pin: level}
+    return {p: levels[p] for p in inputs(cdef)}
 
 
 def states(cdef: cells.CellDef) -> list[dict[str, int]]:
@@ -150,7 +243,7 @@ def arc_timing(job: Job) -> dict:
     load = grid.loads_pf[j] * C.CAP
     ramp = C.ramp(slew)
     span = C.window(slew, load, grid)
-    first = 0.1e-9
+    first = C.ENABLE_START if job.kind == "three_state" else 0.1e-9
     second = first + span
     return dict(slew=slew, load=load, ramp=ramp, window=span, first=first, second=second,
                 stop=second + 1.05 * span, step=C.largest_step(ramp))
@@ -167,7 +260,10 @@ def arc_deck(job: Job, step: float) -> tuple[str, dict]:
            f"{b + tm['ramp']:.6e} 0")
     deck = _head(job, f"{job.title()}")
     deck += f"v{arc.pin.lower()} {arc.pin} 0 pwl({pwl})\n"
+    deck += _holds(arc, vdd)
     deck += _instance(cdef)
+    if job.kind == "three_state":
+        deck += _pull(job, tm)
     deck += f"cload {arc.output} 0 {tm['load']:.6e}\n"
     deck += f".tran {tm['step']:.6e} {tm['stop']:.6e} 0 {tm['step']:.6e}\n"
     vectors = [f"v({arc.pin})", f"v({arc.output})", "i(vdd)", f"i(v{arc.pin.lower()})"]
@@ -178,18 +274,44 @@ def arc_deck(job: Job, step: float) -> tuple[str, dict]:
     return deck, tm
 
 
+def _holds(arc: Arc, vdd: float) -> str:
+    return "".join(f"v{p.lower()} {p} 0 {v * vdd:g}\n" for p, v in arc.side)
+
+
+def pull_rail(job: Job) -> int:
+    """The rail opposite to where the enabled output goes."""
+    return 1 - dict(job.arc.side)[data_pin(job)]
+
+
+def data_pin(job: Job) -> str:
+    return next(p for p, _ in job.arc.side if p != job.arc.pin)
+
+
+def _pull(job: Job, tm: dict) -> str:
+    """A conductance from the output to its other rail: the hold, then the disable pull."""
+    hold, pull = 1e3 / C.HOLD_KOHM, 1e3 / C.DISABLE_KOHM     # microsiemens
+    b = tm["second"]
+    pwl = (f"0 {hold:g} {C.HOLD_END:.6e} {hold:g} {C.HOLD_END + C.HOLD_FADE:.6e} 0 "
+           f"{b:.6e} 0 {b + C.PULL_FADE:.6e} {pull:g}")
+    rail = pull_rail(job) * job.corner.vdd
+    out = job.arc.output
+    return (f"vgpull gpull 0 pwl({pwl})\n"
+            f"bpull {out} 0 i = v(gpull) * 1e-6 * (v({out}) - {rail:g})\n")
+
+
 def run_arc(job: Job, folder: Path, finer: float = 1) -> dict:
     """Both edges of one point; the step comes from the faster of input and output edge."""
     ramp = arc_timing(job)["ramp"]
     step = C.largest_step(ramp) / finer
-    edges = simulate_arc(job, folder, step)
+    simulate = simulate_three_state if job.kind == "three_state" else simulate_arc
+    edges = simulate(job, folder, step)
     runs = 1
 
     # run again where the output edge is faster than the input ramp
-    fastest = min(edges[e]["slew"] for e in ("rise", "fall"))
+    fastest = min(e["slew"] for e in edges.values() if "slew" in e)
     needed = C.largest_step(ramp, fastest) / finer
     if needed < step * (1 - 1e-9):
-        edges = simulate_arc(job, folder, needed)
+        edges = simulate(job, folder, needed)
         runs = 2
         step = needed
     edges["runs"] = runs
@@ -220,20 +342,127 @@ def simulate_arc(job: Job, folder: Path, step: float) -> dict:
         measure.settled(t, vout, vdd if out_rises else 0.0, C.SETTLED * vdd, end)
 
         # energy and input charge
-        after = {arc.pin: 1 if in_sense == "rise" else 0}
-        leak = job.leakage.get(state_name(after))
-        if leak is None:
-            raise CharacteriseError(f"no leakage of state {state_name(after)}")
-        energy = -vdd * measure.integral(t, idd, start, end) - leak * tm["window"]
-        if out_rises:
-            energy -= tm["load"] * vdd * vdd
-        charge = -measure.integral(t, iin, start, end)
-        pin_cap = charge / vdd if in_sense == "rise" else -charge / vdd
-        if pin_cap <= 0:
-            raise measure.MeasureError(f"input charge of the {in_sense} edge has the wrong sign")
+        energy = _energy(job, t, idd, start, end, in_sense, out_rises, tm)
+        pin_cap = _pin_cap(t, iin, start, end, in_sense, vdd)
         edges[out_sense] = dict(delay=delay, slew=slew, energy=energy, pin_cap=pin_cap,
                                 in_sense=in_sense)
     return edges
+
+
+def _energy(job, t, idd, start, end, in_sense, out_rises, tm) -> float:
+    """Energy from VDD over the window, less leakage after the edge and the load's C VDD^2."""
+    vdd = job.corner.vdd
+    after = state_after(cells.get(job.cell), job.arc, 1 if in_sense == "rise" else 0)
+    leak = job.leakage.get(state_name(after))
+    if leak is None:
+        raise CharacteriseError(f"no leakage of state {state_name(after)}")
+    energy = -vdd * measure.integral(t, idd, start, end) - leak * (end - start)
+    if out_rises:
+        energy -= tm["load"] * vdd * vdd
+    return energy
+
+
+def _pin_cap(t, iin, start, end, in_sense, vdd) -> float:
+    """Charge drawn from the pin's source over the edge's window, over VDD."""
+    charge = -measure.integral(t, iin, start, end)
+    pin_cap = charge / vdd if in_sense == "rise" else -charge / vdd
+    if pin_cap <= 0:
+        raise measure.MeasureError(f"input charge of the {in_sense} edge has the wrong sign")
+    return pin_cap
+
+
+def simulate_three_state(job: Job, folder: Path, step: float) -> dict:
+    """Enable edge from the other rail, then disable edge into the pull, at one data level."""
+    arc = job.arc
+    vdd = job.corner.vdd
+    deck, tm = arc_deck(job, step)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, "three_state")
+    w = spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
+    t = w["time"]
+    vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
+    idd, iin = w["i(vdd)"], w[tm["vectors"][3]]
+    rail = pull_rail(job)
+    out_rises = rail == 0
+    out_sense = "rise" if out_rises else "fall"
+    on_sense = "rise" if arc.sense == "positive_unate" else "fall"
+    off_sense = "fall" if on_sense == "rise" else "rise"
+    result = {}
+
+    # enable: the output starts at the other rail
+    start, end = tm["first"], tm["first"] + tm["window"]
+    try:
+        measure.settled(t, vout, rail * vdd, C.SETTLED * vdd, start)
+        delay, slew = measure.edge(t, vin, vout, vdd, on_sense, out_sense, start,
+                                   C.SLEW_LOW, C.SLEW_HIGH)
+        measure.settled(t, vout, vdd if out_rises else 0.0, C.SETTLED * vdd, end)
+    except measure.MeasureError as e:
+        raise measure.MeasureError(f"three_state_enable: {e}") from None
+    result["enable"] = dict(edge=out_sense, delay=delay, slew=slew, in_sense=on_sense,
+                            energy=_energy(job, t, idd, start, end, on_sense, out_rises, tm),
+                            pin_cap=_pin_cap(t, iin, start, end, on_sense, vdd))
+
+    # disable: the pull takes the floating output off its rail
+    start, end = tm["second"], tm["second"] + tm["window"]
+    try:
+        delay = disable_delay(t, vin, vout, vdd, off_sense, out_rises, start, end)
+    except measure.MeasureError as e:
+        raise measure.MeasureError(f"three_state_disable: {e}") from None
+    result["disable"] = dict(edge="fall" if out_rises else "rise", delay=delay, in_sense=off_sense,
+                             energy=_energy(job, t, idd, start, end, off_sense, False, tm),
+                             pin_cap=_pin_cap(t, iin, start, end, off_sense, vdd))
+    return result
+
+
+def disable_delay(t, vin, vout, vdd: float, in_sense: str, was_high: bool, start: float,
+                  end: float) -> float:
+    """Enable pin at 50 % of VDD to the output leaving its rail by DISABLE_LEVEL of VDD."""
+    t_in = measure.crossing(t, vin, C.DELAY * vdd, in_sense, start)
+    if was_high:
+        t_out = measure.crossing(t, vout, (1 - C.DISABLE_LEVEL) * vdd, "fall", start)
+    else:
+        t_out = measure.crossing(t, vout, C.DISABLE_LEVEL * vdd, "rise", start)
+    if t_out > end:
+        raise measure.MeasureError(f"the output leaves its rail at {t_out:.4g} s, after the "
+                                   f"window's end at {end:.4g} s")
+    return t_out - t_in
+
+
+def off_deck(job: Job) -> tuple[str, dict]:
+    """The output driven as an input, rising then falling, with the driver off."""
+    cdef = cells.get(job.cell)
+    arc = job.arc
+    vdd = job.corner.vdd
+    tm = arc_timing(job)
+    tm["window"] = C.window(tm["slew"], 0.0, C.GRIDS[job.cell])
+    a = tm["first"]
+    b = a + tm["window"]
+    tm["second"], tm["stop"] = b, b + 1.05 * tm["window"]
+    pwl = (f"0 0 {a:.6e} 0 {a + tm['ramp']:.6e} {vdd:g} {b:.6e} {vdd:g} "
+           f"{b + tm['ramp']:.6e} 0")
+    deck = _head(job, f"{job.title()}")
+    deck += f"v{arc.output.lower()} {arc.output} 0 pwl({pwl})\n"
+    deck += _holds(arc, vdd)
+    deck += _instance(cdef)
+    deck += f".tran {tm['step']:.6e} {tm['stop']:.6e} 0 {tm['step']:.6e}\n"
+    vectors = [f"v({arc.output})", f"i(v{arc.output.lower()})"]
+    deck += (".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n"
+             "option numdgt=12\nrun\n"
+             f"wrdata wave.txt {' '.join(vectors)}\n.endc\n.end\n")
+    tm["vectors"] = vectors
+    return deck, tm
+
+
+def run_off(job: Job, folder: Path) -> dict:
+    """Rise and fall capacitance of a three-state output with its driver off."""
+    vdd = job.corner.vdd
+    deck, tm = off_deck(job)
+    (folder / "wave.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, "off")
+    w = spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
+    t, iout = w["time"], w[tm["vectors"][1]]
+    return {sense: _pin_cap(t, iout, start, start + tm["window"], sense, vdd)
+            for start, sense in ((tm["first"], "rise"), (tm["second"], "fall"))}
 
 
 def execute(job: Job, folder: Path) -> tuple[Job, object, float]:
@@ -241,7 +470,12 @@ def execute(job: Job, folder: Path) -> tuple[Job, object, float]:
     began = time.perf_counter()
     try:
         spice.prepare(folder)
-        result = run_leakage(job, folder) if job.kind == "leakage" else run_arc(job, folder)
+        if job.kind == "leakage":
+            result = run_leakage(job, folder)
+        elif job.kind == "off":
+            result = run_off(job, folder)
+        else:
+            result = run_arc(job, folder)
     except (spice.SpiceError, measure.MeasureError, CharacteriseError, OSError) as e:
         raise CharacteriseError(f"{job.title()}: {e}") from None
     return job, result, time.perf_counter() - began

@@ -7,7 +7,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import cells
 from . import conventions as C
-from .jobs import Corner, arcs, inputs, outputs, state_name, states
+from .jobs import Corner, arcs, enable_of, inputs, outputs, state_name, states
 
 GENERATOR = "python -m hvcol.characterise"
 
@@ -32,6 +32,18 @@ def _table(kind: str, template: str, grid: C.Grid, values) -> Group:
     g.attributes.append(Attribute("index_2", [_row(grid.loads_pf)]))
     g.attributes.append(Attribute("values", [_row(r) for r in values]))
     return g
+
+
+def _slew_table(kind: str, template: str, grid: C.Grid, values) -> Group:
+    g = Group(kind, [template])
+    g.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
+    g.attributes.append(Attribute("values", [_row(values)]))
+    return g
+
+
+def slew_template(grid: C.Grid, cell: str) -> str:
+    """The one-index power template of a three-state cell's enable pin."""
+    return f"power_{cell.lower()}_{len(grid.slews_ns)}"
 
 
 def area_um2(cdef: cells.CellDef) -> float:
@@ -84,6 +96,11 @@ def header(lib: Group, corner: Corner, names: list[str]) -> None:
             t.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
             t.attributes.append(Attribute("index_2", [_row(grid.loads_pf)]))
             lib.groups.append(t)
+        if cells.get(name).three_state:
+            t = Group("power_lut_template", [slew_template(grid, name)])
+            _attr(t, "variable_1", "input_transition_time")
+            t.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
+            lib.groups.append(t)
 
 
 def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
@@ -115,20 +132,17 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
         pin = Group("pin", [out])
         _attr(pin, "direction", "output")
         _attr(pin, "function", EscapedString(cdef.function[out]))
-        for arc in [a for a in arcs(cdef) if a.output == out]:
-            tables = results["arcs"][(arc.pin, arc.output)]
+        if out in cdef.three_state:
+            _attr(pin, "three_state", EscapedString(cdef.three_state[out]))
+            _capacitance(pin, results["off_cap"][out])
+        mine = [a for a in arcs(cdef) if a.output == out]
+        if mine:
             _attr(pin, "max_capacitance", grid.loads_pf[-1])
-            timing = Group("timing")
-            _attr(timing, "related_pin", EscapedString(arc.pin))
-            _attr(timing, "timing_sense", arc.sense)
-            _attr(timing, "timing_type", "combinational")
-            delay = "delay_" + grid.template(cdef.name)
-            for edge in ("rise", "fall"):
-                timing.groups.append(_table(f"cell_{edge}", delay, grid,
-                                            tables[edge]["delay"]))
-                timing.groups.append(_table(f"{edge}_transition", delay, grid,
-                                            tables[edge]["slew"]))
-            pin.groups.append(timing)
+        for arc in mine:
+            tables = results["arcs"][arc.key()]
+            pin.groups.append(_timing(cdef, arc, grid, tables))
+            if arc.kind == "three_state_disable":
+                continue
             power = Group("internal_power")
             _attr(power, "related_pin", EscapedString(arc.pin))
             for edge in ("rise", "fall"):
@@ -141,13 +155,53 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
     for p in inputs(cdef):
         pin = Group("pin", [p])
         _attr(pin, "direction", "input")
-        cap = results["pin_cap"][p]
-        _attr(pin, "capacitance", float(number((cap["rise"] + cap["fall"]) / 2 / C.CAP)))
-        _attr(pin, "rise_capacitance", float(number(cap["rise"] / C.CAP)))
-        _attr(pin, "fall_capacitance", float(number(cap["fall"] / C.CAP)))
+        _capacitance(pin, results["pin_cap"][p])
         _attr(pin, "max_transition", grid.slews_ns[-1])
+        for power in _disable_power(cdef, p, grid, results):
+            pin.groups.append(power)
         g.groups.append(pin)
     return g
+
+
+def _capacitance(pin: Group, cap: dict) -> None:
+    _attr(pin, "capacitance", float(number((cap["rise"] + cap["fall"]) / 2 / C.CAP)))
+    _attr(pin, "rise_capacitance", float(number(cap["rise"] / C.CAP)))
+    _attr(pin, "fall_capacitance", float(number(cap["fall"] / C.CAP)))
+
+
+def _timing(cdef: cells.CellDef, arc, grid: C.Grid, tables: dict) -> Group:
+    """One timing group; a disable arc's cell_rise is 0 to Z and its cell_fall 1 to Z."""
+    timing = Group("timing")
+    _attr(timing, "related_pin", EscapedString(arc.pin))
+    _attr(timing, "timing_sense", arc.sense)
+    _attr(timing, "timing_type", arc.kind)
+    delay = "delay_" + grid.template(cdef.name)
+    for edge in ("rise", "fall"):
+        timing.groups.append(_table(f"cell_{edge}", delay, grid, tables[edge]["delay"]))
+
+        # A disabled output makes no edge. Write zeros: OpenSTA warns of a missing table.
+        slews = tables[edge].get("slew") or [[0.0] * len(grid.loads_pf) for _ in grid.slews_ns]
+        timing.groups.append(_table(f"{edge}_transition", delay, grid, slews))
+    return timing
+
+
+def _disable_power(cdef: cells.CellDef, p: str, grid: C.Grid, results: dict) -> list[Group]:
+    """Disable energy on the enable pin, one group per data level, at the least load."""
+    found = []
+    for out in cdef.three_state:
+        enable, on = enable_of(cdef, out)
+        if enable != p:
+            continue
+        data = next(a.pin for a in arcs(cdef) if a.output == out and a.kind == "combinational")
+        tables = results["arcs"][(p, out, "three_state_disable")]
+        edge = "fall" if on else "rise"
+        for level, table in ((0, tables["rise"]), (1, tables["fall"])):
+            power = Group("internal_power")
+            _attr(power, "when", EscapedString(data if level else f"!{data}"))
+            power.groups.append(_slew_table(f"{edge}_power", slew_template(grid, cdef.name), grid,
+                                            [row[0] for row in table["energy"]]))
+            found.append(power)
+    return found
 
 
 def write(corner: Corner, names: list[str], results: dict) -> str:

@@ -11,7 +11,8 @@ from .. import cells
 from . import conventions as C
 from . import liberty
 from . import spice
-from .jobs import CharacteriseError, Corner, Job, arcs, execute, run_arc
+from .jobs import (CharacteriseError, Corner, Job, arcs, execute, job_kind, off_arcs, run_arc,
+                   simulated_arcs)
 
 CONFIG = Path("signoff/hvcol.toml")
 RUNS = Path("build/characterise")
@@ -107,16 +108,18 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
         leak = {job.cell: result for job, result, s in
                 _timed(run_jobs([Job("leakage", d.name, corner) for d in active], count), timing)}
 
-        # arcs, one table point per job
+        # arcs, one table point per job, and three-state outputs with the driver off
         jobs = []
         for d in active:
             grid = C.GRIDS.get(d.name)
-            for arc in arcs(d):
+            jobs += [Job("off", d.name, corner, arc, grid.pin_point) for arc in off_arcs(d)]
+            for arc in simulated_arcs(d):
                 for i in range(len(grid.slews_ns)):
                     for j in range(len(grid.loads_pf)):
-                        jobs.append(Job("arc", d.name, corner, arc, (i, j), leak[d.name]))
+                        jobs.append(Job(job_kind(arc), d.name, corner, arc, (i, j), leak[d.name]))
         print(f"characterise: {corner.name} {len(jobs)} arc points on {count} workers", flush=True)
-        results = {d.name: {"leakage": leak[d.name], "arcs": {}, "pin_cap": {}} for d in active}
+        results = {d.name: {"leakage": leak[d.name], "arcs": {}, "pin_cap": {}, "off_cap": {}}
+                   for d in active}
         for job, edges, _ in _timed(run_jobs(jobs, count), timing):
             _store(results[job.cell], job, edges)
 
@@ -142,14 +145,23 @@ def _timed(items, timing: list):
         yield job, result, seconds
 
 
+def _table(cell: dict, key: tuple, grid: C.Grid, quantities: tuple) -> dict:
+    shape = (len(grid.slews_ns), len(grid.loads_pf))
+    return cell["arcs"].setdefault(key, {
+        e: {q: [[None] * shape[1] for _ in range(shape[0])] for q in quantities}
+        for e in ("rise", "fall")})
+
+
 def _store(cell: dict, job: Job, edges: dict) -> None:
     """Put one point's edges into the cell's tables, in Liberty units."""
     grid = C.GRIDS[job.cell]
-    key = (job.arc.pin, job.arc.output)
-    shape = (len(grid.slews_ns), len(grid.loads_pf))
-    tables = cell["arcs"].setdefault(key, {
-        e: {q: [[None] * shape[1] for _ in range(shape[0])] for q in ("delay", "slew", "energy")}
-        for e in ("rise", "fall")})
+    if job.kind == "off":
+        cell["off_cap"][job.arc.output] = edges
+        return
+    if job.kind == "three_state":
+        _store_three_state(cell, job, edges, grid)
+        return
+    tables = _table(cell, job.arc.key(), grid, ("delay", "slew", "energy"))
     i, j = job.point
     for edge in ("rise", "fall"):
         m = edges[edge]
@@ -160,7 +172,33 @@ def _store(cell: dict, job: Job, edges: dict) -> None:
     # pin capacitance at the stated point
     if job.point == grid.pin_point:
         caps = {edges[e]["in_sense"]: edges[e]["pin_cap"] for e in ("rise", "fall")}
-        cell["pin_cap"][job.arc.pin] = caps
+        keep_largest(cell["pin_cap"], job.arc.pin, caps)
+
+
+def _store_three_state(cell: dict, job: Job, result: dict, grid: C.Grid) -> None:
+    """One data level's enable and disable edge: one half of each arc's tables."""
+    i, j = job.point
+    arc = job.arc
+    for phase, kind, quantities in (("enable", "three_state_enable", ("delay", "slew", "energy")),
+                                    ("disable", "three_state_disable", ("delay", "energy"))):
+        m = result[phase]
+        tables = _table(cell, (arc.pin, arc.output, kind), grid, quantities)
+        tables[m["edge"]]["delay"][i][j] = m["delay"] / C.TIME
+        tables[m["edge"]]["energy"][i][j] = m["energy"] / C.ENERGY
+        if "slew" in quantities:
+            tables[m["edge"]]["slew"][i][j] = m["slew"] / C.TIME
+
+    # enable pin capacitance, the larger of the two data levels
+    if job.point == grid.pin_point:
+        caps = {result[p]["in_sense"]: result[p]["pin_cap"] for p in ("enable", "disable")}
+        keep_largest(cell["pin_cap"], arc.pin, caps)
+
+
+def keep_largest(found: dict, pin: str, caps: dict) -> None:
+    """Each edge's capacitance of a pin, the largest of the runs that measured it."""
+    mine = found.setdefault(pin, {})
+    for edge, value in caps.items():
+        mine[edge] = max(mine.get(edge, value), value)
 
 
 def step_check(cell: str, corner: Corner, point: tuple[int, int], finer: int = 4) -> float:
@@ -168,7 +206,7 @@ def step_check(cell: str, corner: Corner, point: tuple[int, int], finer: int = 4
     leak = execute(Job("leakage", cell, corner), RUNS / "step")[1]
     worst = 0.0
     arc = arcs(cells.get(cell))[0]
-    job = Job("arc", cell, corner, arc, point, leak)
+    job = Job(job_kind(arc), cell, corner, arc, point, leak)
     print(f"step check: {job.title()}, step and step / {finer}", flush=True)
     spice.prepare(RUNS / "step")
     coarse = run_arc(job, RUNS / "step")

@@ -15,6 +15,7 @@ touches it.
 |---|---|---|---|
 | `pathN_stageM` | HVINV_X1 | 24 | four hit paths of six inverters, from `hit[N]` to `column[N]` |
 | `predrive_up`, `predrive_down` | HVINVHT_X1, HVINVLT_X1 | 1 each | a skewed pre-drive pair on hit path 3, to `pull_up_n` and `pull_down_n` |
+| `bus_drive_a`, `bus_drive_b` | HVTBUF_X4 | 2 | both drive `column_bus`; `hit[1]` enables one and its inverse the other |
 | `levels` | HVTIE_X1 | 1 | `level_hi` and `level_lo`, one tie for both |
 | `tap` | HVTAP_X1 | 1 | a tap besides the flow's end caps |
 | `fill_x1`, `fill_x2`, `fill_x4` | HVFILL_X1, X2, X4 | 1 each | every fill width, whatever the filler step leaves out |
@@ -23,6 +24,7 @@ touches it.
 |---|---|---|
 | `hit` | input | 4 |
 | `column` | output | 4 |
+| `column_bus` | output, three-state, two drivers | 1 |
 | `pull_up_n`, `pull_down_n` | output | 1 each |
 | `level_hi`, `level_lo` | output | 1 each |
 
@@ -65,9 +67,11 @@ so:
   supply pins, and then sets dont_touch on every instance. The order matters:
   global_connect passes over a dont_touch instance, and pdngen cannot add pins
   to a dont_touch supply net.
-- SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS, SKIP_CTS_REPAIR_TIMING,
-  SKIP_INCREMENTAL_REPAIR and both antenna repairs are off, and placement is
-  not timing-driven.
+- The tie-fanout repair, port buffering, the timing repair after clock tree
+  synthesis, the incremental repair after global routing and both antenna
+  repairs are turned off (SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS,
+  SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_ANTENNA_REPAIR and
+  SKIP_ANTENNA_REPAIR_POST_DRT), and placement is not timing-driven.
 - REMOVE_ABC_BUFFERS = 1 sends the floorplan step to remove_buffers instead of
   repair_timing. repair_timing stops on a library with no buffer cell, and
   dont_touch leaves remove_buffers nothing to do.
@@ -144,5 +148,5 @@ The picture is `doc/block.png`, rendered from the same run's
 signoff does not check the block's timing, antennas or metal density. The
 slowest paths above are OpenSTA's figures from our Liberty with the flow's
 OpenRCX parasitics, and they were not compared with a simulation of the
-slice. The column bus with two three-state drivers waits for HVTBUF_X4 and
-HVCOLDRV_X4 (`project:block:column_bus` in `signoff/pending`).
+slice. Two HVTBUF_X4 share the column bus now; HVCOLDRV_X4 joins it once
+its layout exists (`project:block:column_bus` in `signoff/pending`).

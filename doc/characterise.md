@@ -70,9 +70,13 @@ A window too short therefore fails its point; it never shortens a figure.
 |---|---|---|---|
 | HVINV_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.01, 0.03, 0.07, 0.15 | 10 |
 
+| HVTBUF_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 |
+
 HVINV_X1 is rated for 0.15 pF. Its slowest output edge, about 2 ns at ss,
-sets the top of the slew index. Pin capacitance is read at the middle point
-of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
+sets the top of the slew index. HVTBUF_X4 is rated for the 2 pF column bus.
+Its weaker side at ss is the 8 um pull-up behind the NAND2, whose rising edge
+into 2 pF shows about 1.5 kohm, so 4 kohm leaves the window room. Pin
+capacitance is read at the middle point of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
 HI = 1 and LO = 0 and its leakage. HVTAP_X1 and the fillers carry area only,
 with `dont_use`.
 
@@ -92,6 +96,58 @@ characterise` runs it at tt on the fastest point (slew 0.05 ns, load
 and 0.104 % at ss. A step from the input ramp alone moved the ss slew at
 2.5 ns and 0.002 pF by 4.2 %, which is why the second run exists.
 
+## Three-state outputs
+
+A cell whose CellDef has `three_state` (HVTBUF_X4: `Z = A`, three_state
+`!EN`) gets three arcs on each three-state output:
+
+| arc | timing_type | timing_sense | run |
+|---|---|---|---|
+| A -> Z | combinational | positive_unate | A up and down with EN = 1 |
+| EN -> Z | three_state_enable | positive_unate | EN up with A = 0 (Z falls) and with A = 1 (Z rises) |
+| EN -> Z | three_state_disable | negative_unate | EN down again in the same run |
+
+So each grid point takes three jobs: the A run and one EN run per level of A.
+Each EN run gives one enable and one disable edge. Every edge of an enable
+or disable table has only one level of A that makes it, so no `when` is
+needed and no side state is picked. The disable tables follow Liberty:
+`cell_rise` is 0 to Z (A = 0) and `cell_fall` is 1 to Z (A = 1).
+
+The EN runs add a conductance from Z to the rail opposite to where the
+enabled Z goes:
+
+| phase | conductance | why |
+|---|---|---|
+| up to 0.1 ns, fading out by 0.15 ns | 1 kohm | holds Z at the other rail, as signoff starts an enabled output |
+| EN rising at 0.2 ns, and its window | none | the enable delay sees only the driver and the load |
+| from the start of EN falling, coming in over 10 ps | 100 kohm | takes the floating Z off its rail |
+
+Z must lie within 0.2 % of VDD of the other rail when EN starts to rise,
+else the point fails. The hold is off by then, so it moves the enable delay
+only through that start level. The disable delay runs from EN at 50 % of VDD
+to Z having left its rail by 10 % of VDD. The crossing must come within the
+edge's window, else the point fails. The 100 kohm moves the driven Z by 1 to
+2 % of VDD as EN starts to fall, far from the 10 % level.
+At heavy loads the figure is mostly the pull's own time constant, about 10.5
+ns per pF. The disable arc's transition tables hold 0, because OpenSTA warns
+when they are missing.
+
+Other three-state figures:
+
+| figure | how |
+|---|---|
+| Z capacitance | Z driven as an input with EN = 0 and A = 0, one run per corner at the pin capacitance point's slew |
+| A capacitance | from the A run, EN = 1 |
+| EN capacitance | from both EN runs, the larger of A = 0 and A = 1 for each edge |
+| leakage | all four states of A and EN; with EN = 0 Z floats |
+| energy, A edges and EN rising | `internal_power` of Z, related to A and to EN |
+| energy, EN falling | `internal_power` of EN, `fall_power` with `when` A and !A, over input slew at the least load |
+
+The Verilog model assigns `Z = EN ? A : 1'bz` and has two paths. `(A => Z)`
+takes rise and fall as for an inverter. `(EN => Z)` takes six delays in the
+order 01, 10, 0z, z1, 1z, z0: the enable tables give z1 and z0, and 01 and
+10 too, and the disable tables give 0z and 1z.
+
 ## Failures
 
 Nothing is guessed or defaulted. The run stops, names the cell, corner, arc
@@ -102,6 +158,8 @@ and point, and exits 1 when:
 - the waveform file is missing, garbled or ends early;
 - a crossing is missing, or the output has not settled at the end of its
   window;
+- a three-state output does not start at its other rail, or a disable edge
+  never leaves its rail within its window;
 - a leakage or pin capacitance comes out of the wrong sign.
 
 For example, a garbled waveform stops the run with
@@ -164,17 +222,19 @@ of a chain of 20 HVINV_X1 (40 transistors) took.
 | HVINVLT_X1 | 2 | 84 | 0.118 | 0.08 |
 | HVINV_X4 | 2 | 84 | 0.118 | 0.08 |
 | HVBUF_X2 | 4 | 84 | 0.138 | 0.10 |
-| HVTBUF_X4 | 10 | 248 | 0.198 | 0.41 |
-| HVTBUF_X8 | 10 | 248 | 0.198 | 0.41 |
-| HVCOLDRV_X4 | 30 | 248 | 0.398 | 0.82 |
-| HVCOLDRV_X8 | 30 | 248 | 0.398 | 0.82 |
+| HVTBUF_X4 | 10 | 250 | 0.198 | 0.41 |
+| HVTBUF_X8 | 10 | 250 | 0.198 | 0.41 |
+| HVCOLDRV_X4 | 30 | 250 | 0.398 | 0.83 |
+| HVCOLDRV_X8 | 30 | 250 | 0.398 | 0.83 |
 | HVSSDRV_X4 | 20 | 166 | 0.298 | 0.41 |
 | HVSSDRVM_X4 | 20 | 166 | 0.298 | 0.41 |
 | HVHITLAT_X1 | 24 | 1674 | 0.338 | 4.72 |
 | HVTCNT_X1 | 30 | 670 | 0.398 | 2.22 |
-| all 13 | | 4088 | | 10.65 |
+| all 13 | | 4096 | | 10.67 |
 
-That is 10.65 minutes against the 12-minute line. The transistor counts are
+That is 10.67 minutes against the 12-minute line. The three-state cells
+count one run per corner more than the measured table above had, for the
+capacitance of their output with the driver off. The transistor counts are
 the plan's estimates, and the windows of the drivers' 2 pF loads and of the
 constraint searches are taken as long as the inverter's. The hit latch takes
 44 % of the total, most of it in its setup, hold, recovery and removal

@@ -12,8 +12,9 @@ segment turns on. HVTBUF_X4 is the plain three-state buffer with the same
 output widths in one piece each: the reference against which the driver's
 noise is measured, and a library cell where di/dt does not matter.
 
-The circuit is `cdl/HVCOLDRV_X4.cdl` and `cdl/HVTBUF_X4.cdl`. The layouts,
-views and benches are not built yet (`signoff/pending`).
+The circuits are `cdl/HVCOLDRV_X4.cdl` and `cdl/HVTBUF_X4.cdl`. HVTBUF_X4 is a
+library cell with its layout and every view. HVCOLDRV_X4's layout, views and
+benches are not built yet (`signoff/pending`).
 
 ## Ports
 
@@ -28,7 +29,7 @@ The rated load is the column bus, 2 pF.
 
 ## The circuit
 
-The driver has four parts, from input to output.
+The driver has five parts, from input to output.
 
 1. **Enable gating.** Two inverters give A_N and EN_N. A NOR2 of A_N and EN_N
    gives UP = A & EN, which is high while the pull-up is to conduct. A NAND2
@@ -39,26 +40,34 @@ The driver has four parts, from input to output.
    UP_D1 and UP_D2, and DN_N through two more, giving DN_D1 and DN_D2. Each
    element is two small inverters with a MOS capacitor on the node between
    them, so the element neither inverts nor loads its input much.
-3. **Skewed pre-drivers.** Each segment gate has its own pre-driver. The
-   pull-up gates GP1, GP2 and GP3 are driven from UP, UP_D1 and UP_D2 by
-   inverters of the high-threshold kind (HVINVHT_X1 sizes): the PMOS segment
-   turns on late on a rising UP and off early on a falling one. The pull-down
-   gates GN1, GN2 and GN3 are driven from DN_N, DN_D1 and DN_D2 by inverters of
-   the low-threshold kind (HVINVLT_X1 sizes), with the mirror effect on the
-   NMOS segments. This is the paper's I1, I3 and I4 on the pull-up side and
-   I2, I5 and I6 on the pull-down side.
-4. **Fast turn-off.** A PMOS from VDD to GP2 and to GP3, gated by UP, pulls
-   both later pull-up gates high as soon as UP falls, without waiting for the
-   delay elements. An NMOS from GN2 and from GN3 to VSS, gated by DN_N, does the
-   same for the pull-down. Segment 1 needs none: its pre-driver sees UP or DN_N
-   directly. This is the paper's P10, P11, N10 and N11. While a turn-off device
-   pulls against its segment's pre-driver, which still sees the delayed input,
-   it pulls against that pre-driver's weak device (0.3 um), so it wins.
+3. **Skewed pre-drivers.** Each segment gate has its own pre-driver, of the
+   paper's I1, I3 and I4 kind on the pull-up side and its I2, I5 and I6 kind on
+   the pull-down side. GP1 is driven from UP by an inverter of the
+   high-threshold kind (HVINVHT_X1 sizes): the PMOS segment turns on late on a
+   rising UP and off early on a falling one. GP2 and GP3 are driven by NAND2
+   gates of UP and UP_D1 or UP_D2, skewed the same way, with a weak series
+   NMOS pair and strong PMOS. GN1 is driven from DN_N by an inverter of the
+   low-threshold kind (HVINVLT_X1 sizes), and GN2 and GN3 by NOR2 gates of
+   DN_N and DN_D1 or DN_D2, with the mirror skew.
+4. **Fast turn-off.** In each NAND2, the PMOS gated by UP is the paper's
+   fast turn-off device (P10 and P11): once UP falls it pulls GP2 and GP3 high
+   at once, and the series NMOS gated by UP has already let go, so nothing
+   fights it. In each NOR2, the NMOS gated by DN_N does the same for GN2 and
+   GN3 (the paper's N10 and N11). Segment 1 needs none, since its pre-driver
+   sees UP or DN_N directly.
+5. **Disable.** A PMOS from VDD to each of GP1, GP2 and GP3, gated by EN,
+   takes the pull-up off one stage after EN falls. Without it the pull-up's
+   way off runs through EN_N and the NOR2, one stage longer than the way on of
+   another driver's pull-down, and two drivers handing the bus over overlap.
+   The pull-down needs no such device: DN_N comes from EN through one NAND2.
 
-In the Z state every node sits at a rail: UP, UP_D1 and UP_D2 at VSS, GP1 to
-GP3 at VDD, DN_N, DN_D1 and DN_D2 at VDD, and GN1 to GN3 at VSS. Each turn-off
-device is then on and agrees with its pre-driver, so no node floats and no
-current flows but leakage.
+In the Z state every segment gate sits at its off rail: GP1 to GP3 at VDD and
+GN1 to GN3 at VSS, as do UP, UP_D1, UP_D2, DN_N, DN_D1 and DN_D2. No two
+devices fight. The series nodes of the gating and the pre-drivers (UP_S,
+DN_S, GP2_S, GP3_S, GN2_S, GN3_S) are not held while their stack is off: with
+A = 1, DN_S sits at -0.27 V (tt), and the review found UP_S pumped above VDD
+after A toggles with EN = 0. A bench that starts in the Z state must not take
+these nodes at a rail.
 
 EN rising starts the same chain as an A edge does, since the gating comes
 before the delay elements: with A = 1 the pull-up segments turn on in order,
@@ -78,24 +87,25 @@ fingers.
 | MNU2 to MNU5, MPU2 to MPU5; MND2 to MND5, MPD2 to MPD5 | delay-element inverters | 0.3 | 0.6 |
 | MCU1, MCU2 | delay-element capacitors, pull-up side, gate on the middle node, to VSS | 4.0 (ng = 2) | |
 | MCD1, MCD2 | delay-element capacitors, pull-down side, gate on the middle node, to VDD | | 4.0 (ng = 2) |
-| MNG1 to MNG3, MPG1 to MPG3 | pull-up pre-drivers, high threshold | 0.3 | 3.0 |
-| MNH1 to MNH3, MPH1 to MPH3 | pull-down pre-drivers, low threshold | 2.0 | 0.3 |
-| MPF2, MPF3 | pull-up fast turn-off | | 3.0 |
-| MNF2, MNF3 | pull-down fast turn-off | 2.0 | |
+| MNG1, MPG1 | GP1 pre-driver, high threshold | 0.3 | 3.0 |
+| MNG2, MNS2 (series); MPG2, MPF2 (parallel); the same for GP3 | GP2 and GP3 NAND2 pre-drivers; MPF2 and MPF3 are the fast turn-off | 0.6 each | 3.0 each |
+| MPE1, MPE2, MPE3 | pull-up off on EN falling | | 2.0 |
+| MNH1, MPH1 | GN1 pre-driver, low threshold | 2.0 | 0.3 |
+| MNH2, MNF2 (parallel); MPH2, MPS2 (series); the same for GN3 | GN2 and GN3 NOR2 pre-drivers; MNF2 and MNF3 are the fast turn-off | 2.0 each | 0.6 each |
 | MP1, MP2, MP3 | pull-up segments, in turn-on order | | 2.0, 3.0, 3.0 |
 | MN1, MN2, MN3 | pull-down segments, in turn-on order | 1.0, 1.5, 1.5 | |
 
-That is 54 devices. The output widths, 8.0 um of PMOS and 4.0 um of NMOS,
+That is 61 devices. The output widths, 8.0 um of PMOS and 4.0 um of NMOS,
 are four times HVINV_X1's, hence X4. The first segment of each side is the
 smallest, as in the paper.
 
-HVTBUF_X4 drives one 8.0 um PMOS (three fingers) from a NAND2 of A and EN
+HVTBUF_X4 drives one 8.0 um PMOS (four fingers) from a NAND2 of A and EN
 (NMOS 2.0 um each in series, PMOS 2.0 um each in parallel), and one 4.0 um
 NMOS (two fingers) from a NOR2 of A and EN_N (NMOS 1.0 um each in parallel,
 PMOS 3.0 um each in series). An EN inverter of 0.5 and 1.0 um gives EN_N.
-That is 12 devices.
+That is 12 devices in a cell of 11.52 x 9.66 um.
 
-The skewed pre-drivers are the library cells' sizes. A DC sweep of the
+The segment-1 pre-drivers are the library cells' sizes. A DC sweep of the
 extracted HVINVHT_X1 and HVINVLT_X1 (signoff's `threshold` bench) gives
 thresholds of 0.585 and 0.282 VDD at tt and 0.590 and 0.302 VDD at ss, in the
 `make signoff` run of the commit that added them.
@@ -121,37 +131,73 @@ added this page.
 
 | event | figure | tt | ss |
 |---|---|---|---|
-| A rising | pull-up gap 1 to 2 | 421 | 633 |
-| A rising | pull-up gap 2 to 3 | 356 | 530 |
-| A rising | break-before-make | 236 | 362 |
-| A falling | pull-down gap 1 to 2 | 377 | 578 |
-| A falling | pull-down gap 2 to 3 | 323 | 491 |
-| A falling | break-before-make | 82 | 128 |
-| EN rising, A = 0, Z at VDD | pull-down gap 1 to 2 | 378 | 580 |
-| EN rising, A = 0, Z at VDD | pull-down gap 2 to 3 | 323 | 491 |
-| EN rising, A = 1, Z at VSS | pull-up gap 1 to 2 | 421 | 633 |
-| EN rising, A = 1, Z at VSS | pull-up gap 2 to 3 | 356 | 530 |
-| A falling | spread of the three pull-up turn-offs | 59 | 96 |
-| A rising | spread of the three pull-down turn-offs | 22 | 30 |
-| EN falling, A = 0 | last pull-down segment off, after EN at 50 % | 122 | 176 |
+| A rising | pull-up gap 1 to 2 | 415 | 630 |
+| A rising | pull-up gap 2 to 3 | 367 | 547 |
+| A rising | break-before-make | 259 | 398 |
+| A falling | pull-down gap 1 to 2 | 384 | 587 |
+| A falling | pull-down gap 2 to 3 | 329 | 501 |
+| A falling | break-before-make | 112 | 180 |
+| EN rising, A = 0, Z at VDD | pull-down gap 1 to 2 | 385 | 589 |
+| EN rising, A = 0, Z at VDD | pull-down gap 2 to 3 | 329 | 501 |
+| EN rising, A = 1, Z at VSS | pull-up gap 1 to 2 | 416 | 630 |
+| EN rising, A = 1, Z at VSS | pull-up gap 2 to 3 | 368 | 547 |
+| A falling | spread of the three pull-up turn-offs | 32 | 48 |
+| A rising | spread of the three pull-down turn-offs | 24 | 36 |
+| EN falling, A = 0 | last pull-down segment off, after EN at 50 % | 133 | 193 |
+| EN falling, A = 1 | last pull-up segment off, after EN at 50 % | 190 | 278 |
 
-The designed segment spacing is the least of the gaps: 323 ps at tt and 491 ps
+The designed segment spacing is the least of the gaps: 329 ps at tt and 501 ps
 at ss, one delay element. The 1-to-2 gaps are longer because segment 1's
 pre-driver sees UP directly while the later ones see it through elements of
 two stages. The order bench's bound on every gap is half the designed spacing
-at its corner, 161 ps at tt and 246 ps at ss. Half leaves room for the
-extracted wiring, which slows the delay elements and the pre-drivers alike,
-while a segment whose delay element is missing turns on with the one before
-it, a gap near zero. The break-before-make gap must stay above zero: the
-smallest, on A falling, is set by the low-threshold pre-driver's 0.3 um PMOS
-against the pull-up turn-off path.
+at its corner, 164.5 ps at tt and 250.5 ps at ss (`hvcol/order.py`). Half
+leaves room for the extracted wiring, which slows the delay elements and the
+pre-drivers alike. A probe on the schematic with one element bypassed (its
+pre-driver fed from the element's input; the probe deck is not kept) shows
+what the bound must catch. Without the second element, segment 3 turns on with
+segment 2, a gap of 0. Without the first, segment 2 still trails segment 1 by
+its NAND2's own delay: 60 ps at tt and 100 ps at ss on A rising, both under
+the bound. The break-before-make gap must stay above zero.
 
 After EN falls with A = 0 and A then rises, Z holds at -7 mV (tt) on its 2 pF,
 so the disabled driver stays off.
 
-At tt, Z rises from 10 % to 90 % in 4.35 ns and falls in 3.04 ns, with 50 %
-delays of 3.17 ns and 2.63 ns from A. The segments thus turn on within the
-first fifth of each edge, which is where the current would otherwise step.
+At tt, Z rises from 10 % to 90 % in 4.35 ns and falls in 3.05 ns, with 50 %
+delays of 3.22 ns and 2.67 ns from A.
+
+## Two drivers on one bus
+
+`benches/studies/coldrv_handover.sp`, also run by `make study-coldrv`, hands
+the 2 pF bus from one driver to another: driver 1's EN falls as driver 2's EN
+rises with the opposite data, at once or with driver 2 early. The gap is
+driver 2's first segment on less driver 1's last segment off; the charge is the
+channel current through both drivers at once.
+
+| driver 1 data | driver 2 early by | gap, tt (ps) | gap, ss (ps) | charge, tt (fC) |
+|---|---|---|---|---|
+| 1 | 0 | 81 | 132 | 0.00001 |
+| 1 | 100 ps | -19 | 32 | 0.027 |
+| 1 | 200 ps | -119 | -68 | 0.40 |
+| 0 | 0 | 346 | 525 | 0.00001 |
+| 0 | 200 ps | 146 | 325 | 0.00001 |
+
+A hand-over from a driver at 1 is thus break-before-make while driver 2's
+enable comes no more than about 80 ps (tt) before driver 1's disable. The
+charge stays small even past that, because Z still sits at VDD and driver 1's
+PMOS has little voltage across it. The hand-over bench of the specification
+(`project:bench:handover`) must therefore report the signed gap beside its
+charge.
+
+## How much the segmentation buys
+
+The review ran the design on 20 nH supply leads with no decoupling, beside
+the same cell with both delay elements bypassed and beside HVTBUF_X4, at tt
+and before the disable fix of the design review. VDD droop on A rising was
+132 mV segmented, 167 mV with the segments together and 722 mV for HVTBUF_X4;
+VSS bounce on A falling was 87, 239 and 477 mV. So most of the gain over
+HVTBUF_X4 comes from the weak pre-drivers and break-before-make, and the
+staggering itself buys 1.3 times in droop and 2.7 times in bounce. The driver
+noise bench must report the ratio to both references (`project:bench:driver_noise`).
 
 ## What comes next
 
