@@ -181,8 +181,11 @@ signoff/hvcol.toml``).
        bench-only references with DRC, LVS and extraction
      - HVTBUF_X4 is a library cell; its characterisation took 228 ngspice
        runs and 769 s of run time in the ``make characterise`` of its first
-       build (8 cores), and CI's characterise step stays within its line.
-       Not built: ``project:cell:HVTBUF_X8``
+       build (8 cores). In the CI run of 5fb0c30 on 2 cores the whole
+       characterise step took 7.47 min against its 12-minute line; the
+       drivers still to come need a coarser time step after the input edge
+       first (``doc/characterise.md``, budget). Not built:
+       ``project:cell:HVTBUF_X8``
    * - B5
      - planted HR cases as GDS files break the rule against committed GDS
      - medium

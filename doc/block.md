@@ -118,25 +118,26 @@ To look at the block, run `make block-picture`, which renders
 
 ## Results
 
-These figures come from the flow's reports in the CI run of commit 81b31d3
-on 2 cores. A run of the same netlist on 8 cores wrote the same databases at
-every stage.
+These figures come from the flow's reports in the CI run of commit 5fb0c30
+on 2 cores. Runs of earlier netlists on 2 and on 8 cores wrote the same
+databases at every stage.
 
 | figure | value |
 |---|---|
 | rows | 5 of 90 sites |
 | die | 52.80 x 67.62 um |
 | core | 43.20 x 48.30 um |
-| instances | 116: the netlist's 31, 10 end caps and 75 fillers |
-| utilisation | 41 % (853.2 um2 of inverters, the tie and the taps) |
-| routed wire length | 265 um, on Metal2 and Metal3 |
+| instances | 112: the netlist's 33, 10 end caps and 69 fillers |
+| utilisation | 52 % (1075.7 um2 of logic cells, the tie and the taps) |
+| routed wire length | 309 um, on Metal2 and Metal3 |
 | detailed-route violations | 0 |
-| slowest path at tt | `hit[3]` to `pull_down_n`, 1.065 ns, slack 4.935 ns |
-| slowest path at ss | `hit[3]` to `pull_down_n`, 1.713 ns, slack 4.287 ns |
+| slowest path at tt | `hit[1]` to `column_bus`, through an HVTBUF_X4 enable, 1.070 ns, slack 4.930 ns |
+| slowest path at ss | `hit[3]` to `pull_down_n`, 1.705 ns, slack 4.295 ns |
 
 In signoff's `routed` check of the same run, the block's DRC found no
-violation and its LVS matched 56 devices. The slowest path ends in
-HVINVLT_X1, whose 0.3 um PMOS charges the output's 20 fF.
+violation and its LVS matched 80 devices. The flow took the column bus with
+its two drivers as it is. The slowest path at ss ends in HVINVLT_X1, whose
+0.3 um PMOS charges the output's 20 fF.
 
 The picture is `doc/block.png`, rendered from the same run's
 `6_final.gds`.

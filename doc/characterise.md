@@ -239,3 +239,11 @@ the plan's estimates, and the windows of the drivers' 2 pF loads and of the
 constraint searches are taken as long as the inverter's. The hit latch takes
 44 % of the total, most of it in its setup, hold, recovery and removal
 searches, so warm-started searches come with the latch.
+
+The drivers' windows are not as short as that. HVTBUF_X4, the first of them,
+took 228 runs and 769 s of run time in its first `make characterise` (8
+cores), 3.4 s a run rather than the 0.198 s above: a point at 0.05 ns input
+slew into 2 pF keeps the time step of the fast input over a window of tens of
+nanoseconds. In the CI run of 5fb0c30 on 2 cores the whole step took 7.47 min
+against its 12-minute line. HVCOLDRV_X4 at the same grid would take it over the
+line, so the drivers' time step after the input edge has to come first.
