@@ -4,9 +4,9 @@ Design review table
 This table holds the result of the design review of the plan: the findings
 O1 to O5, L1 to L5 and B1 to B5 of the first round, P1 to P5 of the review of
 the plan changes, the two cases of the second plan review, and D1 to D4 of the
-review of the column driver's design (``doc/coldrv.md``) before its layout. For each you
-find the failing case, its severity, the fix in the plan, and what shows the
-fix. Where the part is not built yet, the last column names its row in
+review of the column driver's design (``doc/coldrv.md``) before its layout.
+For each you find the failing case, its severity, the fix in the plan, and
+what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
 
 Severity is one of three:
@@ -91,8 +91,9 @@ signoff/hvcol.toml``).
      - order and noise benches add EN edges for A = 0 and 1; hand-over bench
        with handover_fC; disable measurement stated in the library header and
        tried with ``signoff run --only arcs`` first
-     - ``make study-coldrv`` on the schematic: EN rising with A = 0 and
-       A = 1 turns the segments on in order (gaps of 329 and 368 ps at tt).
+     - ``make study-coldrv`` on the schematic, CI run of 5fb0c30: EN rising
+       with A = 0 and A = 1 turns the segments on in order (gaps of 329 and
+       368 ps at tt).
        The disable measurement (a 100 kohm pull to the opposite rail, Z
        leaving its rail by 10 % of VDD) is stated in the Liberty header, and
        signoff ``arcs`` passes HVTBUF_X4 in ``make test`` but notes that it
@@ -262,8 +263,10 @@ signoff/hvcol.toml``).
        a DC sweep of both extracted cells at tt and ss, now locked
      - ``make study-cases`` on HVINV_X1: threshold 0.452 VDD at tt and
        0.468 VDD at ss. signoff ``spec`` rows threshold_ht and threshold_lt
-       on ``benches/threshold.sp``, passing in ``make test``: HVINVHT_X1 at
-       0.585 (tt) and 0.590 (ss), HVINVLT_X1 at 0.282 (tt) and 0.302 (ss)
+       on ``benches/threshold.sp``, passing in ``make test``. ``signoff sim
+       signoff/hvcol.toml threshold`` on the extracted cells of 1cb93f9 gave
+       HVINVHT_X1 0.585 (tt) and 0.590 (ss), HVINVLT_X1 0.282 (tt) and
+       0.302 (ss)
    * - D1
      - two drivers handing the bus over: driver 1 at A = 1 turns its pull-up
        off three stages after EN falls (EN_N, UP, GP), driver 2's pull-down
@@ -273,9 +276,10 @@ signoff/hvcol.toml``).
      - a PMOS from VDD to each of GP1 to GP3, gated by EN, takes the pull-up
        off one stage after EN falls; the hand-over bench reports the signed
        gap beside its charge
-     - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``: gap
-       +81 ps at tt and +132 ps at ss with the edges together, and break
-       before make while driver 2 is up to about 80 ps early at tt. Not
+     - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``, CI
+       run of 5fb0c30: gap +81 ps at tt and +132 ps at ss with the edges
+       together, and break before make while driver 2 is up to about 80 ps
+       early at tt. Not
        built: ``project:bench:handover``
    * - D2
      - the noise reference hides what the staggering buys: on 20 nH leads at
@@ -296,9 +300,9 @@ signoff/hvcol.toml``).
      - GP2 and GP3 come from NAND2 gates of UP and the delayed input, GN2 and
        GN3 from NOR2 gates of DN_N and the delayed input, so the series device
        lets go before the turn-off device pulls
-     - ``make study-coldrv``: the three pull-up gates go off within 32 ps of
-       each other at tt and 48 ps at ss, and the break-before-make gap on A
-       falling grew from 82 to 112 ps at tt
+     - ``make study-coldrv``, CI run of 5fb0c30: the three pull-up gates go
+       off within 32 ps of each other at tt and 48 ps at ss, and the
+       break-before-make gap on A falling grew from 82 to 112 ps at tt
    * - D4
      - the design said no node floats in the Z state, but the series nodes of
        the gating float: DN_S at -0.27 V with A = 1, UP_S pumped above VDD
@@ -306,4 +310,5 @@ signoff/hvcol.toml``).
      - low
      - ``doc/coldrv.md`` names the series nodes that are not held, for the
        benches that start in the Z state
-     - ``make study-coldrv`` prints ``dn_s_held_V`` (-0.27 V at tt)
+     - ``make study-coldrv`` prints ``dn_s_held_V``: -0.27 V at tt in the CI
+       run of 5fb0c30

@@ -33,8 +33,12 @@ def test_netlist_holds_every_row_cell_of_the_library():
 
 
 def test_garbled_netlist_fails():
+    # Drop one closing parenthesis of one instance of the real netlist.
+    whole = "  HVINV_X1 path1_stage3 (.A(path1[2]), .Y(path1[3]));"
+    text = NETLIST.read_text()
+    assert whole in text
     with pytest.raises(block.BlockError, match="path1_stage3"):
-        block.netlist_counts((CASES / "garbled_netlist.v").read_text())
+        block.netlist_counts(text.replace(whole, whole[:-3] + ");"))
 
 
 @pytest.mark.parametrize("text, message", [

@@ -76,19 +76,19 @@ class Grid:
         return f"{cell.lower()}_{len(self.slews_ns)}x{len(self.loads_pf)}"
 
 
+# The skewed inverters drive the column drivers' segment gates, rated for 0.03 pF; a
+# 0.3 um device sets each one's weak side, about 40 kohm at ss.
+SKEWED = Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+              loads_pf=(0.002, 0.005, 0.01, 0.02, 0.03),
+              settle_kohm=40.0, self_pf=0.01)
+
 # HVINV_X1 is rated for 0.15 pF; its slowest output edge at ss (about 2 ns) sets the top slew.
 GRIDS = {
     "HVINV_X1": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
                      loads_pf=(0.002, 0.01, 0.03, 0.07, 0.15),
                      settle_kohm=10.0, self_pf=0.01),
-    # The skewed inverters drive the column drivers' segment gates, rated for 0.03 pF; a
-    # 0.3 um device sets each one's weak side, about 40 kohm at ss.
-    "HVINVHT_X1": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
-                       loads_pf=(0.002, 0.005, 0.01, 0.02, 0.03),
-                       settle_kohm=40.0, self_pf=0.01),
-    "HVINVLT_X1": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
-                       loads_pf=(0.002, 0.005, 0.01, 0.02, 0.03),
-                       settle_kohm=40.0, self_pf=0.01),
+    "HVINVHT_X1": SKEWED,
+    "HVINVLT_X1": SKEWED,
     # HVTBUF_X4 is rated for the 2 pF column bus. Its weak side, the 4 um pull-down behind the
     # NOR2, sets the settle resistance.
     "HVTBUF_X4": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),

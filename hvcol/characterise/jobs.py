@@ -265,13 +265,24 @@ def arc_deck(job: Job, step: float) -> tuple[str, dict]:
     if job.kind == "three_state":
         deck += _pull(job, tm)
     deck += f"cload {arc.output} 0 {tm['load']:.6e}\n"
-    deck += f".tran {tm['step']:.6e} {tm['stop']:.6e} 0 {tm['step']:.6e}\n"
     vectors = [f"v({arc.pin})", f"v({arc.output})", "i(vdd)", f"i(v{arc.pin.lower()})"]
-    deck += (".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n"
-             "option numdgt=12\nrun\n"
-             f"wrdata wave.txt {' '.join(vectors)}\n.endc\n.end\n")
+    return _transient(deck, tm, vectors), tm
+
+
+def _transient(deck: str, tm: dict, vectors: list[str]) -> str:
+    """End a deck with the transient run that writes the vectors to wave.txt."""
     tm["vectors"] = vectors
-    return deck, tm
+    return (deck + f".tran {tm['step']:.6e} {tm['stop']:.6e} 0 {tm['step']:.6e}\n"
+            ".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n"
+            "option numdgt=12\nrun\n"
+            f"wrdata wave.txt {' '.join(vectors)}\n.endc\n.end\n")
+
+
+def _waves(deck: str, tm: dict, folder: Path, name: str) -> dict:
+    """Run a deck from _transient and read its vectors."""
+    (folder / "wave.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, name)
+    return spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
 
 
 def _holds(arc: Arc, vdd: float) -> str:
@@ -323,9 +334,7 @@ def simulate_arc(job: Job, folder: Path, step: float) -> dict:
     arc = job.arc
     vdd = job.corner.vdd
     deck, tm = arc_deck(job, step)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    spice.run(deck, folder, "arc")
-    w = spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
+    w = _waves(deck, tm, folder, "arc")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
     idd, iin = w["i(vdd)"], w[tm["vectors"][3]]
@@ -376,9 +385,7 @@ def simulate_three_state(job: Job, folder: Path, step: float) -> dict:
     arc = job.arc
     vdd = job.corner.vdd
     deck, tm = arc_deck(job, step)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    spice.run(deck, folder, "three_state")
-    w = spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
+    w = _waves(deck, tm, folder, "three_state")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
     idd, iin = w["i(vdd)"], w[tm["vectors"][3]]
@@ -444,22 +451,15 @@ def off_deck(job: Job) -> tuple[str, dict]:
     deck += f"v{arc.output.lower()} {arc.output} 0 pwl({pwl})\n"
     deck += _holds(arc, vdd)
     deck += _instance(cdef)
-    deck += f".tran {tm['step']:.6e} {tm['stop']:.6e} 0 {tm['step']:.6e}\n"
     vectors = [f"v({arc.output})", f"i(v{arc.output.lower()})"]
-    deck += (".control\nset num_threads=1\nset rndseed=1\nset wr_singlescale\nset wr_vecnames\n"
-             "option numdgt=12\nrun\n"
-             f"wrdata wave.txt {' '.join(vectors)}\n.endc\n.end\n")
-    tm["vectors"] = vectors
-    return deck, tm
+    return _transient(deck, tm, vectors), tm
 
 
 def run_off(job: Job, folder: Path) -> dict:
     """Rise and fall capacitance of a three-state output with its driver off."""
     vdd = job.corner.vdd
     deck, tm = off_deck(job)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    spice.run(deck, folder, "off")
-    w = spice.waves(folder / "wave.txt", tm["vectors"], tm["stop"])
+    w = _waves(deck, tm, folder, "off")
     t, iout = w["time"], w[tm["vectors"][1]]
     return {sense: _pin_cap(t, iout, start, start + tm["window"], sense, vdd)
             for start, sense in ((tm["first"], "rise"), (tm["second"], "fall"))}

@@ -107,8 +107,8 @@ That is 12 devices in a cell of 11.52 x 9.66 um.
 
 The segment-1 pre-drivers are the library cells' sizes. A DC sweep of the
 extracted HVINVHT_X1 and HVINVLT_X1 (signoff's `threshold` bench) gives
-thresholds of 0.585 and 0.282 VDD at tt and 0.590 and 0.302 VDD at ss, in the
-`make signoff` run of the commit that added them.
+thresholds of 0.585 and 0.282 VDD at tt and 0.590 and 0.302 VDD at ss, from
+`signoff sim signoff/hvcol.toml threshold` on the extracted cells of 1cb93f9.
 
 ## When a device is on
 
@@ -126,8 +126,8 @@ at tt (3.3 V, 25 C) and ss (3.0 V, 125 C, worst-case models), with the driver
 on a 2 pF load. Each gap is the later segment's time less the earlier one's, in
 the designed order 1, 2, 3, so a segment that comes too early gives a negative
 gap. The break-before-make gap is the first segment's turn-on less the last
-turn-off on the other side. All figures in ps, from the run of the commit that
-added this page.
+turn-off on the other side. All figures in ps, from `make study-coldrv` in the
+CI run of 5fb0c30 on 2 cores.
 
 | event | figure | tt | ss |
 |---|---|---|---|
@@ -171,7 +171,8 @@ delays of 3.22 ns and 2.67 ns from A.
 the 2 pF bus from one driver to another: driver 1's EN falls as driver 2's EN
 rises with the opposite data, at once or with driver 2 early. The gap is
 driver 2's first segment on less driver 1's last segment off; the charge is the
-channel current through both drivers at once.
+channel current through both drivers at once. The figures come from the same
+CI run of 5fb0c30.
 
 | driver 1 data | driver 2 early by | gap, tt (ps) | gap, ss (ps) | charge, tt (fC) |
 |---|---|---|---|---|
