@@ -1,7 +1,7 @@
 // Column slice for the routed-block test
 
 // Every row cell of the library appears at least once: four hit paths of six
-// HVINV_X1 each, a skewed pre-drive pair, two HVTBUF_X4 sharing the column bus, one
+// HVINV_X1 each, a skewed pre-drive pair, HVTBUF_X4 and HVCOLDRV_X4 sharing the column bus, one
 // HVTIE_X1 on both outputs, one HVTAP_X1 and one fill of each width, since the flow's
 // filler step may leave a width out.
 module column_slice (hit, column, column_bus, pull_up_n, pull_down_n, level_hi, level_lo);
@@ -56,7 +56,7 @@ module column_slice (hit, column, column_bus, pull_up_n, pull_down_n, level_hi, 
 
   // Column bus: hit[1] and its inverse enable one driver each
   HVTBUF_X4 bus_drive_a (.A(path0[4]), .EN(hit[1]), .Z(column_bus));
-  HVTBUF_X4 bus_drive_b (.A(path2[4]), .EN(path1[0]), .Z(column_bus));
+  HVCOLDRV_X4 bus_drive_b (.A(path2[4]), .EN(path1[0]), .Z(column_bus));
 
   // Tie levels
   HVTIE_X1 levels (.HI(level_hi), .LO(level_lo));

@@ -40,9 +40,9 @@ MNS3 GP3_S UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MPG3 GP3 UP_D2 VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 MPF3 GP3 UP VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 * pull-up turn-off on EN falling, one stage from the pin
-MPE1 GP1 EN VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
-MPE2 GP2 EN VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
-MPE3 GP3 EN VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+MPE1 GP1 EN VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
+MPE2 GP2 EN VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
+MPE3 GP3 EN VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 * pull-down delay elements
 MND2 DN_M1 DN_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MPD2 DN_M1 DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
@@ -66,10 +66,10 @@ MNF3 GN3 DN_N VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=1 m=1
 MPH3 GN3 DN_D2 GN3_S VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 MPS3 GN3_S DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 * output segments, in turn-on order
-MP1 Z GP1 VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
-MP2 Z GP2 VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
-MP3 Z GP3 VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
-MN1 Z GN1 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MN2 Z GN2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
-MN3 Z GN3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
+MP1 Z GP1 VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=2 m=1
+MP2 Z GP2 VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=3 m=1
+MP3 Z GP3 VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=3 m=1
+MN1 Z GN1 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2 m=1
+MN2 Z GN2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=3 m=1
+MN3 Z GN3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=3 m=1
 .ENDS HVCOLDRV_X4

@@ -60,7 +60,8 @@ signoff/hvcol.toml``).
        passes, both in ``make test``. ``tests/test_block.py`` fails the check
        on an instance missing, one extra, a fill width absent, an unknown
        master, a garbled netlist or listing, and a check that cannot run.
-       The bus waits for the drivers: ``project:block:column_bus``
+       HVTBUF_X4 and HVCOLDRV_X4 share the three-state ``column_bus``, which
+       the flow took with both drivers in RUN_CI
    * - O4
      - HVCOLDRV_X4: segment-gate charge on the supply pins hides a near-zero
        through-current, and the swapped-skew fault stays inside it
@@ -91,16 +92,19 @@ signoff/hvcol.toml``).
      - order and noise benches add EN edges for A = 0 and 1; hand-over bench
        with handover_fC; disable measurement stated in the library header and
        tried with ``signoff run --only arcs`` first
-     - ``make study-coldrv`` on the schematic, CI run of 5fb0c30: EN rising
-       with A = 0 and A = 1 turns the segments on in order (gaps of 329 and
-       368 ps at tt).
+     - signoff's ``order`` bench (``benches/order.sp``) on the extracted
+       HVCOLDRV_X4 in RUN_CI: EN rising onto Z at VDD (A = 0) and at VSS
+       (A = 1) turns the segments on in order, least gaps 413 and 485 ps at
+       tt and 634 and 736 ps at ss, and the bench fails a run whose Z is not
+       at the opposite rail before the edge. With the no_delay_element fault
+       the EN rising gap from pull-up segment 2 to 3 is -0.7 ps at tt, under
+       the min_gap_tt bound of 164.5 ps, as on A rising.
        The disable measurement (a 100 kohm pull to the opposite rail, Z
        leaving its rail by 10 % of VDD) is stated in the Liberty header, and
        signoff ``arcs`` passes HVTBUF_X4 in ``make test`` but notes that it
        does not simulate three_state_disable entries: the own tests in
        ``tests/test_three_state.py`` stand in (``project:tool:disable_arcs``).
-       Not built: ``project:bench:order``, ``project:bench:handover``,
-       ``project:bench:driver_noise``
+       Not built: ``project:bench:handover``, ``project:bench:driver_noise``
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
        sorted crossing times hide an inverted order
@@ -111,9 +115,14 @@ signoff/hvcol.toml``).
      - ``hvcol/order.py`` with ``tests/test_order.py`` (unequal times in both
        orders, a missing crossing, a gap one step under the bound), passing in
        ``make test``. Bound: half the designed spacing, 164.5 ps at tt and
-       250.5 ps at ss. A schematic probe with the first delay element
-       bypassed gave 60 ps (tt) and 100 ps (ss), below it (``doc/coldrv.md``).
-       Not built: ``project:bench:order``, ``project:fault:no_delay_element``
+       250.5 ps at ss, rows min_gap_tt and min_gap_ss of the ``order`` bench,
+       which the extracted cell meets with 413 ps (tt) and 634 ps (ss) in
+       RUN_CI. With the second pull-up delay element removed (fault
+       ``no_delay_element``) min_gap_ps is -0.7 ps at tt against 164.5 ps
+       and -1.2 ps at ss against 250.5 ps, and signoff's faults group
+       catches it on min_gap_tt. A schematic probe with the first element
+       bypassed gave 60 ps (tt) and 100 ps (ss), also below the bound
+       (``doc/coldrv.md``)
    * - L4
      - every single-node strike on a DICE latch reaches the ceiling, and a
        wrong-sign pulse or a pulse on the wrong net reads the same
@@ -171,9 +180,12 @@ signoff/hvcol.toml``).
        (``make -C block flow``), no characterisation, and names the
        master-count command. In the CI run of 81b31d3 on 2 cores, signoff's
        faults group caught both in 85 s, which ``make report`` prints
-       beside the 5-minute line. Not built:
-       ``project:fault:no_delay_element``, ``project:fault:swapped_skew``,
-       ``project:fault:swapped_en_a``
+       beside the 5-minute line. The no_delay_element and swapped_en_a
+       faults rebuild only HVCOLDRV_X4's layout (``python -m hvcol build
+       HVCOLDRV_X4``) and name min_gap_tt and lvs. The no_delay_element
+       fault's min_gap_ps is -0.7 ps at tt against its bound of 164.5 ps.
+       In RUN_CI the faults group caught all four in FAULT_SECONDS s. Not
+       built: ``project:fault:swapped_skew``
    * - B4
      - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
        block placement to a full budget
@@ -183,9 +195,13 @@ signoff/hvcol.toml``).
      - HVTBUF_X4 is a library cell; its characterisation took 228 ngspice
        runs and 769 s of run time in the ``make characterise`` of its first
        build (8 cores). In the CI run of 5fb0c30 on 2 cores the whole
-       characterise step took 7.47 min against its 12-minute line; the
-       drivers still to come need a coarser time step after the input edge
-       first (``doc/characterise.md``, budget). Not built:
+       characterise step took 7.47 min against its 12-minute line. The time
+       step now grows after the input edge, and HVTBUF_X4 costs 0.72 s a run
+       instead of 2.86 s. HVCOLDRV_X4 joined as a library cell with 154 jobs
+       of 5.6 s, and the whole step took 9.43 min on 2 cores
+       (``doc/characterise.md``, budget). Its fault no_delay_element
+       rebuilds only its layout and is judged on the order row alone:
+       min_gap_ps -0.7 ps at tt against 164.5 ps. Not built:
        ``project:cell:HVTBUF_X8``
    * - B5
      - planted HR cases as GDS files break the rule against committed GDS
@@ -276,11 +292,11 @@ signoff/hvcol.toml``).
      - a PMOS from VDD to each of GP1 to GP3, gated by EN, takes the pull-up
        off one stage after EN falls; the hand-over bench reports the signed
        gap beside its charge
-     - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``, CI
-       run of 5fb0c30: gap +81 ps at tt and +132 ps at ss with the edges
-       together, and break before make while driver 2 is up to about 80 ps
-       early at tt. Not
-       built: ``project:bench:handover``
+     - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``,
+       RUN_STUDY, with MPE1 to MPE3 at 3.0 um as drawn: gap +138 ps at tt
+       and +216 ps at ss with the edges together, and break before make
+       while driver 2 is up to about 140 ps early at tt. Not built:
+       ``project:bench:handover``
    * - D2
      - the noise reference hides what the staggering buys: on 20 nH leads at
        tt the droop is 132 mV segmented, 167 mV with the delays bypassed and
@@ -300,9 +316,11 @@ signoff/hvcol.toml``).
      - GP2 and GP3 come from NAND2 gates of UP and the delayed input, GN2 and
        GN3 from NOR2 gates of DN_N and the delayed input, so the series device
        lets go before the turn-off device pulls
-     - ``make study-coldrv``, CI run of 5fb0c30: the three pull-up gates go
-       off within 32 ps of each other at tt and 48 ps at ss, and the
-       break-before-make gap on A falling grew from 82 to 112 ps at tt
+     - ``make study-coldrv``, RUN_STUDY: the three pull-up gates go off
+       within 32 ps of each other at tt and 48 ps at ss, and the
+       break-before-make gap on A falling is 109 ps at tt (82 ps before the
+       change). On the extracted cell the ``order`` bench gives 205 ps at tt
+       against its bound of 82.25 ps (RUN_CI)
    * - D4
      - the design said no node floats in the Z state, but the series nodes of
        the gating float: DN_S at -0.27 V with A = 1, UP_S pumped above VDD
@@ -310,5 +328,5 @@ signoff/hvcol.toml``).
      - low
      - ``doc/coldrv.md`` names the series nodes that are not held, for the
        benches that start in the Z state
-     - ``make study-coldrv`` prints ``dn_s_held_V``: -0.27 V at tt in the CI
-       run of 5fb0c30
+     - ``make study-coldrv`` prints ``dn_s_held_V``: -0.27 V at tt in
+       RUN_STUDY

@@ -9,6 +9,7 @@ from .layers import LAYERS, PIN_OF, TEXT_OF
 from .rules import v
 
 GRID_NM = 5
+SUPPLIES = ("VDD", "VSS")
 
 
 class GridError(ValueError):
@@ -112,6 +113,13 @@ class Layout:
     def net_shapes(self, net: str | None) -> list[Shape]:
         return [s for s in self.shapes if s.net == net and s.layer in ("Metal1", "Metal2")]
 
+    def pin_shapes(self, net: str) -> list[Shape]:
+        """Shapes on the pin's layer under its label; the rest of the net is inner metal."""
+        layer = self.pins[net]
+        spots = [(lb.x, lb.y) for lb in self.labels if lb.text == net and lb.layer == PIN_OF[layer]]
+        return [s for s in self.shapes if s.net == net and s.layer == layer
+                and any(s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3] for x, y in spots)]
+
     def to_gdstk(self) -> gdstk.Cell:
         cell = gdstk.Cell(self.name)
 
@@ -121,13 +129,14 @@ class Layout:
             x0, y0, x1, y1 = (c / 1000 for c in s.box)
             cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ly, datatype=dt))
 
-        # copy pin nets to pin datatype
+        # copy pin shapes to pin datatype, the whole layer of a supply
         for net, layer in self.pins.items():
             ly, dt = LAYERS[PIN_OF[layer]]
-            for s in self.shapes:
-                if s.net == net and s.layer == layer:
-                    x0, y0, x1, y1 = (c / 1000 for c in s.box)
-                    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ly, datatype=dt))
+            shapes = self.pin_shapes(net) if net not in SUPPLIES else \
+                [s for s in self.shapes if s.net == net and s.layer == layer]
+            for s in shapes:
+                x0, y0, x1, y1 = (c / 1000 for c in s.box)
+                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ly, datatype=dt))
 
         # add labels and boundary
         for lb in self.labels:

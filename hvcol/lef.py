@@ -43,9 +43,9 @@ def cell_lef(cdef: cells.CellDef) -> str:
                f"  FOREIGN {cdef.name} 0 0 ;\n  SIZE {um(lay.width)} BY {um(lay.height)} ;\n"
                f"  SYMMETRY X Y ;\n  SITE HVColSite ;\n")
 
-    # write one pin per port
+    # write one pin per port: a supply's whole net, a signal's metal under its label
     for port in cdef.ports:
-        shapes = lay.net_shapes(port)
+        shapes = lay.net_shapes(port) if port in USE else lay.pin_shapes(port)
         if not shapes:
             raise ValueError(f"{cdef.name}: port {port} has no metal")
         out.append(f"  PIN {port}\n    DIRECTION {cdef.directions[port]} ;\n"
@@ -56,8 +56,9 @@ def cell_lef(cdef: cells.CellDef) -> str:
         out.extend(_geometry(shapes, "      "))
         out.append(f"    END\n  END {port}\n")
 
-    # put inner nets under OBS
-    inner = [s for s in lay.shapes if s.layer in METALS and s.net not in cdef.ports]
+    # put inner nets and the rest of each signal net under OBS
+    pinned = [s for port in cdef.ports for s in (lay.net_shapes(port) if port in USE else lay.pin_shapes(port))]
+    inner = [s for s in lay.shapes if s.layer in METALS and not any(s is p for p in pinned)]
     if inner:
         out.append("  OBS\n")
         out.extend(_geometry(inner, "    "))

@@ -13,7 +13,7 @@ from hvcol import block
 CASES = Path(__file__).parent / "cases" / "block"
 NETLIST = Path(__file__).parents[1] / "block" / "column_slice.v"
 KINDS = {"HVINV_X1": "logic", "HVINVHT_X1": "logic", "HVINVLT_X1": "logic",
-         "HVTBUF_X4": "logic", "HVTIE_X1": "tie", "HVTAP_X1": "tap",
+         "HVTBUF_X4": "logic", "HVCOLDRV_X4": "logic", "HVTIE_X1": "tie", "HVTAP_X1": "tap",
          "HVFILL_X1": "fill", "HVFILL_X2": "fill", "HVFILL_X4": "fill"}
 
 
@@ -27,7 +27,7 @@ def faults_for(case: str) -> list[str]:
 def test_netlist_holds_every_row_cell_of_the_library():
     counts = block.netlist_counts(NETLIST.read_text())
     assert counts == Counter({"HVINV_X1": 24, "HVINVHT_X1": 1, "HVINVLT_X1": 1,
-                              "HVTBUF_X4": 2, "HVTIE_X1": 1, "HVTAP_X1": 1,
+                              "HVTBUF_X4": 1, "HVCOLDRV_X4": 1, "HVTIE_X1": 1, "HVTAP_X1": 1,
                               "HVFILL_X1": 1, "HVFILL_X2": 1, "HVFILL_X4": 1})
     assert set(counts) == set(block.library_kinds())
 

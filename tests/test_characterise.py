@@ -84,10 +84,20 @@ def test_integral_and_its_window():
         measure.value_at(t, y, -0.1)
 
 
+def test_change_and_its_window():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 4.0, 6.0])
+    assert measure.change(t, v, 0.5, 1.5) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError, match="forwards"):
+        measure.change(t, v, 1.5, 0.5)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.change(t, v, 0.5, 2.5)
+
+
 # --- conventions ---
 
 def test_step_is_the_least_of_the_edges():
-    assert C.largest_step(4e-9, 1e-9) == C.largest_step(1e-9, 4e-9) == 1e-9 / C.STEPS_PER_RAMP
+    assert C.largest_step(4e-9, 1e-9) == C.largest_step(1e-9, 4e-9) == 1e-9 / C.STEPS_PER_EDGE
     for bad in ((), (0.0,), (1e-9, -1e-9)):
         with pytest.raises(ValueError):
             C.largest_step(*bad)

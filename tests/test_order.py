@@ -1,6 +1,8 @@
-"""Segment turn-on order arithmetic."""
+"""Turn-on order arithmetic and its post script."""
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hvcol import order
@@ -70,3 +72,223 @@ def test_a_gap_one_step_under_the_bound_fails():
 def test_no_gap_fails():
     with pytest.raises(order.OrderError):
         order.judge([], "tt")
+
+
+# The post script of benches/order.sp
+
+CASES = Path(__file__).parent / "cases" / "order"
+TOLERANCE = order.SECOND_CHECK_TOLERANCE_PS
+
+
+def run_folder(tmp_path, log=None, wave=None):
+    """A copy of the case run, with its log or waveform replaced."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(log if log is not None else (CASES / "schematic_tt.txt").read_text())
+    (folder / "order_gp2.txt").write_text(wave if wave is not None else (CASES / "order_gp2.txt").read_text())
+    return folder
+
+
+def with_line(name, line):
+    """The case log with the line printing name replaced."""
+    lines = (CASES / "schematic_tt.txt").read_text().splitlines()
+    index = next(i for i, text in enumerate(lines) if text.startswith(f"{name} ="))
+    lines[index:index + 1] = [line] if line is not None else []
+    return "\n".join(lines) + "\n"
+
+
+def shifted_wave(picoseconds):
+    """The case waveform with GP2's falling ramp after A rises moved in time."""
+    lines = (CASES / "order_gp2.txt").read_text().splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        time, a, gate = (float(word) for word in line.split())
+        if 10.5e-9 < time < 12e-9:
+            time += picoseconds * 1e-12
+        out.append(f" {time:.10e}  {a:.10e}  {gate:.10e} ")
+    return "\n".join(out) + "\n"
+
+
+def printed(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def case_figures():
+    return order.read_printed((CASES / "schematic_tt.txt").read_text(), order.printed_names())
+
+
+def test_a_run_gives_its_least_gaps(tmp_path, capsys):
+    assert order.post(run_folder(tmp_path)) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["min_gap_ps"] == pytest.approx(329.00)
+    assert figures["bbm_gap_ps"] == pytest.approx(112.14)
+    assert figures["en1_gap12_ps"] == pytest.approx(415.50)
+    assert abs(figures["second_gp2_ps"]) < 0.01
+
+
+def test_the_folder_comes_from_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path)))
+    assert order.main([]) == 0
+    assert "min_gap_ps = 329.00" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert order.main([]) == 1
+
+
+def test_the_least_gap_is_taken_over_all_events_in_both_orders():
+    figures = case_figures()
+    figures["t_en0_n3_ns"] = figures["t_en0_n2_ns"] + 0.200
+    figures["t_arise_p3_ns"] = figures["t_arise_p2_ns"] + 0.250
+    gaps, _ = order.event_gaps_ps(figures)
+    assert min(gaps, key=gaps.get) == "en0_gap23"
+    figures["t_arise_p3_ns"] = figures["t_arise_p2_ns"] + 0.150
+    gaps, _ = order.event_gaps_ps(figures)
+    assert min(gaps, key=gaps.get) == "arise_gap23"
+    assert gaps["arise_gap23"] == pytest.approx(150.0)
+
+
+def test_the_least_break_before_make_is_taken_in_both_orders():
+    figures = case_figures()
+    _, bbm = order.event_gaps_ps(figures)
+    assert min(bbm, key=bbm.get) == "afall_bbm"
+    figures["t_arise_p1_ns"] = figures["t_arise_n3off_ns"] + 0.050
+    _, bbm = order.event_gaps_ps(figures)
+    assert min(bbm, key=bbm.get) == "arise_bbm"
+    assert bbm["arise_bbm"] == pytest.approx(50.0)
+
+
+def test_a_segment_out_of_order_gives_a_negative_least_gap(tmp_path, capsys):
+    figures = case_figures()
+    log = with_line("t_en1_p2_ns", f"t_en1_p2_ns = {figures['t_en1_p1_ns'] - 0.010:.10e}")
+    assert order.post(run_folder(tmp_path, log=log)) == 0
+    assert printed(capsys.readouterr().out)["min_gap_ps"] == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "t_afall_n2_ns: no crossing"),
+    ("t_afall_n2_ns = ", "t_afall_n2_ns: no crossing"),
+    ("t_afall_n2_ns = 3.0920070000e+0x", "cannot read"),
+    ("t_afall_n2_ns = nan", "not a number"),
+])
+def test_a_missing_or_garbled_crossing_fails_the_run(tmp_path, capsys, line, message):
+    assert order.post(run_folder(tmp_path, log=with_line("t_afall_n2_ns", line))) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_crossing_printed_twice_fails_the_run(tmp_path, capsys):
+    log = (CASES / "schematic_tt.txt").read_text() + "t_arise_p1_ns = 1.0616930000e+01\n"
+    assert order.post(run_folder(tmp_path, log=log)) == 1
+    assert "printed twice" in capsys.readouterr().err
+
+
+def test_a_missing_log_fails_the_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").unlink()
+    assert order.post(folder) == 1
+    assert "run.log: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("z_en1_v", 0.329, True),
+    ("z_en1_v", 0.331, False),
+    ("z_en1_v", -0.331, False),
+    ("z_en0_v", 2.971, True),
+    ("z_en0_v", 2.969, False),
+    ("z_en0_v", 3.631, False),
+])
+def test_z_must_sit_at_the_opposite_rail_before_en_rises(tmp_path, capsys, name, value, passes):
+    log = with_line(name, f"{name} = {value}")
+    assert order.post(run_folder(tmp_path, log=log)) == (0 if passes else 1)
+    if not passes:
+        assert "did not draw the Z state" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["z_en1_v", "z_en0_v", "vdd_v"])
+def test_a_missing_level_fails_the_run(tmp_path, capsys, name):
+    assert order.post(run_folder(tmp_path, log=with_line(name, None))) == 1
+    assert f"{name}: not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("picoseconds, passes", [
+    (TOLERANCE - 0.1, True),
+    (-(TOLERANCE - 0.1), True),
+    (TOLERANCE + 0.1, False),
+    (-(TOLERANCE + 0.1), False),
+])
+def test_the_waveform_must_agree_with_the_printed_time(tmp_path, capsys, picoseconds, passes):
+    assert order.post(run_folder(tmp_path, wave=shifted_wave(picoseconds))) == (0 if passes else 1)
+    if not passes:
+        assert "ps apart" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("time_ns", [
+    22.06468,       # twice the time of the case run
+    30.4,           # GP2 turning off after A falls
+])
+def test_a_doubled_or_wrong_edge_time_fails_the_second_check(tmp_path, capsys, time_ns):
+    log = with_line("t_arise_p2_ns", f"t_arise_p2_ns = {time_ns}")
+    assert order.post(run_folder(tmp_path, log=log)) == 1
+    assert "ps apart" in capsys.readouterr().err
+
+
+def garbled_waves():
+    """Each damaged waveform with the reason it must give."""
+    good = (CASES / "order_gp2.txt").read_text()
+    header, *rows = good.splitlines()
+    return {
+        "empty": ("", "empty"),
+        "no header": ("\n".join(rows), "header"),
+        "another node": (good.replace("v(x1.gp2)", "v(x1.gp3)"), "header"),
+        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "2 columns"),
+        "a word": (good.replace(rows[4], rows[4].replace("3.3000000000e+00", "3.3OOOOOOOOOe+00", 1)),
+                   "cannot read"),
+        "a nan": (good.replace(rows[4], rows[4].replace("3.3000000000e+00", "nan", 1)), "not a number"),
+        "one point": (header + "\n" + rows[0] + "\n", "fewer than two points"),
+        "time backwards": (good.replace(rows[5], rows[5].replace("3.0000000000e-08", "1.0000000000e-09", 1)),
+                           "time runs backwards"),
+        "no A rise": (header + "\n" + "\n".join(row.replace("3.3000000000e+00  ", "0.0000000000e+00  ", 1)
+                                                 for row in rows) + "\n", "A never rises"),
+        "no GP2 fall": (header + "\n" + "\n".join(row.rsplit(maxsplit=1)[0] + "  3.3000000000e+00"
+                                                   for row in rows) + "\n", "GP2 never falls"),
+    }
+
+
+@pytest.mark.parametrize("case", list(garbled_waves()))
+def test_a_garbled_waveform_fails_the_run(tmp_path, capsys, case):
+    wave, message = garbled_waves()[case]
+    assert order.post(run_folder(tmp_path, wave=wave)) == 1
+    error = capsys.readouterr().err
+    assert "order_gp2.txt" in error and message in error
+
+
+def test_a_missing_waveform_fails_the_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "order_gp2.txt").unlink()
+    assert order.post(folder) == 1
+    assert "order_gp2.txt: missing" in capsys.readouterr().err
+
+
+def test_crossings_are_found_in_their_direction_after_a_time():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert order.first_crossing(time, values, 1.0, rising=True) == pytest.approx(0.5)
+    assert order.first_crossing(time, values, 1.0, rising=False) == pytest.approx(1.5)
+    assert order.first_crossing(time, values, 1.0, rising=True, after=1.0) == pytest.approx(2.5)
+    assert order.first_crossing(time, values, 1.0, rising=False, after=3.6) is None
+
+
+def test_break_before_make_bounds_are_a_quarter_of_the_designed_spacing():
+    assert order.bbm_bound_ps("tt") == pytest.approx(82.25)
+    assert order.bbm_bound_ps("ss") == pytest.approx(125.25)
+    with pytest.raises(order.OrderError, match="nokit"):
+        order.bbm_bound_ps("nokit")
+
+
+def test_a_break_before_make_one_step_under_the_bound_fails():
+    bound = order.bbm_bound_ps("ss")
+    assert order.judge_break_before_make([bound], "ss").met
+    assert not order.judge_break_before_make([bound - 0.01], "ss").met
+    assert order.judge_break_before_make([300.0, bound - 0.01], "ss").least_gap_ps == bound - 0.01
+    assert order.judge_break_before_make([bound - 0.01, 300.0], "ss").least_gap_ps == bound - 0.01
+    with pytest.raises(order.OrderError):
+        order.judge_break_before_make([], "tt")

@@ -195,10 +195,12 @@ def three_state_wave(job, start_level=None, enabled=True, disables=True):
     if disables:
         decay = np.clip((t - b - r) / 1e-9, 0, 1)
         z = np.where(t > b + r, goal + ((1 - level) * VDD - goal) * decay, z)
-    # EN's source delivers 5 fF worth of charge on each edge
-    ien = -5e-15 * np.gradient(en, t)
-    rows = [f"{x:.9e} {e:.6f} {y:.6f} -1e-6 {i:.6e}" for x, e, y, i in zip(t, en, z, ien)]
-    return "time v(EN) v(Z) i(vdd) i(ven)\n" + "\n".join(rows) + "\n"
+    # the meters: VDD delivers 1 uA, EN's source 5 fF worth of charge on each edge
+    supplied = 1e-6 * t / jobs.METER_F
+    drawn = 5e-15 * en / jobs.METER_F
+    rows = [f"{x:.9e} {e:.6f} {y:.6f} {q:.9e} {d:.9e}"
+            for x, e, y, q, d in zip(t, en, z, supplied, drawn)]
+    return "time v(EN) v(Z) v(qsupply) v(qinput)\n" + "\n".join(rows) + "\n"
 
 
 def test_a_good_three_state_run(tbuf, netlist, tmp_path, monkeypatch):
@@ -209,6 +211,14 @@ def test_a_good_three_state_run(tbuf, netlist, tmp_path, monkeypatch):
     assert result["enable"]["edge"] == "rise" and result["disable"]["edge"] == "fall"
     assert result["enable"]["delay"] == pytest.approx(tm["ramp"] * (1 - C.DELAY) + 0.25e-9, rel=1e-2)
     assert result["disable"]["delay"] == pytest.approx(tm["ramp"] * (1 - C.DELAY) + 0.1e-9, rel=1e-2)
+
+    # energy and pin capacitance come from the meters
+    assert result["runs"] == 1
+    leak = job.leakage["A&EN"]
+    energy = TT.vdd * 1e-6 * tm["window"] - leak * tm["window"] - tm["load"] * TT.vdd ** 2
+    assert result["enable"]["energy"] == pytest.approx(energy, rel=1e-3)
+    assert result["enable"]["pin_cap"] == pytest.approx(5e-15, rel=1e-3)
+    assert result["disable"]["pin_cap"] == pytest.approx(5e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("change,words", [

@@ -1,6 +1,7 @@
 """Characterisation conventions and index grids."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 # thresholds, as shares of VDD
@@ -14,8 +15,8 @@ SETTLED = 0.002
 # Leakage is written to this resolution, in W; a value below its negative fails.
 LEAK_RESOLUTION = 1e-15
 
-# time step: the largest step is the input ramp over this count
-STEPS_PER_RAMP = 40
+# time step: a step is at most 1/STEPS_PER_EDGE of the edge it resolves, ramp or output slew
+STEPS_PER_EDGE = 40
 
 # three-state outputs: the other rail's hold before an enable, the pull after a disable
 HOLD_KOHM = 1.0
@@ -40,8 +41,12 @@ Conventions of every measurement in this library:
     input slew over {SLEW_HIGH - SLEW_LOW:.2f}; the other edge follows once the output has settled.
   Load: an ideal capacitor from the output to ground, the table's output capacitance.
   Settled: the output within {SETTLED:.1%} of VDD of its rail at the end of each edge's window.
-  Time step: at most the faster of the input ramp and the output slew over {STEPS_PER_RAMP}; a
-    point whose output is faster than its input ramp runs a second time at that step.
+  Time step: the input source has a corner at every 1/{STEPS_PER_EDGE} of its ramp, and after it at every
+    1/{STEPS_PER_EDGE} of the time since its edge began up to the largest step; ngspice puts a time point
+    on each. The largest step is 1/{STEPS_PER_EDGE} of the slowest output slew the edge's window allows.
+    A point whose output passes from {SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of VDD with a step longer than 1/{STEPS_PER_EDGE} of its
+    slew runs again, with 1/{STEPS_PER_EDGE} of the fastest output slew as the largest step.
+  Charge: each source's current integrated by ngspice into a meter, step by step with the circuit.
   Pin capacitance: charge drawn from the input source over an edge and its window, over VDD.
   Internal energy: energy from VDD over the edge's window, less the leakage of the state after
     the edge over the window, less C_load VDD^2 where the output rises.
@@ -66,6 +71,7 @@ class Grid:
     settle_kohm: float      # sizes each edge's window; a short window fails its point
     self_pf: float          # the cell's own output capacitance, for the window only
     pin_point: tuple[int, int] = (2, 2)   # slew and load index where pin capacitance is read
+    inner_ns: float = 0.0   # the cell's own delay chain inside each window, ns
 
     def __post_init__(self):
         i, j = self.pin_point
@@ -94,6 +100,12 @@ GRIDS = {
     "HVTBUF_X4": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
                       loads_pf=(0.01, 0.05, 0.2, 0.7, 2.0),
                       settle_kohm=4.0, self_pf=0.03),
+    # HVCOLDRV_X4 drives the same bus with the same output widths. Its last segments turn
+    # on two delay elements after the first, 2.5 ns after A at ss, so every window also
+    # holds 4 ns for the chain.
+    "HVCOLDRV_X4": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+                        loads_pf=(0.01, 0.05, 0.2, 0.7, 2.0),
+                        settle_kohm=4.0, self_pf=0.03, inner_ns=4.0),
 }
 
 
@@ -103,12 +115,18 @@ def ramp(slew_s: float) -> float:
 
 
 def window(slew_s: float, load_f: float, grid: Grid) -> float:
-    """Time allowed to one edge: two ramps and ten output time constants."""
-    return 2 * ramp(slew_s) + 10 * grid.settle_kohm * 1e3 * (load_f + grid.self_pf * CAP) + 0.2e-9
+    """Time allowed to one edge: two ramps, ten output time constants and the inner delay."""
+    return (2 * ramp(slew_s) + 10 * grid.settle_kohm * 1e3 * (load_f + grid.self_pf * CAP)
+            + grid.inner_ns * 1e-9 + 0.2e-9)
 
 
-def largest_step(*ramps_s: float) -> float:
-    """The largest time step: the fastest edge over STEPS_PER_RAMP."""
-    if not ramps_s or min(ramps_s) <= 0:
+def slowest_slew(load_f: float, grid: Grid) -> float:
+    """The slowest output slew that an edge's window allows: ln 9 output time constants."""
+    return math.log(9) * grid.settle_kohm * 1e3 * (load_f + grid.self_pf * CAP)
+
+
+def largest_step(*edges_s: float) -> float:
+    """The largest time step: the fastest edge over STEPS_PER_EDGE."""
+    if not edges_s or min(edges_s) <= 0:
         raise ValueError("a time step needs positive edge times")
-    return min(ramps_s) / STEPS_PER_RAMP
+    return min(edges_s) / STEPS_PER_EDGE

@@ -14,6 +14,10 @@ from . import measure, spice
 
 EXTRACTED = Path("build/extracted")
 
+# charge meters: a capacitor in F, a volt on it is a pC; a resistor in ohm for the DC point
+METER_F = 1e-12
+METER_OHM = 1e12
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -246,27 +250,76 @@ def arc_timing(job: Job) -> dict:
     first = C.ENABLE_START if job.kind == "three_state" else 0.1e-9
     second = first + span
     return dict(slew=slew, load=load, ramp=ramp, window=span, first=first, second=second,
-                stop=second + 1.05 * span, step=C.largest_step(ramp))
+                stop=second + 1.05 * span, step=C.largest_step(C.slowest_slew(load, grid)))
 
 
-def arc_deck(job: Job, step: float) -> tuple[str, dict]:
+def ramps(tm: dict, vdd: float, segments: int = C.STEPS_PER_EDGE) -> str:
+    """PWL points of a rise at first and a fall at second, with corners that bound the step.
+
+    ngspice places a time point on every corner of a PWL source. The corners cut each ramp into
+    equal segments, then stand at a spacing that grows with the time since the edge began until
+    it reaches the transient's largest step, tm["step"].
+    """
+    points = [(0.0, 0.0)]
+    points += edge_corners(tm["first"], tm["ramp"], 0.0, vdd, tm["step"], tm["second"], segments)
+    points += edge_corners(tm["second"], tm["ramp"], vdd, 0.0, tm["step"], tm["stop"], segments)
+    if any(t1 <= t0 for (t0, _), (t1, _) in zip(points, points[1:])):
+        raise ValueError("the ramps overlap or start at time 0")
+    return " ".join(f"{t:.12e} {v:.12g}" for t, v in points)
+
+
+def edge_corners(start: float, ramp: float, low: float, high: float, step: float, end: float,
+                 segments: int) -> list[tuple[float, float]]:
+    """Corners of one input edge before end: none further apart than the larger of the ramp and
+    the time since start, over segments."""
+    if segments < 1 or ramp <= 0:
+        raise ValueError(f"an edge needs a positive ramp and a segment, not {ramp:g} s "
+                         f"and {segments}")
+    corners = [(start + ramp * k / segments, low + (high - low) * k / segments)
+               for k in range(segments + 1)]
+
+    # let the spacing grow after the ramp until the largest step takes over
+    elapsed = ramp
+    while elapsed / segments < step and start + elapsed * (1 + 1 / segments) < end:
+        elapsed *= 1 + 1 / segments
+        corners.append((start + elapsed, high))
+    return corners
+
+
+def arc_deck(job: Job, step: float, segments: int = C.STEPS_PER_EDGE) -> tuple[str, dict]:
     cdef = cells.get(job.cell)
     arc = job.arc
     vdd = job.corner.vdd
     tm = arc_timing(job)
     tm["step"] = step
-    a, b = tm["first"], tm["second"]
-    pwl = (f"0 0 {a:.6e} 0 {a + tm['ramp']:.6e} {vdd:g} {b:.6e} {vdd:g} "
-           f"{b + tm['ramp']:.6e} 0")
     deck = _head(job, f"{job.title()}")
-    deck += f"v{arc.pin.lower()} {arc.pin} 0 pwl({pwl})\n"
+    deck += f"v{arc.pin.lower()} {arc.pin} 0 pwl({ramps(tm, vdd, segments)})\n"
     deck += _holds(arc, vdd)
     deck += _instance(cdef)
     if job.kind == "three_state":
         deck += _pull(job, tm)
     deck += f"cload {arc.output} 0 {tm['load']:.6e}\n"
-    vectors = [f"v({arc.pin})", f"v({arc.output})", "i(vdd)", f"i(v{arc.pin.lower()})"]
+    deck += _meters(supply="vdd", input=f"v{arc.pin.lower()}")
+    vectors = [f"v({arc.pin})", f"v({arc.output})", "v(qsupply)", "v(qinput)"]
     return _transient(deck, tm, vectors), tm
+
+
+def _meters(**sources: str) -> str:
+    """A charge meter on each source: a copy of its current into a capacitor, node q<name>.
+
+    A trapezoid over the written current samples is wrong over ngspice's backward-Euler steps,
+    which it takes after every corner of a PWL source; the meter's capacitor is integrated by
+    the circuit's own method. The resistor gives the meter a DC point; charge() adds back what
+    it carries.
+    """
+    return "".join(f"f{name} q{name} 0 {source} 1\nc{name} q{name} 0 {METER_F:g}\n"
+                   f"r{name} q{name} 0 {METER_OHM:g}\n" for name, source in sources.items())
+
+
+def charge(t, meter, start: float, end: float) -> float:
+    """Charge delivered by a metered source from start to end."""
+    return (METER_F * measure.change(t, meter, start, end)
+            + measure.integral(t, meter, start, end) / METER_OHM)
 
 
 def _transient(deck: str, tm: dict, vectors: list[str]) -> str:
@@ -310,34 +363,50 @@ def _pull(job: Job, tm: dict) -> str:
             f"bpull {out} 0 i = v(gpull) * 1e-6 * (v({out}) - {rail:g})\n")
 
 
-def run_arc(job: Job, folder: Path, finer: float = 1) -> dict:
-    """Both edges of one point; the step comes from the faster of input and output edge."""
-    ramp = arc_timing(job)["ramp"]
-    step = C.largest_step(ramp) / finer
+def run_arc(job: Job, folder: Path, finer: int = 1) -> dict:
+    """Both edges of one point, run again where an output edge spans too few steps."""
+    if finer < 1:
+        raise ValueError(f"a step can only be made finer, not by {finer}")
+    step = arc_timing(job)["step"] / finer
+    segments = C.STEPS_PER_EDGE * finer
     simulate = simulate_three_state if job.kind == "three_state" else simulate_arc
-    edges = simulate(job, folder, step)
+    edges = simulate(job, folder, step, segments)
     runs = 1
 
-    # run again where the output edge is faster than the input ramp
-    fastest = min(e["slew"] for e in edges.values() if "slew" in e)
-    needed = C.largest_step(ramp, fastest) / finer
-    if needed < step * (1 - 1e-9):
-        edges = simulate(job, folder, needed)
+    # run again with the fastest output edge setting the largest step
+    timed = [e for e in edges.values() if "slew" in e]
+    if not timed:
+        raise CharacteriseError("the run gave no output edge with a slew")
+    if any(too_coarse(e, finer) for e in timed):
+        step = C.largest_step(*(e["slew"] for e in timed)) / finer
+        edges = simulate(job, folder, step, segments)
         runs = 2
-        step = needed
     edges["runs"] = runs
     edges["step"] = step
     return edges
 
 
-def simulate_arc(job: Job, folder: Path, step: float) -> dict:
+def too_coarse(edge: dict, finer: int = 1) -> bool:
+    """Whether a step within an output edge is longer than the edge's slew allows."""
+    return edge["longest_step"] > C.largest_step(edge["slew"]) / finer * (1 + 1e-9)
+
+
+def output_edge(t, vin, vout, vdd: float, in_sense: str, out_sense: str, start: float) -> dict:
+    """Delay, slew and the longest time step between the output's slew thresholds."""
+    delay, slew = measure.edge(t, vin, vout, vdd, in_sense, out_sense, start,
+                               C.SLEW_LOW, C.SLEW_HIGH)
+    begins, ends = measure.span(t, vout, vdd, out_sense, start, C.SLEW_LOW, C.SLEW_HIGH)
+    return dict(delay=delay, slew=slew, longest_step=measure.longest_step(t, begins, ends))
+
+
+def simulate_arc(job: Job, folder: Path, step: float, segments: int = C.STEPS_PER_EDGE) -> dict:
     arc = job.arc
     vdd = job.corner.vdd
-    deck, tm = arc_deck(job, step)
+    deck, tm = arc_deck(job, step, segments)
     w = _waves(deck, tm, folder, "arc")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
-    idd, iin = w["i(vdd)"], w[tm["vectors"][3]]
+    supplied, drawn = (w[v] for v in tm["vectors"][2:])
 
     edges = {}
     for start, in_sense in ((tm["first"], "rise"), (tm["second"], "fall")):
@@ -346,49 +415,48 @@ def simulate_arc(job: Job, folder: Path, step: float) -> dict:
         end = start + tm["window"]
 
         # delay and slew
-        delay, slew = measure.edge(t, vin, vout, vdd, in_sense, out_sense, start,
-                                   C.SLEW_LOW, C.SLEW_HIGH)
+        found = output_edge(t, vin, vout, vdd, in_sense, out_sense, start)
         measure.settled(t, vout, vdd if out_rises else 0.0, C.SETTLED * vdd, end)
 
         # energy and input charge
-        energy = _energy(job, t, idd, start, end, in_sense, out_rises, tm)
-        pin_cap = _pin_cap(t, iin, start, end, in_sense, vdd)
-        edges[out_sense] = dict(delay=delay, slew=slew, energy=energy, pin_cap=pin_cap,
-                                in_sense=in_sense)
+        energy = _energy(job, t, supplied, start, end, in_sense, out_rises, tm)
+        pin_cap = _pin_cap(t, drawn, start, end, in_sense, vdd)
+        edges[out_sense] = found | dict(energy=energy, pin_cap=pin_cap, in_sense=in_sense)
     return edges
 
 
-def _energy(job, t, idd, start, end, in_sense, out_rises, tm) -> float:
+def _energy(job, t, meter, start, end, in_sense, out_rises, tm) -> float:
     """Energy from VDD over the window, less leakage after the edge and the load's C VDD^2."""
     vdd = job.corner.vdd
     after = state_after(cells.get(job.cell), job.arc, 1 if in_sense == "rise" else 0)
     leak = job.leakage.get(state_name(after))
     if leak is None:
         raise CharacteriseError(f"no leakage of state {state_name(after)}")
-    energy = -vdd * measure.integral(t, idd, start, end) - leak * (end - start)
+    energy = vdd * charge(t, meter, start, end) - leak * (end - start)
     if out_rises:
         energy -= tm["load"] * vdd * vdd
     return energy
 
 
-def _pin_cap(t, iin, start, end, in_sense, vdd) -> float:
+def _pin_cap(t, meter, start, end, in_sense, vdd) -> float:
     """Charge drawn from the pin's source over the edge's window, over VDD."""
-    charge = -measure.integral(t, iin, start, end)
-    pin_cap = charge / vdd if in_sense == "rise" else -charge / vdd
+    drawn = charge(t, meter, start, end)
+    pin_cap = drawn / vdd if in_sense == "rise" else -drawn / vdd
     if pin_cap <= 0:
         raise measure.MeasureError(f"input charge of the {in_sense} edge has the wrong sign")
     return pin_cap
 
 
-def simulate_three_state(job: Job, folder: Path, step: float) -> dict:
+def simulate_three_state(job: Job, folder: Path, step: float,
+                         segments: int = C.STEPS_PER_EDGE) -> dict:
     """Enable edge from the other rail, then disable edge into the pull, at one data level."""
     arc = job.arc
     vdd = job.corner.vdd
-    deck, tm = arc_deck(job, step)
+    deck, tm = arc_deck(job, step, segments)
     w = _waves(deck, tm, folder, "three_state")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
-    idd, iin = w["i(vdd)"], w[tm["vectors"][3]]
+    supplied, drawn = (w[v] for v in tm["vectors"][2:])
     rail = pull_rail(job)
     out_rises = rail == 0
     out_sense = "rise" if out_rises else "fall"
@@ -400,14 +468,14 @@ def simulate_three_state(job: Job, folder: Path, step: float) -> dict:
     start, end = tm["first"], tm["first"] + tm["window"]
     try:
         measure.settled(t, vout, rail * vdd, C.SETTLED * vdd, start)
-        delay, slew = measure.edge(t, vin, vout, vdd, on_sense, out_sense, start,
-                                   C.SLEW_LOW, C.SLEW_HIGH)
+        found = output_edge(t, vin, vout, vdd, on_sense, out_sense, start)
         measure.settled(t, vout, vdd if out_rises else 0.0, C.SETTLED * vdd, end)
     except measure.MeasureError as e:
         raise measure.MeasureError(f"three_state_enable: {e}") from None
-    result["enable"] = dict(edge=out_sense, delay=delay, slew=slew, in_sense=on_sense,
-                            energy=_energy(job, t, idd, start, end, on_sense, out_rises, tm),
-                            pin_cap=_pin_cap(t, iin, start, end, on_sense, vdd))
+    result["enable"] = found | dict(edge=out_sense, in_sense=on_sense,
+                                    energy=_energy(job, t, supplied, start, end, on_sense,
+                                                   out_rises, tm),
+                                    pin_cap=_pin_cap(t, drawn, start, end, on_sense, vdd))
 
     # disable: the pull takes the floating output off its rail
     start, end = tm["second"], tm["second"] + tm["window"]
@@ -416,8 +484,8 @@ def simulate_three_state(job: Job, folder: Path, step: float) -> dict:
     except measure.MeasureError as e:
         raise measure.MeasureError(f"three_state_disable: {e}") from None
     result["disable"] = dict(edge="fall" if out_rises else "rise", delay=delay, in_sense=off_sense,
-                             energy=_energy(job, t, idd, start, end, off_sense, False, tm),
-                             pin_cap=_pin_cap(t, iin, start, end, off_sense, vdd))
+                             energy=_energy(job, t, supplied, start, end, off_sense, False, tm),
+                             pin_cap=_pin_cap(t, drawn, start, end, off_sense, vdd))
     return result
 
 
@@ -442,16 +510,17 @@ def off_deck(job: Job) -> tuple[str, dict]:
     vdd = job.corner.vdd
     tm = arc_timing(job)
     tm["window"] = C.window(tm["slew"], 0.0, C.GRIDS[job.cell])
-    a = tm["first"]
-    b = a + tm["window"]
+    b = tm["first"] + tm["window"]
     tm["second"], tm["stop"] = b, b + 1.05 * tm["window"]
-    pwl = (f"0 0 {a:.6e} 0 {a + tm['ramp']:.6e} {vdd:g} {b:.6e} {vdd:g} "
-           f"{b + tm['ramp']:.6e} 0")
+
+    # no output edge here: the ramp sets the step over the whole run
+    tm["step"] = C.largest_step(tm["ramp"])
     deck = _head(job, f"{job.title()}")
-    deck += f"v{arc.output.lower()} {arc.output} 0 pwl({pwl})\n"
+    deck += f"v{arc.output.lower()} {arc.output} 0 pwl({ramps(tm, vdd)})\n"
     deck += _holds(arc, vdd)
     deck += _instance(cdef)
-    vectors = [f"v({arc.output})", f"i(v{arc.output.lower()})"]
+    deck += _meters(input=f"v{arc.output.lower()}")
+    vectors = [f"v({arc.output})", "v(qinput)"]
     return _transient(deck, tm, vectors), tm
 
 
@@ -460,8 +529,8 @@ def run_off(job: Job, folder: Path) -> dict:
     vdd = job.corner.vdd
     deck, tm = off_deck(job)
     w = _waves(deck, tm, folder, "off")
-    t, iout = w["time"], w[tm["vectors"][1]]
-    return {sense: _pin_cap(t, iout, start, start + tm["window"], sense, vdd)
+    t, drawn = w["time"], w[tm["vectors"][1]]
+    return {sense: _pin_cap(t, drawn, start, start + tm["window"], sense, vdd)
             for start, sense in ((tm["first"], "rise"), (tm["second"], "fall"))}
 
 

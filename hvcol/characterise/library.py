@@ -202,7 +202,7 @@ def keep_largest(found: dict, pin: str, caps: dict) -> None:
 
 
 def step_check(cell: str, corner: Corner, point: tuple[int, int], finer: int = 4) -> float:
-    """Largest relative change of delay and slew with a step finer by `finer`."""
+    """Largest relative change of delay and slew with every step bound finer by `finer`."""
     leak = execute(Job("leakage", cell, corner), RUNS / "step")[1]
     worst = 0.0
     arc = arcs(cells.get(cell))[0]

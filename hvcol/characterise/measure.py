@@ -34,13 +34,29 @@ def edge(t, vin, vout, vdd: float, in_sense: str, out_sense: str, after: float,
     """Delay at 50 % of VDD and output slew between low and high shares of VDD."""
     t_in = crossing(t, vin, 0.5 * vdd, in_sense, after)
     t_out = crossing(t, vout, 0.5 * vdd, out_sense, after)
-    if out_sense == "rise":
-        slew = crossing(t, vout, high * vdd, "rise", after) - crossing(t, vout, low * vdd, "rise", after)
+    begins, ends = span(t, vout, vdd, out_sense, after, low, high)
+    return t_out - t_in, ends - begins
+
+
+def span(t, v, vdd: float, sense: str, after: float, low: float, high: float) -> tuple[float, float]:
+    """Times at which an edge passes its first and its last slew threshold."""
+    if sense == "rise":
+        begins, ends = crossing(t, v, low * vdd, "rise", after), crossing(t, v, high * vdd, "rise", after)
     else:
-        slew = crossing(t, vout, low * vdd, "fall", after) - crossing(t, vout, high * vdd, "fall", after)
-    if slew <= 0:
-        raise MeasureError(f"output slew {slew:.4g} s is not positive")
-    return t_out - t_in, slew
+        begins, ends = crossing(t, v, high * vdd, "fall", after), crossing(t, v, low * vdd, "fall", after)
+    if ends <= begins:
+        raise MeasureError(f"output slew {ends - begins:.4g} s is not positive")
+    return begins, ends
+
+
+def longest_step(t, t0: float, t1: float) -> float:
+    """The longest time step of a run that overlaps t0 to t1."""
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"span {t0:.4g} to {t1:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    first = max(int(np.searchsorted(t, t0, side="right")) - 1, 0)
+    last = int(np.searchsorted(t, t1, side="left"))
+    return float(np.max(np.diff(t[first:last + 1])))
 
 
 def settled(t, v, target: float, tolerance: float, at: float) -> float:
@@ -69,3 +85,10 @@ def integral(t, y, t0: float, t1: float) -> float:
     ts = np.concatenate(([t0], t[inside], [t1]))
     ys = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
     return float(np.sum(0.5 * (ys[1:] + ys[:-1]) * np.diff(ts)))
+
+
+def change(t, v, t0: float, t1: float) -> float:
+    """v at t1 less v at t0, both interpolated."""
+    if not t0 < t1:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s does not run forwards")
+    return value_at(t, v, t1) - value_at(t, v, t0)

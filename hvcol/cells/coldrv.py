@@ -1,0 +1,258 @@
+"""HVCOLDRV_X4 segmented column driver."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .. import template as T
+from ..devices import MosRow
+from ..draw import Layout, rnm
+from .registry import CellDef, register
+
+# Islands left to right, each an NMOS and a PMOS row on one x origin: (name, NMOS row, PMOS
+# row), a row being (finger width nm, source/drain nets, gate nets) or None. The gating and
+# the pull-up side come first, then the output stage, then the pull-down side mirrored.
+ISLANDS = [
+    ("inputs", (500, ["A_N", "VSS", "EN_N"], ["A", "EN"]),
+               (1000, ["A_N", "VDD", "EN_N"], ["A", "EN"])),
+    ("nand_dn", (1000, ["VSS", "DN_S", "DN_N"], ["A_N", "EN"]),
+                (3000, ["VDD", "DN_N", "VDD"], ["A_N", "EN"])),
+    ("nor_up", (2000, ["VSS", "UP", "VSS"], ["A_N", "EN_N"]),
+               (2000, ["VDD", "UP_S", "UP"], ["A_N", "EN_N"])),
+    ("delay_up1", (300, ["UP_M1", "VSS", "UP_D1"], ["UP", "UP_M1"]),
+                  (600, ["UP_M1", "VDD", "UP_D1"], ["UP", "UP_M1"])),
+    ("cap_up1", (2000, ["VSS", "VSS", "VSS"], ["UP_M1", "UP_M1"]), None),
+    ("pre_gp2", (600, ["VSS", "GP2_S", "GP2"], ["UP", "UP_D1"]),
+                (3000, ["VDD", "GP2", "VDD", "GP2"], ["UP", "UP_D1", "EN"])),
+    ("delay_up2", (300, ["UP_M2", "VSS", "UP_D2"], ["UP_D1", "UP_M2"]),
+                  (600, ["UP_M2", "VDD", "UP_D2"], ["UP_D1", "UP_M2"])),
+    ("cap_up2", (2000, ["VSS", "VSS", "VSS"], ["UP_M2", "UP_M2"]), None),
+    ("pre_gp3", (600, ["VSS", "GP3_S", "GP3"], ["UP", "UP_D2"]),
+                (3000, ["VDD", "GP3", "VDD", "GP3"], ["UP", "UP_D2", "EN"])),
+    ("pre_gp1", (300, ["VSS", "GP1"], ["UP"]),
+                (3000, ["VDD", "GP1", "VDD"], ["UP", "EN"])),
+    # Output segments as equal fingers, ordered so that no segment gate's Metal2 crosses
+    # another's track: pull-up 1, 3, 2 and pull-down 2, 3, 1 from the left.
+    ("output", (500, ["VSS", "Z"] * 4 + ["VSS"], ["GN2"] * 3 + ["GN3"] * 3 + ["GN1"] * 2),
+               (1000, ["VDD", "Z"] * 4 + ["VDD"], ["GP1"] * 2 + ["GP3"] * 3 + ["GP2"] * 3)),
+    ("pre_gn1", (2000, ["VSS", "GN1"], ["DN_N"]),
+                (300, ["VDD", "GN1"], ["DN_N"])),
+    ("pre_gn3", (2000, ["VSS", "GN3", "VSS"], ["DN_N", "DN_D2"]),
+                (600, ["VDD", "GN3_S", "GN3"], ["DN_N", "DN_D2"])),
+    ("cap_dn2", None, (2000, ["VDD", "VDD", "VDD"], ["DN_M2", "DN_M2"])),
+    ("delay_dn2", (300, ["DN_D2", "VSS", "DN_M2"], ["DN_M2", "DN_D1"]),
+                  (600, ["DN_D2", "VDD", "DN_M2"], ["DN_M2", "DN_D1"])),
+    ("pre_gn2", (2000, ["VSS", "GN2", "VSS"], ["DN_N", "DN_D1"]),
+                (600, ["VDD", "GN2_S", "GN2"], ["DN_N", "DN_D1"])),
+    ("cap_dn1", None, (2000, ["VDD", "VDD", "VDD"], ["DN_M1", "DN_M1"])),
+    ("delay_dn1", (300, ["DN_D1", "VSS", "DN_M1"], ["DN_M1", "DN_N"]),
+                  (600, ["DN_D1", "VDD", "DN_M1"], ["DN_M1", "DN_N"])),
+]
+
+# Nets carried on a Metal2 track below the NMOS rows or above the PMOS rows, y in nm. Where
+# such a net's Metal2 runs down (NMOS side) or up (PMOS side) to its track it crosses every
+# lower or higher track at that x, so the order of the tracks follows the order of the
+# islands. The others run on the Metal1 channel between the rings.
+TRACKS = {
+    "UP": 1790, "GN1": 1790, "GN3": 1380, "GN2": 970,
+    "GP1": 6700, "GP3": 7110, "GP2": 7520, "DN_N": 9160,
+}
+CHANNEL = (3810, 4330, 4850)
+# Strip vias: as close to the gate pads as M1.b allows, so the tracks have the rest
+VIA_N = 2420
+VIA_P = 6240
+PINS = {"A": ("inputs", 0), "EN": ("nand_dn", 1)}     # gate columns under the pins
+SEGMENTS = ("GP1", "GP2", "GP3", "GN1", "GN2", "GN3")
+RAILS = ("VDD", "VSS")
+
+
+@dataclass
+class Stop:
+    y: int
+    via: bool          # a Via1 ends the Metal2 here, else a track does
+
+
+def _on_track(x: int) -> int:
+    return -x % T.M2_PITCH
+
+
+def _place() -> tuple[dict[str, dict[str, MosRow]], int]:
+    """Rows of every island and the cell's width in sites."""
+    pitch = T.L + T.SD_MID
+    half = T.CNT // 2 + rnm("cnt_enc_act")
+    gap = 2 * half + rnm("act_s")
+    gate_off = T.CNT // 2 + rnm("cnt_act_s_gat") + T.L // 2
+    pin_islands = {island: column for island, column in PINS.values()}
+
+    rows: dict[str, dict[str, MosRow]] = {}
+    x = T.SD_X0
+    for name, nrow, prow in ISLANDS:
+        # put pin columns on a Metal2 track
+        if name in pin_islands:
+            x += _on_track(x + gate_off + pin_islands[name] * pitch)
+        if name == "output":
+            x += _on_track(x + pitch)
+
+        rows[name] = {}
+        span = 0
+        for kind, spec in (("n", nrow), ("p", prow)):
+            if spec is None:
+                continue
+            w, sd, gates = spec
+            rows[name][kind] = MosRow(kind, x, w, list(sd), list(gates))
+            span = max(span, len(sd) - 1)
+        x += span * pitch + gap
+    right = x - gap + T.SD_X0
+    return rows, -(-right // T.SITE)
+
+
+def _bars(row: MosRow) -> list[tuple[int, int]]:
+    """Runs of adjacent gates on one net, joined in poly."""
+    runs = []
+    start = 0
+    for j in range(1, len(row.gates) + 1):
+        if j == len(row.gates) or row.gates[j] != row.gates[start]:
+            runs.append((start, j - 1))
+            start = j
+    return runs
+
+
+def _coldrv() -> Layout:
+    rows, sites = _place()
+    lay = T.frame("HVCOLDRV_X4", sites)
+
+    # draw the rows, rail strips to the rails
+    for island in rows.values():
+        for row in island.values():
+            rails = tuple(i for i, net in enumerate(row.sd) if net in RAILS)
+            row.draw(lay, to_rail=rails)
+
+    # collect the Metal2 stops of every net, column by column
+    columns: dict[tuple[int, str, str], list[Stop]] = {}   # (x, side, net) -> stops
+    seen: dict[str, int] = {}
+    for island in rows.values():
+        for kind, row in island.items():
+            for i, net in enumerate(row.sd):
+                if net not in RAILS:
+                    seen[net] = seen.get(net, 0) + 1
+            for first, last in _bars(row):
+                seen[row.gates[first]] = seen.get(row.gates[first], 0) + 1
+
+    # gate pads: one via per run of gates, in the run's middle
+    for island in rows.values():
+        for kind, row in island.items():
+            for first, last in _bars(row):
+                if last > first:
+                    row.gate_bar(lay, first, last)
+                middle = (first + last) // 2
+                for j in range(first, last + 1):
+                    row.gate_pad(lay, j, via=(j == middle))
+                net = row.gates[middle]
+                side = _side(island, kind, row.gate_x(middle), net)
+                columns.setdefault((row.gate_x(middle), side, net), []).append(Stop(row.pad_y, True))
+
+    # strip vias on every routed source/drain strip
+    for island in rows.values():
+        for kind, row in island.items():
+            for i, net in enumerate(row.sd):
+                if net in RAILS or seen[net] < 2:
+                    continue
+                y = VIA_N if kind == "n" else VIA_P
+                lay.via1(row.sd_x(i), y, net)
+                side = _side(island, kind, row.sd_x(i), net)
+                columns.setdefault((row.sd_x(i), side, net), []).append(Stop(y, True))
+
+    # assign channel tracks
+    channel_nets = sorted({net for (_, _, net) in columns if net not in TRACKS and net not in ("A", "Z")})
+    spans = {}
+    for (x, _, net) in columns:
+        if net in channel_nets:
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+    track_of = _assign(spans)
+
+    # add the trunk stops
+    for (x, side, net), stops in columns.items():
+        if net in TRACKS:
+            stops.append(Stop(TRACKS[net], False))
+        elif net in track_of:
+            stops.append(Stop(CHANNEL[track_of[net]], True))
+            lay.via1(x, CHANNEL[track_of[net]], net)
+        elif net == "Z":
+            for y in CHANNEL:
+                stops.append(Stop(y, True))
+                half = rnm("v1_w") // 2
+                lay.rect("Via1", x - half, y - half, x + half, y + half)
+
+    # draw the Metal2 columns
+    hw = rnm("v1_w") // 2 + rnm("m2_enc_v1")
+    cap = rnm("v1_w") // 2 + rnm("m2_endcap_v1")
+    for (x, side, net), stops in columns.items():
+        low = min(stops, key=lambda s: s.y)
+        high = max(stops, key=lambda s: s.y)
+        y0 = low.y - (cap if low.via else hw)
+        y1 = high.y + (cap if high.via else hw)
+        lay.rect("Metal2", x - hw, y0, x + hw, y1, net)
+
+    # draw the tracks
+    by_net: dict[str, list[int]] = {}
+    for (x, _, net) in columns:
+        by_net.setdefault(net, []).append(x)
+    for net, xs in by_net.items():
+        if net in TRACKS and len(set(xs)) > 1:
+            y = TRACKS[net]
+            lay.rect("Metal2", min(xs) - hw, y - hw, max(xs) + hw, y + hw, net)
+        elif net in track_of:
+            y = CHANNEL[track_of[net]]
+            line = T.CNT // 2
+            lay.rect("Metal1", min(xs), y - line, max(xs), y + line, net)
+
+    # join Z in one Metal1 plate, held to V1.c across the channel for M1.e to the rings
+    half = rnm("v1_w") // 2
+    zs = by_net["Z"]
+    lay.rect("Metal1", min(zs) - half - rnm("v1_endcap_m1"), CHANNEL[0] - half - rnm("v1_enc_m1"),
+             max(zs) + half + rnm("v1_endcap_m1"), CHANNEL[-1] + half + rnm("v1_enc_m1"), "Z")
+
+    # label the pins and the segment gates
+    mid = (T.Y_PTAP + T.Y_NTAP) // 2
+    track = round(mid / T.TRACK) * T.TRACK
+    for net, (island, j) in PINS.items():
+        lay.pin(net, "Metal2", rows[island]["n"].gate_x(j), track)
+    z_x = rows["output"]["n"].sd_x(1)
+    lay.pin("Z", "Metal2", z_x, track)
+    for net in SEGMENTS:
+        x, side = next((x, side) for (x, side, n) in columns if n == net)
+        lay.probe(net, "Metal2", x, TRACKS[net])
+    return lay
+
+
+def _side(island: dict[str, MosRow], kind: str, x: int, net: str) -> str:
+    """Share one Metal2 column between the rows where both carry the net at x."""
+    other = island.get("p" if kind == "n" else "n")
+    if other is None:
+        return kind
+    at_other = [g for j, g in enumerate(other.gates) if other.gate_x(j) == x]
+    at_other += [s for i, s in enumerate(other.sd) if other.sd_x(i) == x]
+    return "np" if net in at_other else kind
+
+
+def _assign(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
+    """Channel track of each net, left edge first; too many nets at one x is an error."""
+    pad = rnm("v1_w") // 2 + rnm("v1_endcap_m1")
+    clear = 2 * pad + rnm("m1_s")
+    ends = [None] * len(CHANNEL)
+    track_of = {}
+    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
+        for t, end in enumerate(ends):
+            if end is None or lo - end >= clear:
+                track_of[net] = t
+                ends[t] = hi
+                break
+        else:
+            raise ValueError(f"HVCOLDRV_X4: no channel track left for {net} at x = {lo / 1000} um")
+    return track_of
+
+
+register(CellDef("HVCOLDRV_X4", ("A", "EN", "Z", "VDD", "VSS"),
+                 {"A": "INPUT", "EN": "INPUT", "Z": "OUTPUT TRISTATE", "VDD": "INOUT", "VSS": "INOUT"},
+                 {"Z": "A"}, _coldrv, "logic", three_state={"Z": "!EN"}, probes=SEGMENTS,
+                 about="segmented three-state column driver, Z = EN ? A : z"))

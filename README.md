@@ -23,6 +23,7 @@ built yet.
 | HVINVHT_X1 | Y = !A, switching threshold above VDD/2 | 2.88 x 9.66 | 27.821 |
 | HVINVLT_X1 | Y = !A, switching threshold below VDD/2 | 2.88 x 9.66 | 27.821 |
 | HVTBUF_X4 | Z = EN ? A : z, three-state buffer for the 2 pF column bus | 11.52 x 9.66 | 111.28 |
+| HVCOLDRV_X4 | Z = EN ? A : z, segmented column driver for the 2 pF column bus | 47.04 x 9.66 | 454.41 |
 | HVTIE_X1 | HI = 1 and LO = 0, each through a transistor | 2.88 x 9.66 | 27.821 |
 | HVTAP_X1 | tap, also an end cap | 0.96 x 9.66 | 9.2736 |
 | HVFILL_X1 | filler | 0.48 x 9.66 | 4.6368 |

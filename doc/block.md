@@ -15,7 +15,8 @@ touches it.
 |---|---|---|---|
 | `pathN_stageM` | HVINV_X1 | 24 | four hit paths of six inverters, from `hit[N]` to `column[N]` |
 | `predrive_up`, `predrive_down` | HVINVHT_X1, HVINVLT_X1 | 1 each | a skewed pre-drive pair on hit path 3, to `pull_up_n` and `pull_down_n` |
-| `bus_drive_a`, `bus_drive_b` | HVTBUF_X4 | 2 | both drive `column_bus`; `hit[1]` enables one and its inverse the other |
+| `bus_drive_a` | HVTBUF_X4 | 1 | drives `column_bus` while `hit[1]` is high |
+| `bus_drive_b` | HVCOLDRV_X4 | 1 | drives `column_bus` while `hit[1]` is low |
 | `levels` | HVTIE_X1 | 1 | `level_hi` and `level_lo`, one tie for both |
 | `tap` | HVTAP_X1 | 1 | a tap besides the flow's end caps |
 | `fill_x1`, `fill_x2`, `fill_x4` | HVFILL_X1, X2, X4 | 1 each | every fill width, whatever the filler step leaves out |
@@ -149,5 +150,4 @@ The picture is `doc/block.png`, rendered from the same run's
 signoff does not check the block's timing, antennas or metal density. The
 slowest paths above are OpenSTA's figures from our Liberty with the flow's
 OpenRCX parasitics, and they were not compared with a simulation of the
-slice. Two HVTBUF_X4 share the column bus now; HVCOLDRV_X4 joins it once
-its layout exists (`project:block:column_bus` in `signoff/pending`).
+slice.

@@ -60,41 +60,102 @@ set. If it is ever set, the characteriser stops with an error rather than
 measure with another edge than signoff.
 
 Each edge has a window of two input ramps plus ten output time constants,
-sized from a pessimistic output resistance that the cell's grid states. At
+sized from a pessimistic output resistance that the cell's grid states. A
+cell with a delay chain inside, HVCOLDRV_X4, adds the chain's time, so the
+window also holds the internal energy of its last stage. At
 the end of the window the output must lie within 0.2 % of VDD of its rail.
 A window too short therefore fails its point; it never shortens a figure.
 
 ### Index grids
 
-| cell | input slew (ns) | load (pF) | settle resistance (kohm) |
-|---|---|---|---|
-| HVINV_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.01, 0.03, 0.07, 0.15 | 10 |
-
-| HVTBUF_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 |
+| cell | input slew (ns) | load (pF) | settle resistance (kohm) | inner delay (ns) |
+|---|---|---|---|---|
+| HVINV_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.01, 0.03, 0.07, 0.15 | 10 | 0 |
+| HVINVHT_X1, HVINVLT_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.005, 0.01, 0.02, 0.03 | 40 | 0 |
+| HVTBUF_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 | 0 |
+| HVCOLDRV_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 | 4 |
 
 HVINV_X1 is rated for 0.15 pF. Its slowest output edge, about 2 ns at ss,
 sets the top of the slew index. HVTBUF_X4 is rated for the 2 pF column bus.
 Its weaker side at ss is the 8 um pull-up behind the NAND2, whose rising edge
-into 2 pF shows about 1.5 kohm, so 4 kohm leaves the window room. Pin
+into 2 pF shows about 1.5 kohm, so 4 kohm leaves the window room.
+HVCOLDRV_X4 has the same output widths. Its last segments turn on two delay
+elements after its first, 1.7 ns after A at tt and 2.5 ns at ss on the
+extracted cell (doc/coldrv.md, measured order), hence 4 ns of inner delay. Pin
 capacitance is read at the middle point of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
 HI = 1 and LO = 0 and its leakage. HVTAP_X1 and the fillers carry area only,
 with `dont_use`.
 
 ### Time step
 
-The largest time step is the faster edge, input ramp or output slew, over
-40. A point first runs at the input ramp's step. Where its output edge
-turns out faster than the ramp, it runs again at the output's step. About
-two thirds of HVINV_X1's points run twice.
+A fast input into a heavy load has two time scales: a ramp of tens of
+picoseconds and an output edge of nanoseconds, inside a window of tens of
+nanoseconds. The step follows each of them, and nothing holds the input's
+step over the whole window.
 
-The step check runs one point at this step and at a step four times finer,
-and fails when any delay or slew moves by more than 1 %. `make
+The input source is a PWL with a corner at every 1/40 of its ramp. ngspice
+puts a time point on every corner of a PWL source, so no step within the
+ramp is longer than 1/40 of it. After the ramp the corners go on along the
+flat part, each 1/40 of the time since the edge began after the one before.
+The step thus grows in proportion to the time since the edge, which
+resolves the internal nodes that move just after the input, such as the
+gates of HVTBUF_X4's output devices. The corners stop where their spacing
+reaches the transient's largest step.
+
+A point first runs with 1/40 of the slowest output slew that its window
+allows as the largest step: ln 9 times the settle resistance times the load
+and the cell's own capacitance. Each output edge reports the longest step
+that ngspice took between its 10 % and 90 % crossings. Where that step is
+longer than 1/40 of the edge's slew, the point runs again with 1/40 of its
+fastest output slew as the largest step. Heavy loads pass in one run, and
+light loads, whose output is much faster than the window's bound, run twice.
+In the run after this change, named in the budget below, 25 of HVINV_X1's 50
+points ran twice, and 81 of HVTBUF_X4's 150: all 60 at its two least loads and
+none at 2 pF.
+
+Energy and pin capacitance integrate currents, and ngspice takes
+backward-Euler steps after every corner. A trapezoid over the written
+current samples misreads those steps. In a trial run of this step rule that
+still used the trapezoid, HVTBUF_X4's internal energies into 2 pF moved by up
+to 0.74 % against the earlier library. So each deck copies the current of
+VDD and of the input source into a meter: a 1 pF capacitor that ngspice
+integrates step by step with the circuit, with 1 Tohm across it for its DC
+point. The characteriser adds back the charge that the resistor carries.
+
+The step check runs one point as above and again with every bound four
+times finer (corners at 1/160, largest steps over 160, reruns below 1/160 of
+the slew), and fails when any delay or slew moves by more than 1 %. `make
 characterise` runs it at tt on the fastest point (slew 0.05 ns, load
 0.002 pF) and at ss on the point whose output is much faster than its input
-(slew 2.5 ns, load 0.002 pF). Run on all 25 points of HVINV_X1
-(`--step-check HVINV_X1 --point all`), the largest change was 0.322 % at tt
-and 0.104 % at ss. A step from the input ramp alone moved the ss slew at
-2.5 ns and 0.002 pF by 4.2 %, which is why the second run exists.
+(slew 2.5 ns, load 0.002 pF). On all 25 points of a cell (`--step-check CELL
+--corner CORNER --point all`, this checkout), the largest changes were:
+
+| cell, arc | tt | ss |
+|---|---|---|
+| HVINV_X1, A to Y | 0.192 % | 0.059 % |
+| HVTBUF_X4, A to Z | 0.061 % | 0.047 % |
+
+Under the earlier rule, a step from the input ramp alone moved the ss slew of
+HVINV_X1 at 2.5 ns and 0.002 pF by 4.2 %. That is why the output's slew
+bounds the step of a second run.
+
+Against the Liberty of the earlier rule (the faster of input ramp and output
+slew over 40 for the whole run, trapezoid charges), the figures of both
+corners moved by at most the following, counting delays and slews of 1 ps or
+more and energies of 0.01 pJ or more:
+
+| table kind | largest change | where |
+|---|---|---|
+| delay | 0.49 %, 0.05 ps | HVINVHT_X1 rising at ss, 2.5 ns and 0.005 pF, a 9.9 ps delay |
+| slew | 0.086 %, 0.09 ps | HVTBUF_X4 enable, Z falling at ss, 2.5 ns and 0.01 pF |
+| internal energy | 0.40 %, 1.9 fJ | HVTBUF_X4 A to Z, Z rising at ss, 2.5 ns and 2 pF |
+| capacitance | 0.020 % | HVINVHT_X1 pin A at ss |
+
+Figures near zero move more in proportion, though not in size: an enable
+delay of -0.095 ps moved by 0.023 ps, and an energy of -0.21 fJ by 0.02 fJ.
+Where the energies moved most, single points run at the earlier rule with a
+step of 5 ps or less and with meters lie nearer the new figures than the old:
+at HVTBUF_X4's point above, 0.4588 pJ against 0.4590 pJ new and 0.4609 pJ old.
 
 ## Three-state outputs
 
@@ -243,7 +304,29 @@ searches, so warm-started searches come with the latch.
 The drivers' windows are not as short as that. HVTBUF_X4, the first of them,
 took 228 runs and 769 s of run time in its first `make characterise` (8
 cores), 3.4 s a run rather than the 0.198 s above: a point at 0.05 ns input
-slew into 2 pF keeps the time step of the fast input over a window of tens of
+slew into 2 pF kept the time step of the fast input over a window of tens of
 nanoseconds. In the CI run of 5fb0c30 on 2 cores the whole step took 7.47 min
-against its 12-minute line. HVCOLDRV_X4 at the same grid would take it over the
-line, so the drivers' time step after the input edge has to come first.
+against its 12-minute line.
+
+The time step now grows after the input edge (see Time step above). Here is
+the characterise step of the Makefile, the characteriser and its two step
+checks under `taskset -c 0,1`, on this checkout before and after that change.
+Both runs took the same nine cells, one after the other, while other work ran
+on the machine's other cores.
+
+| | before | after |
+|---|---|---|
+| wall time, characteriser (min) | 6.30 | 1.92 |
+| wall time, with the two step checks (min) | 6.40 | 2.00 |
+| HVTBUF_X4 runs | 228 | 235 |
+| HVTBUF_X4 seconds per run | 2.86 | 0.72 |
+
+HVCOLDRV_X4 has the same grid and arcs as HVTBUF_X4, 75 transistor fingers
+against 16 in the extracted netlists, and 4 ns more in every window for its
+delay chain. Its first characterisation, the same command on this checkout
+with the ten cells, took 9.43 min of wall time on two cores. Of that,
+HVCOLDRV_X4's 154 jobs took 869 s of run time, 5.6 s a job, light loads
+running twice. That leaves 2.6 minutes of the 12-minute line, so the next
+driver, HVCOLDRV_X8, needs a cheaper run first: fewer points at the light
+loads, where every point runs twice. The projection table above still counts
+the plan's 30 transistors and an inverter's windows for HVCOLDRV_X4.

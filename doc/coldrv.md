@@ -12,9 +12,9 @@ segment turns on. HVTBUF_X4 is the plain three-state buffer with the same
 output widths in one piece each: the reference against which the driver's
 noise is measured, and a library cell where di/dt does not matter.
 
-The circuits are `cdl/HVCOLDRV_X4.cdl` and `cdl/HVTBUF_X4.cdl`. HVTBUF_X4 is a
-library cell with its layout and every view. HVCOLDRV_X4's layout, views and
-benches are not built yet (`signoff/pending`).
+The circuits are `cdl/HVCOLDRV_X4.cdl` and `cdl/HVTBUF_X4.cdl`. Both are
+library cells with their layouts and every view. HVCOLDRV_X4 is drawn by
+`hvcol/cells/coldrv.py` and HVTBUF_X4 by `hvcol/cells/tbuf.py`.
 
 ## Ports
 
@@ -89,15 +89,16 @@ fingers.
 | MCD1, MCD2 | delay-element capacitors, pull-down side, gate on the middle node, to VDD | | 4.0 (ng = 2) |
 | MNG1, MPG1 | GP1 pre-driver, high threshold | 0.3 | 3.0 |
 | MNG2, MNS2 (series); MPG2, MPF2 (parallel); the same for GP3 | GP2 and GP3 NAND2 pre-drivers; MPF2 and MPF3 are the fast turn-off | 0.6 each | 3.0 each |
-| MPE1, MPE2, MPE3 | pull-up off on EN falling | | 2.0 |
+| MPE1, MPE2, MPE3 | pull-up off on EN falling | | 3.0 |
 | MNH1, MPH1 | GN1 pre-driver, low threshold | 2.0 | 0.3 |
 | MNH2, MNF2 (parallel); MPH2, MPS2 (series); the same for GN3 | GN2 and GN3 NOR2 pre-drivers; MNF2 and MNF3 are the fast turn-off | 2.0 each | 0.6 each |
-| MP1, MP2, MP3 | pull-up segments, in turn-on order | | 2.0, 3.0, 3.0 |
-| MN1, MN2, MN3 | pull-down segments, in turn-on order | 1.0, 1.5, 1.5 | |
+| MP1, MP2, MP3 | pull-up segments, in turn-on order, fingers of 1.0 um | | 2.0, 3.0, 3.0 |
+| MN1, MN2, MN3 | pull-down segments, in turn-on order, fingers of 0.5 um | 1.0, 1.5, 1.5 | |
 
 That is 61 devices. The output widths, 8.0 um of PMOS and 4.0 um of NMOS,
 are four times HVINV_X1's, hence X4. The first segment of each side is the
-smallest, as in the paper.
+smallest, as in the paper. MPE1 to MPE3 have the width of the pre-driver
+PMOS beside them, so each shares its pre-driver's PMOS row.
 
 HVTBUF_X4 drives one 8.0 um PMOS (four fingers) from a NAND2 of A and EN
 (NMOS 2.0 um each in series, PMOS 2.0 um each in parallel), and one 4.0 um
@@ -109,6 +110,38 @@ The segment-1 pre-drivers are the library cells' sizes. A DC sweep of the
 extracted HVINVHT_X1 and HVINVLT_X1 (signoff's `threshold` bench) gives
 thresholds of 0.585 and 0.282 VDD at tt and 0.590 and 0.302 VDD at ss, from
 `signoff sim signoff/hvcol.toml threshold` on the extracted cells of 1cb93f9.
+
+## Layout
+
+HVCOLDRV_X4 is 47.04 x 9.66 um, 98 sites in the fixed row height. Like every
+cell it has its NMOS inside the ptap1 ring and its PMOS inside the ntap1
+ring. The devices stand in islands, each an NMOS row under a PMOS row on one
+x origin, from left to right:
+
+| islands | devices |
+|---|---|
+| inputs, nand_dn, nor_up | input inverters, the NAND2 giving DN_N, the NOR2 giving UP |
+| delay_up1, cap_up1, pre_gp2, delay_up2, cap_up2, pre_gp3, pre_gp1 | pull-up delay elements with their NMOS capacitors, and the pull-up pre-drivers, each with its MPE |
+| output | eight PMOS fingers of 1.0 um and eight NMOS fingers of 0.5 um |
+| pre_gn1, pre_gn3, cap_dn2, delay_dn2, pre_gn2, cap_dn1, delay_dn1 | the pull-down side, mirrored |
+
+Each pre-driver sits next to the delay element whose output it takes, so
+the short nets between them run on the three Metal1 tracks of the channel
+between the rings. The nets that cross many islands run on Metal2 tracks:
+UP and GN1 to GN3 under the NMOS rows, GP1 to GP3 and DN_N over the PMOS
+rows. The output fingers are ordered pull-up 1, 3, 2 and pull-down 2, 3, 1
+from the left, so that no segment gate's Metal2 crosses another's track. A
+Metal1 plate across the channel joins the four Z columns.
+
+| port | layer | x (um) |
+|---|---|---|
+| A | Metal2 | 1.44 |
+| EN | Metal2 | 4.80 |
+| Z | Metal2 | 25.92 |
+
+GP1 to GP3 and GN1 to GN3 carry text labels on their Metal2 tracks in the top
+cell, so a bench reaches them as `x1.gp1` and so on, on the extracted
+netlist as on the schematic, and under a layout fault.
 
 ## When a device is on
 
@@ -126,25 +159,25 @@ at tt (3.3 V, 25 C) and ss (3.0 V, 125 C, worst-case models), with the driver
 on a 2 pF load. Each gap is the later segment's time less the earlier one's, in
 the designed order 1, 2, 3, so a segment that comes too early gives a negative
 gap. The break-before-make gap is the first segment's turn-on less the last
-turn-off on the other side. All figures in ps, from `make study-coldrv` in the
-CI run of 5fb0c30 on 2 cores.
+turn-off on the other side. All figures in ps, from `make study-coldrv` in
+RUN_STUDY.
 
 | event | figure | tt | ss |
 |---|---|---|---|
-| A rising | pull-up gap 1 to 2 | 415 | 630 |
-| A rising | pull-up gap 2 to 3 | 367 | 547 |
-| A rising | break-before-make | 259 | 398 |
-| A falling | pull-down gap 1 to 2 | 384 | 587 |
+| A rising | pull-up gap 1 to 2 | 414 | 628 |
+| A rising | pull-up gap 2 to 3 | 367 | 546 |
+| A rising | break-before-make | 264 | 405 |
+| A falling | pull-down gap 1 to 2 | 383 | 587 |
 | A falling | pull-down gap 2 to 3 | 329 | 501 |
-| A falling | break-before-make | 112 | 180 |
-| EN rising, A = 0, Z at VDD | pull-down gap 1 to 2 | 385 | 589 |
+| A falling | break-before-make | 109 | 175 |
+| EN rising, A = 0, Z at VDD | pull-down gap 1 to 2 | 384 | 589 |
 | EN rising, A = 0, Z at VDD | pull-down gap 2 to 3 | 329 | 501 |
-| EN rising, A = 1, Z at VSS | pull-up gap 1 to 2 | 416 | 630 |
-| EN rising, A = 1, Z at VSS | pull-up gap 2 to 3 | 368 | 547 |
+| EN rising, A = 1, Z at VSS | pull-up gap 1 to 2 | 414 | 628 |
+| EN rising, A = 1, Z at VSS | pull-up gap 2 to 3 | 367 | 546 |
 | A falling | spread of the three pull-up turn-offs | 32 | 48 |
-| A rising | spread of the three pull-down turn-offs | 24 | 36 |
-| EN falling, A = 0 | last pull-down segment off, after EN at 50 % | 133 | 193 |
-| EN falling, A = 1 | last pull-up segment off, after EN at 50 % | 190 | 278 |
+| A rising | spread of the three pull-down turn-offs | 24 | 35 |
+| EN falling, A = 0 | last pull-down segment off, after EN at 50 % | 132 | 192 |
+| EN falling, A = 1 | last pull-up segment off, after EN at 50 % | 133 | 194 |
 
 The designed segment spacing is the least of the gaps: 329 ps at tt and 501 ps
 at ss, one delay element. The 1-to-2 gaps are longer because segment 1's
@@ -152,18 +185,58 @@ pre-driver sees UP directly while the later ones see it through elements of
 two stages. The order bench's bound on every gap is half the designed spacing
 at its corner, 164.5 ps at tt and 250.5 ps at ss (`hvcol/order.py`). Half
 leaves room for the extracted wiring, which slows the delay elements and the
-pre-drivers alike. A probe on the schematic with one element bypassed (its
-pre-driver fed from the element's input; the probe deck is not kept) shows
-what the bound must catch. Without the second element, segment 3 turns on with
-segment 2, a gap of 0. Without the first, segment 2 still trails segment 1 by
-its NAND2's own delay: 60 ps at tt and 100 ps at ss on A rising, both under
-the bound. The break-before-make gap must stay above zero.
+pre-drivers alike. Break-before-make needs only a positive gap. Its bound is a
+quarter of the designed spacing, 82.25 ps at tt and 125.25 ps at ss: the
+turn-off and the turn-on run through the strong and the weak sides of
+different pre-drivers, which the wiring slows unequally, and their difference
+follows the corner as the delay elements do. A probe on the schematic with one
+element bypassed (its pre-driver fed from the element's input; the probe deck
+is not kept) shows what the gap bound must catch. Without the second element,
+segment 3 turns on with segment 2, a gap of 0. Without the first, segment 2
+still trails segment 1 by its NAND2's own delay: 60 ps at tt and 100 ps at ss
+on A rising, both under the bound.
 
-After EN falls with A = 0 and A then rises, Z holds at -7 mV (tt) on its 2 pF,
+After EN falls with A = 0 and A then rises, Z holds at -6 mV (tt) on its 2 pF,
 so the disabled driver stays off.
 
-At tt, Z rises from 10 % to 90 % in 4.35 ns and falls in 3.05 ns, with 50 %
-delays of 3.22 ns and 2.67 ns from A.
+At tt, Z rises from 10 % to 90 % in 4.17 ns and falls in 3.08 ns, with 50 %
+delays of 3.14 ns and 2.67 ns from A.
+
+## Measured order
+
+`benches/order.sp` is signoff's `order` bench. It runs the extracted cell on
+2 pF at tt and ss through four events: A rising, A falling, and EN rising onto
+Z held at VSS (A = 1) and at VDD (A = 0) by the driver itself. It prints each
+segment gate's crossing of its device's threshold, and its post script
+(`python3 -m hvcol.order`) takes the signed gaps in the designed order. The
+script fails the run when a crossing is missing or garbled, or when Z before
+an EN edge lies more than 10 % of VDD from the opposite rail. It also reads
+GP2's waveform from the run folder with its own interpolation and fails when
+its crossing differs from the printed one by more than 2 ps. The rows
+min_gap_tt, min_gap_ss, bbm_gap_tt and bbm_gap_ss of `signoff/hvcol.toml`
+hold the bounds above, each at its own corner. Figures in ps, from RUN_ORDER.
+
+| event | figure | tt | ss |
+|---|---|---|---|
+| A rising | pull-up gap 1 to 2 | 590 | 909 |
+| A rising | pull-up gap 2 to 3 | 485 | 736 |
+| A rising | break-before-make | 232 | 356 |
+| A falling | pull-down gap 1 to 2 | 513 | 792 |
+| A falling | pull-down gap 2 to 3 | 413 | 634 |
+| A falling | break-before-make | 205 | 332 |
+| EN rising, A = 1, Z at VSS | pull-up gap 1 to 2 | 590 | 910 |
+| EN rising, A = 1, Z at VSS | pull-up gap 2 to 3 | 485 | 736 |
+| EN rising, A = 0, Z at VDD | pull-down gap 1 to 2 | 515 | 795 |
+| EN rising, A = 0, Z at VDD | pull-down gap 2 to 3 | 413 | 634 |
+| all | least gap, min_gap_ps | 413 | 634 |
+| A edges | least break-before-make, bbm_gap_ps | 205 | 332 |
+
+The wiring slows the delay elements more than the pre-drivers, so every gap
+is about a quarter longer than on the schematic. The GP2 waveform read back
+agreed with the printed time to within 0.005 ps at both corners. With the
+second pull-up delay element removed (the fault `no_delay_element`, in
+`tests/faults/`), min_gap_ps falls to -0.7 ps at tt and -1.2 ps at ss, far
+under the bounds.
 
 ## Two drivers on one bus
 
@@ -172,18 +245,18 @@ the 2 pF bus from one driver to another: driver 1's EN falls as driver 2's EN
 rises with the opposite data, at once or with driver 2 early. The gap is
 driver 2's first segment on less driver 1's last segment off; the charge is the
 channel current through both drivers at once. The figures come from the same
-CI run of 5fb0c30.
+run as the designed order.
 
 | driver 1 data | driver 2 early by | gap, tt (ps) | gap, ss (ps) | charge, tt (fC) |
 |---|---|---|---|---|
-| 1 | 0 | 81 | 132 | 0.00001 |
-| 1 | 100 ps | -19 | 32 | 0.027 |
-| 1 | 200 ps | -119 | -68 | 0.40 |
-| 0 | 0 | 346 | 525 | 0.00001 |
-| 0 | 200 ps | 146 | 325 | 0.00001 |
+| 1 | 0 | 138 | 216 | 0.00001 |
+| 1 | 100 ps | 38 | 116 | 0.0002 |
+| 1 | 200 ps | -62 | 16 | 0.17 |
+| 0 | 0 | 351 | 533 | 0.00001 |
+| 0 | 200 ps | 151 | 333 | 0.00001 |
 
 A hand-over from a driver at 1 is thus break-before-make while driver 2's
-enable comes no more than about 80 ps (tt) before driver 1's disable. The
+enable comes no more than about 140 ps (tt) before driver 1's disable. The
 charge stays small even past that, because Z still sits at VDD and driver 1's
 PMOS has little voltage across it. The hand-over bench of the specification
 (`project:bench:handover`) must therefore report the signed gap beside its
@@ -202,8 +275,5 @@ noise bench must report the ratio to both references (`project:bench:driver_nois
 
 ## What comes next
 
-The layouts keep the row height of 9.66 um and grow in fingers and width.
-Each segment gate node (GP1 to GP3, GN1 to GN3) carries a label in the top cell,
-so that the benches reach it even in a faulty layout. The order bench, the
-driver noise and shoot-through benches, the hand-over bench and the faults
-`no_delay_element` and `swapped_en_a` are rows of `signoff/pending`.
+The driver noise, shoot-through and hand-over benches and the fault
+`swapped_skew` are rows of `signoff/pending`.
