@@ -61,7 +61,7 @@ signoff/hvcol.toml``).
        on an instance missing, one extra, a fill width absent, an unknown
        master, a garbled netlist or listing, and a check that cannot run.
        HVTBUF_X4 and HVCOLDRV_X4 share the three-state ``column_bus``, which
-       the flow took with both drivers in RUN_CI
+       the flow took with both drivers in the CI run of 0dfea2d
    * - O4
      - HVCOLDRV_X4: segment-gate charge on the supply pins hides a near-zero
        through-current, and the swapped-skew fault stays inside it
@@ -93,7 +93,7 @@ signoff/hvcol.toml``).
        with handover_fC; disable measurement stated in the library header and
        tried with ``signoff run --only arcs`` first
      - signoff's ``order`` bench (``benches/order.sp``) on the extracted
-       HVCOLDRV_X4 in RUN_CI: EN rising onto Z at VDD (A = 0) and at VSS
+       HVCOLDRV_X4 in the CI run of 0dfea2d: EN rising onto Z at VDD (A = 0) and at VSS
        (A = 1) turns the segments on in order, least gaps 413 and 485 ps at
        tt and 634 and 736 ps at ss, and the bench fails a run whose Z is not
        at the opposite rail before the edge. With the no_delay_element fault
@@ -117,10 +117,11 @@ signoff/hvcol.toml``).
        ``make test``. Bound: half the designed spacing, 164.5 ps at tt and
        250.5 ps at ss, rows min_gap_tt and min_gap_ss of the ``order`` bench,
        which the extracted cell meets with 413 ps (tt) and 634 ps (ss) in
-       RUN_CI. With the second pull-up delay element removed (fault
+       the CI run of 0dfea2d. With the second pull-up delay element removed (fault
        ``no_delay_element``) min_gap_ps is -0.7 ps at tt against 164.5 ps
-       and -1.2 ps at ss against 250.5 ps, and signoff's faults group
-       catches it on min_gap_tt. A schematic probe with the first element
+       in that run's faults group, which catches it on min_gap_tt, and
+       -1.2 ps at ss against 250.5 ps in a ``signoff run --only spec`` of
+       the fault's layout outside CI. A schematic probe with the first element
        bypassed gave 60 ps (tt) and 100 ps (ss), also below the bound
        (``doc/coldrv.md``)
    * - L4
@@ -184,7 +185,7 @@ signoff/hvcol.toml``).
        faults rebuild only HVCOLDRV_X4's layout (``python -m hvcol build
        HVCOLDRV_X4``) and name min_gap_tt and lvs. The no_delay_element
        fault's min_gap_ps is -0.7 ps at tt against its bound of 164.5 ps.
-       In RUN_CI the faults group caught all four in FAULT_SECONDS s. Not
+       In the CI run of 0dfea2d the faults group caught all four in 147 s. Not
        built: ``project:fault:swapped_skew``
    * - B4
      - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
@@ -293,7 +294,7 @@ signoff/hvcol.toml``).
        off one stage after EN falls; the hand-over bench reports the signed
        gap beside its charge
      - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``,
-       RUN_STUDY, with MPE1 to MPE3 at 3.0 um as drawn: gap +138 ps at tt
+       the CI run of 0dfea2d, with MPE1 to MPE3 at 3.0 um as drawn: gap +138 ps at tt
        and +216 ps at ss with the edges together, and break before make
        while driver 2 is up to about 140 ps early at tt. Not built:
        ``project:bench:handover``
@@ -316,11 +317,11 @@ signoff/hvcol.toml``).
      - GP2 and GP3 come from NAND2 gates of UP and the delayed input, GN2 and
        GN3 from NOR2 gates of DN_N and the delayed input, so the series device
        lets go before the turn-off device pulls
-     - ``make study-coldrv``, RUN_STUDY: the three pull-up gates go off
+     - ``make study-coldrv``, the CI run of 0dfea2d: the three pull-up gates go off
        within 32 ps of each other at tt and 48 ps at ss, and the
        break-before-make gap on A falling is 109 ps at tt (82 ps before the
        change). On the extracted cell the ``order`` bench gives 205 ps at tt
-       against its bound of 82.25 ps (RUN_CI)
+       against its bound of 82.25 ps (the CI run of 0dfea2d)
    * - D4
      - the design said no node floats in the Z state, but the series nodes of
        the gating float: DN_S at -0.27 V with A = 1, UP_S pumped above VDD
@@ -329,4 +330,4 @@ signoff/hvcol.toml``).
      - ``doc/coldrv.md`` names the series nodes that are not held, for the
        benches that start in the Z state
      - ``make study-coldrv`` prints ``dn_s_held_V``: -0.27 V at tt in
-       RUN_STUDY
+       the CI run of 0dfea2d

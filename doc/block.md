@@ -119,26 +119,26 @@ To look at the block, run `make block-picture`, which renders
 
 ## Results
 
-These figures come from the flow's reports in the CI run of commit 5fb0c30
+These figures come from the flow's reports in the CI run of commit 0dfea2d
 on 2 cores. Runs of earlier netlists on 2 and on 8 cores wrote the same
 databases at every stage.
 
 | figure | value |
 |---|---|
-| rows | 5 of 90 sites |
-| die | 52.80 x 67.62 um |
-| core | 43.20 x 48.30 um |
-| instances | 112: the netlist's 33, 10 end caps and 69 fillers |
-| utilisation | 52 % (1075.7 um2 of logic cells, the tie and the taps) |
-| routed wire length | 309 um, on Metal2 and Metal3 |
+| rows | 5 of 120 sites |
+| die | 67.20 x 67.62 um |
+| core | 57.60 x 48.30 um |
+| instances | 124: the netlist's 33, 10 end caps and 81 fillers |
+| utilisation | 51 % (1418.9 um2 of logic cells, the tie and the taps) |
+| routed wire length | 396 um, on Metal2, Metal3 and Metal4 |
 | detailed-route violations | 0 |
-| slowest path at tt | `hit[1]` to `column_bus`, through an HVTBUF_X4 enable, 1.070 ns, slack 4.930 ns |
-| slowest path at ss | `hit[3]` to `pull_down_n`, 1.705 ns, slack 4.295 ns |
+| slowest path at tt | `hit[2]` to `column_bus`, through HVCOLDRV_X4, 1.330 ns, slack 4.670 ns |
+| slowest path at ss | `hit[2]` to `column_bus`, through HVCOLDRV_X4, 2.074 ns, slack 3.926 ns |
 
 In signoff's `routed` check of the same run, the block's DRC found no
-violation and its LVS matched 80 devices. The flow took the column bus with
-its two drivers as it is. The slowest path at ss ends in HVINVLT_X1, whose
-0.3 um PMOS charges the output's 20 fF.
+violation and its LVS matched 129 devices. The flow took the column bus with
+its two drivers, HVTBUF_X4 and HVCOLDRV_X4, as it is. The slowest paths
+end in HVCOLDRV_X4, whose delay elements stagger its segments.
 
 The picture is `doc/block.png`, rendered from the same run's
 `6_final.gds`.

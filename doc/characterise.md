@@ -326,7 +326,11 @@ against 16 in the extracted netlists, and 4 ns more in every window for its
 delay chain. Its first characterisation, the same command on this checkout
 with the ten cells, took 9.43 min of wall time on two cores. Of that,
 HVCOLDRV_X4's 154 jobs took 869 s of run time, 5.6 s a job, light loads
-running twice. That leaves 2.6 minutes of the 12-minute line, so the next
-driver, HVCOLDRV_X8, needs a cheaper run first: fewer points at the light
-loads, where every point runs twice. The projection table above still counts
+running twice. In the CI run of 0dfea2d on 2 cores the whole step took
+12.30 min, over its line, while other simulations ran on the machine's other
+cores, and `signoff/pending` holds the row `project:budget:characterise`.
+A run of HVCOLDRV_X4 holds about 2,000 time points whatever its largest
+step, set by its own delay chains and by the corners of the input, so a
+coarser step does not help. The next driver, HVCOLDRV_X8, needs a cheaper
+run first: fewer points at the light loads, where every point runs twice. The projection table above still counts
 the plan's 30 transistors and an inverter's windows for HVCOLDRV_X4.

@@ -160,7 +160,7 @@ on a 2 pF load. Each gap is the later segment's time less the earlier one's, in
 the designed order 1, 2, 3, so a segment that comes too early gives a negative
 gap. The break-before-make gap is the first segment's turn-on less the last
 turn-off on the other side. All figures in ps, from `make study-coldrv` in
-RUN_STUDY.
+the CI run of 0dfea2d on 2 cores.
 
 | event | figure | tt | ss |
 |---|---|---|---|
@@ -214,7 +214,7 @@ an EN edge lies more than 10 % of VDD from the opposite rail. It also reads
 GP2's waveform from the run folder with its own interpolation and fails when
 its crossing differs from the printed one by more than 2 ps. The rows
 min_gap_tt, min_gap_ss, bbm_gap_tt and bbm_gap_ss of `signoff/hvcol.toml`
-hold the bounds above, each at its own corner. Figures in ps, from RUN_ORDER.
+hold the bounds above, each at its own corner. Figures in ps, from signoff's `spec` check in the CI run of 0dfea2d.
 
 | event | figure | tt | ss |
 |---|---|---|---|
@@ -235,8 +235,9 @@ The wiring slows the delay elements more than the pre-drivers, so every gap
 is about a quarter longer than on the schematic. The GP2 waveform read back
 agreed with the printed time to within 0.005 ps at both corners. With the
 second pull-up delay element removed (the fault `no_delay_element`, in
-`tests/faults/`), min_gap_ps falls to -0.7 ps at tt and -1.2 ps at ss, far
-under the bounds.
+`tests/faults/`), min_gap_ps falls to -0.7 ps at tt in signoff's faults check
+of the same CI run, and to -1.2 ps at ss in a `signoff run --only spec` of the
+fault's layout on this machine, far under the bounds.
 
 ## Two drivers on one bus
 
