@@ -12,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv block block-picture refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv second-checks block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -69,12 +69,12 @@ refresh-views: views characterise
 signoff: gds views characterise block
 	$(STEP) signoff 15 -- env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
-library: steps-reset setup gds ruletest views extract characterise study-cases study-coldrv block signoff report
+library: steps-reset setup gds ruletest views extract characterise study-cases study-coldrv second-checks block signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds ruletest views extract characterise study-cases study-coldrv block signoff report
+test: steps-reset setup unit gds ruletest views extract characterise study-cases study-coldrv second-checks block signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report
@@ -97,6 +97,10 @@ study-cases: extract
 
 # HVCOLDRV_X4 design study on the schematic (doc/coldrv.md): the CDL becomes a
 # simulation subcircuit by calling each device, which the kit models as a subcircuit.
+# Second checks of figures signoff does not re-simulate (architecture section 12)
+second-checks: extract
+	$(PY) -m hvcol.shoot --second-check
+
 study-coldrv:
 	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \

@@ -68,7 +68,11 @@ signoff/hvcol.toml``).
      - high
      - shoot-through measured per output device, with the definition that
        case 1 below fixes (channel current, not source-lead current)
-     - not built: ``project:bench:shoot_through``, ``project:case:1``
+     - signoff's ``shoot_coldrv`` and ``shoot_tbuf`` benches
+       (``hvcol/shoot.py``) on the extracted cells at tt and ss: HVCOLDRV_X4
+       reads 0.024 to 0.065 fC, HVTBUF_X4 0.090 to 0.707 fC, against rows of
+       60 fC (``doc/coldrv.md``). Gate charge never enters, since only the
+       output devices' channel current is integrated
    * - O5
      - HVTCNT_X1 node with a 50 ps tail: keeper charge about equals C x VDD/2,
        so the Qcrit hand check cannot catch a factor of 2
@@ -82,8 +86,12 @@ signoff/hvcol.toml``).
      - high
      - binding rows shoot_rise_fC and shoot_fall_fC at tt and ss; the fault
        names the shoot-through row
-     - not built: ``project:bench:shoot_through``,
-       ``project:fault:swapped_skew``
+     - the rows stand and pass, and the fault ``swapped_skew`` names
+       shoot_fall_fC, but it is not caught: in a ``signoff run --only spec``
+       of the fault's layout it reads 0.03 fC rising and 0.55 fC falling at
+       ss against 60 fC, because the 2 pF bus holds Z at its rail while both
+       first segments conduct. It fails bbm_gap_tt with -283 ps against
+       82.25 ps. A listed miss: ``hvcol:faults:swapped_skew``
    * - L2
      - EN rising with Z at the opposite rail turns all segments on at once
        while A-edge benches pass; EN falling leaves Z floating, so a 50 %
@@ -104,7 +112,9 @@ signoff/hvcol.toml``).
        signoff ``arcs`` passes HVTBUF_X4 in ``make test`` but notes that it
        does not simulate three_state_disable entries: the own tests in
        ``tests/test_three_state.py`` stand in (``project:tool:disable_arcs``).
-       Not built: ``project:bench:handover``, ``project:bench:driver_noise``
+       The ``handover`` bench hands the bus over at EN edges both ways
+       (row D1). The noise benches switch A only; their EN edges are not
+       built: ``project:bench:driver_noise``
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
        sorted crossing times hide an inverted order
@@ -185,8 +195,9 @@ signoff/hvcol.toml``).
        faults rebuild only HVCOLDRV_X4's layout (``python -m hvcol build
        HVCOLDRV_X4``) and name min_gap_tt and lvs. The no_delay_element
        fault's min_gap_ps is -0.7 ps at tt against its bound of 164.5 ps.
-       In the CI run of 0dfea2d the faults group caught all four in 147 s. Not
-       built: ``project:fault:swapped_skew``
+       In the CI run of 0dfea2d the faults group caught all four in 147 s.
+       The swapped_skew fault also rebuilds only HVCOLDRV_X4's layout and
+       names shoot_fall_fC; it is a listed miss (row L1)
    * - B4
      - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
        block placement to a full budget
@@ -270,8 +281,14 @@ signoff/hvcol.toml``).
        (PSP ``ids``, no charge terms) from the input edge until Z settles,
        checked against a no-overlap case; the same on the schematic
      - ``make study-cases`` on HVINV_X1: source lead -4.90 fC against
-       channel +1.92 fC at tt, -3.94 fC against +1.38 fC at ss; not built:
-       ``project:case:1``, ``project:bench:shoot_through``
+       channel +1.92 fC at tt, -3.94 fC against +1.38 fC at ss. The
+       shoot-through benches integrate ``ids`` per output device. PSP gives
+       ``ids`` without a direction, so the benches count an NMOS only while
+       Z lies above VSS and a PMOS only while VDD lies above Z; the study's
+       channel figure above takes ``ids`` as it is. Test stages driven
+       apart and overlapping read 0.0000 fC and 765 fC
+       (``tests/test_shoot.py``), and ``make second-checks`` holds the
+       extracted HVTBUF_X4 within a factor of 1.414 of its schematic
    * - case 2
      - no row measures the skewed inverters' thresholds, so LVS, logic and
        Liberty pass one whose threshold sits on the wrong side of VDD/2
@@ -296,8 +313,10 @@ signoff/hvcol.toml``).
      - ``benches/studies/coldrv_handover.sp`` in ``make study-coldrv``,
        the CI run of 0dfea2d, with MPE1 to MPE3 at 3.0 um as drawn: gap +138 ps at tt
        and +216 ps at ss with the edges together, and break before make
-       while driver 2 is up to about 140 ps early at tt. Not built:
-       ``project:bench:handover``
+       while driver 2 is up to about 140 ps early at tt. signoff's
+       ``handover`` bench on two extracted HVCOLDRV_X4 gives handover_fC of
+       0.0000 fC at tt and 0.0016 fC at ss against 60 fC, with gaps of
+       234 ps and 372 ps from a driver at 1 (``doc/coldrv.md``)
    * - D2
      - the noise reference hides what the staggering buys: on 20 nH leads at
        tt the droop is 132 mV segmented, 167 mV with the delays bypassed and
@@ -307,8 +326,10 @@ signoff/hvcol.toml``).
      - the driver noise bench reports the ratio to HVTBUF_X4 and to the same
        cell with its delay elements bypassed; ``doc/coldrv.md`` states the
        gain as measured
-     - ``doc/coldrv.md``, section on what the segmentation buys. Not built:
-       ``project:bench:driver_noise``
+     - signoff's ``noise_bus`` and ``noise_pad`` benches report the ratios to
+       HVTBUF_X4: droop 0.228 and bounce 0.361 at tt on 2 pF, against rows of
+       0.375 (``doc/coldrv.md``). The ratio to the same cell with its delay
+       elements bypassed is not built: ``project:bench:driver_noise``
    * - D3
      - the fast turn-off PMOS on GP2 and GP3 fought the pre-driver's 0.3 um
        NMOS for up to two delay elements and held the gate only 0.26 V above

@@ -1,0 +1,461 @@
+"""Driver supply noise figures, ratios and second checks."""
+import io
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hvcol import noise
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "noise"
+DECKS = [ROOT / "benches" / "noise_bus.sp", ROOT / "benches" / "noise_pad.sp"]
+
+# A made-up run: each lead carries a current bump that rises on a raised cosine and falls on
+# a slower one, Z is that current's charge on the load, and the rail figures are lbond x
+# di/dt worked out by hand from the same shape. The bumps are lopsided, so that a lead read
+# in the wrong sense gives another steepest slope.
+VDD = 3.3
+LBOND = 20e-9
+CLOAD = 2e-12
+RISE_AT, FALL_AT, STOP, STEP = 5e-9, 35e-9, 65e-9, 10e-12
+INPUT_EDGE = 0.1e-9
+SHAPES = {
+    # per edge: delay after A, current rise time, current fall time (s)
+    "coldrv": {"rise": (0.5e-9, 1.0e-9, 3.0e-9), "fall": (0.5e-9, 0.8e-9, 2.0e-9)},
+    "tbuf": {"rise": (0.2e-9, 0.2e-9, 2.0e-9), "fall": (0.2e-9, 0.15e-9, 1.5e-9)},
+}
+
+
+def raised_cosine(time, start, duration):
+    share = np.clip((time - start) / duration, 0.0, 1.0)
+    return (1 - np.cos(np.pi * share)) / 2
+
+
+def peak_current(up, down):
+    """Height of a bump that carries C x VDD."""
+    return 2 * CLOAD * VDD / (up + down)
+
+
+def bump(time, start, up, down):
+    return peak_current(up, down) * (raised_cosine(time, start, up) - raised_cosine(time, start + up, down))
+
+
+def charge(time, current):
+    return np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+
+
+def synthetic_wave():
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    a = VDD * (np.clip((time - RISE_AT) / INPUT_EDGE, 0, 1) - np.clip((time - FALL_AT) / INPUT_EDGE, 0, 1))
+    columns = {"time": time, "v(a)": a}
+    for cell, edges in SHAPES.items():
+        into_vdd = bump(time, RISE_AT + edges["rise"][0], *edges["rise"][1:])
+        out_of_vss = bump(time, FALL_AT + edges["fall"][0], *edges["fall"][1:])
+        columns[f"i(lvdd_{cell})"] = into_vdd
+        columns[f"i(lvss_{cell})"] = out_of_vss
+        columns[f"v(z_{cell})"] = (charge(time, into_vdd) - charge(time, out_of_vss)) / CLOAD
+    return columns
+
+
+def half_time(time, values, after):
+    """First time after a moment that values cross VDD/2, interpolated."""
+    above = values > VDD / 2
+    index = np.flatnonzero((above[1:] != above[:-1]) & (time[:-1] >= after))[0]
+    share = (VDD / 2 - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def synthetic_figures():
+    """What the deck would print for the made-up run."""
+    columns = synthetic_wave()
+    time = columns["time"]
+    figures = {"vdd_v": VDD, "lbond_nh": LBOND * 1e9, "cload_pf": CLOAD * 1e12}
+    a_rise, a_fall = RISE_AT + INPUT_EDGE / 2, FALL_AT + INPUT_EDGE / 2
+    for cell, edges in SHAPES.items():
+        (_, rise_up, rise_down), (_, fall_up, fall_down) = edges["rise"], edges["fall"]
+        z = columns[f"v(z_{cell})"]
+        figures[f"{cell}_ivdd_ma"] = peak_current(rise_up, rise_down) * 1e3
+        figures[f"{cell}_ivss_ma"] = peak_current(fall_up, fall_down) * 1e3
+        figures[f"{cell}_droop_mv"] = LBOND * peak_current(rise_up, rise_down) * math.pi / (2 * rise_up) * 1e3
+        figures[f"{cell}_bounce_mv"] = LBOND * peak_current(fall_up, fall_down) * math.pi / (2 * fall_up) * 1e3
+        figures[f"{cell}_overshoot_mv"] = 0.0
+        figures[f"{cell}_undershoot_mv"] = 0.0
+        figures[f"{cell}_delay_rise_ns"] = (half_time(time, z, a_rise) - a_rise) * 1e9
+        figures[f"{cell}_delay_fall_ns"] = (half_time(time, z, a_fall) - a_fall) * 1e9
+        figures[f"{cell}_z_high_v"] = float(np.interp(FALL_AT - 0.1e-9, time, z))
+        figures[f"{cell}_z_low_v"] = float(np.interp(STOP - 0.1e-9, time, z))
+    return figures
+
+
+def log_text(figures, drop=(), lines=()):
+    """A log in ngspice's print format, with the chatter a real one has."""
+    text = ["", "Note: No compatibility mode selected!", "", "Circuit: Supply noise, a made-up run", ""]
+    text += [f"{name} = {value:.10e}" for name, value in figures.items() if name not in drop]
+    text += [f"coldrv_ivdd          =  {figures['coldrv_ivdd_ma'] * 1e-3:e} at=  7.0e-09"]
+    text += list(lines)
+    return "\n".join(text) + "\n"
+
+
+def wave_text(columns):
+    """The columns in wrdata's layout: a header of vector names, then one row a point."""
+    names = noise.WAVE_COLUMNS
+    rows = io.StringIO()
+    np.savetxt(rows, np.column_stack([columns[name] for name in names]), fmt="% .10e", delimiter="  ")
+    return " " + "  ".join(f"{name:<16}" for name in names) + "\n" + rows.getvalue()
+
+
+def run_folder(tmp_path, figures=None, columns=None, log=None, wave=None):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(log if log is not None else log_text(figures or synthetic_figures()))
+    (folder / "noise_wave.txt").write_text(wave if wave is not None else wave_text(columns or synthetic_wave()))
+    return folder
+
+
+def printed(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+# A whole run
+
+def test_a_run_gives_its_ratios_and_passes_its_second_checks(tmp_path, capsys):
+    assert noise.post(run_folder(tmp_path)) == 0
+    figures = printed(capsys.readouterr().out)
+    expected = synthetic_figures()
+    assert figures["droop_ratio"] == pytest.approx(expected["coldrv_droop_mv"] / expected["tbuf_droop_mv"], abs=1e-4)
+    assert figures["bounce_ratio"] == pytest.approx(expected["coldrv_bounce_mv"] / expected["tbuf_bounce_mv"], abs=1e-4)
+    assert figures["coldrv_peak_ma"] == pytest.approx(expected["coldrv_ivss_ma"], abs=1e-4)
+    assert figures["peak_ratio"] == pytest.approx(expected["coldrv_ivss_ma"] / expected["tbuf_ivss_ma"], abs=1e-4)
+    assert figures["delay_rise_ratio"] > 1
+    for cell in noise.CELLS:
+        for check in ("current_rise", "current_fall", "droop", "bounce"):
+            assert figures[f"{cell}_{check}_check"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_the_made_up_run_settles_inside_its_windows():
+    figures = synthetic_figures()
+    for cell in noise.CELLS:
+        assert figures[f"{cell}_z_high_v"] == pytest.approx(VDD, abs=1e-3)
+        assert figures[f"{cell}_z_low_v"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_the_folder_comes_from_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path)))
+    assert noise.main([]) == 0
+    assert "droop_ratio = " in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert noise.main([]) == 1
+
+
+def test_a_run_of_the_bench_reads_back():
+    figures = noise.read_figures((CASES / "bus_tt.txt").read_text())
+    noise.check_windows(figures)
+    found, notes = noise.ratios(figures)
+    assert figures["cload_pf"] == 2.0 and figures["lbond_nh"] == 20.0
+    assert found["droop_ratio"] == pytest.approx(144.06 / 632.37, abs=1e-4)
+    assert found["peak_ratio"] == pytest.approx(2.0581 / 2.1467, abs=1e-4)
+    assert "overshoot_ratio" not in found and len(notes) == 2
+
+
+# Worst and greatest picks
+
+def test_the_peak_is_the_greater_lead_in_both_orders():
+    assert noise.peak_ma({"coldrv_ivdd_ma": 1.7, "coldrv_ivss_ma": 2.1}, "coldrv") == 2.1
+    assert noise.peak_ma({"coldrv_ivdd_ma": 2.1, "coldrv_ivss_ma": 1.7}, "coldrv") == 2.1
+
+
+def test_the_peak_ratio_follows_the_greater_lead_of_each_cell():
+    figures = synthetic_figures()
+    figures.update(coldrv_ivdd_ma=1.0, coldrv_ivss_ma=1.5, tbuf_ivdd_ma=3.0, tbuf_ivss_ma=2.0)
+    assert noise.ratios(figures)[0]["peak_ratio"] == pytest.approx(0.5)
+    figures.update(coldrv_ivdd_ma=1.5, coldrv_ivss_ma=1.0, tbuf_ivdd_ma=2.0, tbuf_ivss_ma=3.0)
+    assert noise.ratios(figures)[0]["peak_ratio"] == pytest.approx(0.5)
+
+
+def bumps(first, second):
+    """Two raised-cosine bumps of given heights, 1 ns wide, at 10 and 20 ns."""
+    time = np.arange(0.0, 30e-9, 5e-12)
+    values = (first * np.sin(np.pi * raised_cosine(time, 10e-9, 1e-9))
+              + second * np.sin(np.pi * raised_cosine(time, 20e-9, 1e-9)))
+    return time, values
+
+
+def test_the_steepest_rise_is_found_in_both_orders():
+    steep = noise.steepest(*bumps(1.0, 2.0))
+    assert noise.steepest(*bumps(2.0, 1.0)) == pytest.approx(steep, rel=1e-9)
+    assert steep > 1.9 * noise.steepest(*bumps(1.0, 1.0))
+
+
+def test_the_steepest_rise_keeps_to_its_window():
+    time, values = bumps(1.0, 2.0)
+    assert noise.steepest(time, values, 0, 15e-9) == pytest.approx(noise.steepest(*bumps(1.0, 0.0)), rel=1e-9)
+    assert noise.steepest(time, values, 15e-9) == pytest.approx(noise.steepest(*bumps(0.0, 2.0)), rel=1e-9)
+    with pytest.raises(noise.NoiseError, match="no step"):
+        noise.steepest(time, values, 10e-9, 10e-9)
+
+
+# Ratios
+
+@pytest.mark.parametrize("reference", [0.0, -3.0])
+def test_a_reference_that_is_not_positive_gives_no_ratio(reference):
+    with pytest.raises(noise.NoiseError, match="no ratio"):
+        noise.ratio(1.0, reference, "droop_ratio")
+
+
+def test_a_ratio_of_a_non_number_fails():
+    with pytest.raises(noise.NoiseError, match="not a number"):
+        noise.ratio(math.nan, 1.0, "droop_ratio")
+
+
+@pytest.mark.parametrize("figure", ["droop_mv", "bounce_mv", "ivdd_ma", "delay_fall_ns"])
+def test_a_zero_reference_figure_fails_the_run(tmp_path, capsys, figure):
+    figures = synthetic_figures()
+    figures[f"tbuf_{figure}"] = 0.0
+    if figure == "ivdd_ma":
+        figures["tbuf_ivss_ma"] = 0.0
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    assert "no ratio" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("figure", ["overshoot_mv", "undershoot_mv"])
+def test_an_excursion_ratio_needs_the_reference_over_its_floor(figure):
+    floor = noise.EXCURSION_FLOOR_FRACTION * VDD * 1e3
+    name = figure.rsplit("_", 1)[0] + "_ratio"
+    figures = synthetic_figures()
+    figures[f"coldrv_{figure}"] = 10.0
+    figures[f"tbuf_{figure}"] = floor - 0.01
+    found, notes = noise.ratios(figures)
+    assert name not in found and any(note.startswith(f"{name} not formed") for note in notes)
+    figures[f"tbuf_{figure}"] = floor + 0.01
+    found, notes = noise.ratios(figures)
+    assert found[name] == pytest.approx(10.0 / (floor + 0.01))
+
+
+# Windows
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("coldrv_z_high_v", 0.9 * VDD + 0.001, True),
+    ("coldrv_z_high_v", 0.9 * VDD - 0.001, False),
+    ("tbuf_z_high_v", 1.1 * VDD + 0.001, False),
+    ("tbuf_z_low_v", 0.1 * VDD - 0.001, True),
+    ("tbuf_z_low_v", 0.1 * VDD + 0.001, False),
+    ("coldrv_z_low_v", -0.1 * VDD - 0.001, False),
+])
+def test_z_must_reach_its_rail_before_the_window_ends(tmp_path, capsys, name, value, passes):
+    figures = synthetic_figures()
+    figures[name] = value
+    assert noise.post(run_folder(tmp_path, figures=figures)) == (0 if passes else 1)
+    if not passes:
+        assert "did not hold the edge" in capsys.readouterr().err
+
+
+def deck_times(text):
+    """Every time in a deck's stimulus, windows and probes, in ns."""
+    pwl = re.search(r"^va a 0 pwl\((.*)\)$", text, re.M)[1].split()
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n$", text, re.M)[1])
+    windows = {name: (float(start), float(end)) for name, start, end in
+               re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=([\d.]+)n? to=([\d.]+)n", text)}
+    probes = {name: float(at) for name, at in re.findall(r"meas tran \{\$cell\}_(z_\w+) find \S+ at=([\d.]+)n", text)}
+    return float(pwl[2].rstrip("n")), float(pwl[6].rstrip("n")), stop, windows, probes
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_each_window_runs_from_its_a_edge_to_the_next(deck):
+    rise, fall, stop, windows, probes = deck_times(deck.read_text())
+    print(f"{deck.name}: A rises at {rise} ns, falls at {fall} ns, run ends at {stop} ns")
+    assert windows["ivdd"] == (rise, fall)
+    assert windows["ivss"] == (fall, stop)
+    for name in ("vdd_least", "vss_most", "z_most", "z_least"):
+        assert windows[name] == (0.0, stop)
+    assert probes == {"z_high": pytest.approx(fall - 0.1), "z_low": pytest.approx(stop - 0.1)}
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_each_deck_prints_what_the_post_script_reads(deck):
+    text = deck.read_text()
+    printed_lines = " ".join(re.findall(r"^\s*print (.*)$", text, re.M))
+    for name in noise.LEVEL_NAMES:
+        assert name in printed_lines.split()
+    for figure in noise.CELL_FIGURES:
+        assert f"{{$cell}}_{figure}" in printed_lines.split()
+    assert re.search(r"^wrdata (\S+) (.*)$", text, re.M).groups() == (
+        noise.WAVE_FILE, " ".join(noise.WAVE_COLUMNS[1:]))
+
+
+# Missing or garbled figures
+
+def test_a_missing_log_fails_the_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").unlink()
+    assert noise.post(folder) == 1
+    assert "run.log: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["coldrv_droop_mv", "tbuf_ivss_ma", "cload_pf", "vdd_v"])
+def test_a_figure_left_out_fails_the_run(tmp_path, capsys, name):
+    assert noise.post(run_folder(tmp_path, log=log_text(synthetic_figures(), drop=[name]))) == 1
+    assert f"{name}: not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tbuf_bounce_mv = ", "not printed"),
+    ("tbuf_bounce_mv = 4.2O6e+02", "cannot read"),
+    ("tbuf_bounce_mv = nan", "not a number"),
+])
+def test_a_garbled_figure_fails_the_run(tmp_path, capsys, line, message):
+    log = log_text(synthetic_figures(), drop=["tbuf_bounce_mv"], lines=[line])
+    assert noise.post(run_folder(tmp_path, log=log)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_figure_printed_twice_fails_the_run(tmp_path, capsys):
+    log = log_text(synthetic_figures(), lines=["coldrv_bounce_mv = 1.0e+02"])
+    assert noise.post(run_folder(tmp_path, log=log)) == 1
+    assert "printed twice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["cload_pf", "lbond_nh", "vdd_v"])
+def test_a_level_that_is_not_positive_fails_the_run(tmp_path, capsys, name):
+    figures = synthetic_figures()
+    figures[name] = 0.0
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    assert f"{name}: 0.0 is not positive" in capsys.readouterr().err
+
+
+# Second checks
+
+@pytest.mark.parametrize("figure", ["coldrv_ivdd_ma", "tbuf_ivss_ma", "coldrv_droop_mv", "tbuf_bounce_mv"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_figure_off_by_a_factor_of_2_fails_its_second_check(tmp_path, capsys, figure, factor):
+    figures = synthetic_figures()
+    figures[figure] *= factor
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    assert "outside 1 +-" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind, figure, tolerance", [
+    ("current_rise", "coldrv_ivdd_ma", noise.CURRENT_TOLERANCE),
+    ("current_fall", "tbuf_ivss_ma", noise.CURRENT_TOLERANCE),
+    ("droop", "tbuf_droop_mv", noise.RAIL_TOLERANCE),
+    ("bounce", "coldrv_bounce_mv", noise.RAIL_TOLERANCE),
+])
+@pytest.mark.parametrize("offset, passes", [(-0.002, True), (0.002, False)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_second_check_holds_to_its_tolerance(tmp_path, capsys, kind, figure, tolerance, offset, passes, side):
+    figures = synthetic_figures()
+    folder = run_folder(tmp_path, figures=figures)
+    hand = {check.name: check.hand for check in
+            noise.second_checks(figures, noise.read_wave(folder / "noise_wave.txt"))}
+    figures[figure] = hand[f"{figure.split('_')[0]}_{kind}_check"] * (1 + side * (tolerance + offset))
+    (folder / "run.log").write_text(log_text(figures))
+    assert noise.post(folder) == (0 if passes else 1)
+    if not passes:
+        assert f"_{kind}_check" in capsys.readouterr().err
+
+
+def test_rising_and_falling_peaks_swapped_fail(tmp_path, capsys):
+    figures = synthetic_figures()
+    figures["coldrv_ivdd_ma"], figures["coldrv_ivss_ma"] = figures["coldrv_ivss_ma"], figures["coldrv_ivdd_ma"]
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    error = capsys.readouterr().err
+    assert "coldrv_current_rise_check" in error and "coldrv_current_fall_check" in error
+
+
+def test_droop_and_bounce_swapped_fail(tmp_path, capsys):
+    figures = synthetic_figures()
+    figures["tbuf_droop_mv"], figures["tbuf_bounce_mv"] = figures["tbuf_bounce_mv"], figures["tbuf_droop_mv"]
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    assert "tbuf_droop_check" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("column", ["i(lvdd_coldrv)", "i(lvss_tbuf)"])
+def test_a_lead_current_of_the_wrong_sense_fails(tmp_path, capsys, column):
+    columns = synthetic_wave()
+    columns[column] = -columns[column]
+    assert noise.post(run_folder(tmp_path, columns=columns)) == 1
+    assert "outside 1 +-" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell", list(noise.CELLS))
+def test_a_rail_figure_of_the_wrong_sense_fails(tmp_path, capsys, cell):
+    figures = synthetic_figures()
+    _, up, down = SHAPES[cell]["rise"]
+    figures[f"{cell}_droop_mv"] = LBOND * peak_current(up, down) * math.pi / (2 * down) * 1e3
+    assert noise.post(run_folder(tmp_path, figures=figures)) == 1
+    assert f"{cell}_droop_check" in capsys.readouterr().err
+
+
+def test_a_lead_with_no_current_fails(tmp_path, capsys):
+    columns = synthetic_wave()
+    columns["i(lvdd_tbuf)"] = np.zeros_like(columns["i(lvdd_tbuf)"])
+    assert noise.post(run_folder(tmp_path, columns=columns)) == 1
+    assert "no peak to hold the figure against" in capsys.readouterr().err
+
+
+def test_an_output_of_the_wrong_sense_fails(tmp_path, capsys):
+    columns = synthetic_wave()
+    columns["v(z_tbuf)"] = VDD - columns["v(z_tbuf)"]
+    assert noise.post(run_folder(tmp_path, columns=columns)) == 1
+    assert "tbuf_current_rise_check" in capsys.readouterr().err
+
+
+# Missing or garbled waveforms
+
+def garbled_waves():
+    """Each damaged waveform with the reason it must give."""
+    good = wave_text(synthetic_wave())
+    header, *rows = good.splitlines()
+    never_falls = synthetic_wave()
+    never_falls["v(a)"] = np.where(never_falls["time"] > RISE_AT + INPUT_EDGE, VDD, never_falls["v(a)"])
+    never_rises = synthetic_wave()
+    never_rises["v(a)"] = np.zeros_like(never_rises["v(a)"])
+    return {
+        "empty": ("", "empty"),
+        "no header": ("\n".join(rows), "header"),
+        "another column": (good.replace("i(lvss_tbuf)", "i(lvdd_tbuf)", 1), "header"),
+        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "7 columns"),
+        "a word": (good.replace(rows[4], rows[4].replace("e+00", "e+0O", 1)), "cannot read"),
+        "a nan": (good.replace(rows[4], rows[4].split(maxsplit=1)[0] + "  nan " + rows[4].split(maxsplit=2)[2]),
+                  "not a number"),
+        "one point": (header + "\n" + rows[0] + "\n", "fewer than two points"),
+        "time backwards": (good.replace(rows[5], rows[5].replace(rows[5].split()[0], "-1.0e-09", 1)),
+                           "time runs backwards"),
+        "no A rise": (wave_text(never_rises), "A never rises"),
+        "no A fall": (wave_text(never_falls), "A never falls"),
+    }
+
+
+@pytest.mark.parametrize("case", list(garbled_waves()))
+def test_a_garbled_waveform_fails_the_run(tmp_path, capsys, case):
+    wave, message = garbled_waves()[case]
+    assert noise.post(run_folder(tmp_path, wave=wave)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_missing_waveform_fails_the_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "noise_wave.txt").unlink()
+    assert noise.post(folder) == 1
+    assert "noise_wave.txt: missing" in capsys.readouterr().err
+
+
+# The current picture
+
+def test_the_picture_is_drawn_from_a_run(tmp_path):
+    folder = run_folder(tmp_path)
+    out = tmp_path / "current.png"
+    assert noise.main(["--folder", str(folder), "--plot", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_no_picture_without_a_waveform(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "noise_wave.txt").unlink()
+    out = tmp_path / "current.png"
+    assert noise.main(["--folder", str(folder), "--plot", str(out)]) == 1
+    assert not out.exists()
+    assert "missing" in capsys.readouterr().err

@@ -51,6 +51,13 @@ OpenROAD-flow-scripts on HVColSite rows and checks that the routed block holds
 every instance of the netlist; `make signoff` then judges it in its `routed`
 check (`doc/block.md`).
 
+`make second-checks` runs the project's own second simulations of figures that
+signoff does not re-simulate: the shoot-through of HVTBUF_X4 on its schematic
+against its extracted figure (`python -m hvcol.shoot --second-check`). The
+other second checks run inside the benches' post scripts: the order bench
+reads a gate waveform back, and the noise benches hold peak current and rail
+noise to C_load x dV/dt and lbond x di/dt of the same run.
+
 Each step prints its minutes beside its line in the CI budget (architecture
 section 14), and `make report` prints the table of all steps with signoff's
 seconds per check. A step over its line is marked "over" and does not fail;
@@ -100,6 +107,18 @@ Each fault of `signoff/hvcol.toml` runs an own check with `python` on a
 patched copy: `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
 runs HR.RING on it, and `late_dont_touch` routes the block with dont_touch set
 too late and runs the master-count check, which must find a second HVTIE_X1.
+The faults `no_delay_element`, `swapped_en_a` and `swapped_skew` rebuild only
+HVCOLDRV_X4's layout and name a spec row or LVS.
+
+The benches are decks in `benches/` and commands in `hvcol/`:
+
+| bench | what it measures | doc |
+|---|---|---|
+| `threshold` | switching thresholds of HVINVHT_X1 and HVINVLT_X1 | `doc/coldrv.md` |
+| `order` | HVCOLDRV_X4's segment turn-on order, signed gaps | `doc/coldrv.md` |
+| `noise_bus`, `noise_pad` | supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on 20 nH leads | `doc/coldrv.md` |
+| `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge | `doc/coldrv.md` |
+| `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
 
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
 is locked: it is an equal copy of the locked file, and you never edit it.
@@ -121,7 +140,8 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 ## Repository
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
-                  harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py
+                  harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py,
+                  order.py, noise.py, shoot.py, handover.py (bench post scripts and commands)
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner
@@ -129,5 +149,5 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
     doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
-    benches/      SPICE benches (threshold.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
+    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)

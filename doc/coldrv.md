@@ -259,9 +259,8 @@ run as the designed order.
 A hand-over from a driver at 1 is thus break-before-make while driver 2's
 enable comes no more than about 140 ps (tt) before driver 1's disable. The
 charge stays small even past that, because Z still sits at VDD and driver 1's
-PMOS has little voltage across it. The hand-over bench of the specification
-(`project:bench:handover`) must therefore report the signed gap beside its
-charge.
+PMOS has little voltage across it. The hand-over bench on the extracted cell
+(below) therefore reports the signed gap beside its charge.
 
 ## How much the segmentation buys
 
@@ -274,7 +273,132 @@ HVTBUF_X4 comes from the weak pre-drivers and break-before-make, and the
 staggering itself buys 1.3 times in droop and 2.7 times in bounce. The driver
 noise bench must report the ratio to both references (`project:bench:driver_noise`).
 
+## Supply noise
+
+`benches/noise_bus.sp` and `benches/noise_pad.sp` are signoff's `noise_bus`
+and `noise_pad` benches. Each puts HVCOLDRV_X4 and HVTBUF_X4, which have the
+same output widths, on supplies of their own: an ideal source and a 20 nH
+bond wire (`lbond`) into VDD, and another from VSS to ground. No decoupling
+capacitor is added, so each die rail carries only the extracted cell's own
+capacitance, as in Fig. 8 of the reference paper. A capacitor would stand
+for a chip's power grid, which a library cell does not know. A rises and
+falls in 100 ps with EN = 1. The load is 2 pF, the column bus, in
+`noise_bus` and 50 pF, the paper's context case, in `noise_pad`. The post
+script (`python3 -m hvcol.noise`) forms the ratios of HVCOLDRV_X4 to
+HVTBUF_X4.
+
+Figures at 2 pF, from `signoff sim` of `noise_bus` at each corner on the
+extracted cells of 0dfea2d:
+
+| figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
+|---|---|---|---|---|---|---|
+| peak supply current (mA) | 2.058 | 2.147 | 0.959 | 1.296 | 1.379 | 0.940 |
+| VDD droop (mV) | 144.1 | 632.4 | 0.228 | 69.5 | 451.9 | 0.154 |
+| VSS bounce (mV) | 153.5 | 424.6 | 0.361 | 70.7 | 283.2 | 0.250 |
+| 50 % delay, Z rising (ns) | 3.353 | 2.128 | 1.576 | 5.205 | 3.317 | 1.569 |
+| 50 % delay, Z falling (ns) | 2.995 | 1.757 | 1.705 | 4.487 | 2.503 | 1.793 |
+
+Figures at 50 pF, from `signoff sim` of `noise_pad` in the same way:
+
+| figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
+|---|---|---|---|---|---|---|
+| peak supply current (mA) | 2.143 | 2.171 | 0.987 | 1.369 | 1.404 | 0.975 |
+| VDD droop (mV) | 144.8 | 631.3 | 0.229 | 69.0 | 451.0 | 0.153 |
+| VSS bounce (mV) | 153.9 | 428.3 | 0.359 | 71.5 | 283.7 | 0.252 |
+| 50 % delay, Z rising (ns) | 50.88 | 50.83 | 1.001 | 80.04 | 79.18 | 1.011 |
+| 50 % delay, Z falling (ns) | 41.14 | 39.34 | 1.046 | 59.00 | 55.54 | 1.062 |
+
+Neither cell's Z overshoots or undershoots its rail by 1 % of VDD at these
+currents, so the bench prints no ratio for them. The driver's worst droop
+and bounce both come on A falling, when the fast turn-off devices pull the
+three pull-up gates up at once.
+
+The spec rows hold both loads at both corners. Rail noise is lbond x di/dt.
+HVTBUF_X4 turns its whole output on through one gate, while HVCOLDRV_X4
+switches one segment at a time, and its largest segment is 3/8 of the output
+width on either side (3.0 of 8.0 um PMOS, 1.5 of 4.0 um NMOS). So the rows
+droop_ratio and bounce_ratio allow at most 0.375. Once every segment
+conducts, the driver draws what the reference draws, so peak_ratio allows
+at most 1.0. The largest segment sets the bound rather than the first,
+because on 2 pF the output has moved only about 0.1 V when segment 2 turns
+on, so segments 2 and 3 still add whole steps.
+
+The post script also makes the two second checks of the architecture. It
+compares each cell's peak lead current on each edge with C_load x dV/dt of
+Z, within 15 %, and each droop and bounce with lbond x di/dt of its lead in
+the same run, within 10 %. A miss fails the run. In the runs above the
+printed figures lay within 1.081 of the hand values. The largest part is
+HVTBUF_X4's current at ss, whose pre-driver and shoot-through current add to
+the load's.
+
+![Supply current of HVCOLDRV_X4 and HVTBUF_X4 after each A edge, 2 pF, tt](coldrv_current.png)
+
+The plot comes from the `noise_bus` run at tt above, by `python -m
+hvcol.noise --folder RUN --plot doc/coldrv_current.png`.
+
+## Shoot-through
+
+Shoot-through is the charge that crosses the output stage from rail to rail
+while Z moves. On a rising Z edge it is the channel current of the output
+NMOS from Z to VSS, and on a falling edge the channel current of the output
+PMOS from VDD to Z, from the input edge until Z stays within 1 % of VDD of
+its rail. It is read from the PSP model's channel current, `ids`, never from
+a source lead, which also carries the gates' charge (design review, case 1).
+PSP gives `ids` as a size without a direction, so the bench counts an
+NMOS's current only while Z lies above VSS and a PMOS's only while VDD lies
+above Z. `hvcol/shoot.py` finds the output devices of the extracted netlist
+as those whose drain or source is on Z, since signoff renumbers devices.
+
+The benches `shoot_coldrv` and `shoot_tbuf` run each cell on 2 pF with A
+edges of 100 ps and EN = 1. Their rows allow 60 fC, 1 % of the load charge
+C x VDD at the lowest corner supply (2 pF x 3.0 V). That is less than the
+output stage's own gates take to switch. Figures in fC, from
+`signoff run --only spec` of a configuration holding these benches, on the
+extracted cells of 0dfea2d:
+
+| cell | edge | tt | ss |
+|---|---|---|---|
+| HVCOLDRV_X4 | Z rising | 0.037 | 0.037 |
+| HVCOLDRV_X4 | Z falling | 0.024 | 0.065 |
+| HVTBUF_X4 | Z rising | 0.302 | 0.090 |
+| HVTBUF_X4 | Z falling | 0.707 | 0.495 |
+
+What remains in the driver is gate coupling carried back through a segment
+that is still on. Two test stages of `tests/cases/shoot/`, with gates
+driven apart and overlapping, read 0.0000 fC and 765 fC through the same
+code. The second check, `python -m hvcol.shoot --second-check` in `make
+test`, runs HVTBUF_X4 on its schematic with input ramps of 1 ns and 2 ns,
+where its shoot-through is tens of fC, and holds the extracted figures
+within a factor of 1.414 of it. A run of `make second-checks` on this
+machine gave 1.114 on the rising and 0.787 on the falling edge.
+
+With the segment-1 pre-drivers' sizes swapped (the fault `swapped_skew`),
+each first segment turns on early and off late. The order bench reads
+break-before-make of -283 ps at tt, but shoot-through stays at 0.03 fC
+rising and 0.55 fC falling at ss in a `signoff run --only spec` of the
+fault's layout: while both first segments conduct, the 2 pF bus holds Z at
+its rail, so little charge crosses. The fault is a listed miss of the
+shoot-through rows in `signoff/pending`.
+
+## Two drivers on one bus, extracted
+
+The `handover` bench puts two extracted HVCOLDRV_X4 on a 2 pF bus and hands
+it over both ways: driver 1 lets go at 1 as driver 2 takes the bus with 0,
+then back. handover_fC is the charge through pull-up and pull-down at once,
+the integral of the smaller of the two drivers' PMOS current from VDD to Z
+and their NMOS current from Z to VSS, from the releasing EN edge until Z
+settles. Its row allows the 60 fC of the shoot-through rows. The bench also
+prints the signed gap, as in the study above. Figures from the same
+`signoff run --only spec`:
+
+| figure | tt | ss |
+|---|---|---|
+| handover_fC, the worse data case (fC) | 0.0000 | 0.0016 |
+| gap, bus handed over from a driver at 1 (ps) | 234 | 372 |
+| gap, bus handed over from a driver at 0 (ps) | 371 | 565 |
+
 ## What comes next
 
-The driver noise, shoot-through and hand-over benches and the fault
-`swapped_skew` are rows of `signoff/pending`.
+The noise benches compare HVCOLDRV_X4 only with HVTBUF_X4 and switch A only.
+The same cell with its delay elements bypassed (design review D2) and the EN
+edges (design review L2) are rows of `signoff/pending`.
