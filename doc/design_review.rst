@@ -69,7 +69,8 @@ signoff/hvcol.toml``).
      - shoot-through measured per output device, with the definition that
        case 1 below fixes (channel current, not source-lead current)
      - signoff's ``shoot_coldrv`` and ``shoot_tbuf`` benches
-       (``hvcol/shoot.py``) on the extracted cells at tt and ss: HVCOLDRV_X4
+       (``hvcol/shoot.py``) on the extracted cells at tt and ss, CI run of
+       863692e: HVCOLDRV_X4
        reads 0.024 to 0.065 fC, HVTBUF_X4 0.090 to 0.707 fC, against rows of
        60 fC (``doc/coldrv.md``). Gate charge never enters, since only the
        output devices' channel current is integrated
@@ -87,10 +88,11 @@ signoff/hvcol.toml``).
      - binding rows shoot_rise_fC and shoot_fall_fC at tt and ss; the fault
        names the shoot-through row
      - the rows stand and pass, and the fault ``swapped_skew`` names
-       shoot_fall_fC, but it is not caught: in a ``signoff run --only spec``
-       of the fault's layout it reads 0.03 fC rising and 0.55 fC falling at
-       ss against 60 fC, because the 2 pF bus holds Z at its rail while both
-       first segments conduct. It fails bbm_gap_tt with -283 ps against
+       shoot_fall_fC, but it is not caught: in the faults check of the CI run
+       of 863692e it reads 0.36 fC at tt and 0.55 fC at ss against 60 fC,
+       because the 2 pF bus holds Z at its rail while both first segments
+       conduct. In a ``signoff run --only spec`` of the fault's layout it
+       fails bbm_gap_tt with -283 ps against
        82.25 ps. A listed miss: ``hvcol:faults:swapped_skew``
    * - L2
      - EN rising with Z at the opposite rail turns all segments on at once
@@ -314,7 +316,8 @@ signoff/hvcol.toml``).
        the CI run of 0dfea2d, with MPE1 to MPE3 at 3.0 um as drawn: gap +138 ps at tt
        and +216 ps at ss with the edges together, and break before make
        while driver 2 is up to about 140 ps early at tt. signoff's
-       ``handover`` bench on two extracted HVCOLDRV_X4 gives handover_fC of
+       ``handover`` bench on two extracted HVCOLDRV_X4 in the CI run of
+       863692e gives handover_fC of
        0.0000 fC at tt and 0.0016 fC at ss against 60 fC, with gaps of
        234 ps and 372 ps from a driver at 1 (``doc/coldrv.md``)
    * - D2
@@ -327,7 +330,8 @@ signoff/hvcol.toml``).
        cell with its delay elements bypassed; ``doc/coldrv.md`` states the
        gain as measured
      - signoff's ``noise_bus`` and ``noise_pad`` benches report the ratios to
-       HVTBUF_X4: droop 0.228 and bounce 0.361 at tt on 2 pF, against rows of
+       HVTBUF_X4, in the CI run of 863692e: droop 0.228 and bounce 0.361 at
+       tt on 2 pF, against rows of
        0.375 (``doc/coldrv.md``). The ratio to the same cell with its delay
        elements bypassed is not built: ``project:bench:driver_noise``
    * - D3

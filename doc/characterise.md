@@ -328,7 +328,8 @@ with the ten cells, took 9.43 min of wall time on two cores. Of that,
 HVCOLDRV_X4's 154 jobs took 869 s of run time, 5.6 s a job, light loads
 running twice. In the CI run of 0dfea2d on 2 cores the whole step took
 12.30 min, over its line, while other simulations ran on the machine's other
-cores, and `signoff/pending` holds the row `project:budget:characterise`.
+cores. In the CI run of 863692e, with the machine otherwise quiet, it took
+11.54 min, within the line by half a minute.
 A run of HVCOLDRV_X4 holds about 2,000 time points whatever its largest
 step, set by its own delay chains and by the corners of the input, so a
 coarser step does not help. The next driver, HVCOLDRV_X8, needs a cheaper

@@ -287,8 +287,8 @@ falls in 100 ps with EN = 1. The load is 2 pF, the column bus, in
 script (`python3 -m hvcol.noise`) forms the ratios of HVCOLDRV_X4 to
 HVTBUF_X4.
 
-Figures at 2 pF, from `signoff sim` of `noise_bus` at each corner on the
-extracted cells of 0dfea2d:
+Figures at 2 pF, from signoff's `noise_bus` bench in the CI run of 863692e
+on 2 cores:
 
 | figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
 |---|---|---|---|---|---|---|
@@ -298,7 +298,7 @@ extracted cells of 0dfea2d:
 | 50 % delay, Z rising (ns) | 3.353 | 2.128 | 1.576 | 5.205 | 3.317 | 1.569 |
 | 50 % delay, Z falling (ns) | 2.995 | 1.757 | 1.705 | 4.487 | 2.503 | 1.793 |
 
-Figures at 50 pF, from `signoff sim` of `noise_pad` in the same way:
+Figures at 50 pF, from its `noise_pad` bench in the same run:
 
 | figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
 |---|---|---|---|---|---|---|
@@ -333,8 +333,9 @@ the load's.
 
 ![Supply current of HVCOLDRV_X4 and HVTBUF_X4 after each A edge, 2 pF, tt](coldrv_current.png)
 
-The plot comes from the `noise_bus` run at tt above, by `python -m
-hvcol.noise --folder RUN --plot doc/coldrv_current.png`.
+The plot comes from a `signoff sim` of `noise_bus` at tt on the extracted
+cells of 0dfea2d, which printed the same figures, by `python -m hvcol.noise
+--folder RUN --plot doc/coldrv_current.png`.
 
 ## Shoot-through
 
@@ -352,9 +353,8 @@ as those whose drain or source is on Z, since signoff renumbers devices.
 The benches `shoot_coldrv` and `shoot_tbuf` run each cell on 2 pF with A
 edges of 100 ps and EN = 1. Their rows allow 60 fC, 1 % of the load charge
 C x VDD at the lowest corner supply (2 pF x 3.0 V). That is less than the
-output stage's own gates take to switch. Figures in fC, from
-`signoff run --only spec` of a configuration holding these benches, on the
-extracted cells of 0dfea2d:
+output stage's own gates take to switch. Figures in fC, from signoff's spec
+check in the CI run of 863692e:
 
 | cell | edge | tt | ss |
 |---|---|---|---|
@@ -374,11 +374,12 @@ machine gave 1.114 on the rising and 0.787 on the falling edge.
 
 With the segment-1 pre-drivers' sizes swapped (the fault `swapped_skew`),
 each first segment turns on early and off late. The order bench reads
-break-before-make of -283 ps at tt, but shoot-through stays at 0.03 fC
-rising and 0.55 fC falling at ss in a `signoff run --only spec` of the
-fault's layout: while both first segments conduct, the 2 pF bus holds Z at
-its rail, so little charge crosses. The fault is a listed miss of the
-shoot-through rows in `signoff/pending`.
+break-before-make of -283 ps at tt in a `signoff run --only spec` of the
+fault's layout, but in signoff's faults check of the
+same CI run shoot_fall_fC stays at 0.36 fC at tt and 0.55 fC at ss: while
+both first segments conduct, the 2 pF bus holds Z at its rail, so little
+charge crosses. The fault is a listed miss of the shoot-through rows in
+`signoff/pending`.
 
 ## Two drivers on one bus, extracted
 
@@ -388,8 +389,7 @@ then back. handover_fC is the charge through pull-up and pull-down at once,
 the integral of the smaller of the two drivers' PMOS current from VDD to Z
 and their NMOS current from Z to VSS, from the releasing EN edge until Z
 settles. Its row allows the 60 fC of the shoot-through rows. The bench also
-prints the signed gap, as in the study above. Figures from the same
-`signoff run --only spec`:
+prints the signed gap, as in the study above. Figures from the same CI run:
 
 | figure | tt | ss |
 |---|---|---|
