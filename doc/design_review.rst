@@ -115,8 +115,10 @@ signoff/hvcol.toml``).
        does not simulate three_state_disable entries: the own tests in
        ``tests/test_three_state.py`` stand in (``project:tool:disable_arcs``).
        The ``handover`` bench hands the bus over at EN edges both ways
-       (row D1). The noise benches switch A only; their EN edges are not
-       built: ``project:bench:driver_noise``
+       (row D1). The ``noise_en`` bench raises EN onto Z held at either rail,
+       with EN from two HVINV_X1 on each cell's own rails: the droop ratio
+       to HVTBUF_X4 is 0.285 at tt and 0.510 at ss against 0.375, a listed
+       miss (``hvcol:spec:droop_ratio_en``); bounce and peak rows pass
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
        sorted crossing times hide an inverted order
@@ -332,8 +334,11 @@ signoff/hvcol.toml``).
      - signoff's ``noise_bus`` and ``noise_pad`` benches report the ratios to
        HVTBUF_X4, in the CI run of 863692e: droop 0.228 and bounce 0.361 at
        tt on 2 pF, against rows of
-       0.375 (``doc/coldrv.md``). The ratio to the same cell with its delay
-       elements bypassed is not built: ``project:bench:driver_noise``
+       0.375 (``doc/coldrv.md``). signoff's ``noise_bypass`` bench
+       (``hvcol/noise_bypass.py``) rewires a copy of the extracted cell so
+       that every segment turns on at once: the driver's droop is 0.723 and
+       its bounce 0.845 of the bypassed copy's at tt, 0.813 and 0.740 at ss,
+       against rows of 1.0
    * - D3
      - the fast turn-off PMOS on GP2 and GP3 fought the pre-driver's 0.3 um
        NMOS for up to two delay elements and held the gate only 0.26 V above

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from dataclasses import dataclass
@@ -317,16 +316,13 @@ def report(results: list[Handover], seconds: float) -> None:
 
 def bench(cell: str = CELL) -> int:
     """signoff's command: one corner's run in $SIGNOFF_DIR."""
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
-    if missing:
-        print(f"handover: FAIL: {', '.join(missing)} not set; run under signoff or use --corner", file=sys.stderr)
+    run = shoot.signoff_run("handover")
+    if run is None:
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    folder, header, netlist, corner = run
     print(f"handover: two {cell} at {corner} in {folder}", flush=True)
     try:
-        results, seconds = simulate(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                                    folder, f"Bus hand-over between two {cell} at {corner}", cell)
+        results, seconds = simulate(header, netlist, folder, f"Bus hand-over between two {cell} at {corner}", cell)
         report(results, seconds)
     except (ShootError, measure.MeasureError, OSError) as error:
         print(f"handover: FAIL: {error}", file=sys.stderr, flush=True)

@@ -20,13 +20,32 @@ CELLS = {DRIVER: "HVCOLDRV_X4", REFERENCE: "HVTBUF_X4"}
 LEVEL_NAMES = ("vdd_v", "lbond_nh", "cload_pf")
 CELL_FIGURES = ("ivdd_ma", "ivss_ma", "droop_mv", "bounce_mv", "overshoot_mv", "undershoot_mv",
                 "delay_rise_ns", "delay_fall_ns", "z_high_v", "z_low_v")
+
+# The input that drives a deck's two events is the wave file's column after time. On an A
+# deck the pull-up turns on as A rises and the pull-down as A falls after it. On an EN deck
+# the pull-up turns on as EN first rises (A = 1) and the pull-down as EN rises again after
+# it has fallen (A = 0).
+INPUTS = {"v(a)": "A", "v(en)": "EN"}
+
+# An EN deck also prints Z just before each EN rise: at VSS before the pull-up's, at VDD
+# before the pull-down's, where the driver left it in the Z state. Each is a share of VDD.
+HELD_FIGURES = {"z_held_low_v": (0.0, "VSS"), "z_held_high_v": (1.0, "VDD")}
 RATIOS = ("peak_ma", "droop_mv", "bounce_mv", "delay_rise_ns", "delay_fall_ns")
 EXCURSIONS = ("overshoot_mv", "undershoot_mv")
 
 RUN_LOG = "run.log"
 WAVE_FILE = "noise_wave.txt"
-WAVE_COLUMNS = ["time", "v(a)", "i(lvdd_coldrv)", "i(lvss_coldrv)", "v(z_coldrv)",
-                "i(lvdd_tbuf)", "i(lvss_tbuf)", "v(z_tbuf)"]
+
+
+def wave_columns(driving: str = "v(a)", cells: dict[str, str] = CELLS) -> list[str]:
+    """The wave file's header: time, the driving input, then each cell's leads and Z."""
+    columns = ["time", driving]
+    for cell in cells:
+        columns += [f"i(lvdd_{cell})", f"i(lvss_{cell})", f"v(z_{cell})"]
+    return columns
+
+
+WAVE_COLUMNS = wave_columns()
 
 # Z at the end of each window lies within a tenth of VDD of the rail it is driven to, so
 # the window held the whole edge, as in the order bench.
@@ -52,8 +71,9 @@ class NoiseError(ValueError):
     pass
 
 
-def printed_names() -> set[str]:
-    return set(LEVEL_NAMES) | {f"{cell}_{figure}" for cell in CELLS for figure in CELL_FIGURES}
+def printed_names(cells: dict[str, str] = CELLS, driving: str = "v(a)") -> set[str]:
+    figures = CELL_FIGURES + (tuple(HELD_FIGURES) if driving == "v(en)" else ())
+    return set(LEVEL_NAMES) | {f"{cell}_{figure}" for cell in cells for figure in figures}
 
 
 def number(figures: dict[str, float | None], name: str) -> float:
@@ -73,32 +93,41 @@ def positive(figures: dict[str, float | None], name: str) -> float:
     return value
 
 
-def read_figures(text: str) -> dict[str, float]:
+def read_figures(text: str, cells: dict[str, str] = CELLS, driving: str = "v(a)") -> dict[str, float]:
     """Every figure the deck prints, each present, finite and printed once."""
+    names = printed_names(cells, driving)
     try:
-        found = read_printed(text, printed_names())
+        found = read_printed(text, names)
     except OrderError as error:
         raise NoiseError(str(error)) from None
-    figures = {name: number(found, name) for name in sorted(printed_names())}
+    figures = {name: number(found, name) for name in sorted(names)}
     for name in LEVEL_NAMES:
         positive(figures, name)
     return figures
 
 
-def check_windows(figures: dict[str, float]) -> None:
-    """Z reached its rail before each window ended."""
+def check_windows(figures: dict[str, float], cells: dict[str, str] = CELLS, driving: str = "v(a)") -> None:
+    """Z reached its rail before each window ended, and on an EN deck sat at the other before EN rose."""
     vdd = figures["vdd_v"]
     window = Z_RAIL_FRACTION * vdd
-    for cell, name in CELLS.items():
+    for cell, name in cells.items():
         for edge, rail, level in (("high", vdd, "VDD"), ("low", 0.0, "VSS")):
             z = figures[f"{cell}_z_{edge}_v"]
             if abs(z - rail) > window:
                 raise NoiseError(f"{cell}_z_{edge}_v: {name}'s Z is {z:.4f} V at the end of its window, "
                                  f"not within {window:.3f} V of {level}; the window did not hold the edge")
+        if driving != "v(en)":
+            continue
+        for figure, (share, level) in HELD_FIGURES.items():
+            rail = share * vdd
+            z = figures[f"{cell}_{figure}"]
+            if abs(z - rail) > window:
+                raise NoiseError(f"{cell}_{figure}: {name}'s Z is {z:.4f} V before EN rises, not within "
+                                 f"{window:.3f} V of {level}; the stimulus did not leave Z at the opposite rail")
 
 
 def peak_ma(figures: dict[str, float], cell: str) -> float:
-    """The greater of the VDD lead's peak on A rising and the VSS lead's on A falling."""
+    """The greater of the VDD lead's peak as the pull-up turns on and the VSS lead's as the pull-down does."""
     return max(figures[f"{cell}_ivdd_ma"], figures[f"{cell}_ivss_ma"])
 
 
@@ -111,25 +140,27 @@ def ratio(driver: float, reference: float, name: str) -> float:
     return driver / reference
 
 
-def ratios(figures: dict[str, float]) -> tuple[dict[str, float], list[str]]:
-    """Driver to reference ratios, with a note for each excursion ratio left unformed."""
+def ratios(figures: dict[str, float], cells: dict[str, str] = CELLS,
+           suffix: str = "") -> tuple[dict[str, float], list[str]]:
+    """First cell over second cell, with a note for each excursion ratio left unformed."""
+    driver, reference = list(cells)
     values = dict(figures)
-    for cell in CELLS:
+    for cell in cells:
         values[f"{cell}_peak_ma"] = peak_ma(figures, cell)
     found: dict[str, float] = {}
     for figure in RATIOS:
-        name = figure.rsplit("_", 1)[0] + "_ratio"
-        found[name] = ratio(values[f"{DRIVER}_{figure}"], values[f"{REFERENCE}_{figure}"], name)
+        name = figure.rsplit("_", 1)[0] + "_ratio" + suffix
+        found[name] = ratio(values[f"{driver}_{figure}"], values[f"{reference}_{figure}"], name)
     notes = []
     floor_mv = EXCURSION_FLOOR_FRACTION * figures["vdd_v"] * 1e3
     for figure in EXCURSIONS:
-        name = figure.rsplit("_", 1)[0] + "_ratio"
-        reference = figures[f"{REFERENCE}_{figure}"]
-        if reference < floor_mv:
-            notes.append(f"{name} not formed: {CELLS[REFERENCE]}'s {figure} is {reference:.3f}, "
+        name = figure.rsplit("_", 1)[0] + "_ratio" + suffix
+        value = figures[f"{reference}_{figure}"]
+        if value < floor_mv:
+            notes.append(f"{name} not formed: {cells[reference]}'s {figure} is {value:.3f}, "
                          f"under the floor of {floor_mv:.1f} mV ({EXCURSION_FLOOR_FRACTION:.0%} of VDD)")
             continue
-        found[name] = ratio(figures[f"{DRIVER}_{figure}"], reference, name)
+        found[name] = ratio(figures[f"{driver}_{figure}"], value, name)
     return found, notes
 
 
@@ -139,49 +170,61 @@ def ratios(figures: dict[str, float]) -> tuple[dict[str, float], list[str]]:
 class Wave:
     time: np.ndarray
     columns: dict[str, np.ndarray]
+    driving: str = "v(a)"
 
     def __getitem__(self, name: str) -> np.ndarray:
         return self.columns[name]
 
 
-def read_wave(path: Path) -> Wave:
-    """The deck's wrdata file, column by column."""
+def read_wave(path: Path, cells: dict[str, str] = CELLS) -> Wave:
+    """The deck's wrdata file, column by column, and the input that drives its events."""
     if not path.is_file():
         raise NoiseError(f"{path}: missing")
     lines = path.read_text().splitlines()
     if not lines:
         raise NoiseError(f"{path}: empty")
     header = [word.lower() for word in lines[0].split()]
-    if header != WAVE_COLUMNS:
-        raise NoiseError(f"{path}: header {lines[0].strip()!r}, expected {' '.join(WAVE_COLUMNS)}")
+    driving = header[1] if len(header) > 1 else ""
+    if driving not in INPUTS:
+        raise NoiseError(f"{path}: header {lines[0].strip()!r} names no driving input "
+                         f"({' or '.join(INPUTS)}) after time")
+    columns = wave_columns(driving, cells)
+    if header != columns:
+        raise NoiseError(f"{path}: header {lines[0].strip()!r}, expected {' '.join(columns)}")
     rows = []
     for line_number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != len(WAVE_COLUMNS):
-            raise NoiseError(f"{path}: line {line_number}: {len(words)} columns, expected {len(WAVE_COLUMNS)}")
+        if len(words) != len(columns):
+            raise NoiseError(f"{path}: line {line_number}: {len(words)} columns, expected {len(columns)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
             raise NoiseError(f"{path}: line {line_number}: cannot read {line.strip()!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, len(WAVE_COLUMNS))
+    data = np.array(rows, dtype=float).reshape(-1, len(columns))
     if len(data) < 2:
         raise NoiseError(f"{path}: fewer than two points")
     if not np.all(np.isfinite(data)):
         raise NoiseError(f"{path}: a value is not a number")
     if np.any(np.diff(data[:, 0]) < 0):
         raise NoiseError(f"{path}: time runs backwards")
-    return Wave(data[:, 0], {name: data[:, index] for index, name in enumerate(WAVE_COLUMNS)})
+    return Wave(data[:, 0], {name: data[:, index] for index, name in enumerate(columns)}, driving)
 
 
 def input_edges(wave: Wave, vdd: float) -> tuple[float, float]:
-    """A's rise and A's fall through VDD/2."""
-    rise = first_crossing(wave.time, wave["v(a)"], vdd / 2, rising=True)
+    """The driving input at VDD/2 as the pull-up turns on and as the pull-down turns on."""
+    name, values = INPUTS[wave.driving], wave[wave.driving]
+    rise = first_crossing(wave.time, values, vdd / 2, rising=True)
     if rise is None:
-        raise NoiseError("A never rises through VDD/2")
-    fall = first_crossing(wave.time, wave["v(a)"], vdd / 2, rising=False, after=rise)
+        raise NoiseError(f"{name} never rises through VDD/2")
+    fall = first_crossing(wave.time, values, vdd / 2, rising=False, after=rise)
     if fall is None:
-        raise NoiseError("A never falls through VDD/2 after it rises")
-    return rise, fall
+        raise NoiseError(f"{name} never falls through VDD/2 after it rises")
+    if wave.driving == "v(a)":
+        return rise, fall
+    again = first_crossing(wave.time, values, vdd / 2, rising=True, after=fall)
+    if again is None:
+        raise NoiseError(f"{name} never rises through VDD/2 again after it falls")
+    return rise, again
 
 
 def steepest(time: np.ndarray, values: np.ndarray, start: float = -math.inf,
@@ -215,14 +258,14 @@ class SecondCheck:
         return abs(self.ratio - 1) <= self.tolerance
 
 
-def second_checks(figures: dict[str, float], wave: Wave) -> list[SecondCheck]:
+def second_checks(figures: dict[str, float], wave: Wave, cells: dict[str, str] = CELLS) -> list[SecondCheck]:
     """Peak lead currents against C_load x dV/dt of Z, rail excursions against lbond x di/dt."""
     vdd = figures["vdd_v"]
     cload = figures["cload_pf"] * 1e-12
     lbond = figures["lbond_nh"] * 1e-9
     rise, fall = input_edges(wave, vdd)
     checks = []
-    for cell in CELLS:
+    for cell in cells:
         z = wave[f"v(z_{cell})"]
         checks.append(SecondCheck(
             f"{cell}_current_rise_check", figures[f"{cell}_ivdd_ma"],
@@ -239,7 +282,7 @@ def second_checks(figures: dict[str, float], wave: Wave) -> list[SecondCheck]:
     return checks
 
 
-# The post script of benches/noise_bus.sp and benches/noise_pad.sp
+# The post script of benches/noise_bus.sp, benches/noise_pad.sp and benches/noise_en.sp
 
 def post(folder: Path) -> int:
     """Read one run of a noise bench and print its ratios; 1 when anything is amiss."""
@@ -248,11 +291,13 @@ def post(folder: Path) -> int:
     try:
         if not log.is_file():
             raise NoiseError(f"{log}: missing")
-        figures = read_figures(log.read_text(errors="replace"))
-        check_windows(figures)
+        wave = read_wave(folder / WAVE_FILE)
+        print(f"noise: events driven by {INPUTS[wave.driving]}, second checks from {folder / WAVE_FILE}",
+              flush=True)
+        figures = read_figures(log.read_text(errors="replace"), CELLS, wave.driving)
+        check_windows(figures, CELLS, wave.driving)
         found, notes = ratios(figures)
-        print(f"noise: second checks from {folder / WAVE_FILE}", flush=True)
-        checks = second_checks(figures, read_wave(folder / WAVE_FILE))
+        checks = second_checks(figures, wave)
         for check in checks:
             print(f"noise: {check.name}: {check.figure:.4g} {check.unit} printed, "
                   f"{check.basis} {check.hand:.4g} {check.unit}", flush=True)
@@ -280,26 +325,31 @@ def post(folder: Path) -> int:
 # The supply current picture
 
 def plot(folder: Path, out: Path, span_ns: float = 10.0) -> None:
-    """Lead currents of both cells after each A edge, from one run's waveform file."""
+    """Lead currents of both cells after each event, from one run's waveform file."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figures = read_figures((folder / RUN_LOG).read_text(errors="replace"))
     wave = read_wave(folder / WAVE_FILE)
+    figures = read_figures((folder / RUN_LOG).read_text(errors="replace"), CELLS, wave.driving)
     rise, fall = input_edges(wave, figures["vdd_v"])
+    name = INPUTS[wave.driving]
+    if wave.driving == "v(a)":
+        titles = ("A rising: current into VDD", "A falling: current out of VSS")
+    else:
+        titles = ("EN rising, A = 1: current into VDD", "EN rising, A = 0: current out of VSS")
     print(f"noise: plotting {folder / WAVE_FILE} to {out}", flush=True)
 
     # one panel per edge
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 2.8), sharey=True, layout="constrained")
-    panels = ((axes[0], rise, "i(lvdd", "A rising: current into VDD"),
-              (axes[1], fall, "i(lvss", "A falling: current out of VSS"))
+    panels = ((axes[0], rise, "i(lvdd", titles[0]),
+              (axes[1], fall, "i(lvss", titles[1]))
     for axis, edge, lead, title in panels:
         shown = (wave.time >= edge - 0.5e-9) & (wave.time <= edge + span_ns * 1e-9)
-        for cell, name in CELLS.items():
-            axis.plot((wave.time[shown] - edge) * 1e9, wave[f"{lead}_{cell})"][shown] * 1e3, label=name)
+        for cell, label in CELLS.items():
+            axis.plot((wave.time[shown] - edge) * 1e9, wave[f"{lead}_{cell})"][shown] * 1e3, label=label)
         axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time after A at VDD/2 (ns)", fontsize=8)
+        axis.set_xlabel(f"time after {name} at VDD/2 (ns)", fontsize=8)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("supply current (mA)", fontsize=8)

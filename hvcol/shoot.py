@@ -386,18 +386,25 @@ def report(cell: str, devices: list[OutputDevice], edges: list[Edge], seconds: f
         print(f"shoot_{edge.name}_fC = {edge.total_fc:.4f}")
 
 
-def bench(cell: str) -> int:
-    """signoff's command: one corner's run in $SIGNOFF_DIR."""
+def signoff_run(tool: str) -> tuple[Path, Path, Path, str] | None:
+    """Run folder, header, netlist and corner that signoff sets for a command bench."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
     if missing:
-        print(f"shoot: FAIL: {', '.join(missing)} not set; run under signoff or use --corner", file=sys.stderr)
+        print(f"{tool}: FAIL: {', '.join(missing)} not set; run under signoff or use --corner", file=sys.stderr)
+        return None
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("SIGNOFF_CORNER", "?"))
+
+
+def bench(cell: str) -> int:
+    """signoff's command: one corner's run in $SIGNOFF_DIR."""
+    run = signoff_run("shoot")
+    if run is None:
         return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    folder, header, netlist, corner = run
     print(f"shoot: {cell} at {corner} in {folder}", flush=True)
     try:
-        devices, edges, seconds = simulate(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                                           cell, folder, f"Shoot-through of {cell} at {corner}")
+        devices, edges, seconds = simulate(header, netlist, cell, folder, f"Shoot-through of {cell} at {corner}")
     except (ShootError, measure.MeasureError, OSError) as error:
         print(f"shoot: FAIL: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,4 +1,4 @@
-"""Driver supply noise figures, ratios and second checks."""
+"""Driver supply noise figures, ratios, second checks and the bypassed reference."""
 import io
 import math
 import re
@@ -7,11 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hvcol import noise
+from hvcol import noise, noise_bypass
+from hvcol.characterise import spice
+from hvcol.shoot import schematic_netlist, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "noise"
 DECKS = [ROOT / "benches" / "noise_bus.sp", ROOT / "benches" / "noise_pad.sp"]
+EN_DECK = ROOT / "benches" / "noise_en.sp"
 
 # A made-up run: each lead carries a current bump that rises on a raised cosine and falls on
 # a slower one, Z is that current's charge on the load, and the rail figures are lbond x
@@ -22,6 +25,10 @@ LBOND = 20e-9
 CLOAD = 2e-12
 RISE_AT, FALL_AT, STOP, STEP = 5e-9, 35e-9, 65e-9, 10e-12
 INPUT_EDGE = 0.1e-9
+
+# The made-up EN run: EN falls at 5 ns, rises at 15 ns onto Z at VSS with A = 1, falls at
+# 45 ns and rises at 55 ns onto Z at VDD with A = 0, as in benches/noise_en.sp.
+EN_TIMES = {"off_1": 5e-9, "up": 15e-9, "off_2": 45e-9, "down": 55e-9, "stop": 85e-9}
 SHAPES = {
     # per edge: delay after A, current rise time, current fall time (s)
     "coldrv": {"rise": (0.5e-9, 1.0e-9, 3.0e-9), "fall": (0.5e-9, 0.8e-9, 2.0e-9)},
@@ -47,13 +54,29 @@ def charge(time, current):
     return np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
 
 
-def synthetic_wave():
-    time = np.arange(0.0, STOP + STEP / 2, STEP)
-    a = VDD * (np.clip((time - RISE_AT) / INPUT_EDGE, 0, 1) - np.clip((time - FALL_AT) / INPUT_EDGE, 0, 1))
-    columns = {"time": time, "v(a)": a}
+def step(time, at):
+    return np.clip((time - at) / INPUT_EDGE, 0, 1)
+
+
+def event_times(driving="v(a)"):
+    """Start of the pull-up event, of the pull-down event, and the end of the run."""
+    if driving == "v(en)":
+        return EN_TIMES["up"], EN_TIMES["down"], EN_TIMES["stop"]
+    return RISE_AT, FALL_AT, STOP
+
+
+def synthetic_wave(driving="v(a)"):
+    up, down, stop = event_times(driving)
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    if driving == "v(en)":
+        t = EN_TIMES
+        drive = VDD * (1 - step(time, t["off_1"]) + step(time, t["up"]) - step(time, t["off_2"]) + step(time, t["down"]))
+    else:
+        drive = VDD * (step(time, up) - step(time, down))
+    columns = {"time": time, driving: drive}
     for cell, edges in SHAPES.items():
-        into_vdd = bump(time, RISE_AT + edges["rise"][0], *edges["rise"][1:])
-        out_of_vss = bump(time, FALL_AT + edges["fall"][0], *edges["fall"][1:])
+        into_vdd = bump(time, up + edges["rise"][0], *edges["rise"][1:])
+        out_of_vss = bump(time, down + edges["fall"][0], *edges["fall"][1:])
         columns[f"i(lvdd_{cell})"] = into_vdd
         columns[f"i(lvss_{cell})"] = out_of_vss
         columns[f"v(z_{cell})"] = (charge(time, into_vdd) - charge(time, out_of_vss)) / CLOAD
@@ -68,12 +91,14 @@ def half_time(time, values, after):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def synthetic_figures():
+def synthetic_figures(driving="v(a)"):
     """What the deck would print for the made-up run."""
-    columns = synthetic_wave()
+    columns = synthetic_wave(driving)
     time = columns["time"]
+    up, down, stop = event_times(driving)
     figures = {"vdd_v": VDD, "lbond_nh": LBOND * 1e9, "cload_pf": CLOAD * 1e12}
-    a_rise, a_fall = RISE_AT + INPUT_EDGE / 2, FALL_AT + INPUT_EDGE / 2
+    a_rise, a_fall = up + INPUT_EDGE / 2, down + INPUT_EDGE / 2
+    high_at = EN_TIMES["off_2"] if driving == "v(en)" else down
     for cell, edges in SHAPES.items():
         (_, rise_up, rise_down), (_, fall_up, fall_down) = edges["rise"], edges["fall"]
         z = columns[f"v(z_{cell})"]
@@ -85,8 +110,11 @@ def synthetic_figures():
         figures[f"{cell}_undershoot_mv"] = 0.0
         figures[f"{cell}_delay_rise_ns"] = (half_time(time, z, a_rise) - a_rise) * 1e9
         figures[f"{cell}_delay_fall_ns"] = (half_time(time, z, a_fall) - a_fall) * 1e9
-        figures[f"{cell}_z_high_v"] = float(np.interp(FALL_AT - 0.1e-9, time, z))
-        figures[f"{cell}_z_low_v"] = float(np.interp(STOP - 0.1e-9, time, z))
+        figures[f"{cell}_z_high_v"] = float(np.interp(high_at - 0.1e-9, time, z))
+        figures[f"{cell}_z_low_v"] = float(np.interp(stop - 0.1e-9, time, z))
+        if driving == "v(en)":
+            figures[f"{cell}_z_held_low_v"] = float(np.interp(up - 0.1e-9, time, z))
+            figures[f"{cell}_z_held_high_v"] = float(np.interp(down - 0.1e-9, time, z))
     return figures
 
 
@@ -99,19 +127,20 @@ def log_text(figures, drop=(), lines=()):
     return "\n".join(text) + "\n"
 
 
-def wave_text(columns):
+def wave_text(columns, driving="v(a)"):
     """The columns in wrdata's layout: a header of vector names, then one row a point."""
-    names = noise.WAVE_COLUMNS
+    names = noise.wave_columns(driving)
     rows = io.StringIO()
     np.savetxt(rows, np.column_stack([columns[name] for name in names]), fmt="% .10e", delimiter="  ")
     return " " + "  ".join(f"{name:<16}" for name in names) + "\n" + rows.getvalue()
 
 
-def run_folder(tmp_path, figures=None, columns=None, log=None, wave=None):
+def run_folder(tmp_path, figures=None, columns=None, log=None, wave=None, driving="v(a)"):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "run.log").write_text(log if log is not None else log_text(figures or synthetic_figures()))
-    (folder / "noise_wave.txt").write_text(wave if wave is not None else wave_text(columns or synthetic_wave()))
+    (folder / "run.log").write_text(log if log is not None else log_text(figures or synthetic_figures(driving)))
+    (folder / "noise_wave.txt").write_text(
+        wave if wave is not None else wave_text(columns or synthetic_wave(driving), driving))
     return folder
 
 
@@ -284,6 +313,150 @@ def test_each_deck_prints_what_the_post_script_reads(deck):
         assert f"{{$cell}}_{figure}" in printed_lines.split()
     assert re.search(r"^wrdata (\S+) (.*)$", text, re.M).groups() == (
         noise.WAVE_FILE, " ".join(noise.WAVE_COLUMNS[1:]))
+
+
+# The EN-edge deck
+
+def test_an_en_run_gives_its_ratios_and_passes_its_second_checks(tmp_path, capsys):
+    assert noise.post(run_folder(tmp_path, driving="v(en)")) == 0
+    output = capsys.readouterr().out
+    assert "events driven by EN" in output
+    figures, expected = printed(output), synthetic_figures("v(en)")
+    assert figures["droop_ratio"] == pytest.approx(expected["coldrv_droop_mv"] / expected["tbuf_droop_mv"], abs=1e-4)
+    assert figures["bounce_ratio"] == pytest.approx(expected["coldrv_bounce_mv"] / expected["tbuf_bounce_mv"], abs=1e-4)
+    for cell in noise.CELLS:
+        for check in ("current_rise", "current_fall", "droop", "bounce"):
+            assert figures[f"{cell}_{check}_check"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_the_made_up_en_run_holds_z_at_the_opposite_rail():
+    figures = synthetic_figures("v(en)")
+    for cell in noise.CELLS:
+        assert figures[f"{cell}_z_held_low_v"] == pytest.approx(0.0, abs=1e-3)
+        assert figures[f"{cell}_z_held_high_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_the_events_follow_the_driving_input():
+    vdd = VDD
+    for driving in ("v(a)", "v(en)"):
+        columns = synthetic_wave(driving)
+        wave = noise.Wave(columns["time"], columns, driving)
+        up, down, _ = event_times(driving)
+        edges = noise.input_edges(wave, vdd)
+        print(f"{driving}: events at {edges[0] * 1e9:.3f} and {edges[1] * 1e9:.3f} ns")
+        assert edges == pytest.approx((up + INPUT_EDGE / 2, down + INPUT_EDGE / 2), abs=1e-12)
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("coldrv_z_held_low_v", 0.1 * VDD - 0.001, True),
+    ("coldrv_z_held_low_v", 0.1 * VDD + 0.001, False),
+    ("tbuf_z_held_low_v", -0.1 * VDD - 0.001, False),
+    ("tbuf_z_held_high_v", 0.9 * VDD + 0.001, True),
+    ("tbuf_z_held_high_v", 0.9 * VDD - 0.001, False),
+    ("coldrv_z_held_high_v", 1.1 * VDD + 0.001, False),
+])
+def test_z_must_sit_at_the_opposite_rail_before_en_rises(tmp_path, capsys, name, value, passes):
+    figures = synthetic_figures("v(en)")
+    figures[name] = value
+    assert noise.post(run_folder(tmp_path, figures=figures, driving="v(en)")) == (0 if passes else 1)
+    if not passes:
+        assert "did not leave Z at the opposite rail" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["coldrv_z_held_low_v", "tbuf_z_held_high_v"])
+def test_an_en_run_without_its_held_levels_fails(tmp_path, capsys, name):
+    log = log_text(synthetic_figures("v(en)"), drop=[name])
+    assert noise.post(run_folder(tmp_path, log=log, driving="v(en)")) == 1
+    assert f"{name}: not printed" in capsys.readouterr().err
+
+
+def garbled_events():
+    """EN waves that lack an event, and headers that name no driving input."""
+    good = wave_text(synthetic_wave("v(en)"), "v(en)")
+    no_second = synthetic_wave("v(en)")
+    no_second["v(en)"] = np.where(no_second["time"] > EN_TIMES["off_2"] + INPUT_EDGE, 0.0, no_second["v(en)"])
+    never_falls = synthetic_wave("v(en)")
+    never_falls["v(en)"] = np.where(never_falls["time"] > EN_TIMES["up"] + INPUT_EDGE, VDD, never_falls["v(en)"])
+    stays_low = synthetic_wave("v(en)")
+    stays_low["v(en)"] = np.where(stays_low["time"] > EN_TIMES["off_1"] + INPUT_EDGE, 0.0, stays_low["v(en)"])
+    return {
+        "no second EN rise": (wave_text(no_second, "v(en)"), "EN never rises through VDD/2 again"),
+        "EN never falls": (wave_text(never_falls, "v(en)"), "EN never falls"),
+        "EN never rises": (wave_text(stays_low, "v(en)"), "EN never rises"),
+        "another input": (good.replace("v(en)", "v(b)", 1), "names no driving input"),
+        "no input": (good.replace("v(en)", "", 1), "names no driving input"),
+    }
+
+
+@pytest.mark.parametrize("case", list(garbled_events()))
+def test_a_missing_or_garbled_event_fails_the_run(tmp_path, capsys, case):
+    wave, message = garbled_events()[case]
+    log = log_text(synthetic_figures("v(en)"))
+    assert noise.post(run_folder(tmp_path, log=log, wave=wave)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_an_a_run_read_as_an_en_run_fails(tmp_path, capsys):
+    wave = wave_text(synthetic_wave(), "v(a)").replace("v(a)", "v(en)", 1)
+    assert noise.post(run_folder(tmp_path, figures=synthetic_figures(), wave=wave)) == 1
+    assert "not printed" in capsys.readouterr().err
+
+
+def en_deck_times(text):
+    """EN's and A's breakpoints, the run's end, the windows and the probes of the EN deck, in ns."""
+    def points(name):
+        words = re.search(rf"^v{name} {name} 0 pwl\((.*)\)$", text, re.M)[1].split()
+        return [(float(t.rstrip("n")), word) for t, word in zip(words[::2], words[1::2])]
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n$", text, re.M)[1])
+    windows = {name: (float(start), float(end)) for name, start, end in
+               re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=([\d.]+)n? to=([\d.]+)n", text)}
+    probes = {name: float(at) for name, at in re.findall(r"meas tran \{\$cell\}_(z_\w+) find \S+ at=([\d.]+)n", text)}
+    return points("en"), points("a"), stop, windows, probes
+
+
+def level_at(points, moment):
+    """A pwl source's level at a moment, 0 or VDD, between its breakpoints."""
+    levels = [(t, word) for t, word in points if t <= moment]
+    return levels[-1][1]
+
+
+def test_the_en_deck_holds_z_then_raises_en_with_each_a():
+    en, a, stop, windows, probes = en_deck_times(EN_DECK.read_text())
+    edges = [(en[i][0], en[i + 1][0], en[i + 1][1]) for i in range(len(en) - 1) if en[i][1] != en[i + 1][1]]
+    rises = [start for start, _, level in edges if level == "{vdd}"]
+    falls = [start for start, _, level in edges if level == "0"]
+    print(f"noise_en.sp: EN falls at {falls} ns and rises at {rises} ns, run ends at {stop} ns")
+    assert en[0][1] == "{vdd}" and len(rises) == 2 and len(falls) == 2
+    first_off, pull_up, second_off, pull_down = falls[0], rises[0], falls[1], rises[1]
+    assert first_off < pull_up < second_off < pull_down < stop
+
+    # A: 0 with EN first at 1, so the driver takes Z to VSS; it changes only while EN is 0
+    assert level_at(a, 0) == "0" and level_at(a, pull_up) == "{vdd}" and level_at(a, pull_down) == "0"
+    a_edges = [a[i][0] for i in range(len(a) - 1) if a[i][1] != a[i + 1][1]]
+    assert len(a_edges) == 2
+    assert first_off + 0.1 < a_edges[0] and a_edges[0] + 0.1 < pull_up
+    assert second_off + 0.1 < a_edges[1] and a_edges[1] + 0.1 < pull_down
+
+    # windows and probes against the events
+    assert windows["ivdd"] == (pull_up, second_off)
+    assert windows["ivss"] == (pull_down, stop)
+    for name in ("vdd_least", "vss_most", "z_most", "z_least"):
+        assert windows[name] == (0.0, stop)
+    assert probes == {"z_held_low": pytest.approx(pull_up - 0.1), "z_high": pytest.approx(second_off - 0.1),
+                      "z_held_high": pytest.approx(pull_down - 0.1), "z_low": pytest.approx(stop - 0.1)}
+
+
+def test_the_en_deck_prints_what_the_post_script_reads():
+    text = EN_DECK.read_text()
+    printed_lines = " ".join(re.findall(r"^\s*print (.*)$", text, re.M)).split()
+    for name in noise.LEVEL_NAMES:
+        assert name in printed_lines
+    for figure in noise.CELL_FIGURES + tuple(noise.HELD_FIGURES):
+        assert f"{{$cell}}_{figure}" in printed_lines
+    assert re.search(r"^wrdata (\S+) (.*)$", text, re.M).groups() == (
+        noise.WAVE_FILE, " ".join(noise.wave_columns("v(en)")[1:]))
+    assert "trig v(en) val=$&half rise=1 targ v(z_{$cell}) val=$&half rise=1" in text
+    assert "trig v(en) val=$&half rise=2 targ v(z_{$cell}) val=$&half fall=1" in text
 
 
 # Missing or garbled figures
@@ -459,3 +632,187 @@ def test_no_picture_without_a_waveform(tmp_path, capsys):
     assert noise.main(["--folder", str(folder), "--plot", str(out)]) == 1
     assert not out.exists()
     assert "missing" in capsys.readouterr().err
+
+
+# The bypassed-delay reference (hvcol/noise_bypass.py)
+
+BYPASS_CDL = ROOT / "cdl" / "HVCOLDRV_X4.cdl"
+EXPECTED = {"gp2": ["mng2", "mpg2"], "gp3": ["mng3", "mpg3"], "gn2": ["mnh2", "mph2"], "gn3": ["mnh3", "mph3"]}
+
+
+def netlist():
+    """HVCOLDRV_X4's schematic as a simulation netlist."""
+    return schematic_netlist(BYPASS_CDL.read_text())
+
+
+def without(text, device):
+    """The netlist with one device's line left out."""
+    lines = [line for line in text.splitlines() if line.split()[:1] != [device]]
+    assert len(lines) == len(text.splitlines()) - 1
+    return "\n".join(lines) + "\n"
+
+
+# The bypassed copy
+
+def test_the_schematic_gives_one_pair_per_later_segment_gate():
+    text, rewired = noise_bypass.bypass_netlist(netlist())
+    print(f"rewired: {rewired}")
+    assert {gate: sorted(names) for gate, names in rewired.items()} == {
+        gate: ["x" + name for name in names] for gate, names in EXPECTED.items()}
+
+    # every later pre-driver now takes the undelayed input; the delay elements keep theirs
+    _, body = subcircuit(text, noise_bypass.BYPASS)
+    gates = {words[0]: words[2] for words in body}
+    for segment, names in EXPECTED.items():
+        for name in names:
+            assert gates["x" + name] == noise_bypass.SEGMENTS[segment][2]
+    assert gates["xmnu4"] == "up_d1" and gates["xmnd5"] == "dn_m2"
+
+    # the cell itself is left alone
+    _, original = subcircuit(text, "HVCOLDRV_X4")
+    assert {words[0]: words[2] for words in original}["xmng2"] == "up_d1"
+
+
+def test_pieces_of_an_extracted_net_count_as_the_net():
+    text = netlist().replace("XMPG2 GP2 UP_D1 VDD", "XMPG2 GP2__1 UP_D1__2 VDD")
+    _, rewired = noise_bypass.bypass_netlist(text)
+    assert sorted(rewired["gp2"]) == ["xmng2", "xmpg2"]
+
+
+@pytest.mark.parametrize("device", ["XMPG2", "XMNG3", "XMNH2", "XMPH3"])
+def test_a_device_to_rewire_that_is_missing_fails(device):
+    with pytest.raises(noise_bypass.BypassError, match="expected one NMOS and one PMOS"):
+        noise_bypass.bypass_netlist(without(netlist(), device))
+
+
+def test_a_third_device_on_a_segment_gate_fails():
+    extra = "XMNG2B GP2 UP_D1 GP2_S VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+    text = netlist().replace(".ENDS HVCOLDRV_X4", extra + ".ENDS HVCOLDRV_X4")
+    with pytest.raises(noise_bypass.BypassError, match="GP2's pre-driver"):
+        noise_bypass.bypass_netlist(text)
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("a device short of a node", ("XMNG2 GP2 UP_D1 GP2_S VSS", "XMNG2 GP2 UP_D1 VSS"), "has 3 nodes"),
+    ("no .ends", (".ENDS HVCOLDRV_X4", ""), "no .ends"),
+    ("another cell", (".SUBCKT HVCOLDRV_X4", ".SUBCKT HVCOLDRV_X2"), "no .subckt"),
+])
+def test_a_garbled_netlist_fails(case, change, message):
+    with pytest.raises(noise_bypass.BypassError, match=message):
+        noise_bypass.bypass_netlist(netlist().replace(*change))
+
+
+def test_an_empty_netlist_fails():
+    with pytest.raises(noise_bypass.BypassError, match="no .subckt"):
+        noise_bypass.bypass_netlist("")
+
+
+# The deck
+
+def test_the_deck_keeps_the_noise_bus_conditions():
+    bus = noise_bypass.BUS_DECK.read_text()
+    deck = noise_bypass.bus_deck(Path("/h/header.spice"), Path("/n/bypass.spice"), bus)
+    lines = deck.splitlines()
+    assert lines[1:3] == ['.include "/h/header.spice"', '.include "/n/bypass.spice"']
+    assert "tbuf" not in deck.lower()
+    assert "x2 a en z_bypass vdd_bypass vss_bypass HVCOLDRV_X4_BYPASS" in lines
+    back = "\n".join(lines[3:]).replace(noise_bypass.BYPASS, "HVTBUF_X4").replace("bypass", "tbuf")
+    assert back.splitlines() == bus.splitlines()[1:]
+
+
+def test_a_deck_without_the_reference_fails():
+    with pytest.raises(noise_bypass.BypassError, match="no HVTBUF_X4 bench"):
+        noise_bypass.bus_deck(Path("h"), Path("n"), "Title\n.end\n")
+
+
+# Measurement, from the noise bench's made-up run with the bypassed copy as reference
+
+def renamed(text):
+    return text.replace("tbuf", "bypass")
+
+
+def bypass_folder(tmp_path, figures=None):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    figures = figures or synthetic_figures()
+    log = renamed(log_text(figures))
+    columns = {renamed(name): values for name, values in synthetic_wave().items()}
+    names = noise.wave_columns("v(a)", noise_bypass.CELLS)
+    rows = io.StringIO()
+    np.savetxt(rows, np.column_stack([columns[name] for name in names]), fmt="% .10e")
+    (folder / noise.WAVE_FILE).write_text(" ".join(names) + "\n" + rows.getvalue())
+    return folder, log
+
+
+def test_the_ratios_are_the_driver_over_the_bypassed_copy(tmp_path):
+    folder, log = bypass_folder(tmp_path)
+    figures, found, checks = noise_bypass.measure(log, folder)
+    expected = synthetic_figures()
+    assert found["droop_ratio_bypass"] == pytest.approx(expected["coldrv_droop_mv"] / expected["tbuf_droop_mv"])
+    assert found["bounce_ratio_bypass"] == pytest.approx(expected["coldrv_bounce_mv"] / expected["tbuf_bounce_mv"])
+    assert len(checks) == 8 and all(check.met for check in checks)
+
+
+def test_ratios_follow_the_cells_in_both_orders(tmp_path):
+    figures = synthetic_figures()
+    figures = {renamed(name): value for name, value in figures.items()}
+    figures.update(coldrv_droop_mv=100.0, bypass_droop_mv=200.0)
+    assert noise.ratios(figures, noise_bypass.CELLS, "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(0.5)
+    figures.update(coldrv_droop_mv=200.0, bypass_droop_mv=100.0)
+    assert noise.ratios(figures, noise_bypass.CELLS, "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(2.0)
+
+
+def test_a_bypass_figure_off_by_a_factor_of_2_fails(tmp_path):
+    figures = synthetic_figures()
+    figures["tbuf_bounce_mv"] *= 2
+    folder, log = bypass_folder(tmp_path, figures)
+    with pytest.raises(noise_bypass.BypassError, match="bypass_bounce_check"):
+        noise_bypass.measure(log, folder)
+
+
+def test_a_missing_bypass_figure_fails(tmp_path):
+    folder, log = bypass_folder(tmp_path)
+    log = "\n".join(line for line in log.splitlines() if not line.startswith("bypass_droop_mv"))
+    with pytest.raises(noise.NoiseError, match="bypass_droop_mv: not printed"):
+        noise_bypass.measure(log, folder)
+
+
+# The command
+
+def test_the_command_needs_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    assert noise_bypass.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def signoff_env(monkeypatch, tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+
+
+def test_a_failed_simulation_fails_the_command(monkeypatch, tmp_path, capsys):
+    signoff_env(monkeypatch, tmp_path, netlist())
+
+    def fail(deck, folder, name):
+        raise spice.SpiceError("ngspice exited 1")
+    monkeypatch.setattr(spice, "run", fail)
+    assert noise_bypass.main([]) == 1
+    assert "ngspice exited 1" in capsys.readouterr().err
+
+
+def test_a_netlist_missing_a_device_fails_the_command(monkeypatch, tmp_path, capsys):
+    signoff_env(monkeypatch, tmp_path, without(netlist(), "XMNH3"))
+    monkeypatch.setattr(spice, "run", lambda *args: pytest.fail("ran without its rewiring"))
+    assert noise_bypass.main([]) == 1
+    assert "GN3's pre-driver" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails_the_command(monkeypatch, tmp_path, capsys):
+    signoff_env(monkeypatch, tmp_path, netlist())
+    (tmp_path / "cells.spice").unlink()
+    assert noise_bypass.main([]) == 1
+    assert "no netlist" in capsys.readouterr().err

@@ -117,6 +117,8 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `threshold` | switching thresholds of HVINVHT_X1 and HVINVLT_X1 | `doc/coldrv.md` |
 | `order` | HVCOLDRV_X4's segment turn-on order, signed gaps | `doc/coldrv.md` |
 | `noise_bus`, `noise_pad` | supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on 20 nH leads | `doc/coldrv.md` |
+| `noise_en` | the same on EN edges, with Z held at the opposite rail | `doc/coldrv.md` |
+| `noise_bypass` | HVCOLDRV_X4 beside itself with its delay elements bypassed | `doc/coldrv.md` |
 | `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
 
@@ -141,7 +143,7 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
                   harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py,
-                  order.py, noise.py, shoot.py, handover.py (bench post scripts and commands)
+                  order.py, noise.py, noise_bypass.py, shoot.py, handover.py (bench post scripts and commands)
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner
@@ -149,5 +151,5 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
     doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
-    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
+    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)

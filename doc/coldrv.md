@@ -270,8 +270,9 @@ and before the disable fix of the design review. VDD droop on A rising was
 132 mV segmented, 167 mV with the segments together and 722 mV for HVTBUF_X4;
 VSS bounce on A falling was 87, 239 and 477 mV. So most of the gain over
 HVTBUF_X4 comes from the weak pre-drivers and break-before-make, and the
-staggering itself buys 1.3 times in droop and 2.7 times in bounce. The driver
-noise bench must report the ratio to both references (`project:bench:driver_noise`).
+staggering itself buys 1.3 times in droop and 2.7 times in bounce. The
+`noise_bus` and `noise_bypass` benches below report both ratios on the
+extracted cell.
 
 ## Supply noise
 
@@ -397,8 +398,49 @@ prints the signed gap, as in the study above. Figures from the same CI run:
 | gap, bus handed over from a driver at 1 (ps) | 234 | 372 |
 | gap, bus handed over from a driver at 0 (ps) | 371 | 565 |
 
-## What comes next
+## Supply noise on EN edges
 
-The noise benches compare HVCOLDRV_X4 only with HVTBUF_X4 and switch A only.
-The same cell with its delay elements bypassed (design review D2) and the EN
-edges (design review L2) are rows of `signoff/pending`.
+`benches/noise_en.sp`, signoff's `noise_en` bench, takes the `noise_bus`
+conditions to the enable pin. Each cell brings Z to VSS, lets it float with
+EN = 0 and A = 1, and then EN rises: the pull-up turns on. Later the same
+happens from VDD with A = 0, and the pull-down turns on. The post script
+fails a run whose Z is not at the opposite rail before EN rises. EN reaches
+each cell through two HVINV_X1 on that cell's own die rails, as from the
+column logic. Driven from an ideal source on the pin, the charge of
+HVCOLDRV_X4's 14.5 um of EN gate, most of it in MPE1 to MPE3, crossed the
+cell's own leads and read as droop and bounce above 1.2 times HVTBUF_X4's:
+a property of the source, not of the cell. The rows take the A edges'
+bounds, since EN rising starts the same gating and delay chain. Figures from
+`signoff sim` of `noise_en` on the extracted cells of 863692e:
+
+| figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
+|---|---|---|---|---|---|---|
+| peak supply current (mA) | 2.057 | 2.143 | 0.960 | 1.297 | 1.379 | 0.940 |
+| VDD droop, EN rising with A = 1 (mV) | 136.0 | 476.9 | 0.285 | 126.7 | 248.7 | 0.510 |
+| VSS bounce, EN rising with A = 0 (mV) | 136.3 | 368.2 | 0.370 | 105.9 | 296.9 | 0.357 |
+
+The droop row misses its bound at ss. There, HVTBUF_X4's droop on EN (249 mV)
+is about half its droop on A (452 mV), while HVCOLDRV_X4's is larger on EN
+(127 mV) than on A (70 mV). Why is not studied yet. The row is a listed miss
+in `signoff/pending`.
+
+## What the staggering buys
+
+`hvcol/noise_bypass.py` is signoff's `noise_bypass` command bench. It copies
+the extracted netlist and adds HVCOLDRV_X4_BYPASS, in which the NAND2 and
+NOR2 devices that take UP_D1, UP_D2, DN_D1 and DN_D2 take UP or DN_N
+instead, so every segment turns on at once behind its own pre-driver. It
+fails unless it rewires exactly one NMOS and one PMOS for each of GP2, GP3,
+GN2 and GN3. Both cells run on the `noise_bus` conditions. The rows allow a
+ratio of 1.0, where the staggering would buy nothing. Figures from signoff's
+spec check on this commit's cells, as printed by `signoff run --only spec`
+on this machine:
+
+| figure | HVCOLDRV_X4, tt | bypassed, tt | ratio, tt | HVCOLDRV_X4, ss | bypassed, ss | ratio, ss |
+|---|---|---|---|---|---|---|
+| VDD droop (mV) | 144.2 | 199.3 | 0.723 | 69.6 | 85.7 | 0.813 |
+| VSS bounce (mV) | 153.2 | 181.2 | 0.845 | 70.7 | 95.6 | 0.740 |
+
+So the staggering alone buys 1.2 to 1.4 times in droop and bounce, and the
+weak pre-drivers and break-before-make buy the rest of the gain over
+HVTBUF_X4.
