@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hvcol.characterise import spice
 from hvcol.order import OrderError, first_crossing, read_printed
 
 # The driver and its unsegmented reference of equal output width, by deck prefix
@@ -178,36 +179,20 @@ class Wave:
 
 def read_wave(path: Path, cells: dict[str, str] = CELLS) -> Wave:
     """The deck's wrdata file, column by column, and the input that drives its events."""
-    if not path.is_file():
-        raise NoiseError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise NoiseError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
+    try:
+        header = [word.lower() for word in path.read_text().split("\n", 1)[0].split()]
+    except OSError:
+        raise NoiseError(f"{path}: missing") from None
     driving = header[1] if len(header) > 1 else ""
     if driving not in INPUTS:
-        raise NoiseError(f"{path}: header {lines[0].strip()!r} names no driving input "
+        raise NoiseError(f"{path}: header {' '.join(header)!r} names no driving input "
                          f"({' or '.join(INPUTS)}) after time")
     columns = wave_columns(driving, cells)
-    if header != columns:
-        raise NoiseError(f"{path}: header {lines[0].strip()!r}, expected {' '.join(columns)}")
-    rows = []
-    for line_number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(columns):
-            raise NoiseError(f"{path}: line {line_number}: {len(words)} columns, expected {len(columns)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise NoiseError(f"{path}: line {line_number}: cannot read {line.strip()!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, len(columns))
-    if len(data) < 2:
-        raise NoiseError(f"{path}: fewer than two points")
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: a value is not a number")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise NoiseError(f"{path}: time runs backwards")
-    return Wave(data[:, 0], {name: data[:, index] for index, name in enumerate(columns)}, driving)
+    try:
+        wave = spice.waves(path, columns[1:], 0.0)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
+    return Wave(wave["time"], wave, driving)
 
 
 def input_edges(wave: Wave, vdd: float) -> tuple[float, float]:

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hvcol.characterise import spice
+
 # Half the designed segment spacing at each corner (doc/coldrv.md, designed order)
 GAP_FRACTION = 0.5
 DESIGNED_SPACING_PS = {"tt": 329.0, "ss": 501.0}
@@ -201,31 +203,11 @@ def event_gaps_ps(figures: dict[str, float | None]) -> tuple[dict[str, float], d
 
 def read_wave(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Time, A and GP2 from the deck's wrdata file."""
-    if not path.is_file():
-        raise OrderError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise OrderError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
-    if header != WAVE_COLUMNS:
-        raise OrderError(f"{path}: header {lines[0].strip()!r}, expected {' '.join(WAVE_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(WAVE_COLUMNS):
-            raise OrderError(f"{path}: line {number}: {len(words)} columns, expected {len(WAVE_COLUMNS)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise OrderError(f"{path}: line {number}: cannot read {line.strip()!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, len(WAVE_COLUMNS))
-    if len(data) < 2:
-        raise OrderError(f"{path}: fewer than two points")
-    if not np.all(np.isfinite(data)):
-        raise OrderError(f"{path}: a value is not a number")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise OrderError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1], data[:, 2]
+    try:
+        wave = spice.waves(path, WAVE_COLUMNS[1:], 0.0)
+    except spice.SpiceError as error:
+        raise OrderError(str(error)) from None
+    return wave["time"], wave[WAVE_COLUMNS[1]], wave[WAVE_COLUMNS[2]]
 
 
 def first_crossing(time: np.ndarray, values: np.ndarray, threshold: float, rising: bool,

@@ -587,14 +587,14 @@ def garbled_waves():
     never_rises = synthetic_wave()
     never_rises["v(a)"] = np.zeros_like(never_rises["v(a)"])
     return {
-        "empty": ("", "empty"),
+        "empty": ("", "names no driving input"),
         "no header": ("\n".join(rows), "header"),
         "another column": (good.replace("i(lvss_tbuf)", "i(lvdd_tbuf)", 1), "header"),
-        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "7 columns"),
-        "a word": (good.replace(rows[4], rows[4].replace("e+00", "e+0O", 1)), "cannot read"),
+        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "unreadable row"),
+        "a word": (good.replace(rows[4], rows[4].replace("e+00", "e+0O", 1)), "unreadable row"),
         "a nan": (good.replace(rows[4], rows[4].split(maxsplit=1)[0] + "  nan " + rows[4].split(maxsplit=2)[2]),
-                  "not a number"),
-        "one point": (header + "\n" + rows[0] + "\n", "fewer than two points"),
+                  "not finite"),
+        "one point": (header + "\n" + rows[0] + "\n", "rows do not hold"),
         "time backwards": (good.replace(rows[5], rows[5].replace(rows[5].split()[0], "-1.0e-09", 1)),
                            "time runs backwards"),
         "no A rise": (wave_text(never_rises), "A never rises"),

@@ -239,11 +239,11 @@ def garbled_waves():
         "empty": ("", "empty"),
         "no header": ("\n".join(rows), "header"),
         "another node": (good.replace("v(x1.gp2)", "v(x1.gp3)"), "header"),
-        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "2 columns"),
+        "a short row": (good.replace(rows[4], rows[4].rsplit(maxsplit=1)[0]), "unreadable row"),
         "a word": (good.replace(rows[4], rows[4].replace("3.3000000000e+00", "3.3OOOOOOOOOe+00", 1)),
-                   "cannot read"),
-        "a nan": (good.replace(rows[4], rows[4].replace("3.3000000000e+00", "nan", 1)), "not a number"),
-        "one point": (header + "\n" + rows[0] + "\n", "fewer than two points"),
+                   "unreadable row"),
+        "a nan": (good.replace(rows[4], rows[4].replace("3.3000000000e+00", "nan", 1)), "not finite"),
+        "one point": (header + "\n" + rows[0] + "\n", "rows do not hold"),
         "time backwards": (good.replace(rows[5], rows[5].replace("3.0000000000e-08", "1.0000000000e-09", 1)),
                            "time runs backwards"),
         "no A rise": (header + "\n" + "\n".join(row.replace("3.3000000000e+00  ", "0.0000000000e+00  ", 1)
@@ -265,7 +265,7 @@ def test_a_missing_waveform_fails_the_run(tmp_path, capsys):
     folder = run_folder(tmp_path)
     (folder / "order_gp2.txt").unlink()
     assert order.post(folder) == 1
-    assert "order_gp2.txt: missing" in capsys.readouterr().err
+    assert "no waveform file" in capsys.readouterr().err
 
 
 def test_crossings_are_found_in_their_direction_after_a_time():
