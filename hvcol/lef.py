@@ -44,8 +44,8 @@ def cell_lef(cdef: cells.CellDef) -> str:
                f"  SYMMETRY X Y ;\n  SITE HVColSite ;\n")
 
     # write one pin per port: a supply's whole net, a signal's metal under its label
-    for port in cdef.ports:
-        shapes = lay.net_shapes(port) if port in USE else lay.pin_shapes(port)
+    pins = {port: lay.net_shapes(port) if port in USE else lay.pin_shapes(port) for port in cdef.ports}
+    for port, shapes in pins.items():
         if not shapes:
             raise ValueError(f"{cdef.name}: port {port} has no metal")
         out.append(f"  PIN {port}\n    DIRECTION {cdef.directions[port]} ;\n"
@@ -57,8 +57,8 @@ def cell_lef(cdef: cells.CellDef) -> str:
         out.append(f"    END\n  END {port}\n")
 
     # put inner nets and the rest of each signal net under OBS
-    pinned = [s for port in cdef.ports for s in (lay.net_shapes(port) if port in USE else lay.pin_shapes(port))]
-    inner = [s for s in lay.shapes if s.layer in METALS and not any(s is p for p in pinned)]
+    pinned = {id(s) for shapes in pins.values() for s in shapes}
+    inner = [s for s in lay.shapes if s.layer in METALS and id(s) not in pinned]
     if inner:
         out.append("  OBS\n")
         out.extend(_geometry(inner, "    "))
