@@ -12,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv second-checks block block-picture refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv study-en-split second-checks block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -100,6 +100,10 @@ study-cases: extract
 # Second checks of figures signoff does not re-simulate (architecture section 12)
 second-checks: extract
 	$(PY) -m hvcol.shoot --second-check
+
+# HVCOLDRV_X4's VDD current on EN rising, split by share, on the extracted cells (doc/coldrv.md)
+study-en-split: extract
+	$(PY) -m hvcol.en_split
 
 study-coldrv:
 	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
