@@ -421,8 +421,83 @@ bounds, since EN rising starts the same gating and delay chain. Figures from
 
 The droop row misses its bound at ss. There, HVTBUF_X4's droop on EN (249 mV)
 is about half its droop on A (452 mV), while HVCOLDRV_X4's is larger on EN
-(127 mV) than on A (70 mV). Why is not studied yet. The row is a listed miss
-in `signoff/pending`.
+(127 mV) than on A (70 mV). The next section finds the cause. The row is a
+listed miss in `signoff/pending`.
+
+## Where the droop on EN edges comes from
+
+`benches/studies/coldrv_en_split.sp`, run by `make study-en-split`
+(`python -m hvcol.en_split`), takes the first event of `noise_en`, EN rising
+with A = 1 onto Z at VSS, on the extracted cells. The supplies, the load and
+the two HVINV_X1 that drive EN are the bench's. A 0 V source in each branch of
+the die's VDD measures one share of the lead current: the first and the
+second EN inverter, the output pull-up, and the rest of the cell (gating,
+delay elements, pre-drivers, MPE1 to MPE3, and the cell's capacitance to
+VDD). Two more sources split the second inverter's output current into what
+charges the gates of MPE1 to MPE3 and what charges the rest of EN. The droop
+is taken in the first 0.2 ns after EN's input edge and after it. All figures
+come from `make study-en-split` at 3013283 on this machine, on the extracted
+cells of that commit.
+
+| figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss |
+|---|---|---|---|---|
+| VDD droop in the first 0.2 ns (mV) | 142.4 | 223.5 | 129.5 | 162.4 |
+| VDD droop after that (mV) | 64.0 | 478.3 | 59.3 | 196.1 |
+| charge into the gates of MPE1 to MPE3 (fC) | 41.0 | | 35.6 | |
+| charge into the rest of EN (fC) | 64.8 | 49.3 | 58.1 | 43.3 |
+
+HVCOLDRV_X4's deepest droop comes 80 ps after EN's input edge, at both
+corners, before UP has moved and long before a segment conducts. Its shares
+at ss, each with its lbond x di/dt at that moment:
+
+| share | peak current (mA) | charge (fC) | lbond x di/dt at the deepest droop (mV) |
+|---|---|---|---|
+| first EN inverter | 0.032 | -4.1 | 7.7 |
+| second EN inverter | 0.246 | 109.6 | 65.6 |
+| output pull-up | 0.986 | 6053 | 0.0 |
+| rest of the cell | 0.103 | 100.5 | 53.2 |
+
+The rest of the cell is mostly its capacitance to VDD, which carries the
+die rail's ringing; its channel currents add 5 mV. To tell a cause from a
+response, the probe runs the ss event again with one thing changed:
+
+| variant at ss | HVCOLDRV_X4 droop (mV) |
+|---|---|
+| as drawn | 129.5 |
+| MPE1 to MPE3 at 1.0 um instead of 3.0 um | 129.3 |
+| 200 fF more between the cell's rails | 98.5 |
+| 500 fF more between the cell's rails | 86.4 |
+| the two EN inverters alone, into 1 fF, the cell on ideal rails | 263.5 |
+| the two EN inverters alone, into 32 fF, the cell on ideal rails | 275.6 |
+
+So the cause is the EN inverters' own switching current. The die's VDD has
+no decoupling, only the cells' own capacitance on 20 nH, and it rings near
+10 GHz. The current step of the two HVINV_X1 as they switch kicks it by
+264 to 276 mV whatever EN's load, from 1 fF to 32 fF. The cell's EN gate load
+does not set the droop: narrowing MPE1 to MPE3 takes 23.5 fC off the
+charge into EN and 0.2 mV off the droop. The driver's own capacitance halves
+the inverters' kick, and HVTBUF_X4, with less, sees a larger kick. At tt
+HVTBUF_X4's output then droops by far more than any kick, so the ratio
+holds. At ss its output droops by only 249 mV in the bench, and the bound
+allows HVCOLDRV_X4 93 mV.
+
+A mend in the circuit would have to add capacitance between the cell's
+rails. 500 fF still leaves 86.4 mV, 0.35 of HVTBUF_X4's droop in the bench,
+and a capacitor of that size is about 170 um2 of thick-oxide gate, at the
+2.9 fF per um2 that MPE1 to MPE3 show here (35.6 fC into 4.05 um2 of gate
+over 3.0 V). In rows of 2.0 and 3.0 um device height that is some 35 um of
+cell width, three quarters of HVCOLDRV_X4, for a margin of 7 %. The circuit
+is therefore unchanged, and the row stays a listed miss. The same kick
+reaches any cell on undecoupled rails, so its remedy is the chip's
+decoupling, which the bench leaves out on purpose.
+
+EN's pin capacitance in the committed Liberty files, last written at 0dfea2d,
+is the same before and after this study, since the circuit is:
+
+| cell | EN at tt (fF) | EN at ss (fF) |
+|---|---|---|
+| HVCOLDRV_X4 | 33.5 | 32.5 |
+| HVTBUF_X4 | 14.9 | 14.4 |
 
 ## What the staggering buys
 
