@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -13,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from hvcol.characterise import measure, spice
+from hvcol.characterise.conventions import GRIDS
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,6 +37,18 @@ SETTLE_FRACTION = 0.01
 SHOOT_FRACTION = 0.01
 LOWEST_VDD = 3.0
 SHOOT_MAX_FC = SHOOT_FRACTION * LOAD_F * LOWEST_VDD * 1e15
+
+# At the least load of the Liberty grid Z is free, so any overlap of the two sides crosses as
+# crowbar charge. A segmented driver passes at most a tenth of the plain stage's charge at the
+# same load, edge and corner (architecture section 10, doc/coldrv.md). The plain stage is
+# HVTBUF_X4, read from the same extraction as the library's views.
+LEAST_SHARE = 0.1
+REFERENCE = "HVTBUF_X4"
+EXTRACTED = ROOT / "build" / "extracted"
+
+# A reference under 1 fC has no overlap to speak of, and a tenth of it would judge the
+# driver's gate coupling rather than its order: such a share is undecided and fails.
+REFERENCE_FLOOR_FC = 1.0
 
 # PSP reports ids as the size of the channel current, whichever way it flows, so the way is
 # taken from the device's terminal voltages. A sample under -1 pA means the model's
@@ -188,7 +202,7 @@ def stimulus(tm: Timing) -> str:
 
 
 def deck(title: str, header: Path, netlist: Path, cell: str, devices: list[OutputDevice],
-         tm: Timing) -> tuple[str, list[str]]:
+         tm: Timing, load: float = LOAD_F) -> tuple[str, list[str]]:
     """The bench deck and the vectors it writes after time."""
     text = netlist.read_text(errors="replace")
     columns = ["v(a)", "v(z)", "v(vdd)", "v(vss)"] + [device.column for device in devices]
@@ -201,7 +215,7 @@ def deck(title: str, header: Path, netlist: Path, cell: str, devices: list[Outpu
             "ven en 0 {vdd}\n"
             f"{stimulus(tm)}"
             f"{instance_line(text, cell, INSTANCE, {p: p for p in PORTS})}\n"
-            f"cl z 0 {LOAD_F:g}\n"
+            f"cl z 0 {load:g}\n"
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\n"
@@ -319,6 +333,31 @@ def by_gate(edge: Edge, devices: list[OutputDevice]) -> dict[str, float]:
     return summed
 
 
+def least_load(cell: str) -> float:
+    """The least load of a cell's Liberty grid, in F."""
+    grid = GRIDS.get(cell)
+    if grid is None:
+        raise ShootError(f"{cell} has no characterisation grid")
+    return grid.loads_pf[0] * 1e-12
+
+
+def shares(driver: dict[str, float], reference: dict[str, float],
+           floor: float = REFERENCE_FLOOR_FC) -> dict[str, float]:
+    """Each edge's driver charge over the reference's at the same load, edge and corner."""
+    found = {}
+    for edge in ("rise", "fall"):
+        if edge not in driver or edge not in reference:
+            raise ShootError(f"{edge}: no charge to compare")
+        ours, theirs = driver[edge], reference[edge]
+        if not (math.isfinite(ours) and ours >= 0):
+            raise ShootError(f"{edge}: the driver's charge is {ours} fC")
+        if not (math.isfinite(theirs) and theirs >= floor):
+            raise ShootError(f"{edge}: the reference's charge is {theirs} fC, under the {floor:g} fC "
+                             "that a share needs")
+        found[edge] = ours / theirs
+    return found
+
+
 # Runs
 
 def corner_header(corner: str, folder: Path) -> Path:
@@ -354,7 +393,7 @@ def read_waves(path: Path, columns: list[str], stop: float) -> dict[str, np.ndar
 
 
 def simulate(header: Path, netlist: Path, cell: str, folder: Path, title: str,
-             tm: Timing = Timing()) -> tuple[list[OutputDevice], list[Edge], float]:
+             tm: Timing = Timing(), load: float = LOAD_F) -> tuple[list[OutputDevice], list[Edge], float]:
     """One run of the bench on a cell: its output devices, both edges and the seconds taken."""
     if not netlist.is_file():
         raise ShootError(f"no netlist {netlist}")
@@ -362,7 +401,7 @@ def simulate(header: Path, netlist: Path, cell: str, folder: Path, title: str,
         raise ShootError(f"no model header {header}")
     header, netlist = header.resolve(), netlist.resolve()
     devices = output_devices(netlist.read_text(errors="replace"), cell)
-    text, columns = deck(title, header, netlist, cell, devices, tm)
+    text, columns = deck(title, header, netlist, cell, devices, tm, load)
     (folder / WAVE_FILE).unlink(missing_ok=True)
     began = time.monotonic()
     run(text, folder, DECK_NAME)
@@ -373,8 +412,9 @@ def simulate(header: Path, netlist: Path, cell: str, folder: Path, title: str,
     return devices, edges, seconds
 
 
-def report(cell: str, devices: list[OutputDevice], edges: list[Edge], seconds: float) -> None:
-    """Progress lines and the figures of one run."""
+def report(cell: str, devices: list[OutputDevice], edges: list[Edge], seconds: float,
+           figures: bool = True) -> None:
+    """Progress lines and, unless the caller prints its own, the figures of one run."""
     kinds = {kind: sum(device.kind == kind for device in devices) for kind in ("pmos", "nmos")}
     print(f"shoot: {cell}: {kinds['pmos']} PMOS and {kinds['nmos']} NMOS on Z, run took {seconds:.1f} s",
           flush=True)
@@ -382,8 +422,9 @@ def report(cell: str, devices: list[OutputDevice], edges: list[Edge], seconds: f
         parts = ", ".join(f"{gate} {charge:.4f} fC" for gate, charge in sorted(by_gate(edge, devices).items()))
         print(f"shoot: Z {edge.name}s, window {edge.start * 1e9:.3f} to {edge.settled * 1e9:.3f} ns: {parts}",
               flush=True)
-    for edge in edges:
-        print(f"shoot_{edge.name}_fC = {edge.total_fc:.4f}")
+    if figures:
+        for edge in edges:
+            print(f"shoot_{edge.name}_fC = {edge.total_fc:.4f}")
 
 
 def signoff_run(tool: str) -> tuple[Path, Path, Path, str] | None:
@@ -412,6 +453,42 @@ def bench(cell: str) -> int:
     return 0
 
 
+def bench_least(cell: str, reference: str = REFERENCE) -> int:
+    """signoff's command at the least load: the driver, then the reference beside it."""
+    run = signoff_run("shoot")
+    if run is None:
+        return 1
+    folder, header, netlist, corner = run
+    try:
+        load = least_load(cell)
+        if least_load(reference) != load:
+            raise ShootError(f"{cell} and {reference} have different least loads")
+        other = EXTRACTED / f"{reference}.spice"
+        print(f"shoot: {cell} at {corner}, {load * 1e15:g} fF, beside {reference} from {other}, in {folder}",
+              flush=True)
+        found = {}
+        for name, path in ((cell, netlist), (reference, other)):
+            own = folder / name.lower()
+            own.mkdir(exist_ok=True)
+
+            # take the run folder's ngspice set-up along, where it has one of its own
+            if (folder / ".spiceinit").is_file():
+                shutil.copyfile(folder / ".spiceinit", own / ".spiceinit")
+            devices, edges, seconds = simulate(header, path, name, own,
+                                               f"Shoot-through of {name} at {corner}, least load", load=load)
+            report(name, devices, edges, seconds, figures=False)
+            found[name] = {edge.name: edge.total_fc for edge in edges}
+        share = shares(found[cell], found[reference])
+    except (ShootError, measure.MeasureError, OSError) as error:
+        print(f"shoot: FAIL: {error}", file=sys.stderr, flush=True)
+        return 1
+    for edge in ("rise", "fall"):
+        print(f"shoot_{edge}_fC = {found[cell][edge]:.4f}")
+        print(f"reference_{edge}_fC = {found[reference][edge]:.4f}")
+        print(f"{edge}_share = {share[edge]:.4f}")
+    return 0
+
+
 def standalone(cell: str, corner: str, netlist: Path, folder: Path) -> int:
     """One run outside signoff, on a netlist at one library corner."""
     print(f"shoot: {cell} at {corner} from {netlist} in {folder}", flush=True)
@@ -428,12 +505,12 @@ def standalone(cell: str, corner: str, netlist: Path, folder: Path) -> int:
 
 # Second check (architecture section 12)
 
-# HVTBUF_X4 is compared, since the segmented driver's figures are near zero on both netlists
-# and would agree whatever the measurement did. Slow input ramps make its output devices
-# conduct together for about a nanosecond, so the charge is tens of fC and set by the devices
-# and the ramp more than by the pre-drivers' wiring, where schematic and layout differ. The
-# edges get different ramps so that their figures differ about threefold and an exchanged
-# edge cannot pass.
+# HVTBUF_X4 is compared, at the rated and at the least load, since the segmented driver's
+# figures are near zero on both netlists and would agree whatever the measurement did. Slow
+# input ramps make its output devices conduct together for about a nanosecond, so the charge
+# is tens of fC or more and set by the devices and the ramp more than by the pre-drivers'
+# wiring, where schematic and layout differ. The edges get different ramps, so that their
+# figures differ about threefold on 2 pF and twofold on 10 fF, and an exchanged edge cannot pass.
 SECOND_CELL = "HVTBUF_X4"
 SECOND_CORNER = "tt"
 SECOND_TIMING = Timing(rise_edge=1e-9, fall_edge=2e-9)
@@ -449,7 +526,12 @@ SECOND_FIGURES = ["second_rise_fc", "second_fall_fc"]
 SECOND_DECK = "second"
 
 
-def second_deck(header: Path, netlist: Path, tm: Timing, cell: str = SECOND_CELL) -> str:
+def second_loads() -> tuple[float, float]:
+    """The rated bus load of the rows and the least load of the grid, as the benches take them."""
+    return LOAD_F, least_load(SECOND_CELL)
+
+
+def second_deck(header: Path, netlist: Path, tm: Timing, cell: str = SECOND_CELL, load: float = LOAD_F) -> str:
     """The schematic's deck: the same definition, written without the bench's code."""
     nmos, pmos = SECOND_VECTORS["rise"], SECOND_VECTORS["fall"]
     return (f"Shoot-through second check of {cell} on its schematic\n"
@@ -460,7 +542,7 @@ def second_deck(header: Path, netlist: Path, tm: Timing, cell: str = SECOND_CELL
             "ven en 0 {vdd}\n"
             f"{stimulus(tm)}"
             f"x1 a en z vdd vss {cell}\n"
-            f"cl z 0 {LOAD_F:g}\n"
+            f"cl z 0 {load:g}\n"
             ".control\n"
             "set num_threads=1\n"
             f"save v(a) v(z) v(vdd) v(vss) {nmos} {pmos}\n"
@@ -513,50 +595,60 @@ def second_misses(extracted: dict[str, float], schematic: dict[str, float],
     return misses
 
 
-def second_check(folder: Path) -> int:
-    """The bench's figure of HVTBUF_X4 on the extracted netlist against its schematic."""
-    extracted_netlist = ROOT / "build" / "extracted" / f"{SECOND_CELL}.spice"
-    cdl = ROOT / "cdl" / f"{SECOND_CELL}.cdl"
-    print(f"shoot: second check of {SECOND_CELL} at {SECOND_CORNER}, input ramps "
-          f"{SECOND_TIMING.rise_edge * 1e9:g} ns rising and {SECOND_TIMING.fall_edge * 1e9:g} ns falling, "
-          f"in {folder}", flush=True)
-    try:
-        # extracted, by the bench's code
-        extracted_folder = spice.prepare(folder / "extracted")
-        header = corner_header(SECOND_CORNER, extracted_folder)
-        print(f"shoot: running the bench's measurement on {extracted_netlist}", flush=True)
-        _, edges, seconds = simulate(header, extracted_netlist, SECOND_CELL, extracted_folder,
-                                     f"Shoot-through of {SECOND_CELL} at {SECOND_CORNER}", SECOND_TIMING)
-        extracted = {edge.name: edge.total_fc for edge in edges}
-        print(f"shoot: extracted: rise {extracted['rise']:.4f} fC, fall {extracted['fall']:.4f} fC "
-              f"({seconds:.1f} s)", flush=True)
+def second_load(extracted_netlist: Path, cdl: Path, folder: Path, load: float) -> list[str]:
+    """One load's figures, extracted by the bench's code and schematic by its own deck, and their misses."""
+    # extracted, by the bench's code
+    extracted_folder = spice.prepare(folder / "extracted")
+    header = corner_header(SECOND_CORNER, extracted_folder)
+    print(f"shoot: running the bench's measurement on {extracted_netlist}", flush=True)
+    _, edges, seconds = simulate(header, extracted_netlist, SECOND_CELL, extracted_folder,
+                                 f"Shoot-through of {SECOND_CELL} at {SECOND_CORNER}", SECOND_TIMING, load)
+    extracted = {edge.name: edge.total_fc for edge in edges}
+    print(f"shoot: extracted: rise {extracted['rise']:.4f} fC, fall {extracted['fall']:.4f} fC "
+          f"({seconds:.1f} s)", flush=True)
 
-        # schematic, by its own deck
-        schematic_folder = spice.prepare(folder / "schematic")
-        header = corner_header(SECOND_CORNER, schematic_folder)
-        if not cdl.is_file():
-            raise ShootError(f"no {cdl}")
-        netlist = schematic_folder / f"{SECOND_CELL}.spice"
-        netlist.write_text(schematic_netlist(cdl.read_text()))
-        print(f"shoot: running the schematic deck on {cdl}", flush=True)
-        began = time.monotonic()
-        schematic = second_figures(second_deck(header.resolve(), netlist.resolve(), SECOND_TIMING),
-                                   schematic_folder)
-        print(f"shoot: schematic: rise {schematic['rise']:.4f} fC, fall {schematic['fall']:.4f} fC "
-              f"({time.monotonic() - began:.1f} s)", flush=True)
-    except (ShootError, spice.SpiceError, measure.MeasureError, OSError) as error:
-        print(f"shoot: second check FAIL: {error}", file=sys.stderr, flush=True)
-        return 1
+    # schematic, by its own deck
+    schematic_folder = spice.prepare(folder / "schematic")
+    header = corner_header(SECOND_CORNER, schematic_folder)
+    if not cdl.is_file():
+        raise ShootError(f"no {cdl}")
+    netlist = schematic_folder / f"{SECOND_CELL}.spice"
+    netlist.write_text(schematic_netlist(cdl.read_text()))
+    print(f"shoot: running the schematic deck on {cdl}", flush=True)
+    began = time.monotonic()
+    schematic = second_figures(second_deck(header.resolve(), netlist.resolve(), SECOND_TIMING, load=load),
+                               schematic_folder)
+    print(f"shoot: schematic: rise {schematic['rise']:.4f} fC, fall {schematic['fall']:.4f} fC "
+          f"({time.monotonic() - began:.1f} s)", flush=True)
 
     # verdict
     misses = second_misses(extracted, schematic)
     for edge in ("rise", "fall"):
         print(f"shoot: {edge}: extracted over schematic {extracted[edge] / schematic[edge]:.3f}", flush=True)
+    return misses
+
+
+def second_check(folder: Path) -> int:
+    """The bench's figure of HVTBUF_X4 on the extracted netlist against its schematic, at each load."""
+    extracted_netlist = ROOT / "build" / "extracted" / f"{SECOND_CELL}.spice"
+    cdl = ROOT / "cdl" / f"{SECOND_CELL}.cdl"
+    misses = []
+    for load in second_loads():
+        print(f"shoot: second check of {SECOND_CELL} at {SECOND_CORNER} on {load * 1e15:g} fF, input ramps "
+              f"{SECOND_TIMING.rise_edge * 1e9:g} ns rising and {SECOND_TIMING.fall_edge * 1e9:g} ns falling, "
+              f"in {folder}", flush=True)
+        try:
+            misses += [f"{load * 1e15:g} fF: {miss}"
+                       for miss in second_load(extracted_netlist, cdl, folder / f"{load * 1e15:g}fF", load)]
+        except (ShootError, spice.SpiceError, measure.MeasureError, OSError) as error:
+            print(f"shoot: second check FAIL: {error}", file=sys.stderr, flush=True)
+            return 1
     if misses:
         for miss in misses:
             print(f"shoot: second check FAIL: {miss}", file=sys.stderr, flush=True)
         return 1
-    print(f"shoot: second check PASS: both edges within a factor of {SECOND_TOLERANCE:.4g}", flush=True)
+    print(f"shoot: second check PASS: both edges at both loads within a factor of {SECOND_TOLERANCE:.4g}",
+          flush=True)
     return 0
 
 
@@ -568,15 +660,21 @@ def main(argv: list[str] | None = None) -> int:
                         help="run outside signoff at this corner (default: signoff's run in $SIGNOFF_DIR)")
     parser.add_argument("--netlist", type=Path, help="with --corner: the netlist (default: build/extracted/CELL.spice)")
     parser.add_argument("--folder", type=Path, help="outside signoff: the run folder (default: under build/shoot/)")
+    parser.add_argument("--least-load", action="store_true",
+                        help=f"at the least load of the cell's Liberty grid, beside {REFERENCE} (signoff's run only)")
     parser.add_argument("--second-check", action="store_true",
                         help="HVTBUF_X4's extracted figures against its schematic, at tt")
     args = parser.parse_args(argv)
     if args.second_check:
-        if args.cell or args.corner or args.netlist:
+        if args.cell or args.corner or args.netlist or args.least_load:
             parser.error("--second-check takes only --folder")
         return second_check(args.folder or ROOT / "build" / "shoot" / "second")
     if not args.cell:
         parser.error("--cell is needed")
+    if args.least_load:
+        if args.corner or args.netlist or args.folder:
+            parser.error("--least-load runs under signoff only")
+        return bench_least(args.cell)
     if args.corner:
         netlist = args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice"
         return standalone(args.cell, args.corner, netlist, args.folder or ROOT / "build" / "shoot" / f"{args.cell}_{args.corner}")

@@ -409,3 +409,96 @@ def test_a_second_check_without_the_extracted_netlist_fails(tmp_path, monkeypatc
     monkeypatch.setattr(shoot, "ROOT", tmp_path)
     assert shoot.second_check(tmp_path / "second") == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+def test_the_second_check_runs_at_the_rated_and_the_least_load():
+    assert shoot.second_loads() == (pytest.approx(2e-12), pytest.approx(10e-15))
+
+
+def test_a_second_check_miss_at_the_least_load_alone_fails_naming_it(tmp_path, monkeypatch, capsys):
+    good = {"rise": 8.4674, "fall": 35.1742}
+    (tmp_path / "cdl").mkdir()
+    (tmp_path / "cdl" / "HVTBUF_X4.cdl").write_text((ROOT / "cdl" / "HVTBUF_X4.cdl").read_text())
+    edges = [shoot.Edge("rise", True, 0.0, 1.0, {"x6": 9.4327}), shoot.Edge("fall", False, 0.0, 1.0, {"x1": 27.6916})]
+    monkeypatch.setattr(shoot, "ROOT", tmp_path)
+    monkeypatch.setattr(shoot, "simulate", lambda *args: ([], edges, 0.0))
+    monkeypatch.setattr(shoot, "second_figures",
+                        lambda text, folder: {**good, "rise": 3 * good["rise"]} if "10fF" in str(folder) else good)
+    assert shoot.second_check(tmp_path / "second") == 1
+    err = capsys.readouterr().err
+    assert "10 fF: rise" in err and "2000 fF" not in err
+
+
+# Least load
+
+def test_the_least_load_is_the_grids_first_and_equal_for_driver_and_reference():
+    assert shoot.least_load("HVCOLDRV_X4") == pytest.approx(10e-15)
+    assert shoot.least_load(shoot.REFERENCE) == shoot.least_load("HVCOLDRV_X4")
+    with pytest.raises(shoot.ShootError, match="no characterisation grid"):
+        shoot.least_load("NOKIT_CELL")
+
+
+def test_shares_in_both_orders():
+    assert shoot.shares({"rise": 0.5, "fall": 2.0}, {"rise": 10.0, "fall": 4.0}) == \
+        {"rise": pytest.approx(0.05), "fall": pytest.approx(0.5)}
+    assert shoot.shares({"rise": 10.0, "fall": 4.0}, {"rise": 5.0, "fall": 8.0}) == \
+        {"rise": pytest.approx(2.0), "fall": pytest.approx(0.5)}
+
+
+def test_a_tenth_of_the_reference_is_the_bound_basis():
+    assert shoot.LEAST_SHARE == 0.1
+    inside = shoot.shares({"rise": 0.0999, "fall": 0.0999}, {"rise": 1.0, "fall": 1.0})
+    past = shoot.shares({"rise": 0.1001, "fall": 0.1001}, {"rise": 1.0, "fall": 1.0})
+    assert all(value <= shoot.LEAST_SHARE for value in inside.values())
+    assert all(value > shoot.LEAST_SHARE for value in past.values())
+
+
+@pytest.mark.parametrize("driver, reference, message", [
+    ({"rise": 0.5, "fall": 0.5}, {"rise": 0.999 * shoot.REFERENCE_FLOOR_FC, "fall": 10.0}, "rise: the reference's"),
+    ({"rise": 0.5, "fall": 0.5}, {"rise": 10.0, "fall": math.nan}, "fall: the reference's"),
+    ({"rise": -0.1, "fall": 0.5}, {"rise": 10.0, "fall": 10.0}, "rise: the driver's"),
+    ({"rise": 0.5}, {"rise": 10.0, "fall": 10.0}, "fall: no charge"),
+])
+def test_an_undecided_share_fails(driver, reference, message):
+    with pytest.raises(shoot.ShootError, match=message):
+        shoot.shares(driver, reference)
+
+
+def test_a_reference_at_the_floor_gives_a_share():
+    assert shoot.shares({"rise": 0.0, "fall": 0.0}, {"rise": shoot.REFERENCE_FLOOR_FC, "fall": 2.0})["rise"] == 0.0
+
+
+def least_run(tmp_path, monkeypatch, capsys, driver, reference):
+    folder = spice.prepare(tmp_path / "run")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / f"{reference}.spice").write_text(STAGES.read_text())
+    monkeypatch.setattr(shoot, "EXTRACTED", extracted)
+    monkeypatch.setattr(shoot, "least_load", lambda cell: 10e-15)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(STAGES))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(shoot.corner_header("tt", folder)))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code = shoot.bench_least(driver, reference)
+    return code, capsys.readouterr()
+
+
+def test_the_least_load_bench_tells_apart_from_overlapping_stages(tmp_path, monkeypatch, capsys):
+    code, out = least_run(tmp_path, monkeypatch, capsys, "STAGE_APART", "STAGE_OVERLAP")
+    assert code == 0
+    figures = spice.figures(out.out, ["rise_share", "fall_share", "reference_rise_fC", "shoot_rise_fC"])
+    assert figures["reference_rise_fC"] > 10 * shoot.REFERENCE_FLOOR_FC
+    assert figures["rise_share"] < 0.01 * shoot.LEAST_SHARE
+    assert figures["fall_share"] < 0.01 * shoot.LEAST_SHARE
+
+    code, out = least_run(tmp_path / "again", monkeypatch, capsys, "STAGE_OVERLAP", "STAGE_OVERLAP")
+    assert code == 0
+    figures = spice.figures(out.out, ["rise_share", "fall_share"])
+    assert figures["rise_share"] == pytest.approx(1.0) and figures["fall_share"] == pytest.approx(1.0)
+
+
+def test_the_least_load_bench_fails_without_its_reference(tmp_path, monkeypatch, capsys):
+    code, out = least_run(tmp_path, monkeypatch, capsys, "STAGE_APART", "STAGE_OVERLAP")
+    (tmp_path / "extracted" / "STAGE_OVERLAP.spice").unlink()
+    assert shoot.bench_least("STAGE_APART", "STAGE_OVERLAP") == 1
+    assert "no netlist" in capsys.readouterr().err

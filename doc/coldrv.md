@@ -367,20 +367,37 @@ check in the CI run of 863692e:
 What remains in the driver is gate coupling carried back through a segment
 that is still on. Two test stages of `tests/cases/shoot/`, with gates
 driven apart and overlapping, read 0.0000 fC and 765 fC through the same
-code. The second check, `python -m hvcol.shoot --second-check` in `make
-test`, runs HVTBUF_X4 on its schematic with input ramps of 1 ns and 2 ns,
-where its shoot-through is tens of fC, and holds the extracted figures
-within a factor of 1.414 of it. A run of `make second-checks` on this
-machine gave 1.114 on the rising and 0.787 on the falling edge.
+code.
 
-With the segment-1 pre-drivers' sizes swapped (the fault `swapped_skew`),
-each first segment turns on early and off late. The order bench reads
-break-before-make of -283 ps at tt in a `signoff run --only spec` of the
-fault's layout, but in signoff's faults check of the
-same CI run shoot_fall_fC stays at 0.36 fC at tt and 0.55 fC at ss: while
-both first segments conduct, the 2 pF bus holds Z at its rail, so little
-charge crosses. The fault is a listed miss of the shoot-through rows in
-`signoff/pending`.
+### At the least load
+
+At the rated load the bus holds Z at its rail while both sides conduct, so
+the side across from Z sees almost no drain-source voltage, and an overlap
+of the two sides hardly shows as charge. The `shoot_least` bench therefore
+takes the same figures again at the least load of the cells' Liberty grid,
+10 fF, where Z is free and any overlap crosses from rail to rail as
+crowbar charge. It runs HVCOLDRV_X4 from signoff's netlist and HVTBUF_X4,
+the plain stage of equal output width, from the same extraction in
+`build/extracted/`, at the same load, edges and corner
+(`python3 -m hvcol.shoot --cell HVCOLDRV_X4 --least-load`).
+
+The bound is relative to the plain stage. In HVTBUF_X4 the pull-up and the
+pull-down conduct together for as long as the input edge keeps both gates
+past their thresholds, and the whole of that overlap is crowbar charge. In
+HVCOLDRV_X4 break-before-make takes the side that turns off below its
+threshold before the other side's first segment turns on, so only the tail
+of the device that is letting go can cross, an order of magnitude below a
+stage whose two sides overlap. The rows shoot_rise_least and
+shoot_fall_least therefore allow HVCOLDRV_X4 at most a tenth of HVTBUF_X4's
+charge at the same load, edge and corner, at tt and ss. HVTBUF_X4's own
+figures are printed beside them and bound nothing. The rated-load rows and
+their 60 fC stay as they are. A share is undecided, and the bench fails,
+when HVTBUF_X4's charge on an edge is under 1 fC.
+
+The second check, `python -m hvcol.shoot --second-check` in `make test`,
+runs HVTBUF_X4 on its schematic with input ramps of 1 ns and 2 ns, where its
+shoot-through is tens to hundreds of fC, on 2 pF and on 10 fF, and holds the
+extracted figures within a factor of 1.414 of it at both loads.
 
 ## Two drivers on one bus, extracted
 
