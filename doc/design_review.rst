@@ -3,8 +3,10 @@ Design review table
 
 This table holds the result of the design review of the plan: the findings
 O1 to O5, L1 to L5 and B1 to B5 of the first round, P1 to P5 of the review of
-the plan changes, the two cases of the second plan review, and D1 to D4 of the
-review of the column driver's design (``doc/coldrv.md``) before its layout.
+the plan changes, the two cases of the second plan review, D1 to D4 of the
+review of the column driver's design (``doc/coldrv.md``) before its layout,
+D5 from the study of the driver's droop on EN edges, and Q1 to Q5 of the
+review of the plan changes after the driver landed.
 For each you find the failing case, its severity, the fix in the plan, and
 what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -87,13 +89,11 @@ signoff/hvcol.toml``).
      - high
      - binding rows shoot_rise_fC and shoot_fall_fC at tt and ss; the fault
        names the shoot-through row
-     - the rows stand and pass, and the fault ``swapped_skew`` names
-       shoot_fall_fC, but it is not caught: in the faults check of the CI run
-       of 863692e it reads 0.36 fC at tt and 0.55 fC at ss against 60 fC,
-       because the 2 pF bus holds Z at its rail while both first segments
-       conduct. In a ``signoff run --only spec`` of the fault's layout it
-       fails bbm_gap_tt with -283 ps against
-       82.25 ps. A listed miss: ``hvcol:faults:swapped_skew``
+     - the rated-load rows stand and pass, but at 2 pF the fault
+       ``swapped_skew`` read 0.36 fC at tt and 0.55 fC at ss against 60 fC
+       in the faults check of the CI run of 863692e, because the bus holds Z
+       at its rail while both first segments conduct. The fault now names
+       the least-load row shoot_fall_least, which catches it (row Q4)
    * - L2
      - EN rising with Z at the opposite rail turns all segments on at once
        while A-edge benches pass; EN falling leaves Z floating, so a 50 %
@@ -118,7 +118,8 @@ signoff/hvcol.toml``).
        (row D1). The ``noise_en`` bench raises EN onto Z held at either rail,
        with EN from two HVINV_X1 on each cell's own rails: the droop ratio
        to HVTBUF_X4 is 0.285 at tt and 0.510 at ss against 0.375, a listed
-       miss (``hvcol:spec:droop_ratio_en``); bounce and peak rows pass
+       miss (``hvcol:spec:droop_ratio_en``, row D5); bounce and peak rows
+       pass
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
        sorted crossing times hide an inverted order
@@ -201,7 +202,7 @@ signoff/hvcol.toml``).
        fault's min_gap_ps is -0.7 ps at tt against its bound of 164.5 ps.
        In the CI run of 0dfea2d the faults group caught all four in 147 s.
        The swapped_skew fault also rebuilds only HVCOLDRV_X4's layout and
-       names shoot_fall_fC; it is a listed miss (row L1)
+       names shoot_fall_least, which catches it (row Q4)
    * - B4
      - HVTBUF_X4 and HVTBUF_X8 as library cells add Liberty, LEF, Verilog and
        block placement to a full budget
@@ -361,3 +362,75 @@ signoff/hvcol.toml``).
        benches that start in the Z state
      - ``make study-coldrv`` prints ``dn_s_held_V``: -0.27 V at tt in
        the CI run of 0dfea2d
+   * - D5
+     - on EN rising with A = 1, HVCOLDRV_X4's VDD droop on 20 nH leads is
+       0.510 of HVTBUF_X4's at ss against a bound of 0.375, while on A edges
+       it is 0.154
+     - medium
+     - none in the circuit. The droop comes 80 ps after EN's input edge,
+       before any segment conducts: the two HVINV_X1 that drive EN kick the
+       undecoupled die rail as they switch, by 264 to 276 mV alone whatever
+       EN's load, and the driver's own capacitance halves that. MPE1 to MPE3
+       at 1.0 um instead of 3.0 um leave the droop at 129.3 mV against
+       129.5 mV. Only capacitance between the cell's rails lowers it, and
+       500 fF, about three quarters more cell width, still leaves 86.4 mV,
+       0.35 of HVTBUF_X4's droop in the bench. The row stays a listed miss
+     - ``make study-en-split`` (``benches/studies/coldrv_en_split.sp``,
+       ``python -m hvcol.en_split``) at 3013283 on the extracted cells, at
+       tt and ss with the variants at ss (``doc/coldrv.md``, where the droop
+       on EN edges comes from); ``tests/test_en_split.py``. Listed miss
+       ``hvcol:spec:droop_ratio_en``
+   * - Q1
+     - the order deck steps at 5 ps over 115 ns, and 30 mismatch samples for
+       X4 and X8 with the latch's searches push CI towards 60 min
+     - high
+     - a cheaper sampled order deck timed once before its rows go in; every
+       bench states its largest step; every make target of .ci/run has a
+       step line; each issue that adds a cell projects the whole CI run
+     - not built: ``project:bench:order_mismatch``, ``project:ci:step_lines``,
+       ``project:ci:projection``
+   * - Q2
+     - a strike on Q only glitches the output, so the least single-node Qcrit
+       is Q's and the rewired DICE storage passes
+     - high
+     - the guarded row covers the four storage nodes with G = 0; Q and G = 1
+       strikes are separate figures; the guard patch keeps four labelled,
+       driven nets
+     - not built: ``project:bench:qcrit``
+   * - Q3
+     - the step check runs only on HVINV_X1, so a coarser driver step can
+       move slews by 2 % unseen
+     - medium
+     - the step check also on every driver, at the least load with the
+       fastest input at tt and the slowest at ss
+     - not built: ``project:check:step_drivers``
+   * - Q4
+     - at the least load a bound of 1 % of C x VDD is 0.3 fC, which the good
+       driver fails, and a basis chosen after seeing the figures is fitted to
+       them; at the rated load the swapped-skew fault passes
+     - high
+     - at the least load of the Liberty grid, 10 fF, HVCOLDRV_X4 passes at
+       most a tenth of HVTBUF_X4's crowbar charge at the same load, edge and
+       corner; HVTBUF_X4's figure is printed and bounds nothing; the basis
+       and the rows were committed in 39ffa11, before the fault ran at that
+       load
+     - signoff's ``shoot_least`` bench (``python3 -m hvcol.shoot --least-load``)
+       and rows shoot_rise_least and shoot_fall_least, passing in the
+       ``make test`` run of 2402afc on this machine: shares of 0.0315 and
+       0.0212 at tt, 0.0674 and 0.0246 at ss. The fault ``swapped_skew``
+       fails shoot_fall_least there with 0.583 at tt and 0.860 at ss; its
+       rising share of 0.097 at tt would pass. ``make second-checks`` holds
+       HVTBUF_X4's extracted figures within 1.414 of its schematic on 10 fF
+       as on 2 pF (1.062 and 0.855); ``tests/test_shoot.py`` takes test
+       stages apart and overlapping through the least-load bench (shares
+       under 0.001 and 1.0) and fails an undecided share
+   * - Q5
+     - the swapped-skew patch rewrites MPE1's row, and mending the EN load
+       changes MPE1 to MPE3, so the patch would no longer apply
+     - medium
+     - the EN study came first; the patch changes only the sizes of MNG1,
+       MPG1, MNH1 and MPH1, and MPE1 keeps its 3.0 um in a PMOS row of its
+       own in the layout, since a row of the generator has one finger width
+     - the EN study left MPE1 to MPE3 as drawn (row D5), so the patch applies
+       to the cell as it stands; it was run once after 39ffa11, in the
+       ``make test`` run of 2402afc, and caught (row Q4)

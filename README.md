@@ -53,7 +53,8 @@ check (`doc/block.md`).
 
 `make second-checks` runs the project's own second simulations of figures that
 signoff does not re-simulate: the shoot-through of HVTBUF_X4 on its schematic
-against its extracted figure (`python -m hvcol.shoot --second-check`). The
+against its extracted figure, on the 2 pF bus and on the least load of 10 fF
+(`python -m hvcol.shoot --second-check`). The
 other second checks run inside the benches' post scripts: the order bench
 reads a gate waveform back, and the noise benches hold peak current and rail
 noise to C_load x dV/dt and lbond x di/dt of the same run.
@@ -108,7 +109,8 @@ patched copy: `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
 runs HR.RING on it, and `late_dont_touch` routes the block with dont_touch set
 too late and runs the master-count check, which must find a second HVTIE_X1.
 The faults `no_delay_element`, `swapped_en_a` and `swapped_skew` rebuild only
-HVCOLDRV_X4's layout and name a spec row or LVS.
+HVCOLDRV_X4's layout and name a spec row or LVS: min_gap_tt, lvs and
+shoot_fall_least.
 
 The benches are decks in `benches/` and commands in `hvcol/`:
 
@@ -119,7 +121,8 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `noise_bus`, `noise_pad` | supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on 20 nH leads | `doc/coldrv.md` |
 | `noise_en` | the same on EN edges, with Z held at the opposite rail | `doc/coldrv.md` |
 | `noise_bypass` | HVCOLDRV_X4 beside itself with its delay elements bypassed | `doc/coldrv.md` |
-| `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge | `doc/coldrv.md` |
+| `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge on the 2 pF bus | `doc/coldrv.md` |
+| `shoot_least` | HVCOLDRV_X4's shoot-through at 10 fF as a share of HVTBUF_X4's | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
 
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
@@ -143,7 +146,8 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
                   harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py,
-                  order.py, noise.py, noise_bypass.py, shoot.py, handover.py (bench post scripts and commands)
+                  order.py, noise.py, noise_bypass.py, shoot.py, handover.py (bench post scripts and commands),
+                  en_split.py (the EN-edge droop probe)
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site
     lib/          generated Liberty (python -m hvcol.characterise), one per corner
@@ -151,5 +155,5 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
     doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
-    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp); studies/ holds the plan-review probes (make study-cases) and the column driver's design study (make study-coldrv)
+    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp); studies/ holds the plan-review probes (make study-cases), the column driver's design study (make study-coldrv) and its EN-edge droop probe (make study-en-split)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)

@@ -394,10 +394,37 @@ figures are printed beside them and bound nothing. The rated-load rows and
 their 60 fC stay as they are. A share is undecided, and the bench fails,
 when HVTBUF_X4's charge on an edge is under 1 fC.
 
+Figures from signoff's spec check in the `make test` run of 2402afc on this
+machine:
+
+| figure | tt | ss |
+|---|---|---|
+| HVCOLDRV_X4, Z rising (fC) | 0.476 | 0.471 |
+| HVTBUF_X4, Z rising (fC) | 15.12 | 6.98 |
+| shoot_rise_least, HVCOLDRV_X4 over HVTBUF_X4 | 0.0315 | 0.0674 |
+| HVCOLDRV_X4, Z falling (fC) | 0.413 | 0.351 |
+| HVTBUF_X4, Z falling (fC) | 19.54 | 14.28 |
+| shoot_fall_least, HVCOLDRV_X4 over HVTBUF_X4 | 0.0212 | 0.0246 |
+
+The fault `swapped_skew` swaps the sizes of the segment-1 pre-drivers (MNG1
+with MNH1, MPG1 with MPH1), so each first segment turns on early and off
+late. At the rated load it was not caught: shoot_fall_fC read 0.36 fC at tt
+and 0.55 fC at ss in the faults check of the CI run of 863692e, since the
+2 pF bus held Z at its rail while both first segments conducted. It now
+names shoot_fall_least, and its first run at the least load came after
+39ffa11 had written the rows and their argument. In the faults check of the
+same `make test` run it fails that row: the first pull-up segment still
+conducts as the pull-down turns on, and carries 11.1 fC at tt and 12.1 fC
+at ss, a share of 0.583 at tt and 0.860 at ss against 0.1. On Z rising the
+same fault reads a share of 0.097 at tt and 0.076 at ss, under the bound, so
+the rising row alone would not catch it.
+
 The second check, `python -m hvcol.shoot --second-check` in `make test`,
 runs HVTBUF_X4 on its schematic with input ramps of 1 ns and 2 ns, where its
 shoot-through is tens to hundreds of fC, on 2 pF and on 10 fF, and holds the
-extracted figures within a factor of 1.414 of it at both loads.
+extracted figures within a factor of 1.414 of it at both loads. In the same
+`make test` run the extracted figures were 1.114 (rising) and 0.787
+(falling) times the schematic's on 2 pF, and 1.062 and 0.855 on 10 fF.
 
 ## Two drivers on one bus, extracted
 
