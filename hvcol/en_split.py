@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hvcol.characterise import spice
+from hvcol.noise_bypass import base
 from hvcol.shoot import CORNERS, DEVICE_MODELS, ShootError, corner_header, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,10 +41,6 @@ EDGE_S = 0.2e-9
 
 class SplitError(ValueError):
     pass
-
-
-def base(net: str) -> str:
-    return net.split("__", 1)[0]
 
 
 # The split copy
@@ -164,12 +161,15 @@ def columns() -> list[str]:
 
 def narrow_mpe(netlist: str) -> str:
     """MPE1 to MPE3 at 1.0 um: 6 um of the 14.5 um of EN gate taken off."""
-    out = []
+    out, narrowed = [], 0
     for line in netlist.splitlines():
         words = line.split()
-        if len(words) > 2 and words[2] == "en_mpe":
-            line = line.replace(" w=3u ", " w=1u ")
+        if len(words) > 2 and words[2] == "en_mpe" and "w=3u" in words:
+            line = " ".join("w=1u" if word == "w=3u" else word for word in words)
+            narrowed += 1
         out.append(line)
+    if narrowed != 3:
+        raise SplitError(f"{narrowed} MPE of 3.0 um on EN_MPE to narrow, expected 3")
     return "\n".join(out) + "\n"
 
 

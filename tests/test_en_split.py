@@ -68,6 +68,8 @@ def test_narrow_mpe_changes_only_the_mpe_widths():
     for name in ("x3", "x4", "x5"):
         assert "w=1u" in device(narrow, name)
     assert "w=3u" in device(narrow, "x6")
+    with pytest.raises(en_split.SplitError, match="2 MPE of 3.0 um"):
+        en_split.narrow_mpe(text.replace("x5 gp3 en_mpe vdd vdd sg13_hv_pmos w=3u", "x5 gp3 en_mpe vdd vdd sg13_hv_pmos w=2u"))
 
 
 def test_a_deck_change_needs_exactly_one_line():
