@@ -38,7 +38,9 @@ set num_threads=1
 * Tighten reltol to 1e-4: with no decoupling the die rails ring near 10 GHz, and at the
 * default the step control reads their peaks several per cent low.
 option reltol=1e-4
-tran 50p 65n
+* Step at most 50 ps, half the 100 ps input edges; the step control shortens it where
+* the rails ring, and a largest step of 10 ps moves every ratio by less than 1.5 %.
+tran 50p 65n 0 50p
 set numdgt=10
 let vdd_v = v(sup_coldrv)[0]
 let half = vdd_v/2

@@ -39,7 +39,9 @@ set num_threads=1
 * Tighten reltol to 1e-4: with no decoupling the die rails ring near 10 GHz, and at the
 * default the step control reads their peaks several per cent low.
 option reltol=1e-4
-tran 100p 805n
+* Step at most 100 ps, one input edge: the 50 pF edges last tens of ns, the step control
+* shortens the step where the rails ring, and 50 ps moves every ratio by less than 1 %.
+tran 100p 805n 0 100p
 set numdgt=10
 let vdd_v = v(sup_coldrv)[0]
 let half = vdd_v/2

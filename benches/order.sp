@@ -37,8 +37,9 @@ meas dc vgp_on find v(gp) when idp=0.222e-6
 let vtp = v(vdd)[0] - vgp_on
 set vtp_value = $&vtp
 
-* transient
-tran 5p 115n
+* transient, stepping at most 20 ps, a fifth of the 100 ps input edges; at 10 ps the least
+* gap and break-before-make move by less than 1.1 ps
+tran 5p 115n 0 20p
 set numdgt=10
 let vdd_v = v(vdd)[0]
 let vtn_v = $vtn_value
