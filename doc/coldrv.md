@@ -563,3 +563,40 @@ on this machine:
 So the staggering alone buys 1.2 to 1.4 times in droop and bounce, and the
 weak pre-drivers and break-before-make buy the rest of the gain over
 HVTBUF_X4.
+
+## Time steps of the benches
+
+Each bench's `tran` states its largest step, set from the edges it drives.
+The order bench steps at most 20 ps, a fifth of its 100 ps input edges,
+where it stepped at 5 ps before. The noise benches step at most 50 ps on
+2 pF, half an input edge, and 100 ps on 50 pF, whose output edges last tens
+of ns; ngspice's step control shortens the step where the rails ring. Those
+are the steps that the noise benches took by default, now written down.
+The shoot-through and hand-over benches step at 10 ps, a tenth of their
+input edges (`hvcol/shoot.py`), as before.
+
+Figures and run times from `signoff sim signoff/hvcol.toml BENCH` on this
+machine, both corners on two cores, before (ed1a93e) and after (c626ca1) the
+change:
+
+| bench | largest step, before | after | wall time, before (s) | after (s) |
+|---|---|---|---|---|
+| order | 5 ps | 20 ps | 27.4 | 13.7 |
+| noise_bus | 50 ps | 50 ps | 4.4 | 4.9 |
+| noise_pad | 100 ps | 100 ps | 12.9 | 13.4 |
+| noise_en | 50 ps | 50 ps | 11.0 | 12.6 |
+| noise_bypass | 50 ps | 50 ps | 6.6 | 6.1 |
+
+Only the order bench's figures move, each by far less than its bound's
+margin:
+
+| row | before (ps) | after (ps) | bound (ps) |
+|---|---|---|---|
+| min_gap_tt | 412.70 | 412.99 | 164.5 |
+| min_gap_ss | 633.57 | 633.80 | 250.5 |
+| bbm_gap_tt | 204.58 | 203.26 | 82.25 |
+| bbm_gap_ss | 332.02 | 331.07 | 125.25 |
+
+The noise, shoot-through and hand-over rows print the same figures before
+and after. With a largest step of 10 ps the order rows lie within 1.1 ps of
+the 20 ps figures, and the noise ratios within 1.5 % of the 50 ps ones.
