@@ -597,6 +597,6 @@ margin:
 | bbm_gap_tt | 204.58 | 203.26 | 82.25 |
 | bbm_gap_ss | 332.02 | 331.07 | 125.25 |
 
-The noise, shoot-through and hand-over rows print the same figures before
-and after. With a largest step of 10 ps the order rows lie within 1.1 ps of
+The noise rows print the same figures before and after, and the
+shoot-through and hand-over benches did not change. With a largest step of 10 ps the order rows lie within 1.1 ps of
 the 20 ps figures, and the noise ratios within 1.5 % of the 50 ps ones.
