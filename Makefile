@@ -95,8 +95,6 @@ study-cases: extract
 	    grep -E '^[A-Za-z0-9_]+ = ' $$d/$$b.log | sed "s/^/$$c $$b: /"; \
 	  done; done
 
-# HVCOLDRV_X4 design study on the schematic (doc/coldrv.md): the CDL becomes a
-# simulation subcircuit by calling each device, which the kit models as a subcircuit.
 # Second checks of figures signoff does not re-simulate (architecture section 12)
 second-checks: extract
 	$(PY) -m hvcol.shoot --second-check
@@ -105,17 +103,24 @@ second-checks: extract
 study-en-split: extract
 	$(PY) -m hvcol.en_split
 
+# Driver design studies on the schematic (doc/coldrv.md), each driver at its rated load: the
+# CDL becomes a simulation subcircuit by calling each device, which the kit models as a subcircuit.
+DRIVER_LOADS := HVCOLDRV_X4:2p HVCOLDRV_X8:5p
 study-coldrv:
-	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
+	@for c in tt ss; do for dl in $(DRIVER_LOADS); do cell=$${dl%%:*}; load=$${dl##*:}; \
+	  d=build/studies/$$c/$$cell; mkdir -p $$d; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \
 	  if [ $$c = tt ]; then printf '$(CORNER_tt)\n' > $$d/corner.inc; else printf '$(CORNER_ss)\n' > $$d/corner.inc; fi; \
-	  sed -e 's/^M/XM/' -e '/^\*\.PININFO/d' cdl/HVCOLDRV_X4.cdl > $$d/coldrv_schematic.sp; \
-	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/coldrv_design.sp > coldrv_design.log 2>&1) || { echo "coldrv_design $$c: ngspice failed"; exit 1; }; \
+	  printf '.param cload=%s\n' $$load > $$d/load.inc; \
+	  sed -e 's/^M/XM/' -e '/^\*\.PININFO/d' -e "s/^\.SUBCKT $$cell /.SUBCKT DRIVER /" -e "s/^\.ENDS $$cell\$$/.ENDS DRIVER/" \
+	    cdl/$$cell.cdl > $$d/coldrv_schematic.sp; \
+	  grep -q '^\.SUBCKT DRIVER ' $$d/coldrv_schematic.sp || { echo "coldrv_design $$c $$cell: no subcircuit"; exit 1; }; \
+	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../../benches/studies/coldrv_design.sp > coldrv_design.log 2>&1) || { echo "coldrv_design $$c $$cell: ngspice failed"; exit 1; }; \
 	  if grep -qE '^[A-Za-z0-9_]+ = *$$' $$d/coldrv_design.log || ! grep -q '^z_fall_slew_ps = -\?[0-9]' $$d/coldrv_design.log; then \
-	    echo "coldrv_design $$c: a figure is missing; see $$d/coldrv_design.log"; exit 1; fi; \
-	  grep -E '^[A-Za-z0-9_]+ = ' $$d/coldrv_design.log | sed "s/^/$$c coldrv_design: /"; \
-	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../benches/studies/coldrv_handover.sp > coldrv_handover.log 2>&1) || { echo "coldrv_handover $$c: ngspice failed"; exit 1; }; \
+	    echo "coldrv_design $$c $$cell: a figure is missing; see $$d/coldrv_design.log"; exit 1; fi; \
+	  grep -E '^[A-Za-z0-9_]+ = ' $$d/coldrv_design.log | sed "s/^/$$c $$cell coldrv_design: /"; \
+	  (cd $$d && PDK=ihp-sg13g2 ngspice -b ../../../../benches/studies/coldrv_handover.sp > coldrv_handover.log 2>&1) || { echo "coldrv_handover $$c $$cell: ngspice failed"; exit 1; }; \
 	  test "$$(grep -cE '^handover .* gap -?[0-9.]+ ps, charge through both -?[0-9.eE+-]+ fC' $$d/coldrv_handover.log)" = 6 || \
-	    { echo "coldrv_handover $$c: a case is missing; see $$d/coldrv_handover.log"; exit 1; }; \
-	  grep -E '^handover ' $$d/coldrv_handover.log | sed "s/^/$$c coldrv_handover: /"; \
-	done
+	    { echo "coldrv_handover $$c $$cell: a case is missing; see $$d/coldrv_handover.log"; exit 1; }; \
+	  grep -E '^handover ' $$d/coldrv_handover.log | sed "s/^/$$c $$cell coldrv_handover: /"; \
+	done; done

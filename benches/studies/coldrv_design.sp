@@ -1,10 +1,12 @@
-HVCOLDRV_X4 design study on the schematic
-* Runs in build/studies/CORNER/ beside corner.inc, the kit's .spiceinit and
-* coldrv_schematic.sp, which make study-coldrv writes from cdl/HVCOLDRV_X4.cdl.
+Column driver design study on the schematic
+* Runs in build/studies/CORNER/CELL/ beside corner.inc, the kit's .spiceinit,
+* coldrv_schematic.sp, which make study-coldrv writes from cdl/CELL.cdl with the cell
+* named DRIVER, and load.inc, which gives the cell's rated load as cload.
 * A device turns on when its gate crosses its threshold voltage, taken at a drain current
 * of 100 nA x W/L with |VDS| = 0.1 V from the DC sweep of the two probe devices below.
 .include corner.inc
 .include coldrv_schematic.sp
+.include load.inc
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -16,12 +18,12 @@ vdp dp 0 {vdd-0.1}
 vgp gp 0 {vdd}
 xprobe_p dp gp vdd vdd sg13_hv_pmos w=1u l=0.45u
 
-* driver on a 2 pF bus held at VDD until EN rises at 5 ns with A = 0; EN falls at 90 ns
+* driver on its rated bus load held at VDD until EN rises at 5 ns with A = 0; EN falls at 90 ns
 * with A = 0 and again at 125 ns with A = 1
 ven en 0 pwl(0 0 5n 0 5.1n {vdd} 90n {vdd} 90.1n 0 110n 0 110.1n {vdd} 125n {vdd} 125.1n 0)
 va a 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd})
-x1 a en z vdd vss HVCOLDRV_X4
-cl z 0 2p
+x1 a en z vdd vss DRIVER
+cl z 0 {cload}
 .ic v(z)={vdd}
 
 .control
@@ -40,8 +42,8 @@ let vtp = v(vdd)[0] - vgp_on
 echo "vtp_V = $&vtp"
 set vtp_value = $&vtp
 
-* transient
-tran 5p 140n uic
+* transient, stepping at most 20 ps, a fifth of the 100 ps input edges as in the order bench
+tran 5p 140n 0 20p uic
 let on_n = $vtn_value
 let on_p = v(vdd)[0] - $vtp_value
 let half = v(vdd)[0]/2

@@ -1,11 +1,13 @@
-HVCOLDRV_X4 bus hand-over on the schematic
-* Runs in build/studies/CORNER/ beside corner.inc, the kit's .spiceinit and
-* coldrv_schematic.sp (make study-coldrv). Driver 1 holds the 2 pF bus with A1; at 10 ns
+Column driver bus hand-over on the schematic
+* Runs in build/studies/CORNER/CELL/ beside corner.inc, the kit's .spiceinit,
+* coldrv_schematic.sp and load.inc (make study-coldrv). Driver 1 holds the bus, loaded with
+* the cell's rated cload, with A1; at 10 ns
 * its EN falls as driver 2's EN rises with the opposite data, or skew earlier. The gap is
 * driver 2's first segment on less driver 1's last segment off, by the thresholds of the
 * design study; the charge is the channel current that flows through both drivers at once.
 .include corner.inc
 .include coldrv_schematic.sp
+.include load.inc
 .param a1=1 skew=0
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -23,9 +25,9 @@ va1 a1 0 {a1*vdd}
 va2 a2 0 {(1-a1)*vdd}
 ven1 en1 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 ven2 en2 0 pwl(0 0 {10n-skew} 0 {10.1n-skew} {vdd})
-x1 a1 en1 z vdd vss HVCOLDRV_X4
-x2 a2 en2 z vdd vss HVCOLDRV_X4
-cl z 0 2p
+x1 a1 en1 z vdd vss DRIVER
+x2 a2 en2 z vdd vss DRIVER
+cl z 0 {cload}
 
 .control
 set num_threads=1
@@ -45,7 +47,8 @@ foreach case 1 0
     alterparam skew=$sk
     reset
     save all @n.x1.xmp1.nsg13_hv_pmos[ids] @n.x1.xmn1.nsg13_hv_nmos[ids] @n.x1.xmp2.nsg13_hv_pmos[ids] @n.x1.xmn2.nsg13_hv_nmos[ids] @n.x1.xmp3.nsg13_hv_pmos[ids] @n.x1.xmn3.nsg13_hv_nmos[ids] @n.x2.xmp1.nsg13_hv_pmos[ids] @n.x2.xmn1.nsg13_hv_nmos[ids] @n.x2.xmp2.nsg13_hv_pmos[ids] @n.x2.xmn2.nsg13_hv_nmos[ids] @n.x2.xmp3.nsg13_hv_pmos[ids] @n.x2.xmn3.nsg13_hv_nmos[ids]
-    tran 2p 16n
+    * step at most 10 ps, a tenth of the 100 ps EN edges, as the hand-over bench does
+    tran 2p 16n 0 10p
     let on_n = $vtn_value
     let on_p = v(vdd)[0] - $vtp_value
     let ps = 1e12
