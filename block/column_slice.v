@@ -1,13 +1,14 @@
 // Column slice for the routed-block test
 
 // Every row cell of the library appears at least once: four hit paths of six
-// HVINV_X1 each, a skewed pre-drive pair, HVTBUF_X4 and HVCOLDRV_X4 sharing the column bus, one
-// HVTIE_X1 on both outputs, one HVTAP_X1 and one fill of each width, since the flow's
-// filler step may leave a width out.
-module column_slice (hit, column, column_bus, pull_up_n, pull_down_n, level_hi, level_lo);
+// HVINV_X1 each, a skewed pre-drive pair, HVTBUF_X4 and HVCOLDRV_X4 sharing the column bus,
+// HVTBUF_X8 and HVCOLDRV_X8 sharing a second one, one HVTIE_X1 on both outputs, one HVTAP_X1
+// and one fill of each width, since the flow's filler step may leave a width out.
+module column_slice (hit, column, column_bus, column_bus_x8, pull_up_n, pull_down_n, level_hi, level_lo);
   input [3:0] hit;
   output [3:0] column;
   output column_bus;
+  output column_bus_x8;
   output pull_up_n;
   output pull_down_n;
   output level_hi;
@@ -57,6 +58,10 @@ module column_slice (hit, column, column_bus, pull_up_n, pull_down_n, level_hi, 
   // Column bus: hit[1] and its inverse enable one driver each
   HVTBUF_X4 bus_drive_a (.A(path0[4]), .EN(hit[1]), .Z(column_bus));
   HVCOLDRV_X4 bus_drive_b (.A(path2[4]), .EN(path1[0]), .Z(column_bus));
+
+  // Second column bus: hit[3] and its inverse enable one driver each
+  HVTBUF_X8 bus_drive_c (.A(path1[4]), .EN(hit[3]), .Z(column_bus_x8));
+  HVCOLDRV_X8 bus_drive_d (.A(path3[2]), .EN(path3[0]), .Z(column_bus_x8));
 
   // Tie levels
   HVTIE_X1 levels (.HI(level_hi), .LO(level_lo));

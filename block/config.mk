@@ -8,10 +8,10 @@ export PLATFORM_DIR = $(HVCOL_ROOT)/build/platform
 export SYNTH_NETLIST_FILES = $(HVCOL_ROOT)/block/column_slice.v
 export SDC_FILE = $(HVCOL_ROOT)/block/constraint.sdc
 
-# Five rows of 120 sites. The core's corner lies on the site and row grid, which are
-# also the 0.48 um and 0.42 um track grids.
-export DIE_AREA = 0 0 67.20 67.62
-export CORE_AREA = 4.80 9.66 62.40 57.96
+# Five rows of 200 sites, wide enough for HVCOLDRV_X8's 151. The core's corner lies on the
+# site and row grid, which are also the 0.48 um and 0.42 um track grids.
+export DIE_AREA = 0 0 105.60 67.62
+export CORE_AREA = 4.80 9.66 100.80 57.96
 
 # Keep every instance as written. dont_touch goes on in the hook that runs after the
 # netlist loads and before the floorplan step's own tie and timing repairs.

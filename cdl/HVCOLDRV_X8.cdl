@@ -12,10 +12,14 @@ MPE EN_N EN VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=2 m=1
 * enable gating: UP = A & EN, DN_N = !(!A & EN)
 MNU0 UP A_N VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 MNU1 UP EN_N VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
-MPU0 UP_S A_N VDD VDD sg13_hv_pmos w=4.0u l=0.45u ng=2 m=1
-MPU1 UP EN_N UP_S VDD sg13_hv_pmos w=4.0u l=0.45u ng=2 m=1
-MND0 DN_S A_N VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=2 m=1
-MND1 DN_N EN DN_S VSS sg13_hv_nmos w=2.0u l=0.45u ng=2 m=1
+MPU0 UP_S A_N VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+MPU0B UP_T A_N VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+MPU1 UP EN_N UP_S VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+MPU1B UP EN_N UP_T VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+MND0 DN_S A_N VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MND0B DN_T A_N VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MND1 DN_N EN DN_S VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MND1B DN_N EN DN_T VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 MPD0 DN_N A_N VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
 MPD1 DN_N EN VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
 * pull-up delay elements, each two inverters with a MOS capacitor between them
@@ -32,12 +36,16 @@ MPU5 UP_D2 UP_M2 VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=1
 * pull-up pre-drivers, high threshold: GP1 = !UP, GPk = !(UP & UP_Dk-1)
 MNG1 GP1 UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=2 m=1
 MPG1 GP1 UP VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
-MNG2 GP2 UP_D1 GP2_S VSS sg13_hv_nmos w=1.2u l=0.45u ng=2 m=1
-MNS2 GP2_S UP VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=2 m=1
+MNG2 GP2 UP_D1 GP2_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNG2B GP2 UP_D1 GP2_T VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNS2 GP2_S UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNS2B GP2_T UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MPG2 GP2 UP_D1 VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
 MPF2 GP2 UP VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
-MNG3 GP3 UP_D2 GP3_S VSS sg13_hv_nmos w=1.2u l=0.45u ng=2 m=1
-MNS3 GP3_S UP VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=2 m=1
+MNG3 GP3 UP_D2 GP3_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNG3B GP3 UP_D2 GP3_T VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNS3 GP3_S UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MNS3B GP3_T UP VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MPG3 GP3 UP_D2 VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
 MPF3 GP3 UP VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2 m=1
 * pull-up turn-off on EN falling, one stage from the pin
@@ -60,12 +68,16 @@ MNH1 GN1 DN_N VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 MPH1 GN1 DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=2 m=1
 MNH2 GN2 DN_D1 VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 MNF2 GN2 DN_N VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
-MPH2 GN2 DN_D1 GN2_S VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=1
-MPS2 GN2_S DN_N VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=1
+MPH2 GN2 DN_D1 GN2_S VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPH2B GN2 DN_D1 GN2_T VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPS2 GN2_S DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPS2B GN2_T DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 MNH3 GN3 DN_D2 VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
 MNF3 GN3 DN_N VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2 m=1
-MPH3 GN3 DN_D2 GN3_S VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=1
-MPS3 GN3_S DN_N VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=1
+MPH3 GN3 DN_D2 GN3_S VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPH3B GN3 DN_D2 GN3_T VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPS3 GN3_S DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MPS3B GN3_T DN_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 * output segments, in turn-on order
 MP1 Z GP1 VDD VDD sg13_hv_pmos w=4.0u l=0.45u ng=4 m=1
 MP2 Z GP2 VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=6 m=1

@@ -48,6 +48,45 @@ ISLANDS = [
                   (600, ["DN_D1", "VDD", "DN_M1"], ["DN_M1", "DN_N"])),
 ]
 
+# HVCOLDRV_X8: the islands of HVCOLDRV_X4 with every device doubled in fingers, but for the
+# first inverter and the capacitor of each delay element (doc/coldrv.md)
+ISLANDS_X8 = [
+    ("inputs", (500, ["VSS", "A_N", "VSS", "EN_N", "VSS"], ["A", "A", "EN", "EN"]),
+               (1000, ["VDD", "A_N", "VDD", "EN_N", "VDD"], ["A", "A", "EN", "EN"])),
+    ("nand_dn", (1000, ["VSS", "DN_S", "DN_N", "DN_T", "VSS"], ["A_N", "EN", "EN", "A_N"]),
+                (3000, ["VDD", "DN_N", "VDD", "DN_N", "VDD"], ["A_N", "EN", "EN", "A_N"])),
+    ("nor_up", (2000, ["VSS", "UP", "VSS", "UP", "VSS"], ["A_N", "EN_N", "EN_N", "A_N"]),
+               (2000, ["VDD", "UP_S", "UP", "UP_T", "VDD"], ["A_N", "EN_N", "EN_N", "A_N"])),
+    ("delay_up1", (300, ["UP_M1", "VSS", "UP_D1", "VSS"], ["UP", "UP_M1", "UP_M1"]),
+                  (600, ["UP_M1", "VDD", "UP_D1", "VDD"], ["UP", "UP_M1", "UP_M1"])),
+    ("cap_up1", (2000, ["VSS", "VSS", "VSS"], ["UP_M1", "UP_M1"]), None),
+    ("pre_gp2", (600, ["VSS", "GP2_S", "GP2", "GP2_T", "VSS"], ["UP", "UP_D1", "UP_D1", "UP"]),
+                (3000, ["VDD", "GP2", "VDD", "GP2", "VDD", "GP2", "VDD"],
+                 ["UP", "UP_D1", "UP_D1", "UP", "EN", "EN"])),
+    ("delay_up2", (300, ["UP_M2", "VSS", "UP_D2", "VSS"], ["UP_D1", "UP_M2", "UP_M2"]),
+                  (600, ["UP_M2", "VDD", "UP_D2", "VDD"], ["UP_D1", "UP_M2", "UP_M2"])),
+    ("cap_up2", (2000, ["VSS", "VSS", "VSS"], ["UP_M2", "UP_M2"]), None),
+    ("pre_gp3", (600, ["VSS", "GP3_S", "GP3", "GP3_T", "VSS"], ["UP", "UP_D2", "UP_D2", "UP"]),
+                (3000, ["VDD", "GP3", "VDD", "GP3", "VDD", "GP3", "VDD"],
+                 ["UP", "UP_D2", "UP_D2", "UP", "EN", "EN"])),
+    ("pre_gp1", (300, ["VSS", "GP1", "VSS"], ["UP", "UP"]),
+                (3000, ["VDD", "GP1", "VDD", "GP1", "VDD"], ["UP", "UP", "EN", "EN"])),
+    ("output", (500, ["VSS", "Z"] * 8 + ["VSS"], ["GN2"] * 6 + ["GN3"] * 6 + ["GN1"] * 4),
+               (1000, ["VDD", "Z"] * 8 + ["VDD"], ["GP1"] * 4 + ["GP3"] * 6 + ["GP2"] * 6)),
+    ("pre_gn1", (2000, ["VSS", "GN1", "VSS"], ["DN_N", "DN_N"]),
+                (300, ["VDD", "GN1", "VDD"], ["DN_N", "DN_N"])),
+    ("pre_gn3", (2000, ["VSS", "GN3", "VSS", "GN3", "VSS"], ["DN_N", "DN_D2", "DN_D2", "DN_N"]),
+                (600, ["VDD", "GN3_S", "GN3", "GN3_T", "VDD"], ["DN_N", "DN_D2", "DN_D2", "DN_N"])),
+    ("cap_dn2", None, (2000, ["VDD", "VDD", "VDD"], ["DN_M2", "DN_M2"])),
+    ("delay_dn2", (300, ["VSS", "DN_D2", "VSS", "DN_M2"], ["DN_M2", "DN_M2", "DN_D1"]),
+                  (600, ["VDD", "DN_D2", "VDD", "DN_M2"], ["DN_M2", "DN_M2", "DN_D1"])),
+    ("pre_gn2", (2000, ["VSS", "GN2", "VSS", "GN2", "VSS"], ["DN_N", "DN_D1", "DN_D1", "DN_N"]),
+                (600, ["VDD", "GN2_S", "GN2", "GN2_T", "VDD"], ["DN_N", "DN_D1", "DN_D1", "DN_N"])),
+    ("cap_dn1", None, (2000, ["VDD", "VDD", "VDD"], ["DN_M1", "DN_M1"])),
+    ("delay_dn1", (300, ["VSS", "DN_D1", "VSS", "DN_M1"], ["DN_M1", "DN_M1", "DN_N"]),
+                  (600, ["VDD", "DN_D1", "VDD", "DN_M1"], ["DN_M1", "DN_M1", "DN_N"])),
+]
+
 # Nets carried on a Metal2 track below the NMOS rows or above the PMOS rows, y in nm. Where
 # such a net's Metal2 runs down (NMOS side) or up (PMOS side) to its track it crosses every
 # lower or higher track at that x, so the order of the tracks follows the order of the
@@ -65,6 +104,15 @@ SEGMENTS = ("GP1", "GP2", "GP3", "GN1", "GN2", "GN3")
 RAILS = ("VDD", "VSS")
 
 
+@dataclass(frozen=True)
+class Design:
+    """A cell drawn from islands: its Metal2 tracks, pin columns and probed nets."""
+    islands: list
+    tracks: dict[str, int]
+    pins: dict[str, tuple[str, int]]
+    probes: tuple[str, ...]
+
+
 @dataclass
 class Stop:
     y: int
@@ -75,17 +123,17 @@ def _on_track(x: int) -> int:
     return -x % T.M2_PITCH
 
 
-def _place() -> tuple[dict[str, dict[str, MosRow]], int]:
+def _place(design: Design) -> tuple[dict[str, dict[str, MosRow]], int]:
     """Rows of every island and the cell's width in sites."""
     pitch = T.L + T.SD_MID
     half = T.CNT // 2 + rnm("cnt_enc_act")
     gap = 2 * half + rnm("act_s")
     gate_off = T.CNT // 2 + rnm("cnt_act_s_gat") + T.L // 2
-    pin_islands = {island: column for island, column in PINS.values()}
+    pin_islands = {island: column for island, column in design.pins.values()}
 
     rows: dict[str, dict[str, MosRow]] = {}
     x = T.SD_X0
-    for name, nrow, prow in ISLANDS:
+    for name, nrow, prow in design.islands:
         # put pin columns on a Metal2 track
         if name in pin_islands:
             x += _on_track(x + gate_off + pin_islands[name] * pitch)
@@ -116,9 +164,10 @@ def _bars(row: MosRow) -> list[tuple[int, int]]:
     return runs
 
 
-def _coldrv() -> Layout:
-    rows, sites = _place()
-    lay = T.frame("HVCOLDRV_X4", sites)
+def draw_islands(cell: str, design: Design) -> Layout:
+    """The cell's rows, wired by Metal2 columns, Metal2 tracks and the Metal1 channel."""
+    rows, sites = _place(design)
+    lay = T.frame(cell, sites)
 
     # draw the rows, rail strips to the rails
     for island in rows.values():
@@ -161,19 +210,23 @@ def _coldrv() -> Layout:
                 side = _side(island, kind, row.sd_x(i), net)
                 columns.setdefault((row.sd_x(i), side, net), []).append(Stop(y, True))
 
-    # assign channel tracks
-    channel_nets = sorted({net for (_, _, net) in columns if net not in TRACKS and net not in ("A", "Z")})
+    # assign channel tracks to the nets of more than one column
+    xs_of: dict[str, set[int]] = {}
+    for (x, _, net) in columns:
+        xs_of.setdefault(net, set()).add(x)
+    channel_nets = sorted(net for net, xs in xs_of.items()
+                          if net not in design.tracks and net != "Z" and len(xs) > 1)
     spans = {}
     for (x, _, net) in columns:
         if net in channel_nets:
             lo, hi = spans.get(net, (x, x))
             spans[net] = (min(lo, x), max(hi, x))
-    track_of = _assign(spans)
+    track_of = _assign(cell, spans)
 
     # add the trunk stops
     for (x, side, net), stops in columns.items():
-        if net in TRACKS:
-            stops.append(Stop(TRACKS[net], False))
+        if net in design.tracks:
+            stops.append(Stop(design.tracks[net], False))
         elif net in track_of:
             stops.append(Stop(CHANNEL[track_of[net]], True))
             lay.via1(x, CHANNEL[track_of[net]], net)
@@ -198,8 +251,8 @@ def _coldrv() -> Layout:
     for (x, _, net) in columns:
         by_net.setdefault(net, []).append(x)
     for net, xs in by_net.items():
-        if net in TRACKS and len(set(xs)) > 1:
-            y = TRACKS[net]
+        if net in design.tracks and len(set(xs)) > 1:
+            y = design.tracks[net]
             lay.rect("Metal2", min(xs) - hw, y - hw, max(xs) + hw, y + hw, net)
         elif net in track_of:
             y = CHANNEL[track_of[net]]
@@ -215,13 +268,13 @@ def _coldrv() -> Layout:
     # label the pins and the segment gates
     mid = (T.Y_PTAP + T.Y_NTAP) // 2
     track = round(mid / T.TRACK) * T.TRACK
-    for net, (island, j) in PINS.items():
+    for net, (island, j) in design.pins.items():
         lay.pin(net, "Metal2", rows[island]["n"].gate_x(j), track)
     z_x = rows["output"]["n"].sd_x(1)
     lay.pin("Z", "Metal2", z_x, track)
-    for net in SEGMENTS:
+    for net in design.probes:
         x, side = next((x, side) for (x, side, n) in columns if n == net)
-        lay.probe(net, "Metal2", x, TRACKS[net])
+        lay.probe(net, "Metal2", x, design.tracks[net])
     return lay
 
 
@@ -235,7 +288,7 @@ def _side(island: dict[str, MosRow], kind: str, x: int, net: str) -> str:
     return "np" if net in at_other else kind
 
 
-def _assign(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
+def _assign(cell: str, spans: dict[str, tuple[int, int]]) -> dict[str, int]:
     """Channel track of each net, left edge first; too many nets at one x is an error."""
     pad = rnm("v1_w") // 2 + rnm("v1_endcap_m1")
     clear = 2 * pad + rnm("m1_s")
@@ -248,11 +301,16 @@ def _assign(spans: dict[str, tuple[int, int]]) -> dict[str, int]:
                 ends[t] = hi
                 break
         else:
-            raise ValueError(f"HVCOLDRV_X4: no channel track left for {net} at x = {lo / 1000} um")
+            raise ValueError(f"{cell}: no channel track left for {net} at x = {lo / 1000} um")
     return track_of
 
 
-register(CellDef("HVCOLDRV_X4", ("A", "EN", "Z", "VDD", "VSS"),
-                 {"A": "INPUT", "EN": "INPUT", "Z": "OUTPUT TRISTATE", "VDD": "INOUT", "VSS": "INOUT"},
-                 {"Z": "A"}, _coldrv, "logic", three_state={"Z": "!EN"}, probes=SEGMENTS,
-                 about="segmented three-state column driver, Z = EN ? A : z"))
+def _register(cell: str, design: Design) -> None:
+    register(CellDef(cell, ("A", "EN", "Z", "VDD", "VSS"),
+                     {"A": "INPUT", "EN": "INPUT", "Z": "OUTPUT TRISTATE", "VDD": "INOUT", "VSS": "INOUT"},
+                     {"Z": "A"}, lambda: draw_islands(cell, design), "logic", three_state={"Z": "!EN"},
+                     probes=design.probes, about="segmented three-state column driver, Z = EN ? A : z"))
+
+
+_register("HVCOLDRV_X4", Design(ISLANDS, TRACKS, PINS, SEGMENTS))
+_register("HVCOLDRV_X8", Design(ISLANDS_X8, TRACKS, PINS, SEGMENTS))

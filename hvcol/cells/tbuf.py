@@ -4,6 +4,7 @@ from __future__ import annotations
 from .. import template as T
 from ..devices import MosRow
 from ..draw import Layout, rnm
+from .coldrv import Design, draw_islands
 from .registry import CellDef, register
 
 # Islands left to right: the NAND2 giving GP, the EN inverter, the NOR2 giving GN and the
@@ -134,7 +135,24 @@ def _bus(lay: Layout, x0: int, x1: int, y: int, net: str) -> None:
     lay.rect("Metal2", min(x0, x1) - hw, y - hw, max(x0, x1) + hw, y + hw, net)
 
 
-register(CellDef("HVTBUF_X4", ("A", "EN", "Z", "VDD", "VSS"),
-                 {"A": "INPUT", "EN": "INPUT", "Z": "OUTPUT TRISTATE", "VDD": "INOUT", "VSS": "INOUT"},
-                 {"Z": "A"}, _tbuf, "logic", three_state={"Z": "!EN"},
+# HVTBUF_X8: HVTBUF_X4 with every device twice as wide, drawn from islands as the column
+# drivers are. Each series pair is two stacks side by side with a series node of its own.
+ISLANDS_X8 = [
+    ("nand", (2000, ["VSS", "GP_S", "GP", "GP_T", "VSS"], ["A", "EN", "EN", "A"]),
+             (2000, ["VDD", "GP", "VDD", "GP", "VDD"], ["A", "EN", "EN", "A"])),
+    ("inv", (500, ["VSS", "EN_N", "VSS"], ["EN", "EN"]),
+            (1000, ["VDD", "EN_N", "VDD"], ["EN", "EN"])),
+    ("nor", (1000, ["VSS", "GN", "VSS", "GN", "VSS"], ["EN_N", "A", "A", "EN_N"]),
+            (3000, ["GN", "GN_S", "VDD", "GN_T", "GN"], ["EN_N", "A", "A", "EN_N"])),
+    ("output", (2000, ["VSS", "Z"] * 2 + ["VSS"], ["GN"] * 4),
+               (2000, ["VDD", "Z"] * 4 + ["VDD"], ["GP"] * 8)),
+]
+DESIGN_X8 = Design(ISLANDS_X8, {"GP": 6700, "GN": 1790}, {"A": ("nand", 0), "EN": ("inv", 0)}, ())
+
+PORTS = ("A", "EN", "Z", "VDD", "VSS")
+DIRECTIONS = {"A": "INPUT", "EN": "INPUT", "Z": "OUTPUT TRISTATE", "VDD": "INOUT", "VSS": "INOUT"}
+
+register(CellDef("HVTBUF_X4", PORTS, DIRECTIONS, {"Z": "A"}, _tbuf, "logic", three_state={"Z": "!EN"},
                  about="three-state buffer, Z = EN ? A : z"))
+register(CellDef("HVTBUF_X8", PORTS, DIRECTIONS, {"Z": "A"}, lambda: draw_islands("HVTBUF_X8", DESIGN_X8), "logic",
+                 three_state={"Z": "!EN"}, about="three-state buffer, Z = EN ? A : z"))

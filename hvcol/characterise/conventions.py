@@ -106,6 +106,14 @@ GRIDS = {
     "HVCOLDRV_X4": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
                         loads_pf=(0.01, 0.05, 0.2, 0.7, 2.0),
                         settle_kohm=4.0, self_pf=0.03, inner_ns=4.0),
+    # The X8 cells are rated for 5 pF with twice the X4 output widths, so half the settle
+    # resistance; the least load stays at 0.01 pF, where the shoot-through rows compare them.
+    "HVTBUF_X8": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+                      loads_pf=(0.01, 0.1, 0.5, 1.5, 5.0),
+                      settle_kohm=2.0, self_pf=0.06),
+    "HVCOLDRV_X8": Grid(slews_ns=(0.05, 0.15, 0.4, 1.0, 2.5),
+                        loads_pf=(0.01, 0.1, 0.5, 1.5, 5.0),
+                        settle_kohm=2.0, self_pf=0.06, inner_ns=4.0),
 }
 
 

@@ -111,6 +111,79 @@ extracted HVINVHT_X1 and HVINVLT_X1 (signoff's `threshold` bench) gives
 thresholds of 0.585 and 0.282 VDD at tt and 0.590 and 0.302 VDD at ss, from
 `signoff sim signoff/hvcol.toml threshold` on the extracted cells of 1cb93f9.
 
+## HVCOLDRV_X8 and HVTBUF_X8
+
+HVCOLDRV_X8 is HVCOLDRV_X4 with twice its output width, 16 um of PMOS and
+8 um of NMOS, rated for 5 pF. Every device from the input inverters to the
+output has twice its width in HVCOLDRV_X4, as two fingers or twice the
+fingers, except the first inverter and the capacitor of each delay element,
+which set the element's delay. So each pre-driver sees twice the gate and
+drives it with twice the current, and the segment gates keep HVCOLDRV_X4's
+order. The circuit is `cdl/HVCOLDRV_X8.cdl`, 73 devices. Each series pair of
+HVCOLDRV_X4's gating and pre-drivers is two stacks side by side here, each
+with a series node of its own (DN_S and DN_T, for instance), so the layout
+needs no wire to join the series nodes.
+
+| devices | NMOS W (um) | PMOS W (um) |
+|---|---|---|
+| MNA, MPA; MNE, MPE | 1.0 | 2.0 |
+| MNU0, MNU1; MPU0, MPU1 | 4.0 each | 4.0 each |
+| MND0, MND1; MPD0, MPD1 | 2.0 each | 6.0 each |
+| first inverter of each delay element (MNU2, MPU2 and the like) | 0.3 | 0.6 |
+| second inverter of each delay element (MNU3, MPU3 and the like) | 0.6 | 1.2 |
+| MCU1, MCU2; MCD1, MCD2 | 4.0 (ng = 2) | 4.0 (ng = 2) |
+| MNG1, MPG1 | 0.6 | 6.0 |
+| MNG2, MNS2, MPG2, MPF2 and the same for GP3 | 1.2 each | 6.0 each |
+| MPE1, MPE2, MPE3 | | 6.0 |
+| MNH1, MPH1 | 4.0 | 0.6 |
+| MNH2, MNF2, MPH2, MPS2 and the same for GN3 | 4.0 each | 1.2 each |
+| MP1, MP2, MP3, fingers of 1.0 um | | 4.0, 6.0, 6.0 |
+| MN1, MN2, MN3, fingers of 0.5 um | 2.0, 3.0, 3.0 | |
+
+HVTBUF_X8 is HVTBUF_X4 with every device twice as wide: a 16 um PMOS from a
+NAND2 of A and EN (4.0 um each way), an 8 um NMOS from a NOR2 of A and EN_N
+(NMOS 2.0 um, PMOS 6.0 um), and an EN inverter of 1.0 and 2.0 um
+(`cdl/HVTBUF_X8.cdl`, 16 devices, its series pairs split the same way).
+
+Both are drawn by the island generator of `hvcol/cells/coldrv.py`, each
+from its own island table: HVCOLDRV_X8 in the island order of HVCOLDRV_X4,
+and HVTBUF_X8 (`hvcol/cells/tbuf.py`) as a NAND2, the EN inverter, a NOR2
+and the output stage, with GP on a Metal2 track over the PMOS rows and GN
+under the NMOS rows.
+
+| cell | size (um) | sites | A, EN, Z on Metal2 at x (um) |
+|---|---|---|---|
+| HVCOLDRV_X8 | 72.48 x 9.66 | 151 | 1.44, 6.24, 38.88 |
+| HVTBUF_X8 | 18.72 x 9.66 | 39 | 1.44, 5.28, 12.00 |
+
+`make study-coldrv` runs the design study of both drivers, each at its rated
+load. Figures in ps from `make study-coldrv` at 5f2f985 on this machine,
+which steps at most 20 ps in the design study and 10 ps in the hand-over
+study:
+
+| event | figure | X4 on 2 pF, tt | X4, ss | X8 on 5 pF, tt | X8, ss |
+|---|---|---|---|---|---|
+| A rising | pull-up gap 1 to 2 | 414 | 628 | 422 | 634 |
+| A rising | pull-up gap 2 to 3 | 367 | 546 | 389 | 576 |
+| A rising | break-before-make | 261 | 404 | 244 | 373 |
+| A falling | pull-down gap 1 to 2 | 384 | 587 | 391 | 600 |
+| A falling | pull-down gap 2 to 3 | 329 | 501 | 356 | 542 |
+| A falling | break-before-make | 108 | 174 | 92 | 148 |
+| EN rising, A = 0 | pull-down gap 2 to 3 | 329 | 501 | 356 | 543 |
+| EN rising, A = 1 | pull-up gap 2 to 3 | 367 | 546 | 389 | 576 |
+| EN falling | last segment off, after EN at 50 % | 135 | 194 | 123 | 175 |
+| hand-over from a driver at 1 | gap | 138 | 216 | 118 | 185 |
+| A rising | 50 % delay of Z | 3144 | 4860 | 3601 | 5569 |
+| A falling | 50 % delay of Z | 2675 | 3960 | 3028 | 4450 |
+
+HVCOLDRV_X8's designed segment spacing is 356 ps at tt and 542 ps at ss,
+about a tenth longer than HVCOLDRV_X4's: each delay element's second
+inverter drives its pre-drivers' doubled gates with twice the current but
+also its own doubled input on the first inverter's output. Break-before-make
+on A falling is its least margin, 92 ps at tt. A shorter spacing would cost
+less delay; the kit comparison that follows measures what the spacing
+costs.
+
 ## Layout
 
 HVCOLDRV_X4 is 47.04 x 9.66 um, 98 sites in the fixed row height. Like every
