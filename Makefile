@@ -12,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise study-coldrv study-en-split second-checks block block-picture refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise study-cases study-cases-runs study-coldrv study-coldrv-runs study-en-split second-checks block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -86,6 +86,9 @@ clean:
 CORNER_tt := .lib cornerMOShv.lib mos_tt\n.param vdd=3.3\n.temp 25
 CORNER_ss := .lib cornerMOShv.lib mos_ss\n.param vdd=3.0\n.temp 125
 study-cases: extract
+	$(STEP) study-cases 1 -- $(MAKE) --no-print-directory study-cases-runs
+
+study-cases-runs:
 	@for c in tt ss; do d=build/studies/$$c; mkdir -p $$d; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \
 	  if [ $$c = tt ]; then printf '$(CORNER_tt)\n' > $$d/corner.inc; else printf '$(CORNER_ss)\n' > $$d/corner.inc; fi; \
@@ -97,7 +100,7 @@ study-cases: extract
 
 # Second checks of figures signoff does not re-simulate (architecture section 12)
 second-checks: extract
-	$(PY) -m hvcol.shoot --second-check
+	$(STEP) second-checks 1 -- $(PY) -m hvcol.shoot --second-check
 
 # HVCOLDRV_X4's VDD current on EN rising, split by share, on the extracted cells (doc/coldrv.md)
 study-en-split: extract
@@ -106,7 +109,10 @@ study-en-split: extract
 # Driver design studies on the schematic (doc/coldrv.md), each driver at its rated load: the
 # CDL becomes a simulation subcircuit by calling each device, which the kit models as a subcircuit.
 DRIVER_LOADS := HVCOLDRV_X4:2p HVCOLDRV_X8:5p
-study-coldrv:
+study-coldrv: setup
+	$(STEP) study-coldrv 3 -- $(MAKE) --no-print-directory study-coldrv-runs
+
+study-coldrv-runs:
 	@for c in tt ss; do for dl in $(DRIVER_LOADS); do cell=$${dl%%:*}; load=$${dl##*:}; \
 	  d=build/studies/$$c/$$cell; mkdir -p $$d; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$d/; \

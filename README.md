@@ -24,6 +24,8 @@ built yet.
 | HVINVLT_X1 | Y = !A, switching threshold below VDD/2 | 2.88 x 9.66 | 27.821 |
 | HVTBUF_X4 | Z = EN ? A : z, three-state buffer for the 2 pF column bus | 11.52 x 9.66 | 111.28 |
 | HVCOLDRV_X4 | Z = EN ? A : z, segmented column driver for the 2 pF column bus | 47.04 x 9.66 | 454.41 |
+| HVTBUF_X8 | Z = EN ? A : z, three-state buffer for a 5 pF bus | 18.72 x 9.66 | 180.84 |
+| HVCOLDRV_X8 | Z = EN ? A : z, segmented column driver for a 5 pF bus | 72.48 x 9.66 | 700.16 |
 | HVTIE_X1 | HI = 1 and LO = 0, each through a transistor | 2.88 x 9.66 | 27.821 |
 | HVTAP_X1 | tap, also an end cap | 0.96 x 9.66 | 9.2736 |
 | HVFILL_X1 | filler | 0.48 x 9.66 | 4.6368 |
@@ -31,7 +33,8 @@ built yet.
 | HVFILL_X4 | filler | 1.92 x 9.66 | 18.547 |
 
 The areas are signoff's `CELL.area_um2` figures, as the figures line of
-`signoff run signoff/hvcol.toml` (signoff 1.6c) printed them in `make test`.
+`signoff run signoff/hvcol.toml` (signoff 1.6c) printed them in `make test`,
+and for the X8 cells in a `signoff run --only drc,lvs` at 8f8887c.
 
 ## Use
 
@@ -59,9 +62,10 @@ other second checks run inside the benches' post scripts: the order bench
 reads a gate waveform back, and the noise benches hold peak current and rail
 noise to C_load x dV/dt and lbond x di/dt of the same run.
 
-Each step prints its minutes beside its line in the CI budget (architecture
-section 14), and `make report` prints the table of all steps with signoff's
-seconds per check. A step over its line is marked "over" and does not fail;
+Each step of `make test` prints its minutes beside its line in the CI budget
+(architecture section 14), the studies (`make study-cases`, `make
+study-coldrv`) and the second checks among them, and `make report` prints the
+table of all steps with signoff's seconds per check. A step over its line is marked "over" and does not fail;
 the report then names the `project:budget:` row that `signoff/pending` must
 hold. Only a failed command fails a step.
 
