@@ -138,7 +138,7 @@ def three_state_job(level: int, point=(1, 2)) -> jobs.Job:
 def test_pull_is_off_during_the_enable_edge_and_on_for_the_disable(tbuf, netlist, level):
     job = three_state_job(level)
     tm = jobs.arc_timing(job)
-    deck, tm = jobs.arc_deck(job, tm["step"])
+    deck, tm = jobs.arc_deck(job, jobs.step_plan(tm, ()))
     t_en, v_en = pwl_of(deck, "ven")
     t_g, g = pwl_of(deck, "vgpull")
 

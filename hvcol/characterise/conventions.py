@@ -18,6 +18,20 @@ LEAK_RESOLUTION = 1e-15
 # time step: a step is at most 1/STEPS_PER_EDGE of the edge it resolves, ramp or output slew
 STEPS_PER_EDGE = 40
 
+# Expected edges: fine corners span from SPAN_BEFORE expected slews before the output's 50 %
+# crossing to SPAN_AFTER after it, and over a disable from the input's crossing to the output's,
+# widened by SPAN_DISABLE of its delay. They stand at EXPECTED_SHARE of the expected step, so an
+# edge up to 10 % faster than expected still passes its guard. The span starts two slews early
+# because the gates that drive the output move before it: with a slow input and a light load,
+# HVTBUF_X4's enable slew moved by 1 % when the span started one slew early.
+SPAN_BEFORE = 2.0
+SPAN_AFTER = 1.0
+SPAN_DISABLE = 0.25
+EXPECTED_SHARE = 0.9
+
+# a point runs at most this often; an edge still too coarse after the last run fails the point
+MOST_RUNS = 3
+
 # three-state outputs: the other rail's hold before an enable, the pull after a disable
 HOLD_KOHM = 1.0
 HOLD_END = 0.1e-9       # the hold conducts until here, then fades out over HOLD_FADE
@@ -42,10 +56,18 @@ Conventions of every measurement in this library:
   Load: an ideal capacitor from the output to ground, the table's output capacitance.
   Settled: the output within {SETTLED:.1%} of VDD of its rail at the end of each edge's window.
   Time step: the input source has a corner at every 1/{STEPS_PER_EDGE} of its ramp, and after it at every
-    1/{STEPS_PER_EDGE} of the time since its edge began up to the largest step; ngspice puts a time point
-    on each. The largest step is 1/{STEPS_PER_EDGE} of the slowest output slew the edge's window allows.
-    A point whose output passes from {SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of VDD with a step longer than 1/{STEPS_PER_EDGE} of its
-    slew runs again, with 1/{STEPS_PER_EDGE} of the fastest output slew as the largest step.
+    1/{STEPS_PER_EDGE} of the time since its edge began, until the cell's inner delay and the expected
+    output edge have passed; ngspice puts a time point on each. Over the expected output edge,
+    from {SPAN_BEFORE:g} expected slews before its {DELAY:.0%} crossing to {SPAN_AFTER:g} after it, the corners stand at most
+    {EXPECTED_SHARE:g}/{STEPS_PER_EDGE} of that slew apart. Over a disable, between the enable pin's {DELAY:.0%} crossing and the
+    output's expected one, widened by {SPAN_DISABLE:g} of the delay at each end, they stand at most
+    {EXPECTED_SHARE:g}/{STEPS_PER_EDGE} of the delay apart. The expected edges are those of the committed library at
+    the same point. Elsewhere ngspice's error control sets the step, up to 1/{STEPS_PER_EDGE} of the edge's
+    window. A point that the committed library lacks runs first with corners up to, and a
+    largest step of, 1/{STEPS_PER_EDGE} of the slowest output slew the window allows. A point whose output
+    passes from {SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of VDD with a step longer than 1/{STEPS_PER_EDGE} of its slew, or whose disable
+    holds a step longer than 1/{STEPS_PER_EDGE} of its delay, runs again with the edges it measured as the
+    expected ones, at most {MOST_RUNS} times in all. No figure is taken from such an edge.
   Charge: each source's current integrated by ngspice into a meter, step by step with the circuit.
   Pin capacitance: charge drawn from the input source over an edge and its window, over VDD.
   Internal energy: energy from VDD over the edge's window, less the leakage of the state after
@@ -130,3 +152,8 @@ def largest_step(*edges_s: float) -> float:
     if not edges_s or min(edges_s) <= 0:
         raise ValueError("a time step needs positive edge times")
     return min(edges_s) / STEPS_PER_EDGE
+
+
+def settle_step(window_s: float) -> float:
+    """The largest time step of a run whose edges are expected: its window over STEPS_PER_EDGE."""
+    return largest_step(window_s)

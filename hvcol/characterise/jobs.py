@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -52,6 +53,13 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Expected:
+    """An output edge as expected: its delay, and its slew unless it is a disable."""
+    delay: float
+    slew: float | None = None
+
+
+@dataclass(frozen=True)
 class Job:
     kind: str           # leakage, arc, three_state or off
     cell: str
@@ -59,6 +67,8 @@ class Job:
     arc: Arc | None = None
     point: tuple[int, int] = (0, 0)
     leakage: dict = field(default_factory=dict, compare=False, hash=False)
+    expected: tuple = field(default=(), compare=False, hash=False)   # first and second edge
+    finer: int = 1      # every step bound divided by this, for the step check
 
     def title(self) -> str:
         where = f"{self.cell} {self.corner.name}"
@@ -70,7 +80,8 @@ class Job:
             return (f"{where} capacitance of {self.arc.output} with the driver off, "
                     f"slew {grid.slews_ns[i]:g} ns")
         return (f"{where} arc {self.arc.name()} point ({i},{j}) "
-                f"slew {grid.slews_ns[i]:g} ns load {grid.loads_pf[j]:g} pF")
+                f"slew {grid.slews_ns[i]:g} ns load {grid.loads_pf[j]:g} pF"
+                + (f", steps / {self.finer}" if self.finer > 1 else ""))
 
 
 def inputs(cdef: cells.CellDef) -> list[str]:
@@ -240,7 +251,11 @@ def run_leakage(job: Job, folder: Path) -> dict:
 
 
 def arc_timing(job: Job) -> dict:
-    """Times of the two-edge stimulus: input rises first, then falls."""
+    """Times of the two-edge stimulus: input rises first, then falls.
+
+    step is the largest step of a run without expected edges: the slowest output slew that the
+    window allows, over STEPS_PER_EDGE.
+    """
     grid = C.GRIDS[job.cell]
     i, j = job.point
     slew = grid.slews_ns[i] * C.TIME
@@ -250,50 +265,130 @@ def arc_timing(job: Job) -> dict:
     first = C.ENABLE_START if job.kind == "three_state" else 0.1e-9
     second = first + span
     return dict(slew=slew, load=load, ramp=ramp, window=span, first=first, second=second,
-                stop=second + 1.05 * span, step=C.largest_step(C.slowest_slew(load, grid)))
+                stop=second + 1.05 * span, step=C.largest_step(C.slowest_slew(load, grid)),
+                inner=grid.inner_ns * 1e-9)
 
 
-def ramps(tm: dict, vdd: float, segments: int = C.STEPS_PER_EDGE) -> str:
+@dataclass(frozen=True)
+class Span:
+    """Fine corners over an expected edge: from begin to end, at most step apart."""
+    begin: float
+    end: float
+    step: float
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The time step of one run: the largest step, and the corners of each input edge."""
+    step: float
+    segments: int
+    until: tuple = (math.inf, math.inf)     # the corners of each edge go on until here
+    spans: tuple = (None, None)             # each edge's fine span, or None
+
+
+def expected_span(expected: Expected, t_in: float, finer: int = 1) -> Span:
+    """The fine span of an expected edge whose input crosses 50 % of VDD at t_in."""
+    share = C.EXPECTED_SHARE / (C.STEPS_PER_EDGE * finer)
+    if expected.slew is None:
+        # a disable: from the input's crossing to the output's, widened at each end
+        width = abs(expected.delay)
+        if not width > 0:
+            raise CharacteriseError(f"an expected disable delay of {expected.delay:g} s "
+                                    "has no length")
+        margin = C.SPAN_DISABLE * width
+        return Span(min(t_in, t_in + expected.delay) - margin,
+                    max(t_in, t_in + expected.delay) + margin, share * width)
+    if not expected.slew > 0:
+        raise CharacteriseError(f"an expected slew of {expected.slew:g} s is not positive")
+    middle = t_in + expected.delay
+    return Span(middle - C.SPAN_BEFORE * expected.slew, middle + C.SPAN_AFTER * expected.slew,
+                share * expected.slew)
+
+
+def step_plan(tm: dict, expected: tuple, finer: int = 1) -> Plan:
+    """The step of a run, fine over the expected edges, or the slowest edge's without them."""
+    if finer < 1:
+        raise ValueError(f"a step can only be made finer, not by {finer}")
+    segments = C.STEPS_PER_EDGE * finer
+    if not expected:
+        return Plan(tm["step"] / finer, segments)
+    if len(expected) != 2:
+        raise CharacteriseError(f"{len(expected)} expected edges for a run of two")
+    spans, until = [], []
+    for start, edge in zip((tm["first"], tm["second"]), expected):
+        span = expected_span(edge, start + tm["ramp"] * C.DELAY, finer)
+        spans.append(span)
+        until.append(max(span.end, start + tm["ramp"] + tm["inner"]))
+    return Plan(C.settle_step(tm["window"]) / finer, segments, tuple(until), tuple(spans))
+
+
+def ramps(tm: dict, vdd: float, plan: Plan) -> str:
     """PWL points of a rise at first and a fall at second, with corners that bound the step.
 
-    ngspice places a time point on every corner of a PWL source. The corners cut each ramp into
-    equal segments, then stand at a spacing that grows with the time since the edge began until
-    it reaches the transient's largest step, tm["step"].
+    ngspice places a time point on every corner of a PWL source.
     """
     points = [(0.0, 0.0)]
-    points += edge_corners(tm["first"], tm["ramp"], 0.0, vdd, tm["step"], tm["second"], segments)
-    points += edge_corners(tm["second"], tm["ramp"], vdd, 0.0, tm["step"], tm["stop"], segments)
+    for k, (start, end, low, high) in enumerate(((tm["first"], tm["second"], 0.0, vdd),
+                                                 (tm["second"], tm["stop"], vdd, 0.0))):
+        points += edge_corners(start, tm["ramp"], low, high, plan.step, end, plan.segments,
+                               plan.until[k], plan.spans[k])
     if any(t1 <= t0 for (t0, _), (t1, _) in zip(points, points[1:])):
         raise ValueError("the ramps overlap or start at time 0")
     return " ".join(f"{t:.12e} {v:.12g}" for t, v in points)
 
 
 def edge_corners(start: float, ramp: float, low: float, high: float, step: float, end: float,
-                 segments: int) -> list[tuple[float, float]]:
-    """Corners of one input edge before end: none further apart than the larger of the ramp and
-    the time since start, over segments."""
+                 segments: int, until: float = math.inf,
+                 span: Span | None = None) -> list[tuple[float, float]]:
+    """Corners of one input edge before end.
+
+    The corners cut the ramp into equal segments. After it they stand 1/segments of the time
+    since start apart, until their spacing reaches the largest step or the time passes until.
+    Over a span they stand at most its step apart, and never further apart than elsewhere.
+    """
     if segments < 1 or ramp <= 0:
         raise ValueError(f"an edge needs a positive ramp and a segment, not {ramp:g} s "
                          f"and {segments}")
-    corners = [(start + ramp * k / segments, low + (high - low) * k / segments)
-               for k in range(segments + 1)]
+    if span is not None and not (span.step > 0 and span.begin < span.end):
+        raise ValueError(f"a span from {span.begin:g} to {span.end:g} s at {span.step:g} s "
+                         "is empty")
+    ramp_end = start + ramp
+    if ramp_end >= end:
+        raise ValueError(f"the ramp ends at {ramp_end:g} s, not before {end:g} s: "
+                         "the ramps overlap")
+    times = [start]
+    t = start
+    while True:
+        gap = max(ramp, t - start) / segments
+        inside = span is not None and span.begin <= t < span.end
+        if inside:
+            gap = min(gap, span.step)
 
-    # let the spacing grow after the ramp until the largest step takes over
-    elapsed = ramp
-    while elapsed / segments < step and start + elapsed * (1 + 1 / segments) < end:
-        elapsed *= 1 + 1 / segments
-        corners.append((start + elapsed, high))
-    return corners
+        # past the ramp and the span, stop where the largest step or until takes over
+        if t >= ramp_end and not inside and (span is None or t >= span.end):
+            if gap >= step or t >= until:
+                break
+
+        # land on the ramp's end and on the span's start rather than step over them
+        nxt = t + gap
+        for mark in (ramp_end, span.begin if span else math.inf):
+            if t < mark < nxt + gap * 1e-6:
+                nxt = mark
+        if nxt >= end:
+            break
+        times.append(nxt)
+        t = nxt
+    return [(t, high if t >= ramp_end else low + (high - low) * (t - start) / ramp) for t in times]
 
 
-def arc_deck(job: Job, step: float, segments: int = C.STEPS_PER_EDGE) -> tuple[str, dict]:
+def arc_deck(job: Job, plan: Plan) -> tuple[str, dict]:
     cdef = cells.get(job.cell)
     arc = job.arc
     vdd = job.corner.vdd
     tm = arc_timing(job)
-    tm["step"] = step
+    tm["step"] = plan.step
     deck = _head(job, f"{job.title()}")
-    deck += f"v{arc.pin.lower()} {arc.pin} 0 pwl({ramps(tm, vdd, segments)})\n"
+    deck += f"v{arc.pin.lower()} {arc.pin} 0 pwl({ramps(tm, vdd, plan)})\n"
     deck += _holds(arc, vdd)
     deck += _instance(cdef)
     if job.kind == "three_state":
@@ -367,28 +462,50 @@ def run_arc(job: Job, folder: Path, finer: int = 1) -> dict:
     """Both edges of one point, run again where an output edge spans too few steps."""
     if finer < 1:
         raise ValueError(f"a step can only be made finer, not by {finer}")
-    step = arc_timing(job)["step"] / finer
-    segments = C.STEPS_PER_EDGE * finer
+    tm = arc_timing(job)
     simulate = simulate_three_state if job.kind == "three_state" else simulate_arc
-    edges = simulate(job, folder, step, segments)
-    runs = 1
+    expected = job.expected
+    for runs in range(1, C.MOST_RUNS + 1):
+        plan = step_plan(tm, expected, finer)
+        edges = simulate(job, folder, plan)
+        guarded = {name: e for name, e in edges.items() if "longest_step" in e}
+        if not any("slew" in e for e in guarded.values()):
+            raise CharacteriseError("the run gave no output edge with a slew")
+        coarse = [name for name, e in guarded.items() if too_coarse(e, finer)]
+        if not coarse:
+            break
 
-    # run again with the fastest output edge setting the largest step
-    timed = [e for e in edges.values() if "slew" in e]
-    if not timed:
-        raise CharacteriseError("the run gave no output edge with a slew")
-    if any(too_coarse(e, finer) for e in timed):
-        step = C.largest_step(*(e["slew"] for e in timed)) / finer
-        edges = simulate(job, folder, step, segments)
-        runs = 2
+        # run again with the measured edges as the expected ones
+        expected = measured(job, edges)
+    else:
+        raise CharacteriseError(f"the {' and '.join(coarse)} edge still had too long a step "
+                                f"after {C.MOST_RUNS} runs")
     edges["runs"] = runs
-    edges["step"] = step
+    edges["step"] = plan.step
     return edges
 
 
+def measured(job: Job, edges: dict) -> tuple[Expected, Expected]:
+    """The edges of a run, first and second, as the expected edges of the next."""
+    try:
+        if job.kind == "three_state":
+            first, second = edges["enable"], edges["disable"]
+            return (Expected(first["delay"], first["slew"]), Expected(second["delay"]))
+        first, second = sorted((edges["rise"], edges["fall"]),
+                               key=lambda e: e["in_sense"] != "rise")
+        return (Expected(first["delay"], first["slew"]), Expected(second["delay"], second["slew"]))
+    except KeyError as e:
+        raise CharacteriseError(f"the run gave no {e.args[0]} to expect") from None
+
+
 def too_coarse(edge: dict, finer: int = 1) -> bool:
-    """Whether a step within an output edge is longer than the edge's slew allows."""
-    return edge["longest_step"] > C.largest_step(edge["slew"]) / finer * (1 + 1e-9)
+    """Whether a step within an edge is longer than its slew allows, or a disable's delay."""
+    try:
+        length = edge["slew"] if "slew" in edge else abs(edge["delay"])
+        longest = edge["longest_step"]
+    except KeyError as e:
+        raise CharacteriseError(f"an edge has no {e.args[0]}") from None
+    return longest > C.largest_step(length) / finer * (1 + 1e-9)
 
 
 def output_edge(t, vin, vout, vdd: float, in_sense: str, out_sense: str, start: float) -> dict:
@@ -399,10 +516,10 @@ def output_edge(t, vin, vout, vdd: float, in_sense: str, out_sense: str, start: 
     return dict(delay=delay, slew=slew, longest_step=measure.longest_step(t, begins, ends))
 
 
-def simulate_arc(job: Job, folder: Path, step: float, segments: int = C.STEPS_PER_EDGE) -> dict:
+def simulate_arc(job: Job, folder: Path, plan: Plan) -> dict:
     arc = job.arc
     vdd = job.corner.vdd
-    deck, tm = arc_deck(job, step, segments)
+    deck, tm = arc_deck(job, plan)
     w = _waves(deck, tm, folder, "arc")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
@@ -447,12 +564,11 @@ def _pin_cap(t, meter, start, end, in_sense, vdd) -> float:
     return pin_cap
 
 
-def simulate_three_state(job: Job, folder: Path, step: float,
-                         segments: int = C.STEPS_PER_EDGE) -> dict:
+def simulate_three_state(job: Job, folder: Path, plan: Plan) -> dict:
     """Enable edge from the other rail, then disable edge into the pull, at one data level."""
     arc = job.arc
     vdd = job.corner.vdd
-    deck, tm = arc_deck(job, step, segments)
+    deck, tm = arc_deck(job, plan)
     w = _waves(deck, tm, folder, "three_state")
     t = w["time"]
     vin, vout = w[tm["vectors"][0]], w[tm["vectors"][1]]
@@ -480,10 +596,10 @@ def simulate_three_state(job: Job, folder: Path, step: float,
     # disable: the pull takes the floating output off its rail
     start, end = tm["second"], tm["second"] + tm["window"]
     try:
-        delay = disable_delay(t, vin, vout, vdd, off_sense, out_rises, start, end)
+        found = disable_edge(t, vin, vout, vdd, off_sense, out_rises, start, end)
     except measure.MeasureError as e:
         raise measure.MeasureError(f"three_state_disable: {e}") from None
-    result["disable"] = dict(edge="fall" if out_rises else "rise", delay=delay, in_sense=off_sense,
+    result["disable"] = found | dict(edge="fall" if out_rises else "rise", in_sense=off_sense,
                              energy=_energy(job, t, supplied, start, end, off_sense, False, tm),
                              pin_cap=_pin_cap(t, drawn, start, end, off_sense, vdd))
     return result
@@ -492,6 +608,21 @@ def simulate_three_state(job: Job, folder: Path, step: float,
 def disable_delay(t, vin, vout, vdd: float, in_sense: str, was_high: bool, start: float,
                   end: float) -> float:
     """Enable pin at 50 % of VDD to the output leaving its rail by DISABLE_LEVEL of VDD."""
+    t_in, t_out = _disable_crossings(t, vin, vout, vdd, in_sense, was_high, start, end)
+    return t_out - t_in
+
+
+def disable_edge(t, vin, vout, vdd: float, in_sense: str, was_high: bool, start: float,
+                 end: float) -> dict:
+    """The disable delay and the longest time step between its two crossings."""
+    t_in, t_out = _disable_crossings(t, vin, vout, vdd, in_sense, was_high, start, end)
+    if t_out == t_in:
+        raise measure.MeasureError("the output leaves its rail as the enable pin crosses 50 %")
+    return dict(delay=t_out - t_in,
+                longest_step=measure.longest_step(t, min(t_in, t_out), max(t_in, t_out)))
+
+
+def _disable_crossings(t, vin, vout, vdd, in_sense, was_high, start, end) -> tuple[float, float]:
     t_in = measure.crossing(t, vin, C.DELAY * vdd, in_sense, start)
     if was_high:
         t_out = measure.crossing(t, vout, (1 - C.DISABLE_LEVEL) * vdd, "fall", start)
@@ -500,7 +631,7 @@ def disable_delay(t, vin, vout, vdd: float, in_sense: str, was_high: bool, start
     if t_out > end:
         raise measure.MeasureError(f"the output leaves its rail at {t_out:.4g} s, after the "
                                    f"window's end at {end:.4g} s")
-    return t_out - t_in
+    return t_in, t_out
 
 
 def off_deck(job: Job) -> tuple[str, dict]:
@@ -515,8 +646,9 @@ def off_deck(job: Job) -> tuple[str, dict]:
 
     # no output edge here: the ramp sets the step over the whole run
     tm["step"] = C.largest_step(tm["ramp"])
+    plan = Plan(tm["step"], C.STEPS_PER_EDGE)
     deck = _head(job, f"{job.title()}")
-    deck += f"v{arc.output.lower()} {arc.output} 0 pwl({ramps(tm, vdd)})\n"
+    deck += f"v{arc.output.lower()} {arc.output} 0 pwl({ramps(tm, vdd, plan)})\n"
     deck += _holds(arc, vdd)
     deck += _instance(cdef)
     deck += _meters(input=f"v{arc.output.lower()}")
@@ -544,7 +676,7 @@ def execute(job: Job, folder: Path) -> tuple[Job, object, float]:
         elif job.kind == "off":
             result = run_off(job, folder)
         else:
-            result = run_arc(job, folder)
+            result = run_arc(job, folder, job.finer)
     except (spice.SpiceError, measure.MeasureError, CharacteriseError, OSError) as e:
         raise CharacteriseError(f"{job.title()}: {e}") from None
     return job, result, time.perf_counter() - began

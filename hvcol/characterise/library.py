@@ -1,17 +1,20 @@
 """Characterisation of the library at its corners."""
 from __future__ import annotations
 
+import dataclasses
 import multiprocessing
 import os
+import resource
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 from .. import cells
 from . import conventions as C
-from . import liberty
+from . import expected, liberty
 from . import spice
-from .jobs import (CharacteriseError, Corner, Job, arcs, execute, job_kind, off_arcs, run_arc,
+from .jobs import (CharacteriseError, Corner, Job, execute, job_kind, off_arcs, run_arc,
                    simulated_arcs)
 
 CONFIG = Path("signoff/hvcol.toml")
@@ -74,11 +77,32 @@ def _start(queue) -> None:
 
 
 def _work(job: Job):
-    return execute(job, _folder)
+    return measured_cpu(execute, job, _folder)
 
 
-def run_jobs(jobs: list[Job], count: int) -> list[tuple[Job, object, float]]:
-    """Run jobs on count workers, one run folder each; the first failure stops all."""
+def measured_cpu(run, job: Job, folder: Path):
+    """A job's result with its seconds, and the CPU seconds of this process and its ngspice runs."""
+    began = _cpu()
+    job, result, seconds = run(job, folder)
+    return job, result, seconds, _cpu() - began
+
+
+def _cpu() -> float:
+    own = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own + children.ru_utime + children.ru_stime
+
+
+def with_expected(job: Job, tables: dict) -> Job:
+    """The job with the edges that the committed library expects at its point."""
+    return dataclasses.replace(job, expected=expected.of(job, tables))
+
+
+def run_jobs(jobs: list[Job], count: int) -> list[tuple[Job, object, float, float]]:
+    """Run jobs on count workers, one run folder each; the first failure stops all.
+
+    Each job comes back with its result, its seconds and its CPU seconds.
+    """
     context = multiprocessing.get_context("fork")
     queue = context.Queue()
     for k in range(count):
@@ -87,8 +111,10 @@ def run_jobs(jobs: list[Job], count: int) -> list[tuple[Job, object, float]]:
     with context.Pool(count, initializer=_start, initargs=(queue,)) as pool:
         for k, item in enumerate(pool.imap(_work, jobs), 1):
             done.append(item)
-            job, _, seconds = item
-            print(f"  [{k}/{len(jobs)}] {job.title()}: {seconds:.2f} s", flush=True)
+            job, result, seconds, _ = item
+            runs = result.get("runs", 1)
+            print(f"  [{k}/{len(jobs)}] {job.title()}: {seconds:.2f} s"
+                  + (f", {runs} runs" if runs > 1 else ""), flush=True)
     return done
 
 
@@ -105,10 +131,11 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
     for corner in chosen:
         # leakage first: the arcs subtract it from their energy
         print(f"characterise: {corner.name} leakage of {len(active)} cells on {count} workers", flush=True)
-        leak = {job.cell: result for job, result, s in
+        leak = {job.cell: result for job, result, *_ in
                 _timed(run_jobs([Job("leakage", d.name, corner) for d in active], count), timing)}
 
         # arcs, one table point per job, and three-state outputs with the driver off
+        tables = expected.read(Path(corner.lib))
         jobs = []
         for d in active:
             grid = C.GRIDS.get(d.name)
@@ -116,11 +143,14 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
             for arc in simulated_arcs(d):
                 for i in range(len(grid.slews_ns)):
                     for j in range(len(grid.loads_pf)):
-                        jobs.append(Job(job_kind(arc), d.name, corner, arc, (i, j), leak[d.name]))
-        print(f"characterise: {corner.name} {len(jobs)} arc points on {count} workers", flush=True)
+                        job = Job(job_kind(arc), d.name, corner, arc, (i, j), leak[d.name])
+                        jobs.append(with_expected(job, tables))
+        known = sum(1 for job in jobs if job.expected)
+        print(f"characterise: {corner.name} {len(jobs)} arc points on {count} workers, "
+              f"{known} with edges expected from {corner.lib}", flush=True)
         results = {d.name: {"leakage": leak[d.name], "arcs": {}, "pin_cap": {}, "off_cap": {}}
                    for d in active}
-        for job, edges, _ in _timed(run_jobs(jobs, count), timing):
+        for job, edges, *_ in _timed(run_jobs(jobs, count), timing):
             _store(results[job.cell], job, edges)
 
         # write the corner's library
@@ -132,17 +162,34 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
 
     # record seconds per run for the budget
     with open(RUNS / "runs.tsv", "w") as f:
-        f.write("corner\tcell\tkind\tpoint\truns\tseconds\n")
-        for job, runs, seconds in timing:
+        f.write("corner\tcell\tkind\tpoint\truns\tseconds\tcpu_seconds\n")
+        for job, runs, seconds, cpu in timing:
             f.write(f"{job.corner.name}\t{job.cell}\t{job.kind}\t{job.point[0]},{job.point[1]}"
-                    f"\t{runs}\t{seconds:.3f}\n")
+                    f"\t{runs}\t{seconds:.3f}\t{cpu:.3f}\n")
+    print(runs_table(timing), flush=True)
     return written
 
 
 def _timed(items, timing: list):
-    for job, result, seconds in items:
-        timing.append((job, result.get("runs", 1), seconds))
-        yield job, result, seconds
+    for job, result, seconds, cpu in items:
+        timing.append((job, result.get("runs", 1), seconds, cpu))
+        yield job, result, seconds, cpu
+
+
+def runs_table(timing: list) -> str:
+    """Jobs, runs per job and CPU seconds of each cell and corner, as a Markdown table."""
+    groups: dict[tuple[str, str], list] = {}
+    for job, runs, _, cpu in timing:
+        groups.setdefault((job.cell, job.corner.name), []).append((runs, cpu))
+    total = sum(cpu for rows in groups.values() for _, cpu in rows)
+    lines = ["| cell | corner | jobs | runs per job | CPU s per job | CPU s | share |",
+             "|---|---|---|---|---|---|---|"]
+    for (cell, corner), rows in groups.items():
+        cpu = sum(c for _, c in rows)
+        runs = sum(r for r, _ in rows) / len(rows)
+        lines.append(f"| {cell} | {corner} | {len(rows)} | {runs:.2f} | {cpu / len(rows):.2f} "
+                     f"| {cpu:.1f} | {cpu / total:.0%} |")
+    return "\n".join(lines)
 
 
 def _table(cell: dict, key: tuple, grid: C.Grid, quantities: tuple) -> dict:
@@ -201,24 +248,68 @@ def keep_largest(found: dict, pin: str, caps: dict) -> None:
         mine[edge] = max(mine.get(edge, value), value)
 
 
-def step_check(cell: str, corner: Corner, point: tuple[int, int], finer: int = 4) -> float:
-    """Largest relative change of delay and slew with every step bound finer by `finer`."""
-    leak = execute(Job("leakage", cell, corner), RUNS / "step")[1]
+def step_checks(checks: list[tuple[str, Corner, tuple[int, int]]], count: int,
+                finer: int = 4) -> float:
+    """Largest relative change of delay and slew, over every run of each cell at its point,
+    with every step bound finer by `finer`; the runs share the workers."""
+    pairs = sorted({(cell, corner) for cell, corner, _ in checks}, key=str)
+    leak = {(job.cell, job.corner): result for job, result, *_ in
+            run_jobs([Job("leakage", cell, corner) for cell, corner in pairs], count)}
+    tables = {corner: expected.read(Path(corner.lib)) for _, corner in pairs}
+    jobs = []
+    for cell, corner, point in checks:
+        for arc in simulated_arcs(cells.get(cell)):
+            job = Job(job_kind(arc), cell, corner, arc, point, leak[(cell, corner)])
+            job = with_expected(job, tables[corner])
+            jobs += [job, dataclasses.replace(job, finer=finer)]
+    print(f"step check: {len(jobs) // 2} runs at step and step / {finer} on {count} workers",
+          flush=True)
+    done = run_jobs(jobs, count)
     worst = 0.0
-    arc = arcs(cells.get(cell))[0]
-    job = Job(job_kind(arc), cell, corner, arc, point, leak)
-    print(f"step check: {job.title()}, step and step / {finer}", flush=True)
-    spice.prepare(RUNS / "step")
-    coarse = run_arc(job, RUNS / "step")
-    fine = run_arc(job, RUNS / "step", finer)
-    for edge in ("rise", "fall"):
-        for q in ("delay", "slew"):
-            a, b = coarse[edge][q], fine[edge][q]
-            change = abs(a - b) / abs(b)
+    for (job, coarse, *_), (_, fine, *_) in zip(done[0::2], done[1::2]):
+        print(f"step check: {job.title()}"
+              + ("" if job.expected else ", no expected edges"), flush=True)
+        for edge, quantity, a, b, change in compare(coarse, fine):
             worst = max(worst, change)
-            print(f"  {edge} {q}: {a / C.TIME * 1e3:.2f} ps against {b / C.TIME * 1e3:.2f} ps "
-                  f"({change:.3%})", flush=True)
+            print(f"  {edge} {quantity}: {a / C.TIME * 1e3:.2f} ps against "
+                  f"{b / C.TIME * 1e3:.2f} ps ({change:.3%})", flush=True)
     return worst
+
+
+def compare(coarse: dict, fine: dict) -> list[tuple[str, str, float, float, float]]:
+    """Each delay and slew of two runs of one point, with its relative change."""
+    found = []
+    for edge in ("rise", "fall", "enable", "disable"):
+        for quantity in ("delay", "slew"):
+            if quantity not in coarse.get(edge, {}):
+                continue
+            if quantity not in fine.get(edge, {}):
+                raise CharacteriseError(f"the finer run gave no {edge} {quantity}")
+            a, b = coarse[edge][quantity], fine[edge][quantity]
+            found.append((edge, quantity, a, b, abs(a - b) / abs(b)))
+    if not found:
+        raise CharacteriseError("the runs gave no delay to compare")
+    return found
+
+
+def parse_check(text: str, config: dict, corner: str | None, point: str) -> list:
+    """A step check's cell, corner and points, from CELL:CORNER:POINT or CELL and the options."""
+    parts = text.split(":")
+    if len(parts) == 3:
+        text, corner, point = parts
+    elif len(parts) != 1:
+        raise CharacteriseError(f"step check {text!r} is not CELL or CELL:CORNER:POINT")
+    found = [c for c in corners(config) if c.name == (corner or "tt")]
+    if not found:
+        raise CharacteriseError(f"unknown corner {corner}")
+    grid = C.GRIDS.get(text)
+    if grid is None:
+        raise CharacteriseError(f"{text}: no index grid")
+    if point == "all":
+        points = [(i, j) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))]
+    else:
+        points = [parse_point(point)]
+    return [(text, found[0], p) for p in points]
 
 
 def parse_point(text: str) -> tuple[int, int]:
@@ -242,7 +333,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("cells", nargs="*", help="default: every cell of the configuration")
     ap.add_argument("--corner", action="append", help="default: every corner")
     ap.add_argument("--workers", type=int, default=workers())
-    ap.add_argument("--step-check", metavar="CELL", help="compare one point with a step 4x finer")
+    ap.add_argument("--step-check", metavar="CELL[:CORNER:POINT]", action="append",
+                    help="compare a point with a step 4x finer; repeat for more points")
     ap.add_argument("--point", default="0,0", help="slew and load index of the step check, or all")
     ap.add_argument("--budget", action="store_true", help="run-count table and projection")
     args = ap.parse_args(argv)
@@ -257,17 +349,9 @@ def main(argv: list[str]) -> int:
             print(report(tt[0], args.workers, RUNS / "budget"))
             return 0
         if args.step_check:
-            corner = [c for c in corners(config) if c.name == (args.corner or ["tt"])[0]]
-            if not corner:
-                raise CharacteriseError(f"unknown corner {args.corner}")
-            grid = C.GRIDS.get(args.step_check)
-            if grid is None:
-                raise CharacteriseError(f"{args.step_check}: no index grid")
-            if args.point == "all":
-                points = [(i, j) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))]
-            else:
-                points = [parse_point(args.point)]
-            worst = max(step_check(args.step_check, corner[0], p) for p in points)
+            checks = [check for text in args.step_check
+                      for check in parse_check(text, config, (args.corner or [None])[0], args.point)]
+            worst = step_checks(checks, max(1, args.workers))
             if worst > STEP_CHANGE:
                 raise CharacteriseError(f"a step 4x finer moves a figure by {worst:.2%}, "
                                         f"more than {STEP_CHANGE:.0%}")
