@@ -44,10 +44,12 @@ ruletest: setup
 extract: gds
 	$(STEP) extraction 2 -- signoff extract $(CONFIG)
 
+# Step checks: each cell's least load, with the fastest input at tt and the slowest at ss.
 characterise: extract
 	$(STEP) characterise 12 -- sh -c '$(PY) -m hvcol.characterise && \
-	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner tt --point 0,0 && \
-	  $(PY) -m hvcol.characterise --step-check HVINV_X1 --corner ss --point 4,0'
+	  $(PY) -m hvcol.characterise --step-check HVINV_X1:tt:0,0 --step-check HVINV_X1:ss:4,0 \
+	    --step-check HVTBUF_X4:tt:0,0 --step-check HVTBUF_X4:ss:4,0 \
+	    --step-check HVCOLDRV_X4:tt:0,0 --step-check HVCOLDRV_X4:ss:4,0'
 
 # The column slice through the flow on our own platform, then its master counts.
 block: gds
