@@ -17,7 +17,7 @@ tt Liberty.
 ## Running it
 
 `make characterise` extracts the cells, runs every job and writes
-`build/lib/`. It then runs the step check below at two points. `make test`
+`build/lib/`. It then runs the step check below at six points. `make test`
 and `make library` include it, and signoff's `rebuilt` check holds the
 committed `lib/` and `verilog/` equal to the fresh ones (Liberty figures
 within 1 % or 0.5 ps).
@@ -37,8 +37,16 @@ the process may use (`nproc`), and each worker has its own run folder,
 The leakage jobs of a corner run first, because the arc jobs subtract
 leakage from their energy. Every table point is one job. Its deck drives the
 input up and, once the output has settled, down again, so one run gives both
-edges. `build/characterise/runs.tsv` records the runs and seconds of each
-job.
+edges. `build/characterise/runs.tsv` records the runs, seconds and CPU
+seconds of each job, and the characteriser ends with a table of jobs, runs
+per job and CPU seconds for each cell and corner.
+
+The one-input cells run one point per job too. Start-up is most of an
+inverter's run, but most of the start-up is reading the models into each
+circuit, not starting ngspice. Three HVINV_X1 points sourced into one
+ngspice process took 0.37 s, against 0.34 s in three processes. Altering one
+circuit's load and source between the points took 0.28 s, but one of the
+three waveforms then differed from its own run's, so the points stay apart.
 
 ## Conventions
 
@@ -90,72 +98,106 @@ with `dont_use`.
 
 A fast input into a heavy load has two time scales: a ramp of tens of
 picoseconds and an output edge of nanoseconds, inside a window of tens of
-nanoseconds. The step follows each of them, and nothing holds the input's
-step over the whole window.
+nanoseconds. The step is fine while an edge moves and coarse while the nodes
+settle, and nothing holds a fine step over the whole window.
 
 The input source is a PWL with a corner at every 1/40 of its ramp. ngspice
 puts a time point on every corner of a PWL source, so no step within the
 ramp is longer than 1/40 of it. After the ramp the corners go on along the
-flat part, each 1/40 of the time since the edge began after the one before.
-The step thus grows in proportion to the time since the edge, which
-resolves the internal nodes that move just after the input, such as the
-gates of HVTBUF_X4's output devices. The corners stop where their spacing
-reaches the transient's largest step.
+flat part, each 1/40 of the time since the edge began after the one before,
+until the cell's inner delay from the grid has passed. This resolves the
+internal nodes that move after the input, such as the gates of HVTBUF_X4's
+output devices and HVCOLDRV_X4's delay chain.
 
-A point first runs with 1/40 of the slowest output slew that its window
-allows as the largest step: ln 9 times the settle resistance times the load
-and the cell's own capacitance. Each output edge reports the longest step
-that ngspice took between its 10 % and 90 % crossings. Where that step is
-longer than 1/40 of the edge's slew, the point runs again with 1/40 of its
-fastest output slew as the largest step. Heavy loads pass in one run, and
-light loads, whose output is much faster than the window's bound, run twice.
-In the run after this change, named in the budget below, 25 of HVINV_X1's 50
-points ran twice, and 81 of HVTBUF_X4's 150: all 60 at its two least loads and
-none at 2 pF.
+Each run knows where its output edges should come: the delay and slew of the
+committed Liberty at the same point (`hvcol/characterise/expected.py`). Over
+each expected output edge, from two expected slews before its 50 % crossing
+to one slew after it, the corners stand at most 0.9/40 of the expected slew
+apart. The span starts two slews early because the gates that drive the
+output move before it. Starting it one slew early moved HVTBUF_X4's enable
+slew, Z falling at tt, 2.5 ns and 0.01 pF, by 1.0 %. A three-state disable gets the
+same treatment between EN's 50 % crossing and the expected crossing of Z,
+widened by a quarter of the delay at each end, with corners at 0.9/40 of the
+delay. Everywhere else ngspice's own error control sets the step, up to a
+largest step of 1/40 of the edge's window.
+
+Each output edge reports the longest step that ngspice took between its
+10 % and 90 % crossings, and each disable the longest step between its two
+crossings. Where that step is longer than 1/40 of the slew, or of the
+disable delay, the point runs again with the edges it measured as the
+expected ones. The 0.9 leaves room for an edge 10 % faster than expected. A
+point runs at most three times, and an edge still too coarse then stops the
+characterisation with its cell, corner, arc and point, so no figure comes
+from such an edge.
+
+A point that the committed Liberty lacks, because its cell is new or its
+grid changed, runs first under the previous rule: corners that grow until
+their spacing reaches the largest step, and a largest step of 1/40 of the
+slowest output slew that its window allows. That is ln 9 times the settle
+resistance times the load and the cell's own capacitance. After you change a
+cell, the points whose edges moved run twice until `make refresh-views` has
+committed the new Liberty. The characteriser prints how many points had
+expected edges.
+
+The transient's largest step holds for the whole run, so only corners can
+hold the step fine over part of it. Each corner costs about four time
+points, because ngspice cuts the step after a corner to a tenth of the
+spacing and doubles it from there. So the fine corners cover only the
+expected edges, and the coarse largest step covers the rest.
 
 Energy and pin capacitance integrate currents, and ngspice takes
 backward-Euler steps after every corner. A trapezoid over the written
-current samples misreads those steps. In a trial run of this step rule that
-still used the trapezoid, HVTBUF_X4's internal energies into 2 pF moved by up
-to 0.74 % against the earlier library. So each deck copies the current of
-VDD and of the input source into a meter: a 1 pF capacitor that ngspice
-integrates step by step with the circuit, with 1 Tohm across it for its DC
-point. The characteriser adds back the charge that the resistor carries.
+current samples misreads those steps. In a trial run of the earlier step
+rule that still used the trapezoid, HVTBUF_X4's internal energies into 2 pF
+moved by up to 0.74 % against the library before it. So each deck copies
+the current of VDD and of the input source into a meter: a 1 pF capacitor
+that ngspice integrates step by step with the circuit, with 1 Tohm across
+it for its DC point. The characteriser adds back the charge that the
+resistor carries.
 
 The step check runs one point as above and again with every bound four
-times finer (corners at 1/160, largest steps over 160, reruns below 1/160 of
-the slew), and fails when any delay or slew moves by more than 1 %. `make
-characterise` runs it at tt on the fastest point (slew 0.05 ns, load
-0.002 pF) and at ss on the point whose output is much faster than its input
-(slew 2.5 ns, load 0.002 pF). On all 25 points of a cell (`--step-check CELL
---corner CORNER --point all`, this checkout), the largest changes were:
+times finer (corners at 1/160 and spans at 0.9/160, largest step over 4,
+reruns below 1/160 of the slew or disable delay). It fails when any delay or
+slew of any run of the point moves by more than 1 %. For HVTBUF_X4 and
+HVCOLDRV_X4 that is three runs, A to Z and EN with A = 0 and with A = 1.
+`make characterise` runs it on each of HVINV_X1, HVTBUF_X4 and HVCOLDRV_X4
+at its least load, with the fastest input at tt (point 0,0) and with the
+slowest at ss (point 4,0), in one call whose runs share the workers:
 
-| cell, arc | tt | ss |
+    .venv/bin/python -m hvcol.characterise --step-check HVCOLDRV_X4:tt:0,0 --step-check HVCOLDRV_X4:ss:4,0
+
+On all 25 points of a cell (`--step-check CELL --corner CORNER --point all`,
+this checkout), the largest changes of figures of 1 ps or more were:
+
+| cell | tt | ss |
 |---|---|---|
-| HVINV_X1, A to Y | 0.192 % | 0.059 % |
-| HVTBUF_X4, A to Z | 0.061 % | 0.047 % |
+| HVINV_X1 | 0.143 % | 0.049 % |
+| HVINVHT_X1 | 0.103 % | 0.251 % |
+| HVINVLT_X1 | 0.138 % | 0.231 % |
+| HVTBUF_X4 | 0.051 % | 0.056 % |
+| HVCOLDRV_X4 | 0.181 % | 0.124 % |
 
-Under the earlier rule, a step from the input ramp alone moved the ss slew of
-HVINV_X1 at 2.5 ns and 0.002 pF by 4.2 %. That is why the output's slew
-bounds the step of a second run.
+One figure below 1 ps fails the check in proportion though not in size:
+HVTBUF_X4's enable delay at tt, Z rising, 2.5 ns and 0.01 pF, is -0.12 ps
+against -0.08 ps with the finer step. No check of `make characterise` runs
+that point.
 
-Against the Liberty of the earlier rule (the faster of input ramp and output
-slew over 40 for the whole run, trapezoid charges), the figures of both
-corners moved by at most the following, counting delays and slews of 1 ps or
-more and energies of 0.01 pJ or more:
+Against the Liberty of the previous rule (1/40 of the slowest output slew as
+the largest step over the whole run, and a second run at 1/40 of the fastest
+slew), the figures of both corners moved by at most the following, counting
+delays and slews of 1 ps or more and energies of 0.01 pJ or more:
 
 | table kind | largest change | where |
 |---|---|---|
-| delay | 0.49 %, 0.05 ps | HVINVHT_X1 rising at ss, 2.5 ns and 0.005 pF, a 9.9 ps delay |
-| slew | 0.086 %, 0.09 ps | HVTBUF_X4 enable, Z falling at ss, 2.5 ns and 0.01 pF |
-| internal energy | 0.40 %, 1.9 fJ | HVTBUF_X4 A to Z, Z rising at ss, 2.5 ns and 2 pF |
-| capacitance | 0.020 % | HVINVHT_X1 pin A at ss |
+| delay | 0.17 %, 0.02 ps | HVINVHT_X1 rising at tt, 1.0 ns and 0.002 pF, an 11.0 ps delay |
+| slew | 0.16 %, 2.7 ps | HVCOLDRV_X4 enable, Z rising at tt, 1.0 ns and 0.7 pF |
+| internal energy | 0.13 %, 0.9 fJ | HVCOLDRV_X4 EN to Z, Z rising at tt, 2.5 ns and 0.01 pF |
+| capacitance | 0.012 % | HVINVLT_X1 pin A at tt |
 
 Figures near zero move more in proportion, though not in size: an enable
-delay of -0.095 ps moved by 0.023 ps, and an energy of -0.21 fJ by 0.02 fJ.
-Where the energies moved most, single points run at the earlier rule with a
-step of 5 ps or less and with meters lie nearer the new figures than the old:
-at HVTBUF_X4's point above, 0.4588 pJ against 0.4590 pJ new and 0.4609 pJ old.
+delay of -0.073 ps moved by 0.045 ps, and an energy of -0.73 fJ by 0.005 fJ
+(0.70 %). Every figure stayed within signoff's rebuilt tolerance of 1 % or
+0.5 ps.
 
 ## Three-state outputs
 
@@ -221,7 +263,9 @@ and point, and exits 1 when:
   window;
 - a three-state output does not start at its other rail, or a disable edge
   never leaves its rail within its window;
-- a leakage or pin capacitance comes out of the wrong sign.
+- a leakage or pin capacitance comes out of the wrong sign;
+- an edge still has too long a step after three runs;
+- the committed Liberty, read for the expected edges, is unreadable.
 
 For example, a garbled waveform stops the run with
 `HVINV_X1 tt arc A->Y point (1,2) slew 0.15 ns load 0.03 pF: ...`.
