@@ -49,7 +49,9 @@ characterise: extract
 	$(STEP) characterise 12 -- sh -c '$(PY) -m hvcol.characterise && \
 	  $(PY) -m hvcol.characterise --step-check HVINV_X1:tt:0,0 --step-check HVINV_X1:ss:4,0 \
 	    --step-check HVTBUF_X4:tt:0,0 --step-check HVTBUF_X4:ss:4,0 \
-	    --step-check HVCOLDRV_X4:tt:0,0 --step-check HVCOLDRV_X4:ss:4,0'
+	    --step-check HVCOLDRV_X4:tt:0,0 --step-check HVCOLDRV_X4:ss:4,0 \
+	    --step-check HVTBUF_X8:tt:0,0 --step-check HVTBUF_X8:ss:4,0 \
+	    --step-check HVCOLDRV_X8:tt:0,0 --step-check HVCOLDRV_X8:ss:4,0'
 
 # The column slice through the flow on our own platform, then its master counts.
 block: gds

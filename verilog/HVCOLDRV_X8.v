@@ -13,7 +13,7 @@ module HVCOLDRV_X8 (Z, A, EN);
 
   specify
     (A => Z) = (0.712, 0.713);
-    (EN => Z) = (0.637, 0.481, 0.659, 0.637, 0.640, 0.481);
+    (EN => Z) = (0.637, 0.481, 0.660, 0.637, 0.640, 0.481);
   endspecify
 endmodule
 `endcelldefine
