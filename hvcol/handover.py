@@ -24,10 +24,6 @@ HANDOVER_AT_S = 2e-9
 EDGE_S = shoot.EDGE_S
 SETTLE_S = shoot.SETTLE_S
 
-# The bound on handover_fC rests on the same ground as shoot-through's: 1 % of the load
-# charge at the lowest supply (hvcol/shoot.py).
-HANDOVER_MAX_FC = shoot.SHOOT_MAX_FC
-
 WAVE_FILE = "handover_wave.txt"
 DECK_NAME = "handover"
 THRESHOLD_DECK = "thresholds"
@@ -97,9 +93,17 @@ def threshold_deck(header: Path) -> str:
             ".end\n")
 
 
+def handover_max_fc(cell: str) -> float:
+    """The bound on handover_fC, on the same ground as shoot-through's: 1 % of the load charge
+    at the lowest supply, on the driver's rated bus load (hvcol/shoot.py)."""
+    return shoot.shoot_max_fc(shoot.rated_load(cell))
+
+
 def deck(title: str, header: Path, netlist: Path, devices: list[shoot.OutputDevice],
-         cell: str = CELL) -> tuple[str, list[str]]:
-    """The hand-over deck and the vectors it writes after time."""
+         cell: str = CELL, load: float | None = None) -> tuple[str, list[str]]:
+    """The hand-over deck on the driver's rated bus load, and the vectors it writes after time."""
+    if load is None:
+        load = shoot.rated_load(cell)
     text = netlist.read_text(errors="replace")
     first, second = HANDOVER_AT_S, second_edge_at()
     columns = ["v(en1)", "v(en2)", "v(z)", "v(vdd)", "v(vss)"] + gate_vectors() + [d.column for d in devices]
@@ -119,7 +123,7 @@ def deck(title: str, header: Path, netlist: Path, devices: list[shoot.OutputDevi
             f"ven2 en2 0 pwl(0 0 {first:.6e} 0 {first + EDGE_S:.6e} {{vdd}} "
             f"{second:.6e} {{vdd}} {second + EDGE_S:.6e} 0)\n"
             f"{instances}"
-            f"cl z 0 {shoot.LOAD_F:g}\n"
+            f"cl z 0 {load:g}\n"
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\n"
@@ -271,7 +275,7 @@ def thresholds(header: Path, folder: Path) -> dict[str, float]:
 
 
 def simulate(header: Path, netlist: Path, folder: Path, title: str,
-             cell: str = CELL) -> tuple[list[Handover], float]:
+             cell: str = CELL, load: float | None = None) -> tuple[list[Handover], float]:
     """One run of both hand-overs and the seconds it took."""
     if not netlist.is_file():
         raise ShootError(f"no netlist {netlist}")
@@ -279,7 +283,7 @@ def simulate(header: Path, netlist: Path, folder: Path, title: str,
         raise ShootError(f"no model header {header}")
     header, netlist = header.resolve(), netlist.resolve()
     devices = output_devices(netlist.read_text(errors="replace"), cell)
-    text, columns = deck(title, header, netlist, devices, cell)
+    text, columns = deck(title, header, netlist, devices, cell, load)
     (folder / WAVE_FILE).unlink(missing_ok=True)
     began = time.monotonic()
     levels = thresholds(header, folder)
@@ -320,8 +324,8 @@ def bench(cell: str = CELL) -> int:
     if run is None:
         return 1
     folder, header, netlist, corner = run
-    print(f"handover: two {cell} at {corner} in {folder}", flush=True)
     try:
+        print(f"handover: two {cell} at {corner} on {shoot.rated_load(cell) * 1e12:g} pF in {folder}", flush=True)
         results, seconds = simulate(header, netlist, folder, f"Bus hand-over between two {cell} at {corner}", cell)
         report(results, seconds)
     except (ShootError, measure.MeasureError, OSError) as error:
@@ -346,16 +350,17 @@ def standalone(cell: str, corner: str, netlist: Path, folder: Path) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hvcol.handover",
-                                     description="Two HVCOLDRV_X4 handing the 2 pF bus over.")
+                                     description="Two column drivers handing their rated bus load over.")
     parser.add_argument("--cell", default=CELL, help=f"the driver, with segment gates gp1 to gn3 (default: {CELL})")
     parser.add_argument("--corner", choices=sorted(shoot.CORNERS),
                         help="run outside signoff at this corner (default: signoff's run in $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", type=Path, help="with --corner: the netlist (default: build/extracted/HVCOLDRV_X4.spice)")
-    parser.add_argument("--folder", type=Path, help="with --corner: the run folder (default: build/handover/CORNER)")
+    parser.add_argument("--netlist", type=Path, help="with --corner: the netlist (default: build/extracted/CELL.spice)")
+    parser.add_argument("--folder", type=Path, help="with --corner: the run folder (default: build/handover/CELL_CORNER)")
     args = parser.parse_args(argv)
     if args.corner:
         netlist = args.netlist or shoot.ROOT / "build" / "extracted" / f"{args.cell}.spice"
-        return standalone(args.cell, args.corner, netlist, args.folder or shoot.ROOT / "build" / "handover" / args.corner)
+        folder = args.folder or shoot.ROOT / "build" / "handover" / f"{args.cell}_{args.corner}"
+        return standalone(args.cell, args.corner, netlist, folder)
     if args.netlist or args.folder:
         parser.error("--netlist and --folder go with --corner")
     return bench(args.cell)

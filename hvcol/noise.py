@@ -12,8 +12,10 @@ import numpy as np
 
 from hvcol.characterise import spice
 from hvcol.order import OrderError, first_crossing, read_printed
+from hvcol.shoot import REFERENCES
 
-# The driver and its unsegmented reference of equal output width, by deck prefix
+# The driver and its unsegmented reference of equal output width, by deck prefix; each deck
+# names HVCOLDRV_X4 and HVTBUF_X4, or HVCOLDRV_X8 and HVTBUF_X8, by the same prefixes.
 DRIVER = "coldrv"
 REFERENCE = "tbuf"
 CELLS = {DRIVER: "HVCOLDRV_X4", REFERENCE: "HVTBUF_X4"}
@@ -70,6 +72,13 @@ RAIL_TOLERANCE = 0.10
 
 class NoiseError(ValueError):
     pass
+
+
+def cells_of(driver: str) -> dict[str, str]:
+    """A driver and its reference by deck prefix."""
+    if driver not in REFERENCES:
+        raise NoiseError(f"{driver} has no reference stage; known drivers: {', '.join(REFERENCES)}")
+    return {DRIVER: driver, REFERENCE: REFERENCES[driver]}
 
 
 def printed_names(cells: dict[str, str] = CELLS, driving: str = "v(a)") -> set[str]:
@@ -269,20 +278,20 @@ def second_checks(figures: dict[str, float], wave: Wave, cells: dict[str, str] =
 
 # The post script of benches/noise_bus.sp, benches/noise_pad.sp and benches/noise_en.sp
 
-def post(folder: Path) -> int:
+def post(folder: Path, cells: dict[str, str] = CELLS) -> int:
     """Read one run of a noise bench and print its ratios; 1 when anything is amiss."""
     log = folder / RUN_LOG
-    print(f"noise: reading {log}", flush=True)
+    print(f"noise: reading {log}, {' beside '.join(cells.values())}", flush=True)
     try:
         if not log.is_file():
             raise NoiseError(f"{log}: missing")
-        wave = read_wave(folder / WAVE_FILE)
+        wave = read_wave(folder / WAVE_FILE, cells)
         print(f"noise: events driven by {INPUTS[wave.driving]}, second checks from {folder / WAVE_FILE}",
               flush=True)
-        figures = read_figures(log.read_text(errors="replace"), CELLS, wave.driving)
-        check_windows(figures, CELLS, wave.driving)
-        found, notes = ratios(figures)
-        checks = second_checks(figures, wave)
+        figures = read_figures(log.read_text(errors="replace"), cells, wave.driving)
+        check_windows(figures, cells, wave.driving)
+        found, notes = ratios(figures, cells)
+        checks = second_checks(figures, wave, cells)
         for check in checks:
             print(f"noise: {check.name}: {check.figure:.4g} {check.unit} printed, "
                   f"{check.basis} {check.hand:.4g} {check.unit}", flush=True)
@@ -298,7 +307,7 @@ def post(folder: Path) -> int:
     # print the figures
     for note in notes:
         print(f"noise: {note}")
-    for cell in CELLS:
+    for cell in cells:
         print(f"{cell}_peak_ma = {peak_ma(figures, cell):.4f}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
@@ -309,14 +318,14 @@ def post(folder: Path) -> int:
 
 # The supply current picture
 
-def plot(folder: Path, out: Path, span_ns: float = 10.0) -> None:
+def plot(folder: Path, out: Path, span_ns: float = 10.0, cells: dict[str, str] = CELLS) -> None:
     """Lead currents of both cells after each event, from one run's waveform file."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    wave = read_wave(folder / WAVE_FILE)
-    figures = read_figures((folder / RUN_LOG).read_text(errors="replace"), CELLS, wave.driving)
+    wave = read_wave(folder / WAVE_FILE, cells)
+    figures = read_figures((folder / RUN_LOG).read_text(errors="replace"), cells, wave.driving)
     rise, fall = input_edges(wave, figures["vdd_v"])
     name = INPUTS[wave.driving]
     if wave.driving == "v(a)":
@@ -331,7 +340,7 @@ def plot(folder: Path, out: Path, span_ns: float = 10.0) -> None:
               (axes[1], fall, "i(lvss", titles[1]))
     for axis, edge, lead, title in panels:
         shown = (wave.time >= edge - 0.5e-9) & (wave.time <= edge + span_ns * 1e-9)
-        for cell, label in CELLS.items():
+        for cell, label in cells.items():
             axis.plot((wave.time[shown] - edge) * 1e9, wave[f"{lead}_{cell})"][shown] * 1e3, label=label)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel(f"time after {name} at VDD/2 (ns)", fontsize=8)
@@ -355,7 +364,10 @@ def main(argv: list[str] | None = None) -> int:
                         help="the run's folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--plot", type=Path, default=None, metavar="PNG",
                         help="draw the lead currents of the run into PNG instead")
+    parser.add_argument("--driver", default=CELLS[DRIVER], choices=sorted(REFERENCES),
+                        help=f"the driver the deck runs beside its reference (default: {CELLS[DRIVER]})")
     args = parser.parse_args(argv)
+    cells = cells_of(args.driver)
     folder = args.folder
     if folder is None:
         if not os.environ.get("SIGNOFF_DIR"):
@@ -363,9 +375,9 @@ def main(argv: list[str] | None = None) -> int:
             return 1
         folder = Path(os.environ["SIGNOFF_DIR"])
     if args.plot is None:
-        return post(folder)
+        return post(folder, cells)
     try:
-        plot(folder, args.plot)
+        plot(folder, args.plot, cells=cells)
     except (NoiseError, OrderError, OSError) as error:
         print(f"noise: FAIL: {error}", file=sys.stderr, flush=True)
         return 1

@@ -10,28 +10,39 @@ from pathlib import Path
 from hvcol import noise
 from hvcol.characterise import spice
 from hvcol.order import OrderError
-from hvcol.shoot import DEVICE_MODELS, ShootError, subcircuit
+from hvcol.shoot import DEVICE_MODELS, REFERENCES, ShootError, rated_load, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
-BUS_DECK = ROOT / "benches" / "noise_bus.sp"
 
+# Each driver runs on the conditions of its own noise_bus deck, its reference's place taken by
+# the bypassed copy.
+BUS_DECKS = {
+    "HVCOLDRV_X4": ROOT / "benches" / "noise_bus.sp",
+    "HVCOLDRV_X8": ROOT / "benches" / "noise_bus_x8.sp",
+}
 CELL = "HVCOLDRV_X4"
-BYPASS = "HVCOLDRV_X4_BYPASS"
-CELLS = {"coldrv": CELL, "bypass": BYPASS}
+BYPASS_SUFFIX = "_BYPASS"
 SUFFIX = "_bypass"
 NETLIST_COPY = "bypass.spice"
 DECK_NAME = "noise_bypass"
 
-# Each later segment gate's pre-driver takes the delayed input at the gates of one NMOS and
-# one PMOS, the pair of its NAND2 or NOR2 (cdl/HVCOLDRV_X4.cdl). The bypassed copy gives
-# them the undelayed input instead: segment gate, its series node, delayed net, undelayed net.
+# Each later segment gate's pre-driver takes the delayed input at the gates of the NMOS and
+# PMOS of its NAND2 or NOR2 (cdl/HVCOLDRV_X4.cdl). The bypassed copy gives them the undelayed
+# input instead: segment gate, its series nodes, delayed net, undelayed net.
 SEGMENTS = {
-    "gp2": ("gp2_s", "up_d1", "up"),
-    "gp3": ("gp3_s", "up_d2", "up"),
-    "gn2": ("gn2_s", "dn_d1", "dn_n"),
-    "gn3": ("gn3_s", "dn_d2", "dn_n"),
+    "gp2": (("gp2_s", "gp2_t"), "up_d1", "up"),
+    "gp3": (("gp3_s", "gp3_t"), "up_d2", "up"),
+    "gn2": (("gn2_s", "gn2_t"), "dn_d1", "dn_n"),
+    "gn3": (("gn3_s", "gn3_t"), "dn_d2", "dn_n"),
 }
-PAIR = ["nmos", "pmos"]
+
+# Fingers of each kind gated by the delayed input, per later segment gate. HVCOLDRV_X8 splits
+# each series pair into two stacks side by side and gives the parallel device of each gate
+# two fingers, so it has two of each kind where HVCOLDRV_X4 has one. Fingers are counted,
+# not devices: the extracted netlist has one device per finger, the schematic one device
+# with ng = 2.
+FINGERS = {"HVCOLDRV_X4": 1, "HVCOLDRV_X8": 2}
+COUNT_WORDS = {1: "one", 2: "two"}
 
 
 class BypassError(ValueError):
@@ -45,14 +56,37 @@ def base(net: str) -> str:
     return net.split("__", 1)[0]
 
 
+def bypass_name(cell: str) -> str:
+    return cell + BYPASS_SUFFIX
+
+
+def cells_of(cell: str) -> dict[str, str]:
+    """The driver and its bypassed copy by deck prefix."""
+    return {noise.DRIVER: cell, "bypass": bypass_name(cell)}
+
+
+def fingers(words: list[str]) -> int:
+    """A device's fingers: ng times m, each 1 unless given."""
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    try:
+        count = float(params.get("ng", "1")) * float(params.get("m", "1"))
+    except ValueError:
+        raise BypassError(f"{words[0]}: ng={params.get('ng')} m={params.get('m')} is no finger count") from None
+    if count != int(count) or count < 1:
+        raise BypassError(f"{words[0]}: ng={params.get('ng', '1')} m={params.get('m', '1')} is no finger count")
+    return int(count)
+
+
 def bypass_body(text: str, cell: str = CELL) -> tuple[list[str], list[str], dict[str, list[str]]]:
     """Ports, element lines with the later pre-drivers rewired, and the devices rewired per gate."""
+    if cell not in FINGERS:
+        raise BypassError(f"{cell}: no finger count for its later pre-drivers; known: {', '.join(FINGERS)}")
     try:
         ports, body = subcircuit(text, cell)
     except ShootError as error:
         raise BypassError(str(error)) from None
     lines = []
-    rewired: dict[str, list[tuple[str, str]]] = {gate: [] for gate in SEGMENTS}
+    rewired: dict[str, list[tuple[str, str, int]]] = {gate: [] for gate in SEGMENTS}
     for words in body:
         head = [word for word in words if "=" not in word]
         if words[0][0] in "xm" and len(head) > 1 and head[-1] in DEVICE_MODELS:
@@ -61,8 +95,8 @@ def bypass_body(text: str, cell: str = CELL) -> tuple[list[str], list[str], dict
                                   f"source and bulk")
             name, drain, gate, source, bulk, model = head
             for segment, (series, delayed, undelayed) in SEGMENTS.items():
-                if base(gate) == delayed and {base(drain), base(source)} & {segment, series}:
-                    rewired[segment].append((name, DEVICE_MODELS[model]))
+                if base(gate) == delayed and {base(drain), base(source)} & {segment, *series}:
+                    rewired[segment].append((name, DEVICE_MODELS[model], fingers(words)))
                     gate = undelayed
                     break
             params = [word for word in words if "=" in word]
@@ -70,35 +104,42 @@ def bypass_body(text: str, cell: str = CELL) -> tuple[list[str], list[str], dict
         else:
             lines.append(" ".join(words))
 
-    # one NAND2 or NOR2 pair per segment gate
+    # the NAND2 or NOR2 fingers of each segment gate
+    expected = FINGERS[cell]
     for segment, devices in rewired.items():
-        kinds = sorted(kind for _, kind in devices)
-        if kinds != PAIR:
-            found = ", ".join(f"{name} ({kind})" for name, kind in devices) or "none"
+        counts = {kind: sum(count for _, found, count in devices if found == kind) for kind in ("nmos", "pmos")}
+        if counts != {"nmos": expected, "pmos": expected}:
+            found = ", ".join(f"{name} ({kind}, {count} finger{'s' if count > 1 else ''})"
+                              for name, kind, count in devices) or "none"
+            series = " or ".join(net.upper() for net in SEGMENTS[segment][0])
+            word = COUNT_WORDS.get(expected, str(expected))
             raise BypassError(f"{cell}: {segment.upper()}'s pre-driver: devices gated by "
-                              f"{SEGMENTS[segment][1].upper()} on {segment.upper()} or "
-                              f"{SEGMENTS[segment][0].upper()} are {found}, expected one NMOS and one PMOS")
-    return ports, lines, {segment: [name for name, _ in devices] for segment, devices in rewired.items()}
+                              f"{SEGMENTS[segment][1].upper()} on {segment.upper()}, {series} are {found}, "
+                              f"expected {word} NMOS and {word} PMOS")
+    return ports, lines, {segment: [name for name, _, _ in devices] for segment, devices in rewired.items()}
 
 
-def bypass_netlist(text: str) -> tuple[str, dict[str, list[str]]]:
-    """The netlist with HVCOLDRV_X4_BYPASS added after it, and the devices rewired."""
-    ports, lines, rewired = bypass_body(text)
-    added = [f"* {BYPASS}: {CELL} with its later pre-drivers fed ahead of the delay elements, "
+def bypass_netlist(text: str, cell: str = CELL) -> tuple[str, dict[str, list[str]]]:
+    """The netlist with the driver's bypassed copy added after it, and the devices rewired."""
+    ports, lines, rewired = bypass_body(text, cell)
+    bypass = bypass_name(cell).lower()
+    added = [f"* {bypass_name(cell)}: {cell} with its later pre-drivers fed ahead of the delay elements, "
              "written by hvcol.noise_bypass",
-             f".subckt {BYPASS.lower()} {' '.join(ports)}", *lines, f".ends {BYPASS.lower()}"]
+             f".subckt {bypass} {' '.join(ports)}", *lines, f".ends {bypass}"]
     return text.rstrip("\n") + "\n\n" + "\n".join(added) + "\n", rewired
 
 
 # The deck
 
-def bus_deck(header: Path, netlist: Path, bus: str) -> str:
-    """benches/noise_bus.sp with the bypassed copy in HVTBUF_X4's place and the includes added."""
+def bus_deck(header: Path, netlist: Path, bus: str, cell: str = CELL) -> str:
+    """The driver's noise_bus deck with the bypassed copy in its reference's place and the includes added."""
+    reference = REFERENCES[cell]
     lines = bus.splitlines()
-    if not lines or "tbuf" not in bus or "HVTBUF_X4" not in bus:
-        raise BypassError(f"{BUS_DECK}: no HVTBUF_X4 bench to take the conditions from")
-    body = "\n".join(lines[1:]).replace("HVTBUF_X4", BYPASS).replace("tbuf", "bypass")
-    return (f"Supply noise of {CELL} beside itself with its delay elements bypassed on the 2 pF column bus\n"
+    if not lines or "tbuf" not in bus or reference not in bus:
+        raise BypassError(f"{BUS_DECKS[cell]}: no {reference} bench to take the conditions from")
+    body = "\n".join(lines[1:]).replace(reference, bypass_name(cell)).replace("tbuf", "bypass")
+    return (f"Supply noise of {cell} beside itself with its delay elements bypassed on the "
+            f"{rated_load(cell) * 1e12:g} pF column bus\n"
             f".include \"{header}\"\n"
             f".include \"{netlist}\"\n"
             f"{body}\n")
@@ -106,15 +147,17 @@ def bus_deck(header: Path, netlist: Path, bus: str) -> str:
 
 # A run
 
-def measure(log: str, folder: Path) -> tuple[dict[str, float], dict[str, float], list[noise.SecondCheck]]:
+def measure(log: str, folder: Path, cell: str = CELL) -> tuple[dict[str, float], dict[str, float],
+                                                               list[noise.SecondCheck]]:
     """Figures, ratios and second checks of one run, as the noise post script forms them."""
-    wave = noise.read_wave(folder / noise.WAVE_FILE, CELLS)
+    cells = cells_of(cell)
+    wave = noise.read_wave(folder / noise.WAVE_FILE, cells)
     if wave.driving != "v(a)":
         raise BypassError(f"{folder / noise.WAVE_FILE}: driven by {noise.INPUTS[wave.driving]}, expected A")
-    figures = noise.read_figures(log, CELLS, wave.driving)
-    noise.check_windows(figures, CELLS, wave.driving)
-    found, _ = noise.ratios(figures, CELLS, SUFFIX)
-    checks = noise.second_checks(figures, wave, CELLS)
+    figures = noise.read_figures(log, cells, wave.driving)
+    noise.check_windows(figures, cells, wave.driving)
+    found, _ = noise.ratios(figures, cells, SUFFIX)
+    checks = noise.second_checks(figures, wave, cells)
     missed = [check for check in checks if not check.met]
     if missed:
         raise BypassError("; ".join(f"{check.name}: the printed figure is {check.ratio:.3f} times "
@@ -122,18 +165,22 @@ def measure(log: str, folder: Path) -> tuple[dict[str, float], dict[str, float],
     return figures, found, checks
 
 
-def simulate(header: Path, netlist: Path, folder: Path) -> tuple[dict[str, float], dict[str, float], float]:
+def simulate(header: Path, netlist: Path, folder: Path,
+             cell: str = CELL) -> tuple[dict[str, float], dict[str, float], float]:
     """Write the bypassed copy and the deck, run it and measure it."""
-    for path, what in ((netlist, "netlist"), (header, "model header"), (BUS_DECK, "noise_bus deck")):
+    if cell not in BUS_DECKS:
+        raise BypassError(f"{cell}: no noise_bus deck; known drivers: {', '.join(BUS_DECKS)}")
+    bus = BUS_DECKS[cell]
+    for path, what in ((netlist, "netlist"), (header, "model header"), (bus, "noise_bus deck")):
         if not path.is_file():
             raise BypassError(f"no {what} {path}")
-    text, rewired = bypass_netlist(netlist.read_text(errors="replace"))
+    text, rewired = bypass_netlist(netlist.read_text(errors="replace"), cell)
     for segment, names in rewired.items():
         print(f"noise_bypass: {segment.upper()}: {' and '.join(names)} take "
               f"{SEGMENTS[segment][2].upper()} for {SEGMENTS[segment][1].upper()}", flush=True)
     copy = folder / NETLIST_COPY
     copy.write_text(text)
-    deck = bus_deck(header.resolve(), copy.resolve(), BUS_DECK.read_text())
+    deck = bus_deck(header.resolve(), copy.resolve(), bus.read_text(), cell)
     (folder / noise.WAVE_FILE).unlink(missing_ok=True)
     began = time.monotonic()
     try:
@@ -141,18 +188,18 @@ def simulate(header: Path, netlist: Path, folder: Path) -> tuple[dict[str, float
     except spice.SpiceError as error:
         raise BypassError(str(error)) from None
     seconds = time.monotonic() - began
-    figures, found, checks = measure(log, folder)
+    figures, found, checks = measure(log, folder, cell)
     for check in checks:
         print(f"noise_bypass: {check.name}: {check.figure:.4g} {check.unit} printed, "
               f"{check.basis} {check.hand:.4g} {check.unit}", flush=True)
     return figures, found, seconds
 
 
-def report(figures: dict[str, float], found: dict[str, float], seconds: float) -> None:
+def report(figures: dict[str, float], found: dict[str, float], seconds: float, cell: str = CELL) -> None:
     print(f"noise_bypass: run took {seconds:.1f} s", flush=True)
-    for cell in CELLS:
-        print(f"{cell}_droop_mv = {figures[f'{cell}_droop_mv']:.4f}")
-        print(f"{cell}_bounce_mv = {figures[f'{cell}_bounce_mv']:.4f}")
+    for prefix in cells_of(cell):
+        print(f"{prefix}_droop_mv = {figures[f'{prefix}_droop_mv']:.4f}")
+        print(f"{prefix}_bounce_mv = {figures[f'{prefix}_bounce_mv']:.4f}")
     for name in (f"droop_ratio{SUFFIX}", f"bounce_ratio{SUFFIX}"):
         print(f"{name} = {found[name]:.4f}")
     for name, value in found.items():
@@ -162,22 +209,26 @@ def report(figures: dict[str, float], found: dict[str, float], seconds: float) -
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hvcol.noise_bypass",
-                                     description=f"signoff's command bench: {CELL}'s droop and bounce on the "
-                                                 "2 pF bus over the same cell's with its delay elements bypassed.")
-    parser.parse_args(argv)
+                                     description="signoff's command bench: a driver's droop and bounce on its "
+                                                 "rated bus load over the same cell's with its delay elements "
+                                                 "bypassed.")
+    parser.add_argument("--cell", default=CELL, choices=sorted(BUS_DECKS),
+                        help=f"the driver (default: {CELL})")
+    args = parser.parse_args(argv)
+    cell = args.cell
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER") if not os.environ.get(name)]
     if missing:
         print(f"noise_bypass: FAIL: {', '.join(missing)} not set; run under signoff", file=sys.stderr)
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    print(f"noise_bypass: {CELL} at {os.environ.get('SIGNOFF_CORNER', '?')} from {netlist} in {folder}", flush=True)
+    print(f"noise_bypass: {cell} at {os.environ.get('SIGNOFF_CORNER', '?')} from {netlist} in {folder}", flush=True)
     try:
-        figures, found, seconds = simulate(header, netlist, folder)
+        figures, found, seconds = simulate(header, netlist, folder, cell)
     except (BypassError, noise.NoiseError, OrderError, OSError) as error:
         print(f"noise_bypass: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
-    report(figures, found, seconds)
+    report(figures, found, seconds, cell)
     return 0
 
 

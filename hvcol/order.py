@@ -13,9 +13,13 @@ import numpy as np
 
 from hvcol.characterise import spice
 
-# Half the designed segment spacing at each corner (doc/coldrv.md, designed order)
+# Half the designed segment spacing of each driver at each corner: the least gap of the
+# design study on the schematic, at the driver's rated load (doc/coldrv.md)
 GAP_FRACTION = 0.5
-DESIGNED_SPACING_PS = {"tt": 329.0, "ss": 501.0}
+DESIGNED_SPACING_PS = {
+    "HVCOLDRV_X4": {"tt": 329.0, "ss": 501.0},
+    "HVCOLDRV_X8": {"tt": 356.0, "ss": 542.0},
+}
 
 
 class OrderError(ValueError):
@@ -48,11 +52,18 @@ def break_before_make(times: dict[str, float | None], first_on: str, other_off: 
     return crossing(times, first_on) - last_off
 
 
-def gap_bound_ps(corner: str) -> float:
-    """Least allowed gap at a corner."""
-    if corner not in DESIGNED_SPACING_PS:
-        raise OrderError(f"no designed spacing for corner {corner!r}")
-    return GAP_FRACTION * DESIGNED_SPACING_PS[corner]
+def designed_spacing_ps(cell: str, corner: str) -> float:
+    """A driver's designed segment spacing at a corner."""
+    if cell not in DESIGNED_SPACING_PS:
+        raise OrderError(f"no designed spacing for cell {cell!r}")
+    if corner not in DESIGNED_SPACING_PS[cell]:
+        raise OrderError(f"no designed spacing of {cell} for corner {corner!r}")
+    return DESIGNED_SPACING_PS[cell][corner]
+
+
+def gap_bound_ps(cell: str, corner: str) -> float:
+    """Least allowed gap of a driver at a corner."""
+    return GAP_FRACTION * designed_spacing_ps(cell, corner)
 
 
 @dataclass(frozen=True)
@@ -65,11 +76,11 @@ class Verdict:
         return self.least_gap_ps >= self.bound_ps
 
 
-def judge(gaps_ps: list[float], corner: str) -> Verdict:
-    """The least signed gap against the corner's bound."""
+def judge(gaps_ps: list[float], cell: str, corner: str) -> Verdict:
+    """The least signed gap against the driver's bound at the corner."""
     if not gaps_ps:
         raise OrderError("no gap to judge")
-    return Verdict(min(gaps_ps), gap_bound_ps(corner))
+    return Verdict(min(gaps_ps), gap_bound_ps(cell, corner))
 
 
 # The order bench's post script (benches/order.sp)
@@ -126,18 +137,16 @@ def printed_names() -> set[str]:
     return names
 
 
-def bbm_bound_ps(corner: str) -> float:
-    """Least allowed break-before-make gap at a corner."""
-    if corner not in DESIGNED_SPACING_PS:
-        raise OrderError(f"no designed spacing for corner {corner!r}")
-    return BBM_FRACTION * DESIGNED_SPACING_PS[corner]
+def bbm_bound_ps(cell: str, corner: str) -> float:
+    """Least allowed break-before-make gap of a driver at a corner."""
+    return BBM_FRACTION * designed_spacing_ps(cell, corner)
 
 
-def judge_break_before_make(gaps_ps: list[float], corner: str) -> Verdict:
-    """The least break-before-make gap against the corner's bound."""
+def judge_break_before_make(gaps_ps: list[float], cell: str, corner: str) -> Verdict:
+    """The least break-before-make gap against the driver's bound at the corner."""
     if not gaps_ps:
         raise OrderError("no break-before-make gap to judge")
-    return Verdict(min(gaps_ps), bbm_bound_ps(corner))
+    return Verdict(min(gaps_ps), bbm_bound_ps(cell, corner))
 
 
 def read_printed(text: str, names: set[str]) -> dict[str, float | None]:

@@ -18,13 +18,18 @@ from hvcol.characterise.conventions import GRIDS
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Bench conditions: the column bus of doc/coldrv.md, driven by an ideal input edge
-LOAD_F = 2e-12
+# Bench conditions: each cell on its rated bus load (doc/coldrv.md), driven by an ideal
+# input edge. The X8 cells have twice the output width of the X4 cells and are rated for 5 pF.
+RATED_LOAD_F = {
+    "HVCOLDRV_X4": 2e-12, "HVTBUF_X4": 2e-12,
+    "HVCOLDRV_X8": 5e-12, "HVTBUF_X8": 5e-12,
+}
 EDGE_S = 100e-12
 STEP_S = EDGE_S / 10
 RISE_AT_S = 1e-9
 
-# Each edge gets 25 ns, near twice the slowest settling seen: HVCOLDRV_X4's Z rising at ss.
+# Each edge gets 25 ns, 1.5 times the slowest settling seen: HVCOLDRV_X8's Z rising at ss on
+# 5 pF, 16.8 ns after the input edge (HVCOLDRV_X4's on 2 pF takes 14.1 ns).
 SETTLE_S = 25e-9
 
 # Z has settled once it stays within 1 % of VDD of its rail. The channel current of the
@@ -32,18 +37,18 @@ SETTLE_S = 25e-9
 SETTLE_FRACTION = 0.01
 
 # The row bound: 1 % of the load charge C x VDD at the lowest supply of the library
-# corners, 2 pF x 3.0 V (ss). Shoot-through under it adds less to an edge's supply charge
-# than switching the output stage's gates takes.
+# corners, 2 pF x 3.0 V (ss) for the X4 cells and 5 pF x 3.0 V for the X8 cells.
+# Shoot-through under it adds less to an edge's supply charge than switching the output
+# stage's gates takes.
 SHOOT_FRACTION = 0.01
 LOWEST_VDD = 3.0
-SHOOT_MAX_FC = SHOOT_FRACTION * LOAD_F * LOWEST_VDD * 1e15
 
 # At the least load of the Liberty grid Z is free, so any overlap of the two sides crosses as
 # crowbar charge. A segmented driver passes at most a tenth of the plain stage's charge at the
 # same load, edge and corner (architecture section 10, doc/coldrv.md). The plain stage is
-# HVTBUF_X4, read from the same extraction as the library's views.
+# the HVTBUF of equal output width, read from the same extraction as the library's views.
 LEAST_SHARE = 0.1
-REFERENCE = "HVTBUF_X4"
+REFERENCES = {"HVCOLDRV_X4": "HVTBUF_X4", "HVCOLDRV_X8": "HVTBUF_X8"}
 EXTRACTED = ROOT / "build" / "extracted"
 
 # A reference under 1 fC has no overlap to speak of, and a tenth of it would judge the
@@ -74,6 +79,25 @@ CORNERS = {
 
 class ShootError(ValueError):
     pass
+
+
+def rated_load(cell: str) -> float:
+    """A cell's rated bus load, in F."""
+    if cell not in RATED_LOAD_F:
+        raise ShootError(f"{cell} has no rated load; known: {', '.join(RATED_LOAD_F)}")
+    return RATED_LOAD_F[cell]
+
+
+def reference_of(cell: str) -> str:
+    """The plain stage of equal output width beside a segmented driver."""
+    if cell not in REFERENCES:
+        raise ShootError(f"{cell} has no reference stage; known drivers: {', '.join(REFERENCES)}")
+    return REFERENCES[cell]
+
+
+def shoot_max_fc(load: float) -> float:
+    """The row bound at a load: 1 % of C x VDD at the lowest corner supply, in fC."""
+    return SHOOT_FRACTION * load * LOWEST_VDD * 1e15
 
 
 @dataclass(frozen=True)
@@ -202,7 +226,7 @@ def stimulus(tm: Timing) -> str:
 
 
 def deck(title: str, header: Path, netlist: Path, cell: str, devices: list[OutputDevice],
-         tm: Timing, load: float = LOAD_F) -> tuple[str, list[str]]:
+         tm: Timing, load: float) -> tuple[str, list[str]]:
     """The bench deck and the vectors it writes after time."""
     text = netlist.read_text(errors="replace")
     columns = ["v(a)", "v(z)", "v(vdd)", "v(vss)"] + [device.column for device in devices]
@@ -393,13 +417,15 @@ def read_waves(path: Path, columns: list[str], stop: float) -> dict[str, np.ndar
 
 
 def simulate(header: Path, netlist: Path, cell: str, folder: Path, title: str,
-             tm: Timing = Timing(), load: float = LOAD_F) -> tuple[list[OutputDevice], list[Edge], float]:
+             tm: Timing = Timing(), load: float | None = None) -> tuple[list[OutputDevice], list[Edge], float]:
     """One run of the bench on a cell: its output devices, both edges and the seconds taken."""
     if not netlist.is_file():
         raise ShootError(f"no netlist {netlist}")
     if not header.is_file():
         raise ShootError(f"no model header {header}")
     header, netlist = header.resolve(), netlist.resolve()
+    if load is None:
+        load = rated_load(cell)
     devices = output_devices(netlist.read_text(errors="replace"), cell)
     text, columns = deck(title, header, netlist, cell, devices, tm, load)
     (folder / WAVE_FILE).unlink(missing_ok=True)
@@ -443,9 +469,11 @@ def bench(cell: str) -> int:
     if run is None:
         return 1
     folder, header, netlist, corner = run
-    print(f"shoot: {cell} at {corner} in {folder}", flush=True)
     try:
-        devices, edges, seconds = simulate(header, netlist, cell, folder, f"Shoot-through of {cell} at {corner}")
+        load = rated_load(cell)
+        print(f"shoot: {cell} at {corner}, {load * 1e12:g} pF, in {folder}", flush=True)
+        devices, edges, seconds = simulate(header, netlist, cell, folder,
+                                           f"Shoot-through of {cell} at {corner}", load=load)
     except (ShootError, measure.MeasureError, OSError) as error:
         print(f"shoot: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
@@ -453,13 +481,14 @@ def bench(cell: str) -> int:
     return 0
 
 
-def bench_least(cell: str, reference: str = REFERENCE) -> int:
+def bench_least(cell: str, reference: str | None = None) -> int:
     """signoff's command at the least load: the driver, then the reference beside it."""
     run = signoff_run("shoot")
     if run is None:
         return 1
     folder, header, netlist, corner = run
     try:
+        reference = reference or reference_of(cell)
         load = least_load(cell)
         if least_load(reference) != load:
             raise ShootError(f"{cell} and {reference} have different least loads")
@@ -495,7 +524,8 @@ def standalone(cell: str, corner: str, netlist: Path, folder: Path) -> int:
     try:
         spice.prepare(folder)
         header = corner_header(corner, folder)
-        devices, edges, seconds = simulate(header, netlist, cell, folder, f"Shoot-through of {cell} at {corner}")
+        devices, edges, seconds = simulate(header, netlist, cell, folder, f"Shoot-through of {cell} at {corner}",
+                                           load=rated_load(cell))
     except (ShootError, spice.SpiceError, measure.MeasureError, OSError) as error:
         print(f"shoot: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
@@ -528,11 +558,14 @@ SECOND_DECK = "second"
 
 def second_loads() -> tuple[float, float]:
     """The rated bus load of the rows and the least load of the grid, as the benches take them."""
-    return LOAD_F, least_load(SECOND_CELL)
+    return rated_load(SECOND_CELL), least_load(SECOND_CELL)
 
 
-def second_deck(header: Path, netlist: Path, tm: Timing, cell: str = SECOND_CELL, load: float = LOAD_F) -> str:
-    """The schematic's deck: the same definition, written without the bench's code."""
+def second_deck(header: Path, netlist: Path, tm: Timing, cell: str = SECOND_CELL, load: float | None = None) -> str:
+    """The schematic's deck: the same definition, written without the bench's code, by default on
+    the rated load of the checked cell."""
+    if load is None:
+        load = rated_load(SECOND_CELL)
     nmos, pmos = SECOND_VECTORS["rise"], SECOND_VECTORS["fall"]
     return (f"Shoot-through second check of {cell} on its schematic\n"
             f".include \"{header}\"\n"
@@ -654,14 +687,15 @@ def second_check(folder: Path) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hvcol.shoot",
-                                     description="Shoot-through charge of an output stage on its 2 pF bus.")
-    parser.add_argument("--cell", help="the cell to measure (HVCOLDRV_X4, HVTBUF_X4)")
+                                     description="Shoot-through charge of an output stage on its rated bus load.")
+    parser.add_argument("--cell", help=f"the cell to measure ({', '.join(RATED_LOAD_F)})")
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="run outside signoff at this corner (default: signoff's run in $SIGNOFF_DIR)")
     parser.add_argument("--netlist", type=Path, help="with --corner: the netlist (default: build/extracted/CELL.spice)")
     parser.add_argument("--folder", type=Path, help="outside signoff: the run folder (default: under build/shoot/)")
     parser.add_argument("--least-load", action="store_true",
-                        help=f"at the least load of the cell's Liberty grid, beside {REFERENCE} (signoff's run only)")
+                        help="at the least load of the cell's Liberty grid, beside its plain stage of equal "
+                             "output width (signoff's run only)")
     parser.add_argument("--second-check", action="store_true",
                         help="HVTBUF_X4's extracted figures against its schematic, at tt")
     args = parser.parse_args(argv)

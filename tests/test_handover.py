@@ -138,8 +138,39 @@ def test_thresholds_outside_the_supply_fail(vtn, vtp):
         handover.handover(drawn_wave(), DEVICES, FROM1, vtn, vtp, 0.0, 20e-9)
 
 
+BOUND_FC = handover.handover_max_fc("HVCOLDRV_X4")
+
+
 def test_the_bound_rests_on_the_shoot_through_ground():
-    assert handover.HANDOVER_MAX_FC == shoot.SHOOT_MAX_FC == pytest.approx(60.0)
+    assert BOUND_FC == shoot.shoot_max_fc(2e-12) == pytest.approx(60.0)
+    assert handover.handover_max_fc("HVCOLDRV_X8") == shoot.shoot_max_fc(5e-12) == pytest.approx(150.0)
+    with pytest.raises(shoot.ShootError, match="HVCOLDRV_X2 has no rated load"):
+        handover.handover_max_fc("HVCOLDRV_X2")
+
+
+@pytest.mark.parametrize("cell, load", [("HVCOLDRV_X4", "2e-12"), ("HVCOLDRV_X8", "5e-12")])
+def test_two_drivers_share_their_rated_load(tmp_path, cell, load):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(shoot.schematic_netlist((ROOT / "cdl" / f"{cell}.cdl").read_text()))
+    devices = handover.output_devices(netlist.read_text(), cell)
+    text, columns = handover.deck("Title", tmp_path / "header.spice", netlist, devices, cell)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(("x1 ", "x2 ", "cl "))))
+    assert f"cl z 0 {load}" in lines
+    assert f"x1 a1 en1 z vdd vss {cell}" in lines and f"x2 a2 en2 z vdd vss {cell}" in lines
+
+    # the output devices of both instances, three each way in each
+    assert sum(1 for device in devices if device.kind == "pmos") == 6
+    assert {device.instance for device in devices} == {"x1", "x2"}
+
+
+def test_a_driver_without_a_rated_load_fails_the_command(tmp_path, monkeypatch, capsys):
+    folder = spice.prepare(tmp_path / "run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(DRIVERS))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(shoot.corner_header("tt", folder)))
+    assert handover.main(["--cell", "DRIVER_APART"]) == 1
+    assert "DRIVER_APART has no rated load" in capsys.readouterr().err
 
 
 def test_each_hand_over_settles_in_its_own_window():
@@ -160,7 +191,7 @@ def case_run(tmp_path, cell, netlist=DRIVERS):
     folder = spice.prepare(tmp_path / cell)
     header = shoot.corner_header("tt", folder)
     print(f"running two {cell} from {netlist.name} in {folder}", flush=True)
-    results, seconds = handover.simulate(header, netlist, folder, f"Hand-over between two {cell}", cell)
+    results, seconds = handover.simulate(header, netlist, folder, f"Hand-over between two {cell}", cell, 2e-12)
     handover.report(results, seconds)
     devices = handover.output_devices(netlist.read_text(), cell)
     columns = ["v(en1)", "v(en2)", "v(z)", "v(vdd)", "v(vss)"] + handover.gate_vectors() + [d.column for d in devices]
@@ -178,7 +209,7 @@ def test_drivers_that_let_go_first_read_near_zero(tmp_path):
 
     # the figure: under a thousandth of the bound in both data cases
     assert [result.phase.name for result in results] == ["from1", "from0"]
-    assert all(0 <= result.charge_fc < 1e-3 * handover.HANDOVER_MAX_FC for result in results)
+    assert all(0 <= result.charge_fc < 1e-3 * BOUND_FC for result in results)
 
 
 def test_drivers_that_overlap_read_above_the_bound(tmp_path):
@@ -189,7 +220,7 @@ def test_drivers_that_overlap_read_above_the_bound(tmp_path):
     assert all(result.gap_ps < 0 for result in results)
 
     # the figure
-    assert all(result.charge_fc > handover.HANDOVER_MAX_FC for result in results)
+    assert all(result.charge_fc > BOUND_FC for result in results)
 
 
 def test_ngspice_failing_fails_the_run(tmp_path):
@@ -211,6 +242,7 @@ def test_the_signoff_command_prints_its_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(DRIVERS))
     monkeypatch.setenv("SIGNOFF_HEADER", str(shoot.corner_header("tt", folder)))
+    monkeypatch.setitem(shoot.RATED_LOAD_F, "DRIVER_OVERLAP", 2e-12)
     assert handover.main(["--cell", "DRIVER_OVERLAP"]) == 0
     out = capsys.readouterr().out
     print(out)

@@ -13,8 +13,10 @@ from hvcol.shoot import schematic_netlist, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "noise"
-DECKS = [ROOT / "benches" / "noise_bus.sp", ROOT / "benches" / "noise_pad.sp"]
+DECKS = [ROOT / "benches" / name for name in ("noise_bus.sp", "noise_pad.sp", "noise_bus_x8.sp", "noise_pad_x8.sp")]
 EN_DECK = ROOT / "benches" / "noise_en.sp"
+EN_DECKS = [EN_DECK, ROOT / "benches" / "noise_en_x8.sp"]
+X8_DECKS = {name: name.replace(".sp", "_x8.sp") for name in ("noise_bus.sp", "noise_pad.sp", "noise_en.sp")}
 
 # A made-up run: each lead carries a current bump that rises on a raised cosine and falls on
 # a slower one, Z is that current's charge on the load, and the rail figures are lbond x
@@ -285,7 +287,7 @@ def test_z_must_reach_its_rail_before_the_window_ends(tmp_path, capsys, name, va
 def deck_times(text):
     """Every time in a deck's stimulus, windows and probes, in ns."""
     pwl = re.search(r"^va a 0 pwl\((.*)\)$", text, re.M)[1].split()
-    stop = float(re.search(r"^tran \S+ ([\d.]+)n$", text, re.M)[1])
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n 0 \d+p$", text, re.M)[1])
     windows = {name: (float(start), float(end)) for name, start, end in
                re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=([\d.]+)n? to=([\d.]+)n", text)}
     probes = {name: float(at) for name, at in re.findall(r"meas tran \{\$cell\}_(z_\w+) find \S+ at=([\d.]+)n", text)}
@@ -407,7 +409,7 @@ def en_deck_times(text):
     def points(name):
         words = re.search(rf"^v{name} {name} 0 pwl\((.*)\)$", text, re.M)[1].split()
         return [(float(t.rstrip("n")), word) for t, word in zip(words[::2], words[1::2])]
-    stop = float(re.search(r"^tran \S+ ([\d.]+)n$", text, re.M)[1])
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n 0 \d+p$", text, re.M)[1])
     windows = {name: (float(start), float(end)) for name, start, end in
                re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=([\d.]+)n? to=([\d.]+)n", text)}
     probes = {name: float(at) for name, at in re.findall(r"meas tran \{\$cell\}_(z_\w+) find \S+ at=([\d.]+)n", text)}
@@ -420,8 +422,9 @@ def level_at(points, moment):
     return levels[-1][1]
 
 
-def test_the_en_deck_holds_z_then_raises_en_with_each_a():
-    en, a, stop, windows, probes = en_deck_times(EN_DECK.read_text())
+@pytest.mark.parametrize("deck", EN_DECKS, ids=lambda path: path.stem)
+def test_the_en_deck_holds_z_then_raises_en_with_each_a(deck):
+    en, a, stop, windows, probes = en_deck_times(deck.read_text())
     edges = [(en[i][0], en[i + 1][0], en[i + 1][1]) for i in range(len(en) - 1) if en[i][1] != en[i + 1][1]]
     rises = [start for start, _, level in edges if level == "{vdd}"]
     falls = [start for start, _, level in edges if level == "0"]
@@ -446,8 +449,9 @@ def test_the_en_deck_holds_z_then_raises_en_with_each_a():
                       "z_held_high": pytest.approx(pull_down - 0.1), "z_low": pytest.approx(stop - 0.1)}
 
 
-def test_the_en_deck_prints_what_the_post_script_reads():
-    text = EN_DECK.read_text()
+@pytest.mark.parametrize("deck", EN_DECKS, ids=lambda path: path.stem)
+def test_the_en_deck_prints_what_the_post_script_reads(deck):
+    text = deck.read_text()
     printed_lines = " ".join(re.findall(r"^\s*print (.*)$", text, re.M)).split()
     for name in noise.LEVEL_NAMES:
         assert name in printed_lines
@@ -457,6 +461,75 @@ def test_the_en_deck_prints_what_the_post_script_reads():
         noise.WAVE_FILE, " ".join(noise.wave_columns("v(en)")[1:]))
     assert "trig v(en) val=$&half rise=1 targ v(z_{$cell}) val=$&half rise=1" in text
     assert "trig v(en) val=$&half rise=2 targ v(z_{$cell}) val=$&half fall=1" in text
+
+
+@pytest.mark.parametrize("deck, step", [
+    ("noise_bus.sp", "50p"), ("noise_pad.sp", "100p"), ("noise_en.sp", "50p"),
+    ("noise_bus_x8.sp", "50p"), ("noise_pad_x8.sp", "100p"), ("noise_en_x8.sp", "50p"),
+])
+def test_each_deck_states_its_largest_step(deck, step):
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", (ROOT / "benches" / deck).read_text(), re.M)
+    assert tran is not None and tran[3] == step
+
+
+# The X8 decks
+
+def statements(path):
+    """A deck's lines without its comments and title."""
+    return [line for line in path.read_text().splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
+
+
+@pytest.mark.parametrize("name", list(X8_DECKS))
+def test_each_x8_deck_keeps_its_x4_decks_conditions(name):
+    ours = statements(ROOT / "benches" / X8_DECKS[name])
+    theirs = statements(ROOT / "benches" / name)
+    changed = [(a, b) for a, b in zip(theirs, ours) if a != b]
+    print(f"{X8_DECKS[name]}: {changed}")
+    assert len(ours) == len(theirs)
+
+    # only the cells and, on the bus load, the load change
+    for a, b in changed:
+        assert b == a.replace("HVCOLDRV_X4", "HVCOLDRV_X8").replace("HVTBUF_X4", "HVTBUF_X8").replace(
+            ".param cload=2p", ".param cload=5p")
+    loads = [b for _, b in changed if b.startswith(".param cload")]
+    assert loads == ([] if "pad" in name else [".param cload=5p"])
+    assert [b.split()[-1] for _, b in changed if b.startswith("x")] == ["HVCOLDRV_X8", "HVTBUF_X8"]
+
+
+@pytest.mark.parametrize("deck", [ROOT / "benches" / name for name in X8_DECKS.values()], ids=lambda path: path.stem)
+def test_each_x8_deck_names_its_own_post_script(deck):
+    title = deck.read_text().splitlines()[0]
+    assert "HVCOLDRV_X8 beside HVTBUF_X8" in title
+    assert "python3 -m hvcol.noise --driver HVCOLDRV_X8" in " ".join(deck.read_text().split())
+
+
+def test_each_driver_runs_beside_its_own_reference():
+    assert noise.cells_of("HVCOLDRV_X4") == noise.CELLS
+    assert noise.cells_of("HVCOLDRV_X8") == {"coldrv": "HVCOLDRV_X8", "tbuf": "HVTBUF_X8"}
+    with pytest.raises(noise.NoiseError, match="HVTBUF_X8 has no reference stage"):
+        noise.cells_of("HVTBUF_X8")
+
+
+def test_an_x8_run_gives_its_ratios_and_names_its_cells(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    assert noise.main(["--folder", str(folder), "--driver", "HVCOLDRV_X8"]) == 0
+    output = capsys.readouterr().out
+    assert "HVCOLDRV_X8 beside HVTBUF_X8" in output
+    expected = synthetic_figures()
+    assert printed(output)["droop_ratio"] == pytest.approx(
+        expected["coldrv_droop_mv"] / expected["tbuf_droop_mv"], abs=1e-4)
+
+
+def test_an_x8_run_that_misses_names_the_x8_cell(tmp_path, capsys):
+    figures = synthetic_figures()
+    figures["tbuf_z_high_v"] = 0.5 * VDD
+    assert noise.main(["--folder", str(run_folder(tmp_path, figures=figures)), "--driver", "HVCOLDRV_X8"]) == 1
+    assert "HVTBUF_X8's Z" in capsys.readouterr().err
+
+
+def test_an_unknown_driver_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        noise.main(["--folder", str(run_folder(tmp_path)), "--driver", "HVTBUF_X8"])
 
 
 # Missing or garbled figures
@@ -661,7 +734,7 @@ def test_the_schematic_gives_one_pair_per_later_segment_gate():
         gate: ["x" + name for name in names] for gate, names in EXPECTED.items()}
 
     # every later pre-driver now takes the undelayed input; the delay elements keep theirs
-    _, body = subcircuit(text, noise_bypass.BYPASS)
+    _, body = subcircuit(text, noise_bypass.bypass_name("HVCOLDRV_X4"))
     gates = {words[0]: words[2] for words in body}
     for segment, names in EXPECTED.items():
         for name in names:
@@ -709,20 +782,26 @@ def test_an_empty_netlist_fails():
 
 # The deck
 
-def test_the_deck_keeps_the_noise_bus_conditions():
-    bus = noise_bypass.BUS_DECK.read_text()
-    deck = noise_bypass.bus_deck(Path("/h/header.spice"), Path("/n/bypass.spice"), bus)
+@pytest.mark.parametrize("cell, reference, load", [("HVCOLDRV_X4", "HVTBUF_X4", "2"), ("HVCOLDRV_X8", "HVTBUF_X8", "5")])
+def test_the_deck_keeps_the_noise_bus_conditions(cell, reference, load):
+    bus = noise_bypass.BUS_DECKS[cell].read_text()
+    deck = noise_bypass.bus_deck(Path("/h/header.spice"), Path("/n/bypass.spice"), bus, cell)
     lines = deck.splitlines()
+    assert lines[0].startswith(f"Supply noise of {cell} beside itself") and lines[0].endswith(f"on the {load} pF column bus")
     assert lines[1:3] == ['.include "/h/header.spice"', '.include "/n/bypass.spice"']
     assert "tbuf" not in deck.lower()
-    assert "x2 a en z_bypass vdd_bypass vss_bypass HVCOLDRV_X4_BYPASS" in lines
-    back = "\n".join(lines[3:]).replace(noise_bypass.BYPASS, "HVTBUF_X4").replace("bypass", "tbuf")
+    assert f"x2 a en z_bypass vdd_bypass vss_bypass {cell}_BYPASS" in lines
+    assert f".param cload={load}p" in lines
+    back = "\n".join(lines[3:]).replace(noise_bypass.bypass_name(cell), reference).replace("bypass", "tbuf")
     assert back.splitlines() == bus.splitlines()[1:]
 
 
 def test_a_deck_without_the_reference_fails():
     with pytest.raises(noise_bypass.BypassError, match="no HVTBUF_X4 bench"):
         noise_bypass.bus_deck(Path("h"), Path("n"), "Title\n.end\n")
+    x4_bus = noise_bypass.BUS_DECKS["HVCOLDRV_X4"].read_text()
+    with pytest.raises(noise_bypass.BypassError, match="no HVTBUF_X8 bench"):
+        noise_bypass.bus_deck(Path("h"), Path("n"), x4_bus, "HVCOLDRV_X8")
 
 
 # Measurement, from the noise bench's made-up run with the bypassed copy as reference
@@ -737,7 +816,7 @@ def bypass_folder(tmp_path, figures=None):
     figures = figures or synthetic_figures()
     log = renamed(log_text(figures))
     columns = {renamed(name): values for name, values in synthetic_wave().items()}
-    names = noise.wave_columns("v(a)", noise_bypass.CELLS)
+    names = noise.wave_columns("v(a)", noise_bypass.cells_of("HVCOLDRV_X4"))
     rows = io.StringIO()
     np.savetxt(rows, np.column_stack([columns[name] for name in names]), fmt="% .10e")
     (folder / noise.WAVE_FILE).write_text(" ".join(names) + "\n" + rows.getvalue())
@@ -757,9 +836,9 @@ def test_ratios_follow_the_cells_in_both_orders(tmp_path):
     figures = synthetic_figures()
     figures = {renamed(name): value for name, value in figures.items()}
     figures.update(coldrv_droop_mv=100.0, bypass_droop_mv=200.0)
-    assert noise.ratios(figures, noise_bypass.CELLS, "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(0.5)
+    assert noise.ratios(figures, noise_bypass.cells_of("HVCOLDRV_X4"), "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(0.5)
     figures.update(coldrv_droop_mv=200.0, bypass_droop_mv=100.0)
-    assert noise.ratios(figures, noise_bypass.CELLS, "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(2.0)
+    assert noise.ratios(figures, noise_bypass.cells_of("HVCOLDRV_X4"), "_bypass")[0]["droop_ratio_bypass"] == pytest.approx(2.0)
 
 
 def test_a_bypass_figure_off_by_a_factor_of_2_fails(tmp_path):
@@ -816,3 +895,111 @@ def test_a_missing_netlist_fails_the_command(monkeypatch, tmp_path, capsys):
     (tmp_path / "cells.spice").unlink()
     assert noise_bypass.main([]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+# HVCOLDRV_X8's bypassed copy: each series pair in two stacks
+
+X8_CDL = ROOT / "cdl" / "HVCOLDRV_X8.cdl"
+X8_EXPECTED = {"gp2": ["mng2", "mng2b", "mpg2"], "gp3": ["mng3", "mng3b", "mpg3"],
+               "gn2": ["mnh2", "mph2", "mph2b"], "gn3": ["mnh3", "mph3", "mph3b"]}
+
+
+def x8_netlist():
+    """HVCOLDRV_X8's schematic as a simulation netlist."""
+    return schematic_netlist(X8_CDL.read_text())
+
+
+def one_device_a_finger(text):
+    """The netlist with each two-finger device split in two, as the extractor writes them."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].startswith("XM") and "ng=2" in words:
+            single = " ".join(word for word in words[1:] if word != "ng=2")
+            lines += [f"{words[0]}A {single}", f"{words[0]}B2 {single}"]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_the_x8_schematic_gives_two_fingers_each_way_per_later_segment_gate():
+    text, rewired = noise_bypass.bypass_netlist(x8_netlist(), "HVCOLDRV_X8")
+    print(f"rewired: {rewired}")
+    assert {gate: sorted(names) for gate, names in rewired.items()} == {
+        gate: ["x" + name for name in names] for gate, names in X8_EXPECTED.items()}
+
+    # every later pre-driver now takes the undelayed input; the delay elements keep theirs
+    _, body = subcircuit(text, "HVCOLDRV_X8_BYPASS")
+    gates = {words[0]: words[2] for words in body}
+    for segment, names in X8_EXPECTED.items():
+        for name in names:
+            assert gates["x" + name] == noise_bypass.SEGMENTS[segment][2]
+    assert gates["xmnu4"] == "up_d1" and gates["xmnd5"] == "dn_m2" and gates["xmns2b"] == "up"
+
+
+def test_the_x8_netlist_with_one_device_a_finger_gives_the_same_rewiring():
+    text = one_device_a_finger(x8_netlist())
+    assert "XMPG2A GP2 UP_D1 VDD VDD" in text and "XMNH3B2 GN3 DN_D2 VSS VSS" in text
+    _, rewired = noise_bypass.bypass_netlist(text, "HVCOLDRV_X8")
+    print(f"rewired: {rewired}")
+    assert sorted(rewired["gp2"]) == ["xmng2", "xmng2b", "xmpg2a", "xmpg2b2"]
+    assert sorted(rewired["gn3"]) == ["xmnh3a", "xmnh3b2", "xmph3", "xmph3b"]
+
+
+@pytest.mark.parametrize("device", ["XMNG2B", "XMPG3", "XMNH2", "XMPH3B"])
+def test_an_x8_device_to_rewire_that_is_missing_fails(device):
+    with pytest.raises(noise_bypass.BypassError, match="expected two NMOS and two PMOS"):
+        noise_bypass.bypass_netlist(without(x8_netlist(), device), "HVCOLDRV_X8")
+
+
+@pytest.mark.parametrize("change", [
+    ("MPG2 GP2 UP_D1 VDD VDD sg13_hv_pmos w=6.0u l=0.45u ng=2", "MPG2 GP2 UP_D1 VDD VDD sg13_hv_pmos w=9.0u l=0.45u ng=3"),
+    ("MPH2B GN2 DN_D1 GN2_T VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1",
+     "MPH2B GN2 DN_D1 GN2_T VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=2"),
+])
+def test_a_third_x8_finger_on_a_segment_gate_fails(change):
+    text = schematic_netlist(X8_CDL.read_text().replace(*change))
+    with pytest.raises(noise_bypass.BypassError, match="expected two NMOS and two PMOS"):
+        noise_bypass.bypass_netlist(text, "HVCOLDRV_X8")
+
+
+def test_a_driver_checked_against_the_other_drivers_count_fails():
+    x4_as_x8 = netlist().replace("HVCOLDRV_X4", "HVCOLDRV_X8")
+    with pytest.raises(noise_bypass.BypassError, match="expected two NMOS and two PMOS"):
+        noise_bypass.bypass_netlist(x4_as_x8, "HVCOLDRV_X8")
+    x8_as_x4 = x8_netlist().replace("HVCOLDRV_X8", "HVCOLDRV_X4")
+    with pytest.raises(noise_bypass.BypassError, match="expected one NMOS and one PMOS"):
+        noise_bypass.bypass_netlist(x8_as_x4, "HVCOLDRV_X4")
+
+
+@pytest.mark.parametrize("params, count", [([], 1), (["ng=2"], 2), (["ng=2", "m=1"], 2), (["ng=1", "m=3"], 3)])
+def test_fingers_are_ng_times_m(params, count):
+    assert noise_bypass.fingers(["xm1", "d", "g", "s", "b", "sg13_hv_nmos", "w=1u"] + params) == count
+
+
+@pytest.mark.parametrize("params", [["ng=two"], ["ng=0"], ["ng=1.5"], ["m=-1"]])
+def test_a_garbled_finger_count_fails(params):
+    with pytest.raises(noise_bypass.BypassError, match="no finger count"):
+        noise_bypass.fingers(["xm1", "d", "g", "s", "b", "sg13_hv_nmos"] + params)
+
+
+def test_a_driver_without_a_finger_count_fails():
+    with pytest.raises(noise_bypass.BypassError, match="HVCOLDRV_X2: no finger count"):
+        noise_bypass.bypass_netlist(netlist(), "HVCOLDRV_X2")
+
+
+def test_the_x8_command_runs_on_the_x8_bus_deck(monkeypatch, tmp_path, capsys):
+    signoff_env(monkeypatch, tmp_path, x8_netlist())
+    decks = []
+
+    def stop(deck, folder, name):
+        decks.append(deck)
+        raise spice.SpiceError("stopped after writing the deck")
+    monkeypatch.setattr(spice, "run", stop)
+    assert noise_bypass.main(["--cell", "HVCOLDRV_X8"]) == 1
+    output = capsys.readouterr()
+    assert "GP2: xmng2 and xmng2b and xmpg2 take UP for UP_D1" in output.out
+    assert decks and "x1 a en z_coldrv vdd_coldrv vss_coldrv HVCOLDRV_X8" in decks[0]
+    assert "x2 a en z_bypass vdd_bypass vss_bypass HVCOLDRV_X8_BYPASS" in decks[0]
+    assert ".param cload=5p" in decks[0].splitlines()
+    assert (tmp_path / noise_bypass.NETLIST_COPY).read_text().count(".subckt hvcoldrv_x8_bypass ") == 1

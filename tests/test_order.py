@@ -1,11 +1,13 @@
 """Turn-on order arithmetic and its post script."""
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hvcol import order
+from tests.conftest import ROOT
 
 ORDER = ["p1", "p2", "p3"]
 
@@ -50,28 +52,56 @@ def test_break_before_make_with_a_missing_turn_off_fails():
         order.break_before_make({"p1": 9.0}, "p1", [])
 
 
+X4, X8 = "HVCOLDRV_X4", "HVCOLDRV_X8"
+
+
 def test_bounds_are_half_the_designed_spacing():
-    assert order.gap_bound_ps("tt") == pytest.approx(164.5)
-    assert order.gap_bound_ps("ss") == pytest.approx(250.5)
+    assert order.gap_bound_ps(X4, "tt") == pytest.approx(164.5)
+    assert order.gap_bound_ps(X4, "ss") == pytest.approx(250.5)
+    assert order.gap_bound_ps(X8, "tt") == pytest.approx(178.0)
+    assert order.gap_bound_ps(X8, "ss") == pytest.approx(271.0)
     with pytest.raises(order.OrderError, match="nokit"):
-        order.gap_bound_ps("nokit")
+        order.gap_bound_ps(X4, "nokit")
+    with pytest.raises(order.OrderError, match="nokit"):
+        order.gap_bound_ps(X8, "nokit")
+
+
+def test_a_driver_without_a_designed_spacing_fails():
+    for bound in (order.gap_bound_ps, order.bbm_bound_ps):
+        with pytest.raises(order.OrderError, match="HVCOLDRV_X2"):
+            bound("HVCOLDRV_X2", "tt")
 
 
 def test_least_gap_is_judged_in_both_orders():
-    assert order.judge([300.0, 170.0], "tt").least_gap_ps == 170.0
-    assert order.judge([170.0, 300.0], "tt").least_gap_ps == 170.0
+    assert order.judge([300.0, 170.0], X4, "tt").least_gap_ps == 170.0
+    assert order.judge([170.0, 300.0], X4, "tt").least_gap_ps == 170.0
+    assert order.judge([400.0, 180.0], X8, "tt").least_gap_ps == 180.0
+    assert order.judge([180.0, 400.0], X8, "tt").least_gap_ps == 180.0
 
 
 def test_a_gap_one_step_under_the_bound_fails():
-    bound = order.gap_bound_ps("tt")
-    assert order.judge([bound], "tt").met
-    assert not order.judge([bound - 0.01], "tt").met
-    assert not order.judge([400.0, bound - 0.01], "ss").met
+    bound = order.gap_bound_ps(X4, "tt")
+    assert order.judge([bound], X4, "tt").met
+    assert not order.judge([bound - 0.01], X4, "tt").met
+    assert not order.judge([400.0, bound - 0.01], X4, "ss").met
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_an_x8_gap_one_step_under_its_own_bound_fails(corner):
+    bound = order.gap_bound_ps(X8, corner)
+    assert order.judge([bound], X8, corner).met
+    assert not order.judge([bound - 0.01], X8, corner).met
+    assert not order.judge([700.0, bound - 0.01], X8, corner).met
+    assert not order.judge([bound - 0.01, 700.0], X8, corner).met
+
+    # a gap that meets X4's bound at the corner misses X8's
+    between = (order.gap_bound_ps(X4, corner) + bound) / 2
+    assert order.judge([between], X4, corner).met and not order.judge([between], X8, corner).met
 
 
 def test_no_gap_fails():
     with pytest.raises(order.OrderError):
-        order.judge([], "tt")
+        order.judge([], X4, "tt")
 
 
 # The post script of benches/order.sp
@@ -278,17 +308,47 @@ def test_crossings_are_found_in_their_direction_after_a_time():
 
 
 def test_break_before_make_bounds_are_a_quarter_of_the_designed_spacing():
-    assert order.bbm_bound_ps("tt") == pytest.approx(82.25)
-    assert order.bbm_bound_ps("ss") == pytest.approx(125.25)
+    assert order.bbm_bound_ps(X4, "tt") == pytest.approx(82.25)
+    assert order.bbm_bound_ps(X4, "ss") == pytest.approx(125.25)
+    assert order.bbm_bound_ps(X8, "tt") == pytest.approx(89.0)
+    assert order.bbm_bound_ps(X8, "ss") == pytest.approx(135.5)
     with pytest.raises(order.OrderError, match="nokit"):
-        order.bbm_bound_ps("nokit")
+        order.bbm_bound_ps(X4, "nokit")
 
 
-def test_a_break_before_make_one_step_under_the_bound_fails():
-    bound = order.bbm_bound_ps("ss")
-    assert order.judge_break_before_make([bound], "ss").met
-    assert not order.judge_break_before_make([bound - 0.01], "ss").met
-    assert order.judge_break_before_make([300.0, bound - 0.01], "ss").least_gap_ps == bound - 0.01
-    assert order.judge_break_before_make([bound - 0.01, 300.0], "ss").least_gap_ps == bound - 0.01
+@pytest.mark.parametrize("cell", [X4, X8])
+def test_a_break_before_make_one_step_under_the_bound_fails(cell):
+    bound = order.bbm_bound_ps(cell, "ss")
+    assert order.judge_break_before_make([bound], cell, "ss").met
+    assert not order.judge_break_before_make([bound - 0.01], cell, "ss").met
+    assert order.judge_break_before_make([300.0, bound - 0.01], cell, "ss").least_gap_ps == bound - 0.01
+    assert order.judge_break_before_make([bound - 0.01, 300.0], cell, "ss").least_gap_ps == bound - 0.01
     with pytest.raises(order.OrderError):
-        order.judge_break_before_make([], "tt")
+        order.judge_break_before_make([], cell, "tt")
+
+
+def test_the_spec_rows_hold_the_bounds_of_each_driver():
+    with open(ROOT / "signoff" / "hvcol.toml", "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
+    for cell, suffix in ((X4, ""), (X8, "_x8")):
+        for corner in ("tt", "ss"):
+            gap, bbm = rows[f"min_gap{suffix}_{corner}"], rows[f"bbm_gap{suffix}_{corner}"]
+            print(f"{cell} at {corner}: min_gap {gap['min']} ps, bbm_gap {bbm['min']} ps")
+            assert gap["min"] == pytest.approx(order.gap_bound_ps(cell, corner))
+            assert bbm["min"] == pytest.approx(order.bbm_bound_ps(cell, corner))
+            assert gap["corners"] == bbm["corners"] == [corner]
+            assert gap["cell"] == bbm["cell"] == cell
+
+
+def test_the_x8_deck_runs_the_x4_events_on_its_own_cell_and_load():
+    ours = [line for line in (ROOT / "benches" / "order_x8.sp").read_text().splitlines() if not line.startswith("*")]
+    theirs = [line for line in (ROOT / "benches" / "order.sp").read_text().splitlines() if not line.startswith("*")]
+    changed = [(a, b) for a, b in zip(theirs, ours) if a != b]
+    print(changed)
+    assert len(ours) == len(theirs)
+    assert changed == [
+        ("Turn-on order of the HVCOLDRV_X4 segments", "Turn-on order of the HVCOLDRV_X8 segments"),
+        ("x1 a en z vdd vss HVCOLDRV_X4", "x1 a en z vdd vss HVCOLDRV_X8"),
+        ("cl z 0 2p", "cl z 0 5p"),
+    ]
+    assert "tran 5p 115n 0 20p" in ours

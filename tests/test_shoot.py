@@ -1,5 +1,6 @@
 """Shoot-through measurement and its second check."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -237,9 +238,42 @@ def test_an_unknown_corner_fails(tmp_path):
         shoot.corner_header("nokit", tmp_path)
 
 
+BOUND_FC = shoot.shoot_max_fc(2e-12)
+
+
 def test_the_bound_is_a_hundredth_of_the_load_charge_at_ss():
-    assert shoot.SHOOT_MAX_FC == pytest.approx(60.0)
+    assert shoot.shoot_max_fc(shoot.rated_load("HVCOLDRV_X4")) == BOUND_FC == pytest.approx(60.0)
+    assert shoot.shoot_max_fc(shoot.rated_load("HVCOLDRV_X8")) == pytest.approx(150.0)
     assert shoot.CORNERS["ss"]["vdd"] == shoot.LOWEST_VDD == min(c["vdd"] for c in shoot.CORNERS.values())
+
+
+@pytest.mark.parametrize("cell, load", [
+    ("HVCOLDRV_X4", 2e-12), ("HVTBUF_X4", 2e-12), ("HVCOLDRV_X8", 5e-12), ("HVTBUF_X8", 5e-12)])
+def test_each_cell_runs_on_its_rated_load(cell, load):
+    assert shoot.rated_load(cell) == pytest.approx(load)
+
+    # the rated load closes the cell's Liberty grid
+    assert shoot.GRIDS[cell].loads_pf[-1] * 1e-12 == pytest.approx(load)
+
+
+def test_a_cell_without_a_rated_load_fails():
+    with pytest.raises(shoot.ShootError, match="HVINV_X1 has no rated load"):
+        shoot.rated_load("HVINV_X1")
+
+
+def test_each_driver_has_the_plain_stage_of_its_width_for_reference():
+    assert shoot.reference_of("HVCOLDRV_X4") == "HVTBUF_X4"
+    assert shoot.reference_of("HVCOLDRV_X8") == "HVTBUF_X8"
+    with pytest.raises(shoot.ShootError, match="HVTBUF_X8 has no reference stage"):
+        shoot.reference_of("HVTBUF_X8")
+
+
+def test_the_deck_puts_the_given_load_on_z(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    devices = shoot.output_devices(NETLIST, "CELL")
+    text, _ = shoot.deck("Title", tmp_path / "h.spice", netlist, "CELL", devices, shoot.Timing(), 5e-12)
+    assert "cl z 0 5e-12" in text.splitlines()
 
 
 def test_each_edge_settles_in_its_own_window():
@@ -264,7 +298,7 @@ def case_run(tmp_path, cell, netlist=STAGES, tm=shoot.Timing()):
     folder = spice.prepare(tmp_path / cell)
     header = shoot.corner_header("tt", folder)
     print(f"running {cell} from {netlist.name} in {folder}", flush=True)
-    devices, edges, seconds = shoot.simulate(header, netlist, cell, folder, f"Shoot-through of {cell}", tm)
+    devices, edges, seconds = shoot.simulate(header, netlist, cell, folder, f"Shoot-through of {cell}", tm, load=2e-12)
     shoot.report(cell, devices, edges, seconds)
     wave = shoot.read_waves(folder / shoot.WAVE_FILE,
                             ["v(a)", "v(z)", "v(vdd)", "v(vss)"] + [d.column for d in devices], tm.stop)
@@ -279,8 +313,8 @@ def test_gates_that_never_conduct_together_read_near_zero(tmp_path):
     assert both < 1e-9
 
     # the figure: under a thousandth of the bound on both edges
-    assert 0 <= charges["rise"] < 1e-3 * shoot.SHOOT_MAX_FC
-    assert 0 <= charges["fall"] < 1e-3 * shoot.SHOOT_MAX_FC
+    assert 0 <= charges["rise"] < 1e-3 * BOUND_FC
+    assert 0 <= charges["fall"] < 1e-3 * BOUND_FC
 
 
 def test_gates_that_overlap_read_above_the_bound(tmp_path):
@@ -290,8 +324,8 @@ def test_gates_that_overlap_read_above_the_bound(tmp_path):
     assert both > 1e-3
 
     # the figure
-    assert charges["rise"] > shoot.SHOOT_MAX_FC
-    assert charges["fall"] > shoot.SHOOT_MAX_FC
+    assert charges["rise"] > BOUND_FC
+    assert charges["fall"] > BOUND_FC
 
 
 def test_ngspice_failing_fails_the_run(tmp_path):
@@ -307,11 +341,13 @@ def test_the_signoff_command_prints_both_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(STAGES))
     monkeypatch.setenv("SIGNOFF_HEADER", str(shoot.corner_header("tt", folder)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for cell in ("STAGE_OVERLAP", "STAGE_APART", "STAGE_NONE"):
+        monkeypatch.setitem(shoot.RATED_LOAD_F, cell, 2e-12)
     assert shoot.main(["--cell", "STAGE_OVERLAP"]) == 0
     out = capsys.readouterr().out
     print(out)
     figures = spice.figures(out, ["shoot_rise_fC", "shoot_fall_fC"])
-    assert figures["shoot_rise_fC"] > shoot.SHOOT_MAX_FC
+    assert figures["shoot_rise_fC"] > BOUND_FC
 
     # a cell that the netlist lacks fails the command
     assert shoot.main(["--cell", "STAGE_NONE"]) == 1
@@ -432,8 +468,9 @@ def test_a_second_check_miss_at_the_least_load_alone_fails_naming_it(tmp_path, m
 # Least load
 
 def test_the_least_load_is_the_grids_first_and_equal_for_driver_and_reference():
-    assert shoot.least_load("HVCOLDRV_X4") == pytest.approx(10e-15)
-    assert shoot.least_load(shoot.REFERENCE) == shoot.least_load("HVCOLDRV_X4")
+    for driver, reference in shoot.REFERENCES.items():
+        assert shoot.least_load(driver) == pytest.approx(10e-15)
+        assert shoot.least_load(reference) == shoot.least_load(driver)
     with pytest.raises(shoot.ShootError, match="no characterisation grid"):
         shoot.least_load("NOKIT_CELL")
 
@@ -502,3 +539,55 @@ def test_the_least_load_bench_fails_without_its_reference(tmp_path, monkeypatch,
     (tmp_path / "extracted" / "STAGE_OVERLAP.spice").unlink()
     assert shoot.bench_least("STAGE_APART", "STAGE_OVERLAP") == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+# Each driver on its own load and beside its own reference
+
+def recorded_runs(monkeypatch, tmp_path):
+    """Calls of simulate under a signoff run, each answered with a fixed pair of edges."""
+    calls = []
+
+    def simulate(header, netlist, cell, folder, title, tm=shoot.Timing(), load=None):
+        calls.append((cell, Path(netlist).name, load))
+        charge = 0.05 if cell.startswith("HVCOLDRV") else 5.0
+        devices = [shoot.OutputDevice("x0", "sg13_hv_nmos", "gn"), shoot.OutputDevice("x1", "sg13_hv_pmos", "gp")]
+        return devices, [shoot.Edge("rise", True, 0.0, 1.0, {"x0": charge}),
+                         shoot.Edge("fall", False, 0.0, 1.0, {"x1": 2 * charge})], 0.0
+    monkeypatch.setattr(shoot, "simulate", simulate)
+    monkeypatch.setattr(shoot, "EXTRACTED", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return calls
+
+
+@pytest.mark.parametrize("cell, load", [("HVCOLDRV_X4", 2e-12), ("HVTBUF_X8", 5e-12), ("HVCOLDRV_X8", 5e-12)])
+def test_the_bench_runs_each_cell_on_its_rated_load(tmp_path, monkeypatch, capsys, cell, load):
+    calls = recorded_runs(monkeypatch, tmp_path)
+    assert shoot.main(["--cell", cell]) == 0
+    assert calls == [(cell, "cells.spice", pytest.approx(load))]
+    assert f"{load * 1e12:g} pF" in capsys.readouterr().out
+
+
+def test_the_bench_fails_a_cell_without_a_rated_load(tmp_path, monkeypatch, capsys):
+    calls = recorded_runs(monkeypatch, tmp_path)
+    assert shoot.main(["--cell", "HVINV_X1"]) == 1
+    assert calls == [] and "no rated load" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("driver, reference", [("HVCOLDRV_X4", "HVTBUF_X4"), ("HVCOLDRV_X8", "HVTBUF_X8")])
+def test_the_least_load_bench_takes_each_drivers_own_reference(tmp_path, monkeypatch, capsys, driver, reference):
+    calls = recorded_runs(monkeypatch, tmp_path)
+    assert shoot.main(["--cell", driver, "--least-load"]) == 0
+    assert calls == [(driver, "cells.spice", pytest.approx(10e-15)),
+                     (reference, f"{reference}.spice", pytest.approx(10e-15))]
+    figures = spice.figures(capsys.readouterr().out, ["rise_share", "fall_share", "reference_rise_fC"])
+    assert figures == {"rise_share": pytest.approx(0.01), "fall_share": pytest.approx(0.01),
+                       "reference_rise_fC": pytest.approx(5.0)}
+
+
+def test_the_least_load_bench_fails_a_cell_without_a_reference(tmp_path, monkeypatch, capsys):
+    calls = recorded_runs(monkeypatch, tmp_path)
+    assert shoot.main(["--cell", "HVTBUF_X8", "--least-load"]) == 1
+    assert calls == [] and "HVTBUF_X8 has no reference stage" in capsys.readouterr().err

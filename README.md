@@ -110,7 +110,8 @@ runs HR.RING on it, and `late_dont_touch` routes the block with dont_touch set
 too late and runs the master-count check, which must find a second HVTIE_X1.
 The faults `no_delay_element`, `swapped_en_a` and `swapped_skew` rebuild only
 HVCOLDRV_X4's layout and name a spec row or LVS: min_gap_tt, lvs and
-shoot_fall_least.
+shoot_fall_least. The fault `no_delay_element_x8` rebuilds only HVCOLDRV_X8's
+layout and names min_gap_x8_tt.
 
 The benches are decks in `benches/` and commands in `hvcol/`:
 
@@ -124,6 +125,10 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge on the 2 pF bus | `doc/coldrv.md` |
 | `shoot_least` | HVCOLDRV_X4's shoot-through at 10 fF as a share of HVTBUF_X4's | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
+
+Each bench but `threshold` has an X8 twin of the same name with `_x8` added,
+which runs HVCOLDRV_X8 beside HVTBUF_X8 on their rated 5 pF (50 pF in
+`noise_pad_x8`). Its rows carry the same suffix.
 
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
 is locked: it is an equal copy of the locked file, and you never edit it.
@@ -155,5 +160,5 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
     doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
-    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp); studies/ holds the plan-review probes (make study-cases), the column driver's design study (make study-coldrv) and its EN-edge droop probe (make study-en-split)
+    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp, and the X8 twins *_x8.sp); studies/ holds the plan-review probes (make study-cases), the column driver's design study (make study-coldrv) and its EN-edge droop probe (make study-en-split)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)
