@@ -673,3 +673,100 @@ margin:
 The noise rows print the same figures before and after, and the
 shoot-through and hand-over benches did not change. With a largest step of 10 ps the order rows lie within 1.1 ps of
 the 20 ps figures, and the noise ratios within 1.5 % of the 50 ps ones.
+
+## Benches of HVCOLDRV_X8
+
+Every bench of HVCOLDRV_X4 above runs again on HVCOLDRV_X8 beside HVTBUF_X8,
+under the same name with `_x8` added, and its rows carry the same suffix. The
+decks `benches/order_x8.sp`, `noise_bus_x8.sp`, `noise_pad_x8.sp` and
+`noise_en_x8.sp` keep the X4 decks' events, windows and largest steps, with
+the X8 cells on their rated 5 pF (50 pF in `noise_pad_x8`). The command
+benches take the cell as an argument. One code path serves both drivers: the
+designed spacing per cell and corner is in `hvcol/order.py`, the rated load
+and the reference of each cell in `hvcol/shoot.py`, and the noise post script
+takes `--driver HVCOLDRV_X8`.
+
+The bounds rest on the bases of the X4 rows:
+
+| rows | bound | basis |
+|---|---|---|
+| min_gap_x8_tt, min_gap_x8_ss | at least 178 ps, 271 ps | half the designed spacing, 356 ps at tt and 542 ps at ss |
+| bbm_gap_x8_tt, bbm_gap_x8_ss | at least 89 ps, 135.5 ps | a quarter of it |
+| shoot-through at 5 pF and handover_x8_fC | at most 150 fC | 1 % of C x VDD at 5 pF and 3.0 V |
+| shoot_rise_least_x8, shoot_fall_least_x8 | at most 0.1 | a tenth of HVTBUF_X8's charge at 10 fF |
+| droop and bounce ratios | at most 0.375 | the largest segment's share of the width, 6.0 of 16 um PMOS and 3.0 of 8 um NMOS |
+| peak ratios | at most 1.0 | equal output widths |
+| bypass ratios | at most 1.0 | where the staggering buys nothing |
+
+In HVCOLDRV_X8 each later pre-driver takes the delayed input at two NMOS and
+two PMOS fingers: its series pairs are two stacks, and its parallel devices
+have two fingers. The bypass bench counts fingers rather than devices, since
+the extracted netlist has one device per finger and the schematic one device
+with ng = 2, and fails unless it rewires two of each kind per segment gate.
+
+Figures from `signoff sim signoff/hvcol.toml BENCH` of each X8 bench on this
+machine, on the extracted cells of 52abebd:
+
+| row | tt | ss | bound |
+|---|---|---|---|
+| min_gap_x8 (ps) | 417.00 | 642.46 | 178 at tt, 271 at ss |
+| bbm_gap_x8 (ps) | 163.30 | 262.18 | 89 at tt, 135.5 at ss |
+| shoot_rise_x8_fC | 0.0451 | 0.0450 | 150 |
+| shoot_fall_x8_fC | 0.0347 | 0.8427 | 150 |
+| shoot_rise_tbuf_x8_fC | 0.5733 | 0.1824 | 150 |
+| shoot_fall_tbuf_x8_fC | 0.9956 | 0.7862 | 150 |
+| shoot_rise_least_x8 | 0.0219 | 0.0445 | 0.1 |
+| shoot_fall_least_x8 | 0.0213 | 0.0249 | 0.1 |
+| handover_x8_fC | 0.0000 | 0.0040 | 150 |
+| droop_ratio_bus_x8 | 0.2254 | 0.1616 | 0.375 |
+| bounce_ratio_bus_x8 | 0.3685 | 0.2346 | 0.375 |
+| peak_ratio_bus_x8 | 0.9640 | 0.9466 | 1.0 |
+| droop_ratio_pad_x8 | 0.2247 | 0.1611 | 0.375 |
+| bounce_ratio_pad_x8 | 0.3651 | 0.2358 | 0.375 |
+| peak_ratio_pad_x8 | 0.9837 | 0.9722 | 1.0 |
+| droop_ratio_en_x8 | 0.2109 | 0.1734 | 0.375 |
+| bounce_ratio_en_x8 | 0.2526 | 0.1849 | 0.375 |
+| peak_ratio_en_x8 | 0.9572 | 0.9491 | 1.0 |
+| droop_ratio_bypass_x8 | 0.6798 | 0.8431 | 1.0 |
+| bounce_ratio_bypass_x8 | 0.5982 | 0.8120 | 1.0 |
+
+Every row holds. The narrowest margin is bounce_ratio_bus_x8 at tt, 1.7 %
+under its bound; HVCOLDRV_X4's bounce_ratio_bus is 0.3614 there. The least
+gap is the pull-down gap 2 to 3, on EN rising with A = 0 at tt and on A
+falling at ss, within 0.11 ps of each other, and the least break-before-make is on
+A falling at both corners. HVTBUF_X8's
+least-load charge, printed beside the shares, is 36.6 fC (Z rising) and
+37.9 fC (Z falling) at tt, and 18.3 fC and 27.3 fC at ss. The hand-over gap
+is 188 ps at tt and 296 ps at ss from a driver at 1, and 315 ps and 479 ps
+from a driver at 0.
+
+On EN edges droop_ratio_en_x8 holds at ss, where HVCOLDRV_X4's row is a
+listed miss. HVCOLDRV_X8 droops by 123 mV there, about as much as
+HVCOLDRV_X4 (127 mV), but HVTBUF_X8 droops by 709 mV where HVTBUF_X4 droops
+by 249 mV. The row holds because its reference is larger, not because the
+kick of the EN inverters is smaller.
+
+With the second pull-up delay element removed (the fault
+`no_delay_element_x8`), a `signoff sim` of `order_x8` at tt on a patched copy
+gives min_gap_ps = -0.63 ps, against the bound of 178 ps: pull-up segments 2
+and 3 turn on together on A rising and on EN rising with A = 1.
+
+The X8 decks step at most 20 ps (order) and 50 ps and 100 ps (noise), as the
+X4 decks do; their figures at a smaller step were not taken. Wall times of
+`signoff sim`, both corners on two cores, in two runs:
+
+| bench | first run (s) | second run (s) |
+|---|---|---|
+| order_x8 | 84.5 | 24.5 |
+| shoot_coldrv_x8 | 34.2 | 13.7 |
+| shoot_tbuf_x8 | 8.8 | 5.8 |
+| shoot_least_x8 | 37.3 | 18.0 |
+| handover_x8 | 69.8 | 35.7 |
+| noise_bus_x8 | 10.6 | 10.2 |
+| noise_pad_x8 | 32.3 | 54.0 |
+| noise_en_x8 | 27.1 | 36.7 |
+| noise_bypass_x8 | 13.3 | 16.4 |
+
+The X4 benches print the same 428 figures before and after the change to
+the bench code, in `signoff sim` runs of each X4 bench at 8f8887c and on
+this branch.
