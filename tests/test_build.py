@@ -8,8 +8,8 @@ import gdstk
 
 from tests.conftest import ROOT
 
-CELLS = {"HVINV_X1", "HVINVHT_X1", "HVINVLT_X1", "HVTBUF_X4", "HVCOLDRV_X4", "HVTIE_X1", "HVTAP_X1",
-         "HVFILL_X1", "HVFILL_X2", "HVFILL_X4"}
+CELLS = {"HVINV_X1", "HVINVHT_X1", "HVINVLT_X1", "HVTBUF_X4", "HVCOLDRV_X4", "HVTBUF_X8", "HVCOLDRV_X8",
+         "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4"}
 
 
 def run(args, cwd=ROOT):
