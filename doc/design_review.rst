@@ -5,8 +5,11 @@ This table holds the result of the design review of the plan: the findings
 O1 to O5, L1 to L5 and B1 to B5 of the first round, P1 to P5 of the review of
 the plan changes, the two cases of the second plan review, D1 to D4 of the
 review of the column driver's design (``doc/coldrv.md``) before its layout,
-D5 from the study of the driver's droop on EN edges, and Q1 to Q5 of the
-review of the plan changes after the driver landed.
+D5 from the study of the driver's droop on EN edges, Q1 to Q5 of the
+review of the plan changes after the driver landed, and X1 to X7 of the
+review of HVCOLDRV_X8 and HVTBUF_X8. That review was asked for before
+their layout; the layouts were drawn while it ran, and its figures come from
+the schematics and, once they existed, the extracted cells.
 For each you find the failing case, its severity, the fix in the plan, and
 what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -434,3 +437,80 @@ signoff/hvcol.toml``).
      - the EN study left MPE1 to MPE3 as drawn (row D5), so the patch applies
        to the cell as it stands; it was run once after 39ffa11, in the
        ``make test`` run of 2402afc, and caught (row Q4)
+   * - X1
+     - the hand-over charge row cannot catch the fault it was written for:
+       with MPE1 to MPE3 removed, two HVCOLDRV_X8 on the schematic overlap by
+       17 ps at tt and ss and pass 0.075 fC on 5 pF, far under the row
+     - high
+     - rows handover_gap_tt and handover_gap_ss (and their X8 twins) bind the
+       least signed gap at a quarter of the designed spacing, the basis of
+       the break-before-make rows; the fault ``no_disable_pullup`` removes
+       MPE1 to MPE3 and names the tt gap row
+     - rows committed in bc0277e before the fault ran; a ``signoff sim`` of
+       ``handover`` on the patched copy at 5d4aa18 read least gaps of
+       57.3 ps at tt and 101.8 ps at ss against 82.25 and 125.25 ps, with
+       handover_fC at 0.0017 fC (``doc/coldrv.md``); the fault is in the
+       faults check of ``make test``
+   * - X2
+     - the column slice enables its two drivers on each bus from a signal
+       and its inverse, so on the schematic HVCOLDRV_X8 lets go 192 ps (tt)
+       after HVTBUF_X8 takes the bus and both conduct for 317 ps; the X4 bus
+       is wired the same way
+     - low
+     - none in the block: the column slice is a routing vehicle that holds
+       every row cell, and no check simulates it. A chip's column logic must
+       give the drivers of one bus enables that hand over break before make,
+       as the next row states
+     - ``doc/block.md`` states it; not simulated
+   * - X3
+     - HVCOLDRV_X8 meets bounce_ratio_bus_x8 by 1.7 % at tt (0.3685 against
+       0.375 on the extracted cells), and the schematic fails it (0.386 on
+       2 pF); HVTBUF_X8 droops a third of VDD on its own leads, so the 3/8
+       basis does not scale from X4 as cleanly
+     - medium
+     - not taken yet: the review's candidate, MPF2, MPF3, MNF2 and MNF3 at
+       HVCOLDRV_X4's size and MNG1 and MPH1 at 0.3 um, lowers the schematic
+       bounce ratio to 0.257 but costs break-before-make on A falling (92 to
+       53 ps at tt on the schematic); it needs its own run on the extracted
+       cell
+     - the row holds in the ``signoff sim`` of ``noise_bus_x8`` at 52abebd
+       (``doc/coldrv.md``); the thin margin stands in the closing note of
+       this work
+   * - X4
+     - the benches are written for HVCOLDRV_X4: ``noise_bypass`` fails on the
+       extracted HVCOLDRV_X8 (four devices per later segment gate), and the
+       loads, references and spacing are fixed to X4
+     - medium
+     - one code path for both drivers: designed spacing per cell and corner
+       in ``hvcol/order.py``, rated load and reference per cell in
+       ``hvcol/shoot.py``, the noise post script's ``--driver``, and a bypass
+       check that counts fingers of each kind
+     - every X8 bench and row in ``signoff/hvcol.toml``, each holding at tt and
+       ss in ``signoff sim`` at 52abebd; the X4 benches print the same 428
+       figures before and after; ``tests/test_order.py``,
+       ``tests/test_shoot.py`` and ``tests/test_noise.py``
+   * - X5
+     - the hand-over window is not stated: two HVCOLDRV_X8 overlap once the
+       taking driver's EN comes 200 ps early, and HVTBUF_X8 taking a bus from
+       HVCOLDRV_X8 overlaps even with the EN edges together (-92 ps at tt on
+       the schematic)
+     - medium
+     - ``doc/coldrv.md`` states the EN skew each pair allows, and that a plain
+       buffer must not take a bus from a segmented driver with the edges
+       together
+     - the hand-over study of ``make study-coldrv`` for each driver; mixed
+       pairs are the review's schematic figures, not a bench
+   * - X6
+     - the X8 figures in ``doc/coldrv.md`` came from the schematic before the
+       series pairs were split into two stacks
+     - low
+     - the design study ran again on the committed schematic
+     - ``make study-coldrv`` at 5d4aa18, whose figures the doc now gives
+   * - X7
+     - the break-before-make bound is a quarter of the delay elements'
+       spacing, which grew from X4 to X8 while break-before-make shrank: on
+       the X8 schematic the margin on A falling is 3 ps at tt
+     - low
+     - none: the rows judge the extracted cell, which reads 163 ps at tt and
+       262 ps at ss against 89 and 135.5 ps
+     - ``signoff sim`` of ``order_x8`` at 52abebd (``doc/coldrv.md``)

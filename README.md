@@ -112,9 +112,9 @@ Each fault of `signoff/hvcol.toml` runs an own check with `python` on a
 patched copy: `opened_ring` rebuilds HVINV_X1 with `python -m hvcol build` and
 runs HR.RING on it, and `late_dont_touch` routes the block with dont_touch set
 too late and runs the master-count check, which must find a second HVTIE_X1.
-The faults `no_delay_element`, `swapped_en_a` and `swapped_skew` rebuild only
-HVCOLDRV_X4's layout and name a spec row or LVS: min_gap_tt, lvs and
-shoot_fall_least. The fault `no_delay_element_x8` rebuilds only HVCOLDRV_X8's
+The faults `no_delay_element`, `swapped_en_a`, `swapped_skew` and
+`no_disable_pullup` rebuild only HVCOLDRV_X4's layout and name a spec row or
+LVS: min_gap_tt, lvs, shoot_fall_least and handover_gap_tt. The fault `no_delay_element_x8` rebuilds only HVCOLDRV_X8's
 layout and names min_gap_x8_tt.
 
 The benches are decks in `benches/` and commands in `hvcol/`:

@@ -17,6 +17,8 @@ touches it.
 | `predrive_up`, `predrive_down` | HVINVHT_X1, HVINVLT_X1 | 1 each | a skewed pre-drive pair on hit path 3, to `pull_up_n` and `pull_down_n` |
 | `bus_drive_a` | HVTBUF_X4 | 1 | drives `column_bus` while `hit[1]` is high |
 | `bus_drive_b` | HVCOLDRV_X4 | 1 | drives `column_bus` while `hit[1]` is low |
+| `bus_drive_c` | HVTBUF_X8 | 1 | drives `column_bus_x8` while `hit[3]` is high |
+| `bus_drive_d` | HVCOLDRV_X8 | 1 | drives `column_bus_x8` while `hit[3]` is low |
 | `levels` | HVTIE_X1 | 1 | `level_hi` and `level_lo`, one tie for both |
 | `tap` | HVTAP_X1 | 1 | a tap besides the flow's end caps |
 | `fill_x1`, `fill_x2`, `fill_x4` | HVFILL_X1, X2, X4 | 1 each | every fill width, whatever the filler step leaves out |
@@ -25,7 +27,7 @@ touches it.
 |---|---|---|
 | `hit` | input | 4 |
 | `column` | output | 4 |
-| `column_bus` | output, three-state, two drivers | 1 |
+| `column_bus`, `column_bus_x8` | output, three-state, two drivers each | 1 each |
 | `pull_up_n`, `pull_down_n` | output | 1 each |
 | `level_hi`, `level_lo` | output | 1 each |
 
@@ -146,6 +148,12 @@ The picture is `doc/block.png`, rendered from the same run's
 ![The routed column slice](block.png)
 
 ## What the block does not show
+
+The slice enables the two drivers of each bus from a signal and its inverse
+through one HVINV_X1, so at every hand-over both drivers conduct for a few
+hundred ps (design review X2). It is a routing vehicle, and no check
+simulates it; a chip's column logic must hand a bus over break before make
+(`doc/coldrv.md`, two drivers on one bus).
 
 signoff does not check the block's timing, antennas or metal density. The
 slowest paths above are OpenSTA's figures from our Liberty with the flow's

@@ -157,32 +157,33 @@ under the NMOS rows.
 | HVTBUF_X8 | 18.72 x 9.66 | 39 | 1.44, 5.28, 12.00 |
 
 `make study-coldrv` runs the design study of both drivers, each at its rated
-load. Figures in ps from `make study-coldrv` at 5f2f985 on this machine,
+load. Figures in ps from `make study-coldrv` at 5d4aa18 on this machine,
 which steps at most 20 ps in the design study and 10 ps in the hand-over
 study:
 
 | event | figure | X4 on 2 pF, tt | X4, ss | X8 on 5 pF, tt | X8, ss |
 |---|---|---|---|---|---|
-| A rising | pull-up gap 1 to 2 | 414 | 628 | 422 | 634 |
-| A rising | pull-up gap 2 to 3 | 367 | 546 | 389 | 576 |
-| A rising | break-before-make | 261 | 404 | 244 | 373 |
-| A falling | pull-down gap 1 to 2 | 384 | 587 | 391 | 600 |
+| A rising | pull-up gap 1 to 2 | 414 | 628 | 425 | 639 |
+| A rising | pull-up gap 2 to 3 | 367 | 546 | 391 | 579 |
+| A rising | break-before-make | 261 | 404 | 247 | 379 |
+| A falling | pull-down gap 1 to 2 | 384 | 587 | 392 | 602 |
 | A falling | pull-down gap 2 to 3 | 329 | 501 | 356 | 542 |
-| A falling | break-before-make | 108 | 174 | 92 | 148 |
-| EN rising, A = 0 | pull-down gap 2 to 3 | 329 | 501 | 356 | 543 |
-| EN rising, A = 1 | pull-up gap 2 to 3 | 367 | 546 | 389 | 576 |
-| EN falling | last segment off, after EN at 50 % | 135 | 194 | 123 | 175 |
-| hand-over from a driver at 1 | gap | 138 | 216 | 118 | 185 |
-| A rising | 50 % delay of Z | 3144 | 4860 | 3601 | 5569 |
-| A falling | 50 % delay of Z | 2675 | 3960 | 3028 | 4450 |
+| A falling | break-before-make | 108 | 174 | 92 | 147 |
+| EN rising, A = 0 | pull-down gap 2 to 3 | 329 | 501 | 356 | 542 |
+| EN rising, A = 1 | pull-up gap 2 to 3 | 367 | 546 | 391 | 579 |
+| EN falling | last segment off, after EN at 50 % | 135 | 194 | 124 | 177 |
+| hand-over from a driver at 1 | gap | 138 | 216 | 119 | 186 |
+| A rising | 50 % delay of Z | 3144 | 4860 | 3611 | 5586 |
+| A falling | 50 % delay of Z | 2675 | 3960 | 3034 | 4462 |
 
 HVCOLDRV_X8's designed segment spacing is 356 ps at tt and 542 ps at ss,
 about a tenth longer than HVCOLDRV_X4's: each delay element's second
 inverter drives its pre-drivers' doubled gates with twice the current but
 also its own doubled input on the first inverter's output. Break-before-make
-on A falling is its least margin, 92 ps at tt. A shorter spacing would cost
-less delay; the kit comparison that follows measures what the spacing
-costs.
+on A falling is its least margin on the schematic, 92 ps at tt, a few ps
+over a quarter of the spacing; on the extracted cell the order bench reads
+163 ps (below). A shorter spacing would cost less delay; the kit comparison
+that follows measures what the spacing costs.
 
 ## Layout
 
@@ -333,7 +334,16 @@ A hand-over from a driver at 1 is thus break-before-make while driver 2's
 enable comes no more than about 140 ps (tt) before driver 1's disable. The
 charge stays small even past that, because Z still sits at VDD and driver 1's
 PMOS has little voltage across it. The hand-over bench on the extracted cell
-(below) therefore reports the signed gap beside its charge.
+(below) therefore reports the signed gap beside its charge, and binds it.
+
+Give the two drivers of one bus enables that hand over break before make.
+Two HVCOLDRV_X8 keep a positive gap while the taking driver's EN comes no
+more than about 110 ps (tt) before the releasing driver's falls; with it
+200 ps early they overlap by 81 ps (study above and design review X5). A
+plain three-state buffer is not a safe taker: on the schematic, HVTBUF_X8
+taking the bus from HVCOLDRV_X8 with the EN edges together overlaps by
+92 ps (releasing driver at 0) and 11 ps (at 1) at tt, from the design
+review's figures, so its EN must follow the driver's by at least that much.
 
 ## How much the segmentation buys
 
@@ -514,6 +524,20 @@ prints the signed gap, as in the study above. Figures from the same CI run:
 | handover_fC, the worse data case (fC) | 0.0000 | 0.0016 |
 | gap, bus handed over from a driver at 1 (ps) | 234 | 372 |
 | gap, bus handed over from a driver at 0 (ps) | 371 | 565 |
+
+The charge row cannot see an overlap while the bus holds Z at its rail, as
+the design review of HVCOLDRV_X8 found (X1): with MPE1 to MPE3 removed, the
+schematic pair overlaps by 17 ps and still passes far less than a femtocoulomb.
+So the rows handover_gap_tt and handover_gap_ss bind the least signed gap
+too, at a quarter of the designed segment spacing, 82.25 ps at tt and
+125.25 ps at ss. That is the basis of the break-before-make rows: two drivers
+hand the bus over with the margin that one driver keeps between its two
+sides. HVCOLDRV_X8's rows handover_gap_x8_tt and handover_gap_x8_ss take a
+quarter of its own spacing, 89 ps and 135.5 ps. The fault `no_disable_pullup`
+removes MPE1 to MPE3 from HVCOLDRV_X4's layout and schematic. In a `signoff
+sim` of `handover` on a patched copy at 5d4aa18, after the rows were
+committed, the least gap fell to 57.3 ps at tt and 101.8 ps at ss, under both
+bounds, while handover_fC read 0.0017 fC.
 
 ## Supply noise on EN edges
 
@@ -768,5 +792,5 @@ X4 decks do; their figures at a smaller step were not taken. Wall times of
 | noise_bypass_x8 | 13.3 | 16.4 |
 
 The X4 benches print the same 428 figures before and after the change to
-the bench code, in `signoff sim` runs of each X4 bench at 8f8887c and on
-this branch.
+the bench code, in `signoff sim` runs of each X4 bench at 8f8887c and at
+52abebd.
