@@ -469,13 +469,16 @@ signoff/hvcol.toml``).
        basis does not scale from X4 as cleanly
      - medium
      - not taken yet: the review's candidate, MPF2, MPF3, MNF2 and MNF3 at
-       HVCOLDRV_X4's size and MNG1 and MPH1 at 0.3 um, lowers the schematic
-       bounce ratio to 0.257 but costs break-before-make on A falling (92 to
-       53 ps at tt on the schematic); it needs its own run on the extracted
-       cell
+       HVCOLDRV_X4's size and MNG1 and MPH1 at 0.3 um. Drawn in a scratch
+       copy of 90bd5c1 (148 sites), it passed LVS, and ``signoff sim`` on its
+       extracted cell read bounce_ratio_bus_x8 0.271 at tt and 0.165 at ss,
+       droop_ratio_bus_x8 0.180 and 0.104, and bbm_gap_x8 136 ps and 234 ps
+       against 89 and 135.5 ps. Its DRC failed TGO.e in signoff's array of
+       placed cells, where a neighbour stood three sites away (0.42 um of
+       ThickGateOx space against 0.86 um); that width needs another look
+       before the candidate can be drawn
      - the row holds in the ``signoff sim`` of ``noise_bus_x8`` at 52abebd
-       (``doc/coldrv.md``); the thin margin stands in the closing note of
-       this work
+       (``doc/coldrv.md``); the thin margin stands as an open point
    * - X4
      - the benches are written for HVCOLDRV_X4: ``noise_bypass`` fails on the
        extracted HVCOLDRV_X8 (four devices per later segment gate), and the
