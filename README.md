@@ -33,8 +33,8 @@ built yet.
 | HVFILL_X4 | filler | 1.92 x 9.66 | 18.547 |
 
 The areas are signoff's `CELL.area_um2` figures, as the figures line of
-`signoff run signoff/hvcol.toml` (signoff 1.6c) printed them in `make test`,
-and for the X8 cells in a `signoff run --only drc,lvs` at 8f8887c.
+`signoff run signoff/hvcol.toml` (signoff 1.6c) printed them in the CI run of
+90bd5c1.
 
 ## Use
 

@@ -121,26 +121,27 @@ To look at the block, run `make block-picture`, which renders
 
 ## Results
 
-These figures come from the flow's reports in the CI run of commit 0dfea2d
+These figures come from the flow's reports in the CI run of commit 90bd5c1
 on 2 cores. Runs of earlier netlists on 2 and on 8 cores wrote the same
 databases at every stage.
 
 | figure | value |
 |---|---|
-| rows | 5 of 120 sites |
-| die | 67.20 x 67.62 um |
-| core | 57.60 x 48.30 um |
-| instances | 124: the netlist's 33, 10 end caps and 81 fillers |
-| utilisation | 51 % (1418.9 um2 of logic cells, the tie and the taps) |
-| routed wire length | 396 um, on Metal2, Metal3 and Metal4 |
+| rows | 5 of 200 sites |
+| die | 105.60 x 67.62 um |
+| core | 96.00 x 48.30 um |
+| instances | 184: the netlist's 35, 10 end caps and 139 fillers |
+| utilisation | 50 % (2299.9 um2 of logic cells, the tie and the taps) |
+| routed wire length | 415 um, on Metal2, Metal3 and Metal4 |
 | detailed-route violations | 0 |
-| slowest path at tt | `hit[2]` to `column_bus`, through HVCOLDRV_X4, 1.330 ns, slack 4.670 ns |
-| slowest path at ss | `hit[2]` to `column_bus`, through HVCOLDRV_X4, 2.074 ns, slack 3.926 ns |
+| slowest path at tt | `hit[3]` to `column_bus_x8`, through HVCOLDRV_X8, 1.647 ns, slack 4.353 ns |
+| slowest path at ss | `hit[3]` to `pull_down_n`, through HVINVLT_X1, 2.484 ns, slack 3.516 ns |
 
 In signoff's `routed` check of the same run, the block's DRC found no
-violation and its LVS matched 129 devices. The flow took the column bus with
-its two drivers, HVTBUF_X4 and HVCOLDRV_X4, as it is. The slowest paths
-end in HVCOLDRV_X4, whose delay elements stagger its segments.
+violation and its LVS matched 218 devices. The flow took both column buses,
+each with its two drivers, as they are. At tt the slowest path ends in
+HVCOLDRV_X8, whose delay elements stagger its segments; at ss it ends in
+HVINVLT_X1, whose 0.3 um PMOS pulls `pull_down_n` up slowly.
 
 The picture is `doc/block.png`, rendered from the same run's
 `6_final.gds`.

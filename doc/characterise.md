@@ -298,84 +298,70 @@ per corner, and each delay and slew lay within 1 % of ngspice there.
 
 ## Budget
 
-Design review B1 found that characterisation could outgrow its 12-minute line
-on two cores. Here is where it stands. The figures come from `taskset -c 0,1
-.venv/bin/python -m hvcol.characterise` followed by `--budget --workers 2`,
-both held to two cores of an eight-core development machine.
+The characterise step has a 12-minute line on two cores (architecture
+section 14). Every job now runs once, and the step prints where its time
+goes. Here is that table from the CI run of 90bd5c1 on 2 cores, with two
+workers; CPU seconds are each job's own.
 
-HVINV_X1, both corners:
-
-| arcs | points per corner | runs per point | corners | runs | seconds per run | seconds, summed over runs |
+| cell | corner | jobs | runs per job | CPU s per job | CPU s | share |
 |---|---|---|---|---|---|---|
-| 2 (rise and fall, one run) | 25 | 1.64 | 2 | 84 | 0.118 | 10.0 |
+| HVINV_X1 | tt | 26 | 1.00 | 0.14 | 3.6 | 0 % |
+| HVINVHT_X1 | tt | 26 | 1.00 | 0.13 | 3.5 | 0 % |
+| HVINVLT_X1 | tt | 26 | 1.00 | 0.13 | 3.4 | 0 % |
+| HVTBUF_X4 | tt | 77 | 1.00 | 0.52 | 40.3 | 3 % |
+| HVCOLDRV_X4 | tt | 77 | 1.00 | 2.28 | 175.7 | 12 % |
+| HVTBUF_X8 | tt | 77 | 1.00 | 0.91 | 69.7 | 5 % |
+| HVCOLDRV_X8 | tt | 77 | 1.00 | 5.93 | 456.8 | 32 % |
+| HVTIE_X1 | tt | 1 | 1.00 | 0.10 | 0.1 | 0 % |
+| HVINV_X1 | ss | 26 | 1.00 | 0.18 | 4.6 | 0 % |
+| HVINVHT_X1 | ss | 26 | 1.00 | 0.14 | 3.6 | 0 % |
+| HVINVLT_X1 | ss | 26 | 1.00 | 0.13 | 3.5 | 0 % |
+| HVTBUF_X4 | ss | 77 | 1.00 | 0.57 | 43.9 | 3 % |
+| HVCOLDRV_X4 | ss | 77 | 1.00 | 2.62 | 201.7 | 14 % |
+| HVTBUF_X8 | ss | 77 | 1.00 | 0.98 | 75.4 | 5 % |
+| HVCOLDRV_X8 | ss | 77 | 1.00 | 4.16 | 320.0 | 23 % |
+| HVTIE_X1 | ss | 1 | 1.00 | 0.09 | 0.1 | 0 % |
 
-The runs include one leakage run per corner. There are no searches yet. The
-whole characterise step took 6.2 s of wall time on two cores, both corners
-and both cells.
+That is 1406 CPU seconds, 11.7 minutes on two workers. With the step checks
+on HVINV_X1 and the four drivers, the step took 13.94 minutes, over its line,
+which `signoff/pending` holds as `project:budget:characterise`. HVCOLDRV_X8
+alone takes 55 % of the CPU time: 73 devices in 134 extracted fingers, and a
+window that holds its 4 ns delay chain on every point.
 
-The projection counts the runs of each of the 13 logic cells of the
-architecture. A delay table is 5 x 5 points with 1.64 runs per point, as
-measured. A constraint table is 3 x 3 points with a bisection of 12 steps,
-and a pulse width is one search. Seconds per run grow linearly with the
-transistor count, between HVINV_X1's 0.118 s and the 0.50 s that one run
-of a chain of 20 HVINV_X1 (40 transistors) took.
+### Projection for the whole cell set
 
-| cell | transistors | runs | seconds per run | minutes |
+The other six cells of architecture section 6 are projected from the
+measured cost per job of a cell of like size and the run count of
+`hvcol/characterise/budget.py`, both corners, two workers:
+
+| cell | basis | runs | CPU s per run | CPU s |
 |---|---|---|---|---|
-| HVINV_X1 | 2 | 84 | 0.118 | 0.08 |
-| HVINVHT_X1 | 2 | 84 | 0.118 | 0.08 |
-| HVINVLT_X1 | 2 | 84 | 0.118 | 0.08 |
-| HVINV_X4 | 2 | 84 | 0.118 | 0.08 |
-| HVBUF_X2 | 4 | 84 | 0.138 | 0.10 |
-| HVTBUF_X4 | 10 | 250 | 0.198 | 0.41 |
-| HVTBUF_X8 | 10 | 250 | 0.198 | 0.41 |
-| HVCOLDRV_X4 | 30 | 250 | 0.398 | 0.83 |
-| HVCOLDRV_X8 | 30 | 250 | 0.398 | 0.83 |
-| HVSSDRV_X4 | 20 | 166 | 0.298 | 0.41 |
-| HVSSDRVM_X4 | 20 | 166 | 0.298 | 0.41 |
-| HVHITLAT_X1 | 24 | 1674 | 0.338 | 4.72 |
-| HVTCNT_X1 | 30 | 670 | 0.398 | 2.22 |
-| all 13 | | 4096 | | 10.67 |
+| HVINV_X4 | HVINV_X1's job | 52 | 0.16 | 8 |
+| HVBUF_X2 | two HVINV_X1 stages | 52 | 0.25 | 13 |
+| HVSSDRV_X4, HVSSDRVM_X4 | HVTBUF_X4's job twice over, for the slow-mode ramp, at A with SLOW = 0 and 1 | 2 x 102 | 1.1 | 224 |
+| HVHITLAT_X1 | 4 delay arcs on 25 points, 6 constraint searches on 9 points of 12 steps, 2 pulse widths, leakage | 1546 | 0.4 | 618 |
+| HVTCNT_X1 | 2 delay arcs, 2 searches, 3 pulse widths, leakage | 606 | 0.5 | 303 |
+| the six cells | | | | 1166 |
 
-That is 10.67 minutes against the 12-minute line. The three-state cells
-count one run per corner more than the measured table above had, for the
-capacitance of their output with the driver off. The transistor counts are
-the plan's estimates, and the windows of the drivers' 2 pF loads and of the
-constraint searches are taken as long as the inverter's. The hit latch takes
-44 % of the total, most of it in its setup, hold, recovery and removal
-searches, so warm-started searches come with the latch.
+Together with the measured 1406 s that is 2572 CPU seconds, 21.4 minutes on
+two workers, and about 24 minutes with the step checks, which took 2.2
+minutes of this run: twice the line. The whole CI run of 90bd5c1 took 31.6 minutes on 2 cores:
 
-The drivers' windows are not as short as that. HVTBUF_X4, the first of them,
-took 228 runs and 769 s of run time in its first `make characterise` (8
-cores), 3.4 s a run rather than the 0.198 s above: a point at 0.05 ns input
-slew into 2 pF kept the time step of the fast input over a window of tens of
-nanoseconds. In the CI run of 5fb0c30 on 2 cores the whole step took 7.47 min
-against its 12-minute line.
+| step | measured (min) | projected, full set (min) | basis of the projection |
+|---|---|---|---|
+| setup, tests, layout, ruletest, views, extraction | 2.9 | 3.2 | a tenth more for six cells |
+| characterise | 13.9 | 24.0 | the table above, and the step checks of two more drivers |
+| study-cases, study-coldrv, second-checks | 3.0 | 4.0 | the speed-select corner study |
+| block | 1.8 | 2.2 | six more cells in the slice |
+| signoff | 9.9 | 17.4 | the latch's and counter's logic and arcs, as X4's and X8's drivers cost now (2 min); the Qcrit searches, about 15 strikes of 12 steps at each corner (3 min); 30 mismatch samples of a cheaper order deck for two drivers (2.5 min) |
+| total | 31.6 | 50.8 | |
 
-The time step now grows after the input edge (see Time step above). Here is
-the characterise step of the Makefile, the characteriser and its two step
-checks under `taskset -c 0,1`, on this checkout before and after that change.
-Both runs took the same nine cells, one after the other, while other work ran
-on the machine's other cores.
-
-| | before | after |
-|---|---|---|
-| wall time, characteriser (min) | 6.30 | 1.92 |
-| wall time, with the two step checks (min) | 6.40 | 2.00 |
-| HVTBUF_X4 runs | 228 | 235 |
-| HVTBUF_X4 seconds per run | 2.86 | 0.72 |
-
-HVCOLDRV_X4 has the same grid and arcs as HVTBUF_X4, 75 transistor fingers
-against 16 in the extracted netlists, and 4 ns more in every window for its
-delay chain. Its first characterisation, the same command on this checkout
-with the ten cells, took 9.43 min of wall time on two cores. Of that,
-HVCOLDRV_X4's 154 jobs took 869 s of run time, 5.6 s a job, light loads
-running twice. In the CI run of 0dfea2d on 2 cores the whole step took
-12.30 min, over its line, while other simulations ran on the machine's other
-cores. In the CI run of 863692e, with the machine otherwise quiet, it took
-11.54 min, within the line by half a minute.
-A run of HVCOLDRV_X4 holds about 2,000 time points whatever its largest
-step, set by its own delay chains and by the corners of the input, so a
-coarser step does not help. The next driver, HVCOLDRV_X8, needs a cheaper
-run first: fewer points at the light loads, where every point runs twice. The projection table above still counts
-the plan's 30 transistors and an inverter's windows for HVCOLDRV_X4.
+The projection leaves 9 minutes of the 60-minute limit free, short of the
+10 that section 14 keeps, and only with the characterise step twice over its
+line. Three levers are open: the
+plan's own fallback for the plain buffers (architecture section 6: HVTBUF_X4
+and X8 as bench-only references, 229 CPU s now); a shorter inner window for
+the drivers, whose 4 ns now runs on every point; and warm-started constraint
+searches for the latch and the counter, which the projection counts at 12
+steps each. The projection is arithmetic on this run's table, not a
+measurement of the cells that are not drawn yet.
