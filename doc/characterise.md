@@ -17,7 +17,7 @@ tt Liberty.
 ## Running it
 
 `make characterise` extracts the cells, runs every job and writes
-`build/lib/`. It then runs the step check below at six points. `make test`
+`build/lib/`. It then runs the step check below at ten points. `make test`
 and `make library` include it, and signoff's `rebuilt` check holds the
 committed `lib/` and `verilog/` equal to the fresh ones (Liberty figures
 within 1 % or 0.5 ps).
@@ -82,6 +82,8 @@ A window too short therefore fails its point; it never shortens a figure.
 | HVINVHT_X1, HVINVLT_X1 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.002, 0.005, 0.01, 0.02, 0.03 | 40 | 0 |
 | HVTBUF_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 | 0 |
 | HVCOLDRV_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 | 4 |
+| HVTBUF_X8 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.1, 0.5, 1.5, 5.0 | 2 | 0 |
+| HVCOLDRV_X8 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.1, 0.5, 1.5, 5.0 | 2 | 4 |
 
 HVINV_X1 is rated for 0.15 pF. Its slowest output edge, about 2 ns at ss,
 sets the top of the slew index. HVTBUF_X4 is rated for the 2 pF column bus.
@@ -89,7 +91,10 @@ Its weaker side at ss is the 8 um pull-up behind the NAND2, whose rising edge
 into 2 pF shows about 1.5 kohm, so 4 kohm leaves the window room.
 HVCOLDRV_X4 has the same output widths. Its last segments turn on two delay
 elements after its first, 1.7 ns after A at tt and 2.5 ns at ss on the
-extracted cell (doc/coldrv.md, measured order), hence 4 ns of inner delay. Pin
+extracted cell (doc/coldrv.md, measured order), hence 4 ns of inner delay.
+The X8 cells are rated for 5 pF with twice the output widths, so half the
+settle resistance; their least load stays at 0.01 pF, where the least-load
+shoot-through rows compare HVCOLDRV_X8 with HVTBUF_X8. Pin
 capacitance is read at the middle point of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
 HI = 1 and LO = 0 and its leakage. HVTAP_X1 and the fillers carry area only,
 with `dont_use`.
@@ -158,16 +163,19 @@ resistor carries.
 The step check runs one point as above and again with every bound four
 times finer (corners at 1/160 and spans at 0.9/160, largest step over 4,
 reruns below 1/160 of the slew or disable delay). It fails when any delay or
-slew of any run of the point moves by more than 1 %. For HVTBUF_X4 and
-HVCOLDRV_X4 that is three runs, A to Z and EN with A = 0 and with A = 1.
-`make characterise` runs it on each of HVINV_X1, HVTBUF_X4 and HVCOLDRV_X4
-at its least load, with the fastest input at tt (point 0,0) and with the
-slowest at ss (point 4,0), in one call whose runs share the workers:
+slew of any run of the point moves by more than 1 %. For a three-state
+driver that is three runs, A to Z and EN with A = 0 and with A = 1.
+`make characterise` runs it on HVINV_X1 and on each driver, HVTBUF_X4,
+HVCOLDRV_X4, HVTBUF_X8 and HVCOLDRV_X8, at its least load, with the fastest
+input at tt (point 0,0) and with the slowest at ss (point 4,0), in one call
+whose runs share the workers. The largest change at those ten points was
+0.125 % in the CI runs of 90bd5c1 and 1424461:
 
     .venv/bin/python -m hvcol.characterise --step-check HVCOLDRV_X4:tt:0,0 --step-check HVCOLDRV_X4:ss:4,0
 
 On all 25 points of a cell (`--step-check CELL --corner CORNER --point all`,
-this checkout), the largest changes of figures of 1 ps or more were:
+at 846b8ed, before the X8 cells), the largest changes of figures of 1 ps or
+more were:
 
 | cell | tt | ss |
 |---|---|---|

@@ -338,8 +338,9 @@ PMOS has little voltage across it. The hand-over bench on the extracted cell
 
 Give the two drivers of one bus enables that hand over break before make.
 Two HVCOLDRV_X8 keep a positive gap while the taking driver's EN comes no
-more than about 110 ps (tt) before the releasing driver's falls; with it
-200 ps early they overlap by 81 ps (study above and design review X5). A
+more than about 120 ps (tt) before the releasing driver's falls: in `make
+study-coldrv` at 5d4aa18 the gap is 119 ps with the edges together, 19 ps
+with the taker 100 ps early and -81 ps with it 200 ps early. A
 plain three-state buffer is not a safe taker: on the schematic, HVTBUF_X8
 taking the bus from HVCOLDRV_X8 with the EN edges together overlaps by
 92 ps (releasing driver at 0) and 11 ps (at 1) at tt, from the design
