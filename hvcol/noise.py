@@ -307,6 +307,10 @@ def post(folder: Path, cells: dict[str, str] = CELLS) -> int:
     # print the figures
     for note in notes:
         print(f"noise: {note}")
+    driver, reference = cells.values()
+    print(f"noise: {driver} beside {reference}: droop ratio {found['droop_ratio']:.3f} and bounce ratio "
+          f"{found['bounce_ratio']:.3f} at delay ratios {found['delay_rise_ratio']:.3f} (Z rising) and "
+          f"{found['delay_fall_ratio']:.3f} (Z falling), delays from {INPUTS[wave.driving]}", flush=True)
     for cell in cells:
         print(f"{cell}_peak_ma = {peak_ma(figures, cell):.4f}")
     for name, value in found.items():

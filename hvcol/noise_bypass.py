@@ -198,12 +198,13 @@ def simulate(header: Path, netlist: Path, folder: Path,
 def report(figures: dict[str, float], found: dict[str, float], seconds: float, cell: str = CELL) -> None:
     print(f"noise_bypass: run took {seconds:.1f} s", flush=True)
     for prefix in cells_of(cell):
-        print(f"{prefix}_droop_mv = {figures[f'{prefix}_droop_mv']:.4f}")
-        print(f"{prefix}_bounce_mv = {figures[f'{prefix}_bounce_mv']:.4f}")
-    for name in (f"droop_ratio{SUFFIX}", f"bounce_ratio{SUFFIX}"):
+        for figure in ("droop_mv", "bounce_mv", "delay_rise_ns", "delay_fall_ns"):
+            print(f"{prefix}_{figure} = {figures[f'{prefix}_{figure}']:.4f}")
+    for name in (f"droop_ratio{SUFFIX}", f"bounce_ratio{SUFFIX}", f"delay_rise_ratio{SUFFIX}",
+                 f"delay_fall_ratio{SUFFIX}"):
         print(f"{name} = {found[name]:.4f}")
     for name, value in found.items():
-        if not name.startswith(("droop_", "bounce_")):
+        if not name.startswith(("droop_", "bounce_", "delay_")):
             print(f"noise_bypass: {name} {value:.4f}", flush=True)
 
 

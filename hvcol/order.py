@@ -124,13 +124,22 @@ EVENTS = (
     Event("en1", ("p1", "p2", "p3"), z_before="z_en1_v", z_rail="vss"),
     Event("en0", ("n1", "n2", "n3"), z_before="z_en0_v", z_rail="vdd"),
 )
+
+# The mismatch decks (benches/order_mismatch.sp) run the A edges alone, and print Z before A
+# falls, which must sit at VDD so that the falling edge starts from a settled output.
+A_EVENTS = (
+    EVENTS[0],
+    Event("afall", ("n1", "n2", "n3"), turn_off=("p1off", "p2off", "p3off"), z_before="z_afall_v", z_rail="vdd"),
+)
+EVENT_SETS = {"all": EVENTS, "a": A_EVENTS}
+
 LEVEL_NAMES = ("vdd_v", "vtp_v")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 
 
-def printed_names() -> set[str]:
+def printed_names(events: tuple[Event, ...] = EVENTS) -> set[str]:
     names = set(LEVEL_NAMES)
-    for event in EVENTS:
+    for event in events:
         names.update(event.crossing_name(segment) for segment in event.turn_on + event.turn_off)
         if event.z_before:
             names.add(event.z_before)
@@ -179,28 +188,29 @@ def level(figures: dict[str, float | None], name: str) -> float:
     return value
 
 
-def check_z_levels(figures: dict[str, float | None]) -> None:
-    """Z before each EN edge sits at the rail opposite to the one the driver turns to."""
+def check_z_levels(figures: dict[str, float | None], events: tuple[Event, ...] = EVENTS) -> None:
+    """Z before each event that names a level sits at the rail opposite to the one the driver turns to."""
     vdd = level(figures, "vdd_v")
     if vdd <= 0:
         raise OrderError(f"vdd_v: {vdd} V is no supply")
     window = Z_RAIL_FRACTION * vdd
-    for event in EVENTS:
+    for event in events:
         if not event.z_before:
             continue
         z = level(figures, event.z_before)
         rail = vdd if event.z_rail == "vdd" else 0.0
         if abs(z - rail) > window:
-            raise OrderError(f"{event.z_before}: Z is {z:.4f} V before EN rises in {event.name}, "
+            raise OrderError(f"{event.z_before}: Z is {z:.4f} V before {event.name}, "
                              f"not within {window:.3f} V of {event.z_rail.upper()}; "
-                             f"the stimulus did not draw the Z state")
+                             f"the stimulus did not leave Z at the opposite rail")
 
 
-def event_gaps_ps(figures: dict[str, float | None]) -> tuple[dict[str, float], dict[str, float]]:
+def event_gaps_ps(figures: dict[str, float | None],
+                  events: tuple[Event, ...] = EVENTS) -> tuple[dict[str, float], dict[str, float]]:
     """Signed gaps and break-before-make gaps of every event, in ps."""
     gaps: dict[str, float] = {}
     bbm: dict[str, float] = {}
-    for event in EVENTS:
+    for event in events:
         sequence = [event.crossing_name(segment) for segment in event.turn_on]
         for index, gap in enumerate(signed_gaps(figures, sequence), 1):
             gaps[f"{event.name}_gap{index}{index + 1}"] = gap * 1e3
@@ -256,18 +266,19 @@ def second_check_ps(figures: dict[str, float | None], wave: Path) -> float:
     return difference
 
 
-def post(folder: Path) -> int:
-    """Read one run of the order bench and print its gaps; 1 when anything is amiss."""
+def post(folder: Path, events: tuple[Event, ...] = EVENTS) -> int:
+    """Read one run of an order bench and print its gaps; 1 when anything is amiss."""
     log = folder / RUN_LOG
-    print(f"order: reading {log}", flush=True)
+    print(f"order: reading {log}, events {', '.join(event.name for event in events)}", flush=True)
     try:
         if not log.is_file():
             raise OrderError(f"{log}: missing")
-        figures = read_printed(log.read_text(errors="replace"), printed_names())
-        check_z_levels(figures)
-        print(f"order: Z before EN rises is {level(figures, 'z_en1_v'):.4f} V with A high "
-              f"and {level(figures, 'z_en0_v'):.4f} V with A low", flush=True)
-        gaps, bbm = event_gaps_ps(figures)
+        figures = read_printed(log.read_text(errors="replace"), printed_names(events))
+        check_z_levels(figures, events)
+        for event in events:
+            if event.z_before:
+                print(f"order: Z before {event.name} is {level(figures, event.z_before):.4f} V", flush=True)
+        gaps, bbm = event_gaps_ps(figures, events)
         print(f"order: checking GP2 in {folder / WAVE_FILE}", flush=True)
         difference = second_check_ps(figures, folder / WAVE_FILE)
     except (OrderError, OSError) as error:
@@ -288,6 +299,9 @@ def main(argv: list[str] | None = None) -> int:
                                      description="Signed turn-on gaps of one order bench run.")
     parser.add_argument("--folder", type=Path, default=None,
                         help="the run's folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--edges", choices=sorted(EVENT_SETS), default="all",
+                        help="the deck's events: all four (the order benches) or the A edges alone "
+                             "(the mismatch benches)")
     args = parser.parse_args(argv)
     folder = args.folder
     if folder is None:
@@ -295,7 +309,7 @@ def main(argv: list[str] | None = None) -> int:
             print("order: FAIL: no --folder and no SIGNOFF_DIR", file=sys.stderr)
             return 1
         folder = Path(os.environ["SIGNOFF_DIR"])
-    return post(folder)
+    return post(folder, EVENT_SETS[args.edges])
 
 
 if __name__ == "__main__":

@@ -167,6 +167,19 @@ def test_a_run_gives_its_ratios_and_passes_its_second_checks(tmp_path, capsys):
             assert figures[f"{cell}_{check}_check"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_each_delay_ratio_is_the_driver_over_its_reference_on_its_own_edge(tmp_path, capsys):
+    expected = synthetic_figures()
+    for name, value in (("coldrv_delay_rise_ns", 3.0), ("tbuf_delay_rise_ns", 2.0),
+                        ("coldrv_delay_fall_ns", 2.5), ("tbuf_delay_fall_ns", 2.0)):
+        expected[name] = value
+    assert noise.post(run_folder(tmp_path, figures=expected)) == 0
+    output = capsys.readouterr().out
+    figures = printed(output)
+    assert figures["delay_rise_ratio"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["delay_fall_ratio"] == pytest.approx(1.25, abs=1e-4)
+    assert "at delay ratios 1.500 (Z rising) and 1.250 (Z falling), delays from A" in output
+
+
 def test_the_made_up_run_settles_inside_its_windows():
     figures = synthetic_figures()
     for cell in noise.CELLS:
@@ -1003,3 +1016,18 @@ def test_the_x8_command_runs_on_the_x8_bus_deck(monkeypatch, tmp_path, capsys):
     assert "x2 a en z_bypass vdd_bypass vss_bypass HVCOLDRV_X8_BYPASS" in decks[0]
     assert ".param cload=5p" in decks[0].splitlines()
     assert (tmp_path / noise_bypass.NETLIST_COPY).read_text().count(".subckt hvcoldrv_x8_bypass ") == 1
+
+
+def test_the_bypass_bench_prints_each_delay_beside_its_noise(capsys):
+    figures = {f"{prefix}_{figure}": value for prefix, scale in (("coldrv", 1.0), ("bypass", 2.0))
+               for figure, value in (("droop_mv", 100.0 * scale), ("bounce_mv", 80.0 * scale),
+                                     ("delay_rise_ns", 3.0 / scale), ("delay_fall_ns", 2.5 / scale))}
+    found = {"droop_ratio_bypass": 0.5, "bounce_ratio_bypass": 0.5, "peak_ratio_bypass": 0.9,
+             "delay_rise_ratio_bypass": 2.0, "delay_fall_ratio_bypass": 2.0}
+    noise_bypass.report(figures, found, 1.0)
+    shown = printed(capsys.readouterr().out)
+    print(shown)
+    assert shown["coldrv_delay_rise_ns"] == 3.0 and shown["bypass_delay_rise_ns"] == 1.5
+    assert shown["coldrv_delay_fall_ns"] == 2.5 and shown["bypass_delay_fall_ns"] == 1.25
+    assert shown["delay_rise_ratio_bypass"] == shown["delay_fall_ratio_bypass"] == 2.0
+    assert "peak_ratio_bypass" not in shown

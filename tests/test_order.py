@@ -230,7 +230,7 @@ def test_z_must_sit_at_the_opposite_rail_before_en_rises(tmp_path, capsys, name,
     log = with_line(name, f"{name} = {value}")
     assert order.post(run_folder(tmp_path, log=log)) == (0 if passes else 1)
     if not passes:
-        assert "did not draw the Z state" in capsys.readouterr().err
+        assert "did not leave Z at the opposite rail" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["z_en1_v", "z_en0_v", "vdd_v"])
@@ -352,3 +352,147 @@ def test_the_x8_deck_runs_the_x4_events_on_its_own_cell_and_load():
         ("cl z 0 2p", "cl z 0 5p"),
     ]
     assert "tran 5p 115n 0 20p" in ours
+
+
+# The mismatch decks: A edges alone at the nominal thresholds of tt
+
+MISMATCH_DECKS = {X4: ROOT / "benches" / "order_mismatch.sp", X8: ROOT / "benches" / "order_mismatch_x8.sp"}
+
+
+def a_edge_log(z_afall="3.2973"):
+    """The case log cut to the A edges, as a mismatch deck prints them, with Z before A falls."""
+    lines = [line for line in (CASES / "schematic_tt.txt").read_text().splitlines()
+             if not line.startswith(("t_en", "z_en"))]
+    if z_afall is not None:
+        lines.append(f"z_afall_v = {z_afall}")
+    return "\n".join(lines) + "\n"
+
+
+def test_an_a_edge_run_gives_the_gaps_of_the_a_edges_alone(tmp_path, capsys):
+    assert order.post(run_folder(tmp_path, log=a_edge_log()), order.A_EVENTS) == 0
+    figures = printed(capsys.readouterr().out)
+    print(figures)
+    assert set(figures) == {"arise_gap12_ps", "arise_gap23_ps", "afall_gap12_ps", "afall_gap23_ps",
+                            "arise_bbm_ps", "afall_bbm_ps", "second_gp2_ps", "min_gap_ps", "bbm_gap_ps"}
+    assert figures["min_gap_ps"] == min(figures[name] for name in figures if "_gap" in name and "min" not in name
+                                        and "bbm" not in name)
+    assert figures["bbm_gap_ps"] == min(figures["arise_bbm_ps"], figures["afall_bbm_ps"])
+
+
+def test_the_a_edge_post_is_chosen_on_the_command_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log=a_edge_log())))
+    assert order.main(["--edges", "a"]) == 0
+    assert "events arise, afall" in capsys.readouterr().out
+
+
+def test_the_full_post_fails_on_an_a_edge_run(tmp_path, capsys):
+    assert order.post(run_folder(tmp_path, log=a_edge_log())) == 1
+    assert "z_en1_v: not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, passes", [("2.971", True), ("2.969", False), ("3.631", False), (None, False)])
+def test_z_must_sit_at_vdd_before_a_falls(tmp_path, capsys, value, passes):
+    assert order.post(run_folder(tmp_path, log=a_edge_log(value)), order.A_EVENTS) == (0 if passes else 1)
+    if not passes:
+        assert "z_afall_v" in capsys.readouterr().err
+
+
+def test_a_missing_a_edge_crossing_fails(tmp_path, capsys):
+    log = "\n".join(line for line in a_edge_log().splitlines() if not line.startswith("t_afall_n3_ns"))
+    assert order.post(run_folder(tmp_path, log=log), order.A_EVENTS) == 1
+    assert "t_afall_n3_ns: no crossing" in capsys.readouterr().err
+
+
+def deck_params(path):
+    params = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == ".param":
+            name, value = words[1].split("=")
+            params[name] = float(value)
+    return params
+
+
+def test_the_mismatch_decks_time_at_the_thresholds_the_probes_measure_at_tt(tmp_path):
+    from hvcol.characterise import spice
+
+    # measure the probes of benches/order.sp at tt
+    deck = """Threshold probes of the order bench at tt
+.lib cornerMOShv.lib mos_tt
+.temp 25
+.param vdd=3.3
+vdd vdd 0 {vdd}
+vdn dn 0 0.1
+vgn gn 0 0
+xprobe_n dn gn 0 0 sg13_hv_nmos w=1u l=0.45u
+vdp dp 0 {vdd-0.1}
+vgp gp 0 {vdd}
+xprobe_p dp gp vdd vdd sg13_hv_pmos w=1u l=0.45u
+.control
+set num_threads=1
+dc vgn 0 3.6 1m
+let idn = -i(vdn)
+meas dc vtn find v(gn) when idn=0.222e-6
+set vtn_value = $&vtn
+dc vgp 3.6 0 -1m
+let idp = i(vdp)
+meas dc vgp_on find v(gp) when idp=0.222e-6
+let vtp_probe = 3.3 - vgp_on
+let vtn_probe = $vtn_value
+echo "vtn_probe = $&vtn_probe"
+echo "vtp_probe = $&vtp_probe"
+.endc
+.end
+"""
+    folder = spice.prepare(tmp_path / "probes")
+    measured = spice.figures(spice.run(deck, folder, "probes"), ["vtn_probe", "vtp_probe"])
+    print(f"probes at tt: {measured}")
+    for cell, path in MISMATCH_DECKS.items():
+        params = deck_params(path)
+        print(f"{path.name}: {params}")
+        assert params["vtn_on"] == pytest.approx(measured["vtn_probe"], abs=0.5e-3)
+        assert params["vtp_on"] == pytest.approx(measured["vtp_probe"], abs=0.5e-3)
+
+
+def test_the_mismatch_decks_step_at_a_fifth_of_their_input_edges():
+    for cell, path in MISMATCH_DECKS.items():
+        text = path.read_text()
+        edges = [float(later[:-1]) - float(earlier[:-1]) for earlier, later in
+                 zip(*[iter(text.split("pwl(")[1].split(")")[0].split()[2::2])] * 2)]
+        tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+        print(f"{path.name}: input edges {edges} ns, largest step {tran[4]}")
+        assert tran[4] == "20p"
+        assert all(edge == pytest.approx(0.1) for edge in edges)
+
+
+def test_the_x8_mismatch_deck_runs_the_x4_deck_on_its_own_cell_and_load():
+    ours = [line for line in MISMATCH_DECKS[X8].read_text().splitlines() if not line.startswith("*")]
+    theirs = [line for line in MISMATCH_DECKS[X4].read_text().splitlines() if not line.startswith("*")]
+    changed = [(a, b) for a, b in zip(theirs, ours) if a != b]
+    print(changed)
+    assert len(ours) == len(theirs)
+    assert changed == [
+        ("Turn-on order of the HVCOLDRV_X4 segments under mismatch, A edges",
+         "Turn-on order of the HVCOLDRV_X8 segments under mismatch, A edges"),
+        ("x1 a en z vdd vss HVCOLDRV_X4", "x1 a en z vdd vss HVCOLDRV_X8"),
+        ("cl z 0 2p", "cl z 0 5p"),
+    ]
+
+
+def test_the_mismatch_rows_hold_the_tt_bounds_over_30_samples():
+    with open(ROOT / "signoff" / "hvcol.toml", "rb") as file:
+        config = tomllib.load(file)
+    rows = {row["name"]: row for row in config["spec"]}
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    for cell, suffix in ((X4, ""), (X8, "_x8")):
+        gap, bbm = rows[f"min_gap_mismatch{suffix}_tt"], rows[f"bbm_gap_mismatch{suffix}_tt"]
+        print(f"{cell}: {gap}, {bbm}")
+        assert gap["min"] == pytest.approx(order.gap_bound_ps(cell, "tt"))
+        assert bbm["min"] == pytest.approx(order.bbm_bound_ps(cell, "tt"))
+        assert gap["samples"] == bbm["samples"] == 30
+        assert gap["corners"] == bbm["corners"] == ["tt"]
+        assert gap["cell"] == bbm["cell"] == cell
+        assert "statistic" not in gap and "statistic" not in bbm
+        bench = benches[f"order_mismatch{suffix}"]
+        assert gap["figure"] == f"order_mismatch{suffix}.min_gap_ps"
+        assert bench["post"] == "python3 -m hvcol.order --edges a"

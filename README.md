@@ -129,10 +129,18 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge on the 2 pF bus | `doc/coldrv.md` |
 | `shoot_least` | HVCOLDRV_X4's shoot-through at 10 fF as a share of HVTBUF_X4's | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
+| `order_mismatch` | the order of the A edges in 30 mismatch samples at tt | `doc/coldrv.md` |
+| `delay_x8` | HVCOLDRV_X8's delay at 2.42 pF, beside sg13g2_ebufn_8 | `doc/coldrv.md` |
 
-Each bench but `threshold` has an X8 twin of the same name with `_x8` added,
+Each bench but `threshold` and `delay_x8` has an X8 twin of the same name with `_x8` added,
 which runs HVCOLDRV_X8 beside HVTBUF_X8 on their rated 5 pF (50 pF in
 `noise_pad_x8`). Its rows carry the same suffix.
+
+The stretch rows of `signoff/hvcol.toml` (`stretch = true`) hold the
+architecture's aim for the drivers on the rated bus: a bounce ratio of at
+most 0.35 at a delay ratio of at most 1.25. signoff prints them and they
+gate nothing. Each one missed has its row under `project:stretch:` in
+`signoff/pending`.
 
 The specification's part of the configuration, `signoff/hvcol.limits.toml`,
 is locked: it is an equal copy of the locked file, and you never edit it.
@@ -164,5 +172,5 @@ is locked: it is an equal copy of the locked file, and you never edit it.
     block/        the column slice: netlist, constraints, flow configuration, flow hooks, platform/
     signoff/      hvcol.toml, hvcol.limits.toml (locked), pending
     doc/          template.md and rules.md (generated), characterise.md, block.md, coldrv.md, design_review.rst, plan.md
-    benches/      SPICE benches (threshold.sp, order.sp, noise_bus.sp, noise_pad.sp, noise_en.sp, and the X8 twins *_x8.sp); studies/ holds the plan-review probes (make study-cases), the column driver's design study (make study-coldrv) and its EN-edge droop probe (make study-en-split)
+    benches/      SPICE benches (threshold.sp, order.sp, order_mismatch.sp, noise_bus.sp, noise_pad.sp, noise_en.sp, delay_x8.sp, and the X8 twins *_x8.sp); studies/ holds the plan-review probes (make study-cases), the column driver's design study (make study-coldrv) and its EN-edge droop probe (make study-en-split)
     tests/        pytest; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs)

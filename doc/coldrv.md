@@ -313,6 +313,44 @@ second pull-up delay element removed (the fault `no_delay_element`, in
 of the same CI run, and to -1.2 ps at ss in a `signoff run --only spec` of the
 fault's layout on this machine, far under the bounds.
 
+## Order under mismatch
+
+The order must also hold when the devices of one cell differ from each
+other. signoff's own mismatch runs check this: the rows
+min_gap_mismatch_tt and bbm_gap_mismatch_tt, and their `_x8` twins, each
+have `samples = 30`, so signoff runs each deck 30 times at tt with the
+kit's mismatch models and fixed seeds, and every sample must hold the
+bound of the order rows at tt.
+
+Those runs use decks of their own, `benches/order_mismatch.sp` and
+`benches/order_mismatch_x8.sp`, which are cheaper than the order benches.
+They drive the A edges alone: A rises at 1 ns and falls at 13 ns, and the
+run stops at 16 ns. The largest step is 20 ps, a fifth of the 100 ps input
+edges, as in the order bench. A threshold probe in the deck would take
+mismatch of its own and move the timing levels from sample to sample, so
+the nominal levels at tt are passed in as the parameters `vtn_on` and
+`vtp_on`. `tests/test_order.py` measures the order bench's probes at tt
+again and holds the parameters to them within 0.5 mV. The post script is
+the order bench's, as `python3 -m hvcol.order --edges a`: it takes the
+gaps of the A edges, reads GP2 back from the waveform, and fails the run
+unless Z sits within 10 % of VDD before A falls.
+
+Without mismatch, the decks give the order bench's A-edge figures to the
+hundredth of a picosecond (min_gap_ps 412.99 ps and bbm_gap_ps 203.26 ps for
+HVCOLDRV_X4 at tt). Spread over the 30 samples, from `signoff sim
+signoff/hvcol.toml BENCH --corner tt --samples 30` on the cells of 773cc9e:
+
+| row | least of 30 | greatest of 30 | bound |
+|---|---|---|---|
+| min_gap_mismatch_tt (ps) | 404.75 | 422.87 | 164.5 |
+| bbm_gap_mismatch_tt (ps) | 196.92 | 210.00 | 82.25 |
+| min_gap_mismatch_x8_tt (ps) | 410.22 | 424.64 | 178 |
+| bbm_gap_mismatch_x8_tt (ps) | 159.00 | 165.54 | 89 |
+
+Mismatch moves the gaps by at most 9 ps, far inside the margins. Those
+sampled runs took 31.3 s (HVCOLDRV_X4) and 46.3 s (HVCOLDRV_X8) of wall
+time on two cores, about 1.3 min added to the signoff step.
+
 ## Two drivers on one bus
 
 `benches/studies/coldrv_handover.sp`, also run by `make study-coldrv`, hands
@@ -661,6 +699,49 @@ on this machine:
 So the staggering alone buys 1.2 to 1.4 times in droop and bounce, and the
 weak pre-drivers and break-before-make buy the rest of the gain over
 HVTBUF_X4.
+
+## Delay beside noise
+
+Quiet rails bought with a long delay are no gain on a column bus. So the
+noise benches print the 50 % delay of each cell beside its noise figures,
+and their post scripts form the delay ratios `delay_rise_ratio` and
+`delay_fall_ratio` beside `droop_ratio` and `bounce_ratio`. The delays run
+from A on the A-edge benches and from EN on `noise_en`. The bypass bench
+prints the delays of both copies and their ratios as well.
+
+The aim that the architecture sets for the rated bus is a bounce ratio of at
+most 0.35 at a delay ratio of at most 1.25. It stands in `signoff/hvcol.toml`
+as stretch rows, which signoff prints and which gate nothing:
+bounce_stretch, delay_rise_stretch and delay_fall_stretch on `noise_bus`,
+and the same rows with `_x8` on `noise_bus_x8`. Figures from `signoff sim
+signoff/hvcol.toml BENCH` of each bench on the cells of 773cc9e:
+
+| figure | HVCOLDRV_X4, tt | ss | HVCOLDRV_X8, tt | ss | aim |
+|---|---|---|---|---|---|
+| bounce ratio | 0.361 | 0.250 | 0.369 | 0.235 | 0.35 |
+| delay ratio, Z rising | 1.576 | 1.569 | 1.410 | 1.411 | 1.25 |
+| delay ratio, Z falling | 1.705 | 1.793 | 1.516 | 1.591 | 1.25 |
+| driver delay, Z rising (ns) | 3.353 | 5.205 | 3.709 | 5.759 | |
+| reference delay, Z rising (ns) | 2.128 | 3.317 | 2.632 | 4.081 | |
+| driver delay, Z falling (ns) | 2.995 | 4.487 | 3.262 | 4.853 | |
+| reference delay, Z falling (ns) | 1.757 | 2.503 | 2.152 | 3.051 | |
+
+Neither driver meets the aim. The bounce ratio misses it at tt by 3 % and
+5 %, and every delay ratio misses it by 13 to 43 %. The staggering itself
+costs little of that delay. In the `noise_bypass` run of the same cells,
+HVCOLDRV_X4's delays are 1.15 to 1.18 times those of its bypassed copy at
+both corners, whose delays are still 1.36 to 1.52 times HVTBUF_X4's. That
+remainder comes with the weak pre-drivers and break-before-make, which
+these runs do not separate.
+
+The stretch row delay_rise_kit_x8 sets HVCOLDRV_X8's rise delay against
+sg13g2_ebufn_8's. The kit's typical 1.2 V Liberty gives 1.86 ns at
+2.41755 pF with an input slew of 0.0966 ns. `benches/delay_x8.sp` runs
+HVCOLDRV_X8 on an ideal supply at that load, with an input ramp of 161 ps,
+whose 20 % to 80 % time is that slew, and gives 2.454 ns at tt. Our tt
+Liberty, read at the same load and the equivalent 10 % to 90 % slew,
+gives 2.457 ns. This row is context for the kit comparison
+(doc/studies/kit_comparison.md), not a limit of the specification.
 
 ## Time steps of the benches
 
