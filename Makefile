@@ -12,7 +12,7 @@ CONFIG := signoff/hvcol.toml
 
 TT_LIB := lib/hvcol_tt_3p30V_25C.lib
 
-.PHONY: library test unit setup gds ruletest lef views extract characterise study-cases study-cases-runs study-coldrv study-coldrv-runs study-en-split second-checks block block-picture refresh-views signoff steps-reset report clean
+.PHONY: library test unit setup gds ruletest lef views extract characterise study-cases study-cases-runs study-coldrv study-coldrv-runs study-en-split study-kit second-checks block block-picture refresh-views signoff steps-reset report clean
 
 # Time the set-up with the system Python: hvcol.steps needs only the standard library.
 $(VENV)/.installed: pyproject.toml
@@ -73,12 +73,12 @@ refresh-views: views characterise
 signoff: gds views characterise block
 	$(STEP) signoff 15 -- env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
-library: steps-reset setup gds ruletest views extract characterise study-cases study-coldrv second-checks block signoff report
+library: steps-reset setup gds ruletest views extract characterise study-cases study-coldrv second-checks study-kit block signoff report
 
 unit: setup
 	$(STEP) tests 3 -- $(PY) -m pytest -q tests
 
-test: steps-reset setup unit gds ruletest views extract characterise study-cases study-coldrv second-checks block signoff report
+test: steps-reset setup unit gds ruletest views extract characterise study-cases study-coldrv second-checks study-kit block signoff report
 
 report: setup
 	@$(PY) -m hvcol.steps report
@@ -109,6 +109,12 @@ second-checks: extract
 # HVCOLDRV_X4's VDD current on EN rising, split by share, on the extracted cells (doc/coldrv.md)
 study-en-split: extract
 	$(PY) -m hvcol.en_split
+
+# HVCOLDRV and HVTBUF beside the kit's sg13g2_ebufn_4 and _8 (doc/studies/kit_comparison.md);
+# `python -m hvcol.kit_compare --doc` also writes the page and its picture. It runs signoff's lvs
+# check for the area figures, which empties build/signoff/hvcol: it must run before signoff.
+study-kit: extract
+	$(STEP) study-kit 2 -- $(PY) -m hvcol.kit_compare
 
 # Driver design studies on the schematic (doc/coldrv.md), each driver at its rated load: the
 # CDL becomes a simulation subcircuit by calling each device, which the kit models as a subcircuit.
