@@ -9,7 +9,9 @@ D5 from the study of the driver's droop on EN edges, Q1 to Q5 of the
 review of the plan changes after the driver landed, and X1 to X7 of the
 review of HVCOLDRV_X8 and HVTBUF_X8. That review was asked for before
 their layout; the layouts were drawn while it ran, and its figures come from
-the schematics and, once they existed, the extracted cells.
+the schematics and, once they existed, the extracted cells. K1 came out of
+the kit comparison (``doc/studies/kit_comparison.md``), whose bench holds
+EN at the cell's own rail.
 For each you find the failing case, its severity, the fix in the plan, and
 what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -517,3 +519,20 @@ signoff/hvcol.toml``).
      - none: the rows judge the extracted cell, which reads 163 ps at tt and
        262 ps at ss against 89 and 135.5 ps
      - ``signoff sim`` of ``order_x8`` at 52abebd (``doc/coldrv.md``)
+   * - K1
+     - the A-edge noise benches hold EN with an ideal source on the pin. On
+       the column, logic on the cell's own rails holds it. With EN held by
+       two HVINV_X1 on the die rails, HVCOLDRV_X8's VSS bounce on 5 pF rises
+       from 277 to 332 mV at tt, and its bounce ratio from 0.369 to 0.438
+       against the 0.375 of bounce_ratio_bus_x8. HVCOLDRV_X4's falls from
+       0.361 to 0.349. On A falling, the ideal source carries up to 0.35 mA
+       into and out of HVCOLDRV_X8's EN pin.
+     - high
+     - none yet: the benches ``noise_logic`` and ``noise_logic_x8`` hold EN
+       as the column logic does, with rows on the bases of the ``noise_bus``
+       rows. bounce_ratio_logic_x8 is a listed miss; its cause in the circuit
+       is not probed yet, and its mend goes into the circuit, never into the
+       bench
+     - ``signoff sim`` of ``noise_logic`` and ``noise_logic_x8`` on the cells
+       of 773cc9e (``doc/coldrv.md``); ``hvcol:spec:bounce_ratio_logic_x8``
+       in ``signoff/pending``

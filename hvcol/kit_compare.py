@@ -928,7 +928,9 @@ on the netlists that `signoff extract` writes, wiring included. The kit's
 cells run at 1.2 V on `cornerMOSlv.lib` and on the kit's SPICE netlist, a
 schematic without wiring. That flatters the kit: its delays and energies
 carry no wiring capacitance, while ours do. A wrapper holds the enable on at
-the cell's own rail, EN at VDD for ours and TE_B at VSS for the kit's.
+the cell's own rail, EN at VDD for ours and TE_B at VSS for the kit's. That
+is nearer to the column than the ideal source on EN of the `noise_bus`
+benches, and it raises HVCOLDRV_X8's bounce (design review K1).
 
 A is a straight ramp from rail to rail in 0.161 ns, scaled to the cell's
 VDD. Its 20-80 % time, 0.0966 ns, is the kit Liberty's second input-slew

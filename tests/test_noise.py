@@ -13,10 +13,11 @@ from hvcol.shoot import schematic_netlist, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "noise"
-DECKS = [ROOT / "benches" / name for name in ("noise_bus.sp", "noise_pad.sp", "noise_bus_x8.sp", "noise_pad_x8.sp")]
+DECKS = [ROOT / "benches" / name for name in ("noise_bus.sp", "noise_pad.sp", "noise_logic.sp", "noise_bus_x8.sp",
+                                             "noise_pad_x8.sp", "noise_logic_x8.sp")]
 EN_DECK = ROOT / "benches" / "noise_en.sp"
 EN_DECKS = [EN_DECK, ROOT / "benches" / "noise_en_x8.sp"]
-X8_DECKS = {name: name.replace(".sp", "_x8.sp") for name in ("noise_bus.sp", "noise_pad.sp", "noise_en.sp")}
+X8_DECKS = {name: name.replace(".sp", "_x8.sp") for name in ("noise_bus.sp", "noise_pad.sp", "noise_en.sp", "noise_logic.sp")}
 
 # A made-up run: each lead carries a current bump that rises on a raised cosine and falls on
 # a slower one, Z is that current's charge on the load, and the rail figures are lbond x
@@ -479,6 +480,7 @@ def test_the_en_deck_prints_what_the_post_script_reads(deck):
 @pytest.mark.parametrize("deck, step", [
     ("noise_bus.sp", "50p"), ("noise_pad.sp", "100p"), ("noise_en.sp", "50p"),
     ("noise_bus_x8.sp", "50p"), ("noise_pad_x8.sp", "100p"), ("noise_en_x8.sp", "50p"),
+    ("noise_logic.sp", "50p"), ("noise_logic_x8.sp", "50p"),
 ])
 def test_each_deck_states_its_largest_step(deck, step):
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", (ROOT / "benches" / deck).read_text(), re.M)
@@ -1031,3 +1033,23 @@ def test_the_bypass_bench_prints_each_delay_beside_its_noise(capsys):
     assert shown["coldrv_delay_fall_ns"] == 2.5 and shown["bypass_delay_fall_ns"] == 1.25
     assert shown["delay_rise_ratio_bypass"] == shown["delay_fall_ratio_bypass"] == 2.0
     assert "peak_ratio_bypass" not in shown
+
+
+# The decks with EN held by the column logic
+
+@pytest.mark.parametrize("suffix", ["", "_x8"])
+def test_the_logic_deck_is_the_bus_deck_with_en_held_by_two_inverters_on_each_cells_rails(suffix):
+    ours = statements(ROOT / "benches" / f"noise_logic{suffix}.sp")
+    theirs = statements(ROOT / "benches" / f"noise_bus{suffix}.sp")
+    added = [line for line in ours if line not in theirs]
+    dropped = [line for line in theirs if line not in ours]
+    print(f"noise_logic{suffix}: added {added}, dropped {dropped}")
+    inverters = [line.split() for line in added if line.startswith("xen")]
+    assert len(inverters) == 4
+    for cell in ("coldrv", "tbuf"):
+        first, second = (words for words in inverters if words[0].endswith(f"_{cell}"))
+        assert first[1:] == ["en", f"en_n_{cell}", f"vdd_{cell}", f"vss_{cell}", "HVINV_X1"]
+        assert second[1:] == [f"en_n_{cell}", f"en_{cell}", f"vdd_{cell}", f"vss_{cell}", "HVINV_X1"]
+    cells = [line for line in added if not line.startswith("xen")]
+    assert [line.replace(f"a en_{name} ", "a en ") for line, name in zip(cells, ("coldrv", "tbuf"))] == dropped
+    assert "ven en 0 {vdd}" in ours

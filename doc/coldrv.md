@@ -743,6 +743,40 @@ Liberty, read at the same load and the equivalent 10 % to 90 % slew,
 gives 2.457 ns. This row is context for the kit comparison
 (doc/studies/kit_comparison.md), not a limit of the specification.
 
+## EN held by the column logic
+
+The A-edge noise benches hold EN at VDD with an ideal source on the pin. On
+the column, EN comes from logic on the cell's own rails, and the kit
+comparison, whose bench ties EN to the cell's own VDD, read more bounce for
+HVCOLDRV_X8 than `noise_bus_x8` does. On A falling, the ideal source carries
+up to 0.35 mA into and out of HVCOLDRV_X8's EN pin, charge that the column
+logic would return through the cell's leads.
+
+`benches/noise_logic.sp` and `benches/noise_logic_x8.sp` are the `noise_bus`
+decks with one change: each cell's EN is held high by two HVINV_X1 on its
+own die rails, as in the EN-edge benches. Their rows droop_ratio_logic,
+bounce_ratio_logic and peak_ratio_logic, with `_x8` for HVCOLDRV_X8, stand
+on the bases of the `noise_bus` rows. Figures from `signoff sim
+signoff/hvcol.toml BENCH` on the cells of 773cc9e, the driver's figure
+beside its reference's:
+
+| figure | HVCOLDRV_X4, tt | ss | HVCOLDRV_X8, tt | ss | bound |
+|---|---|---|---|---|---|
+| VDD droop (mV) | 130.1 / 560.1 | 73.9 / 436.7 | 257.3 / 1004 | 139.9 / 849.5 | |
+| VSS bounce (mV) | 147.5 / 422.6 | 64.4 / 298.7 | 331.5 / 757.3 | 143.1 / 627.1 | |
+| droop ratio | 0.232 | 0.169 | 0.256 | 0.165 | 0.375 |
+| bounce ratio | 0.349 | 0.216 | 0.438 | 0.228 | 0.375 |
+| peak ratio | 0.959 | 0.940 | 0.965 | 0.948 | 1.0 |
+
+HVCOLDRV_X8's bounce ratio misses its bound at tt: its bounce rises from
+277 mV with the ideal source to 332 mV, while HVTBUF_X8's barely moves.
+HVCOLDRV_X4's ratio falls a little, from 0.361 to 0.349. In both runs
+HVCOLDRV_X8's deepest bounce comes 0.66 ns after A falls, as its first
+pull-down segment turns on. Which of its EN-gated devices carries the
+extra current has not been probed. The row bounce_ratio_logic_x8 is a
+listed miss in `signoff/pending` (design review K1), and its mend goes into
+the circuit.
+
 ## Time steps of the benches
 
 Each bench's `tran` states its largest step, set from the edges it drives.
