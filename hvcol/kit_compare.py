@@ -675,7 +675,7 @@ def number(value: float, digits: int = 3) -> str:
 
 def area_table(study: Study) -> str:
     rows = [f"Area, {supplies_line(study)}", "",
-            "| cell | supply | size (um) | area (um2) | source |", "|---|---|---|---|---|"]
+            "| cell | supply | size in the kit LEF (um) | area (um2) | source |", "|---|---|---|---|---|"]
     for cell in CELLS:
         supply = SUPPLIES[CELLS[cell]]
         if cell in study.sizes:
