@@ -7,7 +7,7 @@ three-state buffers HVTBUF_X4 and HVTBUF_X8 (3.3 V thick oxide) beside the kit's
 three-state buffers sg13g2_ebufn_4 and sg13g2_ebufn_8 (1.2 V thin oxide), as
 architecture section 10 asks: area, delay and energy at equal load, and peak
 supply current. Every figure comes from one run of the study, `python -m
-hvcol.kit_compare --doc`, at 73538cf.
+hvcol.kit_compare --doc`, at 461715e.
 
 ## Bench
 
@@ -17,7 +17,9 @@ on the netlists that `signoff extract` writes, wiring included. The kit's
 cells run at 1.2 V on `cornerMOSlv.lib` and on the kit's SPICE netlist, a
 schematic without wiring. That flatters the kit: its delays and energies
 carry no wiring capacitance, while ours do. A wrapper holds the enable on at
-the cell's own rail, EN at VDD for ours and TE_B at VSS for the kit's.
+the cell's own rail, EN at VDD for ours and TE_B at VSS for the kit's. That
+is nearer to the column than the ideal source on EN of the `noise_bus`
+benches, and it raises HVCOLDRV_X8's bounce (design review K1).
 
 A is a straight ramp from rail to rail in 0.161 ns, scaled to the cell's
 VDD. Its 20-80 % time, 0.0966 ns, is the kit Liberty's second input-slew
@@ -47,9 +49,9 @@ where the load lies beyond the Liberty's last index.
 
 ## Results
 
-Area, 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 73538cf.
+Area, 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 461715e.
 
-| cell | supply | size (um) | area (um2) | source |
+| cell | supply | size in the kit LEF (um) | area (um2) | source |
 |---|---|---|---|---|
 | HVCOLDRV_X4 | 3.3 V thick oxide |  | 454.41 | signoff, HVCOLDRV_X4.area_um2 |
 | HVTBUF_X4 | 3.3 V thick oxide |  | 111.28 | signoff, HVTBUF_X4.area_um2 |
@@ -58,7 +60,7 @@ Area, 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hv
 | sg13g2_ebufn_4 | 1.2 V thin oxide | 7.2 x 3.78 | 27.22 | kit LEF, SIZE |
 | sg13g2_ebufn_8 | 1.2 V thin oxide | 12 x 3.78 | 45.36 | kit LEF, SIZE |
 
-A to Z 50 % delay on the ideal supply, bench beside the cell's own Liberty, in ns; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 73538cf. The Liberty is read at the bench's input ramp: 0.0966 ns (20-80 %) in the kit's, 0.1288 ns (10-90 %) in ours.
+A to Z 50 % delay on the ideal supply, bench beside the cell's own Liberty, in ns; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 461715e. The Liberty is read at the bench's input ramp: 0.0966 ns (20-80 %) in the kit's, 0.1288 ns (10-90 %) in ours.
 
 | cell | supply | load | rise, bench | rise, Liberty | fall, bench | fall, Liberty |
 |---|---|---|---|---|---|---|
@@ -75,7 +77,7 @@ A to Z 50 % delay on the ideal supply, bench beside the cell's own Liberty, in n
 | sg13g2_ebufn_4 | 1.2 V thin oxide | 2.42 pF | 3.570 | outside | 2.573 | outside |
 | sg13g2_ebufn_8 | 1.2 V thin oxide | 2.42 pF | 1.834 | 1.864 | 1.341 | 1.381 |
 
-Output slew on the ideal supply, in ns, at 20-80 % (the kit's thresholds) and 10-90 % (ours), with the Liberty's transition in its own thresholds; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 73538cf.
+Output slew on the ideal supply, in ns, at 20-80 % (the kit's thresholds) and 10-90 % (ours), with the Liberty's transition in its own thresholds; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 461715e.
 
 | cell | supply | load | rise 20-80 % | fall 20-80 % | rise 10-90 % | fall 10-90 % | Liberty thresholds | rise, Liberty | fall, Liberty |
 |---|---|---|---|---|---|---|---|---|---|
@@ -92,7 +94,7 @@ Output slew on the ideal supply, in ns, at 20-80 % (the kit's thresholds) and 10
 | sg13g2_ebufn_4 | 1.2 V thin oxide | 2.42 pF | 4.854 | 3.284 | 7.166 | 4.738 | 20-80 % | outside | outside |
 | sg13g2_ebufn_8 | 1.2 V thin oxide | 2.42 pF | 2.434 | 1.649 | 3.594 | 2.379 | 20-80 % | 2.463 | 1.678 |
 
-Energy drawn from VDD on the ideal supply, in pJ, and the cell's own energy per cycle (rise + fall less C x VDD^2) beside its Liberty's internal energy of Z related to A (rise_power + fall_power, pJ from each header's 1 pF and 1 V units); 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 73538cf.
+Energy drawn from VDD on the ideal supply, in pJ, and the cell's own energy per cycle (rise + fall less C x VDD^2) beside its Liberty's internal energy of Z related to A (rise_power + fall_power, pJ from each header's 1 pF and 1 V units); 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 461715e.
 
 | cell | supply | load | Z rising | Z falling | C x VDD^2 | own per cycle | Liberty, per cycle |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +111,7 @@ Energy drawn from VDD on the ideal supply, in pJ, and the cell's own energy per 
 | sg13g2_ebufn_4 | 1.2 V thin oxide | 2.42 pF | 3.497 | 0.0203 | 3.481 | 0.0356 | outside |
 | sg13g2_ebufn_8 | 1.2 V thin oxide | 2.42 pF | 3.511 | 0.0384 | 3.481 | 0.0679 | 0.0672 |
 
-On 20 nH leads into VDD and out of VSS, no decoupling: peak supply current, VDD droop, VSS bounce and the A to Z delays; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 73538cf.
+On 20 nH leads into VDD and out of VSS, no decoupling: peak supply current, VDD droop, VSS bounce and the A to Z delays; 1.2 V thin oxide against 3.3 V thick oxide, tt, 25 C; run of `python -m hvcol.kit_compare` at 461715e.
 
 | cell | supply | load | peak current (mA) | VDD droop (mV) | VSS bounce (mV) | delay rise (ns) | delay fall (ns) |
 |---|---|---|---|---|---|---|---|
