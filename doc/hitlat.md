@@ -1,0 +1,143 @@
+# Hit latch
+
+HVHITLAT_X1 holds a pixel column's hit until the read-out clears it. It is a
+D latch, transparent while G = 1, with an asynchronous clear: RN = 0 gives
+Q = 0. Its state lives on the four nodes of a DICE cell (dual interlocked
+storage cell), so a particle that strikes one node cannot flip it. Only a
+strike that moves both nodes of a same-state pair flips the latch, and the
+layout keeps the two nodes of each pair apart so that one track rarely
+reaches both.
+
+The circuit is `cdl/HVHITLAT_X1.cdl`. This page is the design, written
+before the layout, and holds the critical charge and node spacing once they
+are measured.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| D | input | data |
+| G | input | enable: the latch is transparent while G = 1 and holds while G = 0 |
+| RN | input | clear, active low: RN = 0 gives Q = 0 whatever G and D |
+| Q | output | Q = D while G = 1 and RN = 1 |
+| VDD, VSS | supply | 3.3 V and ground |
+
+## The circuit
+
+The cell has six parts.
+
+1. **Storage.** Four nodes X1 to X4, each with one PMOS to VDD and one NMOS to
+   VSS. The PMOS of node Xi is gated by the node before it, X(i-1), and the
+   NMOS by the node after it, X(i+1), counting round from X4 to X1. In a
+   stored state X1 and X3 hold one value and X2 and X4 the other. Each node
+   is driven by two other nodes, and each node drives two, so no node can
+   change the state alone.
+2. **Write gates.** One transmission gate per node, on while GE = 1. The gates
+   of X1 and X3 take DB = D, those of X2 and X4 take DN = !D. All four nodes
+   are written at once.
+3. **Data drivers.** DN = !D comes from one inverter. DB = D comes through an
+   inverter of its own, DI = !D, and another after it. DB must not come from
+   DN: while D falls, DN can rise only as far as X2 and X4 let it through
+   their write gates, and at ss an earlier draft with DB driven from DN
+   stuck half way, with DN at 1.24 V and the latch unwritten.
+4. **Write enable.** GE_N = !(G & RN) from a NAND2, and GE from an inverter
+   after it. RN = 0 closes the write gates, so the clear never fights D.
+5. **Clear.** R = !RN from an inverter. An NMOS gated by R pulls X1 and
+   X3 to VSS, and a PMOS gated by RN pulls X2 and X4 to VDD.
+6. **Output.** Q = !X2 through one inverter. With X2 = !D, Q follows D.
+
+While G = 0 nothing but the storage drives X1 to X4. While G = 1 the write
+gates overpower the storage: each write device is twice as wide as the
+storage device it fights.
+
+## Device sizes
+
+All devices have L = 0.45 um.
+
+| device | function | NMOS W (um) | PMOS W (um) |
+|---|---|---|---|
+| MND, MPD | DN = !D | 2.0 | 4.0 |
+| MNI, MPI | DI = !D | 1.0 | 2.0 |
+| MNB, MPB | DB = !DI | 2.0 | 4.0 |
+| MNG0, MNG1, MPG0, MPG1 | NAND2, GE_N = !(G & RN) | 2.0 each, in series | 2.0 each |
+| MNE, MPE | GE = !GE_N | 2.0 | 4.0 |
+| MNR, MPR | R = !RN | 1.0 | 2.0 |
+| MNW1 to MNW4, MPW1 to MPW4 | write gates | 2.0 | 2.0 |
+| MN1 to MN4, MP1 to MP4 | storage | 1.0 | 1.0 |
+| MNC1, MNC3 | clear of X1 and X3 | 2.0 | |
+| MPC2, MPC4 | clear of X2 and X4 | | 3.0 |
+| MNQ, MPQ | Q = !X2 | 1.0 | 2.0 |
+
+Every device whose diffusion or gate lies on a storage node is at least
+1.0 um wide, so each of its diffusion strips holds two contacts and HR.CNT
+can hold. The gates on storage nodes (the storage devices' gates and MNQ,
+MPQ) take pads with two contacts each.
+
+## Storage nodes and pairs
+
+| pair | nodes | value held |
+|---|---|---|
+| A | X1, X3 | D |
+| B | X2, X4 | !D |
+
+A strike that pulls one node of a pair towards the other value turns on one
+device of each neighbouring node, but the other device of that neighbour is
+still held by the untouched node of the pair, so the neighbour only moves
+part way and the struck node recovers. A strike on both nodes of a pair at
+once turns both neighbours over, and the latch flips. The bench strikes the
+same-state pairs, as architecture section 10 asks; strikes on two nodes of
+opposite values are not part of it.
+
+## Layout plan
+
+The cell is drawn by the island generator that draws the drivers: islands of
+one NMOS row over one PMOS row between the cell's guard rings. The islands,
+from left to right:
+
+| island | devices |
+|---|---|
+| X1 | MNW1, MN1, MNC1 over MPW1, MP1 |
+| X2 | MNW2, MN2 over MPW2, MP2, MPC2 |
+| logic | the data drivers, the write enable, the clear inverter and the output inverter |
+| X3 | MNW3, MN3, MNC3 over MPW3, MP3 |
+| X4 | MNW4, MN4 over MPW4, MP4, MPC4 |
+
+So the two nodes of pair A have the X2 island and the logic between them,
+and those of pair B the logic and the X3 island. The aim is at least 10 um
+between the Activ of the two nodes of each pair, measured from the gdstk
+geometry. A heavy ion's charge is collected by drift and diffusion within a
+few um of its track in bulk silicon, and the closed guard ring round every
+row collects part of what diffuses further. 10 um keeps a track that hits one
+node of a pair at normal incidence off the other. A track at a grazing angle
+can still reach both, and the pair strike gives the charge that such a
+track must bring. The nodes of different pairs may sit side by side.
+
+Every storage node carries a label in the top cell, X1 to X4, so that the
+critical-charge bench probes them under a layout fault too.
+
+## Strike model
+
+A strike is a current pulse into the struck node, a double exponential
+with a rise time constant of 5 ps and a fall time constant of 50 ps:
+
+    I(t) = Q / (50 ps - 5 ps) x (exp(-t / 50 ps) - exp(-t / 5 ps))
+
+which carries the charge Q. Its sign follows the value stored. A node at 1
+is discharged, as an NMOS drain at 1 collects electrons: the pulse flows out
+of the node to VSS. A node at 0 is charged, as a PMOS drain at 0 collects
+holes: the pulse flows into the node from VDD. A pair strike puts half of
+Q on each node of the pair, at the same time.
+
+The critical charge is found by bisection on Q between a floor of 1 fC and
+a ceiling of 500 fC, in a fixed count of steps. An upset is a flipped stored
+state, read on the nodes after the pulse has died away. Each run prints the
+struck node's peak excursion, and a run whose node does not pass VDD/2 at the
+ceiling fails: a pulse on the wrong net or of the wrong sign must never read
+as a hard cell.
+
+| strike | with | figure |
+|---|---|---|
+| one storage node | G = 0, each node in both states | the row that binds the storage: the least over the four nodes; a DICE node reaches the ceiling |
+| both nodes of a pair | G = 0, each pair in both states | the least pair critical charge, printed beside the pair's spacing |
+| one storage node | G = 1, D held | a separate figure: the write gates hold the node to D |
+| Q | G = 0 | a separate figure: a strike on Q only glitches the output |
