@@ -19,6 +19,7 @@ class CellDef:
     probes: tuple[str, ...] = ()
     about: str = ""
     three_state: dict = field(default_factory=dict)   # output -> Liberty three_state (disabled when true)
+    latch: dict = field(default_factory=dict)         # Liberty latch group: enable, data_in, clear; state IQ
 
 
 REGISTRY: dict[str, CellDef] = {}
