@@ -4,7 +4,7 @@ Supply noise of HVCOLDRV_X8 beside HVTBUF_X8 on the 5 pF column bus
 * from its VSS pin to ground, with no decoupling capacitor on either cell's die side. The
 * load goes to ground on the far side of the wire.
 * A rises at 5 ns and falls at 35 ns with EN = 1; figures go to the post script
-* `python3 -m hvcol.noise --driver HVCOLDRV_X8`, which adds the ratios and the second checks.
+* `python3 -m hvcol.benches.noise --driver HVCOLDRV_X8`, which adds the ratios and the second checks.
 .param lbond=20n
 .param cload=5p
 .csparam lbond_value={lbond}

@@ -6,8 +6,8 @@ Supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on EN edges, 2 pF column bus
 * never set by .ic. EN falls at 5 ns with A = 0 and Z at VSS, A rises at 10 ns, and EN rises
 * at 15 ns: the pull-up turns on. EN falls at 45 ns with Z at VDD, A falls at 50 ns, and EN
 * rises at 55 ns: the pull-down turns on. Figures go to the post script
-* `python3 -m hvcol.noise`, which finds both events from EN, the column after time in
-* noise_wave.txt, and adds the ratios and the second checks (hvcol/noise.py).
+* `python3 -m hvcol.benches.noise`, which finds both events from EN, the column after time in
+* noise_wave.txt, and adds the ratios and the second checks (hvcol/benches/noise.py).
 .param lbond=20n
 .param cload=2p
 .csparam lbond_value={lbond}

@@ -6,7 +6,7 @@ Supply noise of HVCOLDRV_X8 beside HVTBUF_X8 on EN edges, 5 pF column bus
 * never set by .ic. EN falls at 5 ns with A = 0 and Z at VSS, A rises at 10 ns, and EN rises
 * at 15 ns: the pull-up turns on. EN falls at 45 ns with Z at VDD, A falls at 50 ns, and EN
 * rises at 55 ns: the pull-down turns on. Figures go to the post script
-* `python3 -m hvcol.noise --driver HVCOLDRV_X8`, which finds both events from EN, the column
+* `python3 -m hvcol.benches.noise --driver HVCOLDRV_X8`, which finds both events from EN, the column
 * after time in noise_wave.txt, and adds the ratios and the second checks.
 .param lbond=20n
 .param cload=5p

@@ -11,7 +11,7 @@ Supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on A edges, EN held by the column l
 * would turn the L x di/dt that the segments are built to lower into charge sharing.
 * The load goes to ground on the far side of the wire: the rest of the chip is taken quiet.
 * A rises at 5 ns and falls at 35 ns with EN = 1; figures go to the post script
-* `python3 -m hvcol.noise`, which adds the ratios and the second checks (hvcol/noise.py).
+* `python3 -m hvcol.benches.noise`, which adds the ratios and the second checks (hvcol/benches/noise.py).
 .param lbond=20n
 .param cload=2p
 .csparam lbond_value={lbond}

@@ -8,7 +8,7 @@ Supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on 50 pF, the reference paper's loa
 * The load goes to ground on the far side of the wire: the rest of the chip is taken quiet.
 * A rises at 5 ns and falls at 405 ns with EN = 1, so that Z on 50 pF settles within
 * each 400 ns window at ss as well; figures go to the post script
-* `python3 -m hvcol.noise`, which adds the ratios and the second checks (hvcol/noise.py).
+* `python3 -m hvcol.benches.noise`, which adds the ratios and the second checks (hvcol/benches/noise.py).
 .param lbond=20n
 .param cload=50p
 .csparam lbond_value={lbond}

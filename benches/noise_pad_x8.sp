@@ -5,7 +5,7 @@ Supply noise of HVCOLDRV_X8 beside HVTBUF_X8 on 50 pF, the reference paper's loa
 * to ground on the far side of the wire.
 * A rises at 5 ns and falls at 405 ns with EN = 1, so that Z on 50 pF settles within each
 * 400 ns window at ss as well; figures go to the post script
-* `python3 -m hvcol.noise --driver HVCOLDRV_X8`, which adds the ratios and the second checks.
+* `python3 -m hvcol.benches.noise --driver HVCOLDRV_X8`, which adds the ratios and the second checks.
 .param lbond=20n
 .param cload=50p
 .csparam lbond_value={lbond}

@@ -3,7 +3,7 @@ Turn-on order of the HVCOLDRV_X8 segments under mismatch, A edges
 * driver on its rated 5 pF, A rising at 1 ns and falling at 13 ns with EN = 1. Each segment
 * gate is timed where it crosses the nominal threshold of its device kind at tt, passed
 * in as vtn_on and vtp_on: threshold probes of their own would take mismatch of their own
-* and move the levels from sample to sample. The post script `python3 -m hvcol.order
+* and move the levels from sample to sample. The post script `python3 -m hvcol.benches.order
 * --edges a` takes the signed gaps in the designed order and checks GP2 against
 * order_gp2.txt.
 * The levels are what the order bench's probes measure at tt (vtn_v and vtp_v of its

@@ -2,7 +2,7 @@ Turn-on order of the HVCOLDRV_X8 segments
 * The driver on its rated 5 pF load through four events: A rising, A falling, and EN rising
 * from the Z state with A = 1 (Z at VSS) and with A = 0 (Z at VDD). Each segment gate
 * is timed where it crosses its own device's threshold (doc/coldrv.md, when a device is
-* on), and each crossing is printed in ns. The post script `python3 -m hvcol.order`
+* on), and each crossing is printed in ns. The post script `python3 -m hvcol.benches.order`
 * takes the signed gaps in the designed order and checks GP2 against order_gp2.txt.
 vdd vdd 0 {vdd}
 vss vss 0 0

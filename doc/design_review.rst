@@ -76,7 +76,7 @@ signoff/hvcol.toml``).
      - shoot-through measured per output device, with the definition that
        case 1 below fixes (channel current, not source-lead current)
      - signoff's ``shoot_coldrv`` and ``shoot_tbuf`` benches
-       (``hvcol/shoot.py``) on the extracted cells at tt and ss, CI run of
+       (``hvcol/benches/shoot.py``) on the extracted cells at tt and ss, CI run of
        863692e: HVCOLDRV_X4
        reads 0.024 to 0.065 fC, HVTBUF_X4 0.090 to 0.707 fC, against rows of
        60 fC (``doc/coldrv.md``). Gate charge never enters, since only the
@@ -132,7 +132,7 @@ signoff/hvcol.toml``).
      - signed gaps in the designed order, bound a stated fraction of the
        designed spacing per corner, unit tests in both orders and with a
        missing crossing
-     - ``hvcol/order.py`` with ``tests/test_order.py`` (unequal times in both
+     - ``hvcol/benches/order.py`` with ``tests/test_order.py`` (unequal times in both
        orders, a missing crossing, a gap one step under the bound), passing in
        ``make test``. Bound: half the designed spacing, 164.5 ps at tt and
        250.5 ps at ss, rows min_gap_tt and min_gap_ss of the ``order`` bench,
@@ -341,7 +341,7 @@ signoff/hvcol.toml``).
        HVTBUF_X4, in the CI run of 863692e: droop 0.228 and bounce 0.361 at
        tt on 2 pF, against rows of
        0.375 (``doc/coldrv.md``). signoff's ``noise_bypass`` bench
-       (``hvcol/noise_bypass.py``) rewires a copy of the extracted cell so
+       (``hvcol/benches/noise_bypass.py``) rewires a copy of the extracted cell so
        that every segment turns on at once: the driver's droop is 0.723 and
        its bounce 0.845 of the bypassed copy's at tt, 0.813 and 0.740 at ss,
        against rows of 1.0
@@ -419,7 +419,7 @@ signoff/hvcol.toml``).
        corner; HVTBUF_X4's figure is printed and bounds nothing; the basis
        and the rows were committed in 39ffa11, before the fault ran at that
        load
-     - signoff's ``shoot_least`` bench (``python3 -m hvcol.shoot --least-load``)
+     - signoff's ``shoot_least`` bench (``python3 -m hvcol.benches.shoot --least-load``)
        and rows shoot_rise_least and shoot_fall_least, passing in the
        ``make test`` run of 2402afc on this machine: shares of 0.0315 and
        0.0212 at tt, 0.0674 and 0.0246 at ss. The fault ``swapped_skew``
@@ -487,8 +487,8 @@ signoff/hvcol.toml``).
        loads, references and spacing are fixed to X4
      - medium
      - one code path for both drivers: designed spacing per cell and corner
-       in ``hvcol/order.py``, rated load and reference per cell in
-       ``hvcol/shoot.py``, the noise post script's ``--driver``, and a bypass
+       in ``hvcol/benches/order.py``, rated load and reference per cell in
+       ``hvcol/benches/shoot.py``, the noise post script's ``--driver``, and a bypass
        check that counts fingers of each kind
      - every X8 bench and row in ``signoff/hvcol.toml``, each holding at tt and
        ss in ``signoff sim`` at 52abebd; the X4 benches print the same 428

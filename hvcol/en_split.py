@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from hvcol.benches.noise_bypass import base
+from hvcol.benches.shoot import CORNERS, DEVICE_MODELS, ShootError, corner_header, subcircuit
 from hvcol.characterise import spice
-from hvcol.noise_bypass import base
-from hvcol.shoot import CORNERS, DEVICE_MODELS, ShootError, corner_header, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "studies" / "coldrv_en_split.sp"

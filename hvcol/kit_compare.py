@@ -16,9 +16,9 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from hvcol.benches.order import OrderError, read_printed
+from hvcol.benches.shoot import ShootError, subcircuit
 from hvcol.characterise import spice
-from hvcol.order import OrderError, read_printed
-from hvcol.shoot import ShootError, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "studies" / "kit_compare.sp"

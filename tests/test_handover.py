@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from hvcol import handover, shoot
+from hvcol.benches import handover, shoot
 from hvcol.characterise import spice
 from tests.conftest import ROOT
 

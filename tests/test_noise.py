@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hvcol import noise, noise_bypass
+from hvcol.benches import noise, noise_bypass
+from hvcol.benches.shoot import schematic_netlist, subcircuit
 from hvcol.characterise import spice
-from hvcol.shoot import schematic_netlist, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "noise"
@@ -515,7 +515,7 @@ def test_each_x8_deck_keeps_its_x4_decks_conditions(name):
 def test_each_x8_deck_names_its_own_post_script(deck):
     title = deck.read_text().splitlines()[0]
     assert "HVCOLDRV_X8 beside HVTBUF_X8" in title
-    assert "python3 -m hvcol.noise --driver HVCOLDRV_X8" in " ".join(deck.read_text().split())
+    assert "python3 -m hvcol.benches.noise --driver HVCOLDRV_X8" in " ".join(deck.read_text().split())
 
 
 def test_each_driver_runs_beside_its_own_reference():
@@ -722,7 +722,7 @@ def test_no_picture_without_a_waveform(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
-# The bypassed-delay reference (hvcol/noise_bypass.py)
+# The bypassed-delay reference (hvcol/benches/noise_bypass.py)
 
 BYPASS_CDL = ROOT / "cdl" / "HVCOLDRV_X4.cdl"
 EXPECTED = {"gp2": ["mng2", "mpg2"], "gp3": ["mng3", "mpg3"], "gn2": ["mnh2", "mph2"], "gn3": ["mnh3", "mph3"]}

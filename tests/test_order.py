@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hvcol import order
+from hvcol.benches import order
 from tests.conftest import ROOT
 
 ORDER = ["p1", "p2", "p3"]
@@ -495,4 +495,4 @@ def test_the_mismatch_rows_hold_the_tt_bounds_over_30_samples():
         assert "statistic" not in gap and "statistic" not in bbm
         bench = benches[f"order_mismatch{suffix}"]
         assert gap["figure"] == f"order_mismatch{suffix}.min_gap_ps"
-        assert bench["post"] == "python3 -m hvcol.order --edges a"
+        assert bench["post"] == "python3 -m hvcol.benches.order --edges a"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hvcol import shoot
+from hvcol.benches import shoot
 from hvcol.characterise import spice
 from tests.conftest import ROOT
 
@@ -382,7 +382,7 @@ def test_the_second_check_misses_just_past_its_band_on_either_side(edge, factor)
 
 
 def test_the_second_check_catches_a_doubled_halved_or_exchanged_figure():
-    # the figures of `python -m hvcol.shoot --second-check` on this library's layout
+    # the figures of `python -m hvcol.benches.shoot --second-check` on this library's layout
     extracted, schematic = {"rise": 9.4327, "fall": 27.6916}, {"rise": 8.4674, "fall": 35.1742}
     assert shoot.second_misses(extracted, schematic) == []
     for factor in (2.0, 0.5):

@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from hvcol import shoot
+from hvcol.benches import shoot
+from hvcol.benches.shoot import ShootError
 from hvcol.characterise import measure, spice
-from hvcol.shoot import ShootError
 
 CELL = "HVCOLDRV_X4"
 INSTANCES = ("x1", "x2")
@@ -95,7 +95,7 @@ def threshold_deck(header: Path) -> str:
 
 def handover_max_fc(cell: str) -> float:
     """The bound on handover_fC, on the same ground as shoot-through's: 1 % of the load charge
-    at the lowest supply, on the driver's rated bus load (hvcol/shoot.py)."""
+    at the lowest supply, on the driver's rated bus load (hvcol/benches/shoot.py)."""
     return shoot.shoot_max_fc(shoot.rated_load(cell))
 
 
@@ -349,7 +349,7 @@ def standalone(cell: str, corner: str, netlist: Path, folder: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m hvcol.handover",
+    parser = argparse.ArgumentParser(prog="python -m hvcol.benches.handover",
                                      description="Two column drivers handing their rated bus load over.")
     parser.add_argument("--cell", default=CELL, help=f"the driver, with segment gates gp1 to gn3 (default: {CELL})")
     parser.add_argument("--corner", choices=sorted(shoot.CORNERS),

@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from hvcol import noise
+from hvcol.benches import noise
+from hvcol.benches.order import OrderError
+from hvcol.benches.shoot import DEVICE_MODELS, REFERENCES, ShootError, rated_load, subcircuit
 from hvcol.characterise import spice
-from hvcol.order import OrderError
-from hvcol.shoot import DEVICE_MODELS, REFERENCES, ShootError, rated_load, subcircuit
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 
 # Each driver runs on the conditions of its own noise_bus deck, its reference's place taken by
 # the bypassed copy.
@@ -124,7 +124,7 @@ def bypass_netlist(text: str, cell: str = CELL) -> tuple[str, dict[str, list[str
     ports, lines, rewired = bypass_body(text, cell)
     bypass = bypass_name(cell).lower()
     added = [f"* {bypass_name(cell)}: {cell} with its later pre-drivers fed ahead of the delay elements, "
-             "written by hvcol.noise_bypass",
+             "written by hvcol.benches.noise_bypass",
              f".subckt {bypass} {' '.join(ports)}", *lines, f".ends {bypass}"]
     return text.rstrip("\n") + "\n\n" + "\n".join(added) + "\n", rewired
 
@@ -209,7 +209,7 @@ def report(figures: dict[str, float], found: dict[str, float], seconds: float, c
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m hvcol.noise_bypass",
+    parser = argparse.ArgumentParser(prog="python -m hvcol.benches.noise_bypass",
                                      description="signoff's command bench: a driver's droop and bounce on its "
                                                  "rated bus load over the same cell's with its delay elements "
                                                  "bypassed.")

@@ -16,7 +16,7 @@ import numpy as np
 from hvcol.characterise import measure, spice
 from hvcol.characterise.conventions import GRIDS
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 
 # Bench conditions: each cell on its rated bus load (doc/coldrv.md), driven by an ideal
 # input edge. The X8 cells have twice the output width of the X4 cells and are rated for 5 pF.
@@ -393,7 +393,7 @@ def corner_header(corner: str, folder: Path) -> Path:
     if not library.is_file():
         raise ShootError(f"no {library}: the kit's models are missing")
     path = folder / "header.spice"
-    path.write_text(f"* {corner}, written by hvcol.shoot\n"
+    path.write_text(f"* {corner}, written by hvcol.benches.shoot\n"
                     f".lib \"{library}\" mos_{values['process']}\n"
                     f".temp {values['temp']:g}\n"
                     f".param vdd={values['vdd']:g}\n")
@@ -686,7 +686,7 @@ def second_check(folder: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m hvcol.shoot",
+    parser = argparse.ArgumentParser(prog="python -m hvcol.benches.shoot",
                                      description="Shoot-through charge of an output stage on its rated bus load.")
     parser.add_argument("--cell", help=f"the cell to measure ({', '.join(RATED_LOAD_F)})")
     parser.add_argument("--corner", choices=sorted(CORNERS),

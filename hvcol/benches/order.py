@@ -295,7 +295,7 @@ def post(folder: Path, events: tuple[Event, ...] = EVENTS) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m hvcol.order",
+    parser = argparse.ArgumentParser(prog="python -m hvcol.benches.order",
                                      description="Signed turn-on gaps of one order bench run.")
     parser.add_argument("--folder", type=Path, default=None,
                         help="the run's folder (default: $SIGNOFF_DIR)")

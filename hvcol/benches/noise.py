@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from hvcol.benches.order import OrderError, first_crossing, read_printed
+from hvcol.benches.shoot import REFERENCES
 from hvcol.characterise import spice
-from hvcol.order import OrderError, first_crossing, read_printed
-from hvcol.shoot import REFERENCES
 
 # The driver and its unsegmented reference of equal output width, by deck prefix; each deck
 # names HVCOLDRV_X4 and HVTBUF_X4, or HVCOLDRV_X8 and HVTBUF_X8, by the same prefixes.
@@ -355,13 +355,13 @@ def plot(folder: Path, out: Path, span_ns: float = 10.0, cells: dict[str, str] =
     figure.suptitle(f"{folder.parent.name} at {folder.name}: {figures['cload_pf']:g} pF, "
                     f"lbond {figures['lbond_nh']:g} nH, VDD {figures['vdd_v']:g} V", fontsize=9)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Description": f"made by python -m hvcol.noise --plot from "
+    figure.savefig(out, dpi=100, metadata={"Description": f"made by python -m hvcol.benches.noise --plot from "
                                                            f"{folder.parent.name} at {folder.name}"})
     plt.close(figure)
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m hvcol.noise",
+    parser = argparse.ArgumentParser(prog="python -m hvcol.benches.noise",
                                      description="Ratios and second checks of one noise bench run, "
                                                  "or its supply current picture.")
     parser.add_argument("--folder", type=Path, default=None,

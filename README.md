@@ -57,7 +57,7 @@ check (`doc/block.md`).
 `make second-checks` runs the project's own second simulations of figures that
 signoff does not re-simulate: the shoot-through of HVTBUF_X4 on its schematic
 against its extracted figure, on the 2 pF bus and on the least load of 10 fF
-(`python -m hvcol.shoot --second-check`). The
+(`python -m hvcol.benches.shoot --second-check`). The
 other second checks run inside the benches' post scripts: the order bench
 reads a gate waveform back, and the noise benches hold peak current and rail
 noise to C_load x dV/dt and lbond x di/dt of the same run.
@@ -164,7 +164,7 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
                   harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py,
-                  order.py, noise.py, noise_bypass.py, shoot.py, handover.py (bench post scripts and commands),
+                  benches/ (bench post scripts and commands: order.py, noise.py, noise_bypass.py, shoot.py, handover.py),
                   en_split.py (the EN-edge droop probe), kit_compare.py (the kit comparison study)
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site

@@ -257,7 +257,7 @@ The designed segment spacing is the least of the gaps: 329 ps at tt and 501 ps
 at ss, one delay element. The 1-to-2 gaps are longer because segment 1's
 pre-driver sees UP directly while the later ones see it through elements of
 two stages. The order bench's bound on every gap is half the designed spacing
-at its corner, 164.5 ps at tt and 250.5 ps at ss (`hvcol/order.py`). Half
+at its corner, 164.5 ps at tt and 250.5 ps at ss (`hvcol/benches/order.py`). Half
 leaves room for the extracted wiring, which slows the delay elements and the
 pre-drivers alike. Break-before-make needs only a positive gap. Its bound is a
 quarter of the designed spacing, 82.25 ps at tt and 125.25 ps at ss: the
@@ -282,7 +282,7 @@ delays of 3.14 ns and 2.67 ns from A.
 2 pF at tt and ss through four events: A rising, A falling, and EN rising onto
 Z held at VSS (A = 1) and at VDD (A = 0) by the driver itself. It prints each
 segment gate's crossing of its device's threshold, and its post script
-(`python3 -m hvcol.order`) takes the signed gaps in the designed order. The
+(`python3 -m hvcol.benches.order`) takes the signed gaps in the designed order. The
 script fails the run when a crossing is missing or garbled, or when Z before
 an EN edge lies more than 10 % of VDD from the opposite rail. It also reads
 GP2's waveform from the run folder with its own interpolation and fails when
@@ -331,7 +331,7 @@ mismatch of its own and move the timing levels from sample to sample, so
 the nominal levels at tt are passed in as the parameters `vtn_on` and
 `vtp_on`. `tests/test_order.py` measures the order bench's probes at tt
 again and holds the parameters to them within 0.5 mV. The post script is
-the order bench's, as `python3 -m hvcol.order --edges a`: it takes the
+the order bench's, as `python3 -m hvcol.benches.order --edges a`: it takes the
 gaps of the A edges, reads GP2 back from the waveform, and fails the run
 unless Z sits within 10 % of VDD before A falls.
 
@@ -407,7 +407,7 @@ capacitance, as in Fig. 8 of the reference paper. A capacitor would stand
 for a chip's power grid, which a library cell does not know. A rises and
 falls in 100 ps with EN = 1. The load is 2 pF, the column bus, in
 `noise_bus` and 50 pF, the paper's context case, in `noise_pad`. The post
-script (`python3 -m hvcol.noise`) forms the ratios of HVCOLDRV_X4 to
+script (`python3 -m hvcol.benches.noise`) forms the ratios of HVCOLDRV_X4 to
 HVTBUF_X4.
 
 Figures at 2 pF, from signoff's `noise_bus` bench in the CI run of 863692e
@@ -457,7 +457,7 @@ the load's.
 ![Supply current of HVCOLDRV_X4 and HVTBUF_X4 after each A edge, 2 pF, tt](coldrv_current.png)
 
 The plot comes from a `signoff sim` of `noise_bus` at tt on the extracted
-cells of 0dfea2d, which printed the same figures, by `python -m hvcol.noise
+cells of 0dfea2d, which printed the same figures, by `python -m hvcol.benches.noise
 --folder RUN --plot doc/coldrv_current.png`.
 
 ## Shoot-through
@@ -470,7 +470,7 @@ its rail. It is read from the PSP model's channel current, `ids`, never from
 a source lead, which also carries the gates' charge (design review, case 1).
 PSP gives `ids` as a size without a direction, so the bench counts an
 NMOS's current only while Z lies above VSS and a PMOS's only while VDD lies
-above Z. `hvcol/shoot.py` finds the output devices of the extracted netlist
+above Z. `hvcol/benches/shoot.py` finds the output devices of the extracted netlist
 as those whose drain or source is on Z, since signoff renumbers devices.
 
 The benches `shoot_coldrv` and `shoot_tbuf` run each cell on 2 pF with A
@@ -501,7 +501,7 @@ takes the same figures again at the least load of the cells' Liberty grid,
 crowbar charge. It runs HVCOLDRV_X4 from signoff's netlist and HVTBUF_X4,
 the plain stage of equal output width, from the same extraction in
 `build/extracted/`, at the same load, edges and corner
-(`python3 -m hvcol.shoot --cell HVCOLDRV_X4 --least-load`).
+(`python3 -m hvcol.benches.shoot --cell HVCOLDRV_X4 --least-load`).
 
 The bound is relative to the plain stage. In HVTBUF_X4 the pull-up and the
 pull-down conduct together for as long as the input edge keeps both gates
@@ -541,7 +541,7 @@ at ss, a share of 0.583 at tt and 0.860 at ss against 0.1. On Z rising the
 same fault reads a share of 0.097 at tt and 0.076 at ss, under the bound, so
 the rising row alone would not catch it.
 
-The second check, `python -m hvcol.shoot --second-check` in `make test`,
+The second check, `python -m hvcol.benches.shoot --second-check` in `make test`,
 runs HVTBUF_X4 on its schematic with input ramps of 1 ns and 2 ns, where its
 shoot-through is tens to hundreds of fC, on 2 pF and on 10 fF, and holds the
 extracted figures within a factor of 1.414 of it at both loads. In the same
@@ -681,7 +681,7 @@ is the same before and after this study, since the circuit is:
 
 ## What the staggering buys
 
-`hvcol/noise_bypass.py` is signoff's `noise_bypass` command bench. It copies
+`hvcol/benches/noise_bypass.py` is signoff's `noise_bypass` command bench. It copies
 the extracted netlist and adds HVCOLDRV_X4_BYPASS, in which the NAND2 and
 NOR2 devices that take UP_D1, UP_D2, DN_D1 and DN_D2 take UP or DN_N
 instead, so every segment turns on at once behind its own pre-driver. It
@@ -786,7 +786,7 @@ where it stepped at 5 ps before. The noise benches step at most 50 ps on
 of ns; ngspice's step control shortens the step where the rails ring. Those
 are the steps that the noise benches took by default, now written down.
 The shoot-through and hand-over benches step at 10 ps, a tenth of their
-input edges (`hvcol/shoot.py`), as before.
+input edges (`hvcol/benches/shoot.py`), as before.
 
 Figures and run times from `signoff sim signoff/hvcol.toml BENCH` on this
 machine, both corners on two cores, before (ed1a93e) and after (c626ca1) the
@@ -822,8 +822,8 @@ decks `benches/order_x8.sp`, `noise_bus_x8.sp`, `noise_pad_x8.sp` and
 `noise_en_x8.sp` keep the X4 decks' events, windows and largest steps, with
 the X8 cells on their rated 5 pF (50 pF in `noise_pad_x8`). The command
 benches take the cell as an argument. One code path serves both drivers: the
-designed spacing per cell and corner is in `hvcol/order.py`, the rated load
-and the reference of each cell in `hvcol/shoot.py`, and the noise post script
+designed spacing per cell and corner is in `hvcol/benches/order.py`, the rated load
+and the reference of each cell in `hvcol/benches/shoot.py`, and the noise post script
 takes `--driver HVCOLDRV_X8`.
 
 The bounds rest on the bases of the X4 rows:
