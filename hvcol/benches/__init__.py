@@ -1,0 +1,1 @@
+"""Bench post scripts and command benches."""
