@@ -399,6 +399,16 @@ def test_the_second_check_holds(tmp_path, capsys):
     assert 0.5 <= found["second_ratio"] <= 2.0
 
 
+def test_the_second_check_on_equal_nodes_is_a_listed_miss(tmp_path):
+    found = qcrit.second_figures(tmp_path, ROOT / "tests" / "cases" / "qcrit" / "plain_latch_equal.sp")
+    ratio = found["qcrit_fc"] / found["hand_fc"]
+    print(f"equal nodes: C_A {found['c_node_ff']:.3f} fF, hand {found['hand_fc']:.4g} fC, "
+          f"Qcrit {found['qcrit_fc']:.4g} fC, ratio {ratio:.3f}")
+    miss = qcrit.second_miss(found["qcrit_fc"], found["hand_fc"])
+    if miss:
+        pytest.xfail(f"listed miss project:second:qcrit_equal_nodes: {miss}")
+
+
 @pytest.mark.parametrize("qcrit_fc, hand_fc, passes", [
     (137.0, 68.9, True), (138.0, 68.9, False), (34.5, 68.9, True), (34.4, 68.9, False),
     (0.0, 68.9, False), (math.nan, 68.9, False), (100.0, -1.0, False)])

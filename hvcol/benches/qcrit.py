@@ -633,13 +633,13 @@ def second_miss(qcrit_fc: float, hand_fc: float, factor: float = SECOND_FACTOR) 
     return ""
 
 
-def second_figures(folder: Path) -> dict[str, float]:
-    """V_M, C_A, the hand figure and the searched Qcrit of the plain latch at tt."""
+def second_figures(folder: Path, plain: Path = PLAIN) -> dict[str, float]:
+    """V_M, C_A, the hand figure and the searched Qcrit of a plain latch at tt."""
     spice.prepare(folder)
     header = corner_header(SECOND_CORNER, folder).resolve()
-    if not PLAIN.is_file():
-        raise QcritError(f"no {PLAIN}")
-    netlist = PLAIN.resolve()
+    if not plain.is_file():
+        raise QcritError(f"no {plain}")
+    netlist = plain.resolve()
     vdd = CORNERS[SECOND_CORNER]["vdd"]
     try:
         vm = spice.figures(run(switching_deck(header, netlist, vdd), folder, "switching"), ["vm_v"])["vm_v"]
