@@ -104,7 +104,7 @@ study-cases-runs:
 
 # Second checks of figures signoff does not re-simulate (architecture section 12)
 second-checks: extract
-	$(STEP) second-checks 1 -- $(PY) -m hvcol.benches.shoot --second-check
+	$(STEP) second-checks 1 -- sh -c '$(PY) -m hvcol.benches.shoot --second-check && $(PY) -m hvcol.benches.qcrit --second-check'
 
 # HVCOLDRV_X4's VDD current on EN rising, split by share, on the extracted cells (doc/coldrv.md)
 study-en-split: extract
