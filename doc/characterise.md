@@ -353,23 +353,35 @@ measured cost per job of a cell of like size and the run count of
 
 Together with the measured 1406 s that is 2572 CPU seconds, 21.4 minutes on
 two workers, and about 24 minutes with the step checks, which took 2.2
-minutes of this run: twice the line. The whole CI run of 90bd5c1 took 31.6 minutes on 2 cores:
+minutes of this run: twice the line.
+
+The whole CI run of 9c95dec took 32.0 minutes on 2 cores. It holds the kit
+comparison study and the order under mismatch, which are measured now, so
+they leave the projection's basis column:
 
 | step | measured (min) | projected, full set (min) | basis of the projection |
 |---|---|---|---|
-| setup, tests, layout, ruletest, views, extraction | 2.9 | 3.2 | a tenth more for six cells |
-| characterise | 13.9 | 24.0 | the table above, and the step checks of two more drivers |
-| study-cases, study-coldrv, second-checks | 3.0 | 4.0 | the speed-select corner study |
+| setup, tests, layout, ruletest, views, extraction | 2.4 | 2.6 | a tenth more for six cells |
+| characterise | 13.7 | 24.0 | the table above, and the step checks of two more drivers |
+| study-cases, study-coldrv, second-checks, study-kit | 4.4 | 5.4 | the speed-select corner study |
 | block | 1.8 | 2.2 | six more cells in the slice |
-| signoff | 9.9 | 17.4 | the latch's and counter's logic and arcs, as X4's and X8's drivers cost now (2 min); the Qcrit searches, about 15 strikes of 12 steps at each corner (3 min); 30 mismatch samples of a cheaper order deck for two drivers (2.5 min) |
-| total | 31.6 | 50.8 | |
+| signoff | 9.7 | 14.7 | the latch's and counter's logic and arcs, as X4's and X8's drivers cost now (2 min); the critical-charge searches of the latch and the counter (3 min) |
+| total | 32.0 | 48.9 | |
 
-The projection leaves 9 minutes of the 60-minute limit free, short of the
-10 that section 14 keeps, and only with the characterise step twice over its
-line. Three levers are open: the
-plan's own fallback for the plain buffers (architecture section 6: HVTBUF_X4
-and X8 as bench-only references, 229 CPU s now); a shorter inner window for
-the drivers, whose 4 ns now runs on every point; and warm-started constraint
-searches for the latch and the counter, which the projection counts at 12
-steps each. The projection is arithmetic on this run's table, not a
-measurement of the cells that are not drawn yet.
+The sampled order runs of both drivers, 60 runs at tt, cost the signoff step
+no measurable time: it took 9.57 minutes in the CI run of 773cc9e without
+them and 9.75 minutes with them, since its spec check runs them beside its
+other benches. The critical-charge bench of HVHITLAT_X1 took 112 runs and
+44 to 46 s on one core at each corner on the schematic, so two latches at
+two corners on two cores cost about 1.5 minutes; the 3 minutes above leave
+room for the extracted netlists.
+
+The projection leaves 11.1 minutes of the 60-minute limit free, above the 10
+that section 14 keeps, but only with the characterise step twice over its
+line. Three levers are open: the plan's own fallback for the plain buffers
+(architecture section 6: HVTBUF_X4 and X8 as bench-only references, 229 CPU
+s now); a shorter inner window for the drivers, whose 4 ns now runs on every
+point; and warm-started constraint searches for the latch and the counter,
+which the projection counts at 12 steps each. The projection is arithmetic
+on this run's table, not a measurement of the cells that are not drawn
+yet.
