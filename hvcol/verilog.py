@@ -74,12 +74,38 @@ def _delays(name: str, out: str, timing) -> tuple[float, float]:
     return table_value(rise[0], SLEW_NS, LOAD_PF), table_value(fall[0], SLEW_NS, LOAD_PF)
 
 
-def _paths(name: str, out: str, timings) -> list[str]:
-    """One path per related pin; an enable pin's six delays: 01, 10, 0z, z1, 1z, z0."""
+def _delay(name: str, out: str, timing, edge: str) -> float:
+    """cell_rise or cell_fall of one timing group at the stated slew and load."""
+    found = timing.get_groups(f"cell_{edge}")
+    if len(found) != 1:
+        raise VerilogError(f"{name}: arc to {out} lacks cell_{edge}")
+    return table_value(found[0], SLEW_NS, LOAD_PF)
+
+
+def _paths(name: str, out: str, timings, data: str | None = None) -> list[str]:
+    """One path per related pin; an enable pin's six delays: 01, 10, 0z, z1, 1z, z0.
+
+    A latch's enable edge passes its data, `data`; its clear sets the output to 0 on the
+    clearing edge, with one delay.
+    """
     paths, switched = [], {}
     for t in timings:
         pin = str(t["related_pin"]).strip('"')
         kind = str(t["timing_type"] or "combinational").strip('"')
+        sense = str(t["timing_sense"] or "").strip('"')
+        if kind in ("rising_edge", "falling_edge"):
+            if data is None:
+                raise VerilogError(f"{name}: {kind} of {pin} to {out} without a latch's data")
+            r, f = _delays(name, out, t)
+            edge = "posedge" if kind == "rising_edge" else "negedge"
+            paths.append(f"    ({edge} {pin} => ({out} +: {data})) = ({r:.3f}, {f:.3f});")
+            continue
+        if kind == "clear":
+            edge = {"positive_unate": "negedge", "negative_unate": "posedge"}.get(sense)
+            if edge is None:
+                raise VerilogError(f"{name}: clear of {pin} to {out} has sense {sense!r}")
+            paths.append(f"    ({edge} {pin} => ({out} +: 1'b0)) = {_delay(name, out, t, 'fall'):.3f};")
+            continue
         r, f = _delays(name, out, t)
         if kind == "combinational":
             paths.append(f"    ({pin} => {out}) = ({r:.3f}, {f:.3f});")
@@ -97,17 +123,107 @@ def _paths(name: str, out: str, timings) -> list[str]:
     return paths
 
 
+def centre_value(table) -> float:
+    """A constraint table at its centre point: the middle entry along each index."""
+    if table["index_1"] is None:
+        raise VerilogError("constraint table has no index_1")
+    first = _floats(table["index_1"][0])
+    rows = [_floats(r) for r in table["values"]]
+    if table["index_2"] is None:
+        # one index: one row along it
+        if len(rows) != 1 or len(rows[0]) != len(first):
+            raise VerilogError(f"constraint table of {len(rows)} rows does not match its index")
+        return float(rows[0][len(first) // 2])
+    second = _floats(table["index_2"][0])
+    if len(rows) != len(first) or any(len(r) != len(second) for r in rows):
+        raise VerilogError(f"constraint table of {len(rows)} rows does not match its indices")
+    return float(rows[len(first) // 2][len(second) // 2])
+
+
+def latch_lines(name: str, latch) -> list[str]:
+    """The latch's state IQ, and IQN: cleared while clear holds, else D while enable holds."""
+    keys = {k: str(latch[k]).strip('"') for k in ("enable", "data_in", "clear", "preset")
+            if latch[k] is not None}
+    if "enable" not in keys or "data_in" not in keys:
+        raise VerilogError(f"{name}: the latch group lacks enable or data_in")
+    if [str(a).strip('"') for a in latch.args] != ["IQ", "IQN"]:
+        raise VerilogError(f"{name}: the latch's states are {latch.args}, not IQ and IQN")
+    lines = ["  reg IQ;", "  wire IQN = ~IQ;", "  always @*"]
+    branch = "if"
+    if "clear" in keys:
+        lines.append(f"    if ({expression(keys['clear'])}) IQ = 1'b0;")
+        branch = "else if"
+    if "preset" in keys:
+        lines.append(f"    {branch} ({expression(keys['preset'])}) IQ = 1'b1;")
+        branch = "else if"
+    lines.append(f"    {branch} ({expression(keys['enable'])}) IQ = {expression(keys['data_in'])};")
+    return lines
+
+
+def checks(name: str, ins) -> list[str]:
+    """Timing checks from the input pins' constraint groups, each at its table's centre point.
+
+    Setup pairs with hold, and recovery with removal, on the same edges; the width of a pulse
+    starts at its constraint's edge.
+    """
+    found: dict = {}
+    for pin in ins:
+        p = _name(pin)
+        for t in pin.get_groups("timing"):
+            kind = str(t["timing_type"] or "").strip('"')
+            related = str(t["related_pin"]).strip('"')
+            for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+                tables = t.get_groups(f"{edge}_constraint")
+                if not tables:
+                    continue
+                value = centre_value(tables[0])
+                if kind == "min_pulse_width":
+                    found[("width", p, word)] = value
+                    continue
+                m = re.fullmatch(r"(setup|hold|recovery|removal)_(rising|falling)", kind)
+                if not m:
+                    raise VerilogError(f"{name}: timing_type {kind} of {p} is not modelled")
+                clock = "posedge" if m.group(2) == "rising" else "negedge"
+                found[(m.group(1), p, word, related, clock)] = value
+    lines = []
+    for (kind, p, word, *rest), value in found.items():
+        if kind == "width":
+            lines.append(f"    $width({word} {p}, {value:.3f});")
+        elif kind in ("setup", "recovery"):
+            related, clock = rest
+            other = "hold" if kind == "setup" else "removal"
+            pair = found.get((other, p, word, related, clock))
+            if pair is None:
+                lines.append(f"    ${kind}({word} {p}, {clock} {related}, {value:.3f});")
+            elif kind == "setup":
+                lines.append(f"    $setuphold({clock} {related}, {word} {p}, {value:.3f}, {pair:.3f});")
+            else:
+                lines.append(f"    $recrem({word} {p}, {clock} {related}, {value:.3f}, {pair:.3f});")
+        else:
+            related, clock = rest
+            first = "setup" if kind == "hold" else "recovery"
+            if (first, p, word, related, clock) not in found:
+                lines.append(f"    ${kind}({clock} {related}, {word} {p}, {value:.3f});")
+    return lines
+
+
 def module(cell) -> str:
     name = _name(cell)
     pins = cell.get_groups("pin")
     outs = [p for p in pins if str(p["direction"]) == "output"]
     ins = [p for p in pins if str(p["direction"]) == "input"]
     ports = [_name(p) for p in outs + ins]
+    latches = cell.get_groups("latch")
+    if len(latches) > 1:
+        raise VerilogError(f"{name}: {len(latches)} latch groups")
+    data = expression(str(latches[0]["data_in"]).strip('"')) if latches else None
 
-    # declare ports and the function
+    # declare ports, the stored state and the function
     lines = ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(ports)});"]
     lines += [f"  output {_name(p)};" for p in outs]
     lines += [f"  input {_name(p)};" for p in ins]
+    if latches:
+        lines += latch_lines(name, latches[0])
     for p in outs:
         if p["function"] is None:
             raise VerilogError(f"{name}: output {_name(p)} has no function")
@@ -116,10 +232,11 @@ def module(cell) -> str:
             value = f"{enable_expression(str(p['three_state']))} ? {value} : 1'bz"
         lines.append(f"  assign {_name(p)} = {value};")
 
-    # write one specify path per related pin
+    # write one specify path per related pin, and the timing checks
     paths = []
     for p in outs:
-        paths += _paths(name, _name(p), p.get_groups("timing"))
+        paths += _paths(name, _name(p), p.get_groups("timing"), data)
+    paths += checks(name, ins)
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
@@ -143,6 +260,10 @@ def write_all(liberty: Path, out: Path) -> list[Path]:
         if "specify" in body:
             head += (f"// specify delays: cell_rise and cell_fall at input slew {SLEW_NS} ns"
                      f" and load {LOAD_PF} pF.\n")
+        if "$" in body:
+            head += ("// Timing checks: each constraint table at its centre point, the middle slew of"
+                     " each index.\n// A simulator without negative timing checks takes a negative"
+                     " limit as 0.\n")
         if "1'bz" in body:
             head += ("// An enable path gives 01, 10, 0z, z1, 1z, z0: the enable tables for z1 and"
                      " z0,\n// and for 01 and 10 too; the disable tables for 0z and 1z.\n")

@@ -392,13 +392,13 @@ def test_a_finer_run_missing_a_figure_fails(fine, words):
 
 def test_the_runs_table_counts_jobs_runs_and_cpu_of_each_cell_and_corner():
     ss = jobs.Corner("ss", "ss", 3.0, 125, "lib/hvcol_ss_3p00V_125C.lib")
-    timing = [(jobs.Job("arc", "HVINV_X1", TT), 1, 0.2, 0.1),
-              (jobs.Job("arc", "HVINV_X1", TT), 2, 0.4, 0.3),
-              (jobs.Job("arc", "HVINV_X1", ss), 1, 0.9, 0.6)]
+    timing = [(jobs.Job("arc", "HVINV_X1", TT), 1, 0.2, 0.1, 1),
+              (jobs.Job("arc", "HVINV_X1", TT), 2, 0.4, 0.3, 1),
+              (jobs.Job("arc", "HVINV_X1", ss), 1, 0.9, 0.6, 1)]
     table = library.runs_table(timing)
     print(table)
-    assert "| HVINV_X1 | tt | 2 | 1.50 | 0.20 | 0.4 | 40% |" in table
-    assert "| HVINV_X1 | ss | 1 | 1.00 | 0.60 | 0.6 | 60% |" in table
+    assert "| HVINV_X1 | tt | 2 | 2 | 1.50 | 0.20 | 0.4 | 40% |" in table
+    assert "| HVINV_X1 | ss | 1 | 1 | 1.00 | 0.60 | 0.6 | 60% |" in table
 
 
 CONFIG = {"corner": [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25,

@@ -41,6 +41,23 @@ DISABLE_KOHM = 100.0
 DISABLE_LEVEL = 0.1     # a disabled output has left its rail by this share of VDD
 PULL_FADE = 0.01e-9     # the disable pull comes in over this time from the start of the edge
 
+# Latch constraints. A trial passes when Q and every storage node end within STORED of VDD of
+# the rails of the value that the latch must hold, and a Q that must keep its value never
+# crosses KEPT of VDD. Each table point is a bisection of a fixed count of steps: WIDE_STEPS
+# over a WIDE_NS bracket at a table's first point, SEARCH_STEPS about the neighbouring point's
+# result, both to about 1 ps. A bracket that misses the answer widens once by WIDE_NS.
+STORED = 0.1
+KEPT = 0.5
+SEARCH_STEPS = 8
+WIDE_STEPS = 12
+NARROW_NS = 0.1         # half of a warm bracket, plus half of each pin's ramp change
+WIDE_NS = 4.0
+FIRST_NS = {"setup": 0.0, "hold": 0.0, "recovery": 0.0, "removal": 0.0, "width": 2.0}
+
+# A trial decides a state, not an edge's shape: its ramps are straight between two corners and
+# its largest step is TRIAL_STEP_NS. A 2 ps step moved no result by more than 1 ps.
+TRIAL_STEP_NS = 0.02
+
 # Unit of the Liberty tables: ns, pF, pJ, pW.
 TIME = 1e-9
 CAP = 1e-12
@@ -83,6 +100,29 @@ Conventions of every measurement in this library:
     to Z, and its transition tables hold 0. The crossing must come within the edge's window.
   Three-state pin capacitance: the output driven as an input, with the driver off and its data
     input at 0. The enable pin's internal power holds the disable energy at the least load.
+  Latch arcs: D to Q with G = 1 and RN = 1, combinational. G to Q on G rising, Q taking D against
+    the value stored before. RN to Q, clear, Q falling from 1: the slowest of the three states
+    G = 1 with D = 1, and G = 0 with D = 0 and with D = 1. Each delay run sets up its stored
+    values with edges of the least slew of its grid before the measured edge.
+  Latch constraints, each from the 50 % crossing of one pin to that of the other: setup from D
+    to G falling, hold from G falling to D, recovery from RN rising to G falling, removal from G
+    falling to RN rising, and the least pulse width of G high and of RN low, between the pin's
+    two crossings. Tables hold G's slew on index_1 and the constrained pin's on index_2; the
+    output carries the least load of the delay grid.
+  Latch trial: it passes when, at the end of its window, Q and every storage node lie within
+    {STORED:.0%} of VDD of the rails of the value that the latch must hold, and, where Q must keep
+    its value (hold, removal), Q never crossed {KEPT:.0%} of VDD. The value to hold is the new D after
+    setup and after a G pulse, the old D after hold, D = 1 after recovery and 0 after removal
+    and after an RN pulse. The window runs two ramps of the slower pin, ten output time
+    constants and the cell's inner delay past the later edge; a state still moving then fails.
+    A trial's ramps are straight between two corners, and its largest step is {TRIAL_STEP_NS * 1e3:g} ps.
+  Latch search: each point is the least time seen to pass, found by bisection in a fixed count
+    of steps, {WIDE_STEPS} over a {WIDE_NS:g} ns bracket at a table's first point, {SEARCH_STEPS} over a bracket about the
+    result of the point before it, {NARROW_NS:g} ns plus half of each pin's ramp change either side.
+    A bracket that does not hold the answer is widened once by {WIDE_NS:g} ns on the answer's side and
+    bisected {WIDE_STEPS} times; an answer outside that fails the characterisation.
+  Leakage of a latch: in each input state with each stored value that the state allows, the
+    stored value held by a nodeset on the storage nodes and checked on Q; `when` names Q.
   Netlist: build/extracted/CELL.spice from signoff extract; models: the kit's cornerMOShv.lib."""
 
 
@@ -137,6 +177,17 @@ GRIDS = {
                         loads_pf=(0.01, 0.1, 0.5, 1.5, 5.0),
                         settle_kohm=2.0, self_pf=0.06, inner_ns=4.0),
 }
+
+
+# HVHITLAT_X1's Q drives local column logic, a few gate inputs over short wires, so its loads
+# stop at 0.1 pF. Its output inverter is HVINV_X1's, so the same 10 kohm settles it. Three
+# slews and three loads keep its many runs few: every constraint point is a search of about
+# ten runs. The inner 1 ns holds the write path behind G: NAND2, inverter, write gate, DICE.
+LATCHES = {
+    "HVHITLAT_X1": Grid(slews_ns=(0.1, 0.5, 2.0), loads_pf=(0.005, 0.03, 0.1),
+                        settle_kohm=10.0, self_pf=0.01, pin_point=(1, 1), inner_ns=1.0),
+}
+GRIDS.update(LATCHES)
 
 
 def ramp(slew_s: float) -> float:

@@ -37,8 +37,9 @@ class Corner:
 class Arc:
     pin: str            # input
     output: str
-    sense: str          # positive_unate or negative_unate
-    kind: str = "combinational"     # or three_state_enable, three_state_disable, three_state
+    sense: str          # positive_unate, negative_unate or non_unate
+    kind: str = "combinational"     # or three_state_enable, three_state_disable, three_state,
+                                    # rising_edge, falling_edge, clear
     side: tuple = ()    # other inputs held during the run: (pin, level) pairs
 
     def key(self) -> tuple:
@@ -60,8 +61,23 @@ class Expected:
 
 
 @dataclass(frozen=True)
+class Constraint:
+    """One constraint table: its kind, the pin that holds it, its related pin, and the edge of
+    the constrained pin (for a pulse width, the pulse's first edge)."""
+    kind: str           # setup, hold, recovery, removal or width
+    pin: str
+    related: str
+    edge: str           # rise or fall
+
+    def name(self) -> str:
+        if self.kind == "width":
+            return f"width of {self.pin} {'high' if self.edge == 'rise' else 'low'}"
+        return f"{self.kind} of {self.pin} {self.edge} to {self.related}"
+
+
+@dataclass(frozen=True)
 class Job:
-    kind: str           # leakage, arc, three_state or off
+    kind: str           # leakage, arc, three_state, off, latch or search
     cell: str
     corner: Corner
     arc: Arc | None = None
@@ -69,11 +85,14 @@ class Job:
     leakage: dict = field(default_factory=dict, compare=False, hash=False)
     expected: tuple = field(default=(), compare=False, hash=False)   # first and second edge
     finer: int = 1      # every step bound divided by this, for the step check
+    constraint: Constraint | None = None
 
     def title(self) -> str:
         where = f"{self.cell} {self.corner.name}"
         if self.kind == "leakage":
             return f"{where} leakage"
+        if self.kind == "search":
+            return f"{where} {self.constraint.name()}"
         grid = C.GRIDS[self.cell]
         i, j = self.point
         if self.kind == "off":
@@ -100,12 +119,14 @@ def evaluate(function: str, state: dict[str, int]) -> int:
 
 
 def arcs(cdef: cells.CellDef) -> list[Arc]:
-    """Liberty arcs of a one-input combinational cell or a three-state buffer, with their senses."""
+    """Liberty arcs of a one-input combinational cell, a three-state buffer or a latch."""
     ins = inputs(cdef)
     if cdef.kind == "tie":
         return []
     if cdef.three_state:
         return three_state_arcs(cdef)
+    if cdef.latch:
+        return latch_arcs(cdef)
     if len(ins) != 1:
         raise CharacteriseError(f"{cdef.name}: {len(ins)} inputs; only one-input combinational "
                                 "cells, three-state buffers and ties are characterised yet")
@@ -156,6 +177,103 @@ def three_state_arcs(cdef: cells.CellDef) -> list[Arc]:
         found.append(Arc(pin, out, positive if high else negative, side=((enable, on),)))
         found.append(Arc(enable, out, positive if on else negative, "three_state_enable"))
         found.append(Arc(enable, out, negative if on else positive, "three_state_disable"))
+    return found
+
+
+@dataclass(frozen=True)
+class LatchPins:
+    """A latch's pins and the levels that open and clear it."""
+    data: str
+    enable: str
+    opens: int          # the level of enable that makes the latch transparent
+    clear: str
+    clears: int         # the level of clear that clears it
+    output: str
+
+
+def _one_pin(cdef: cells.CellDef, key: str, text: str) -> tuple[str, int]:
+    """The input named by a latch group's expression, and the level that makes it true."""
+    try:
+        pins = sorted(str(s.name) for s in parse_boolean_function(text).free_symbols)
+    except Exception:        # the parser raises its own errors
+        raise CharacteriseError(f"{cdef.name}: latch {key} {text!r} is unreadable") from None
+    if len(pins) != 1 or pins[0] not in inputs(cdef):
+        raise CharacteriseError(f"{cdef.name}: latch {key} {text!r} is not a function of one input")
+    levels = [evaluate(text, {pins[0]: v}) for v in (0, 1)]
+    if levels[0] == levels[1]:
+        raise CharacteriseError(f"{cdef.name}: latch {key} {text!r} never changes")
+    return pins[0], levels.index(1)
+
+
+def latch_pins(cdef: cells.CellDef) -> LatchPins:
+    """The pins of a latch with enable, data_in and clear, whose one output shows its state IQ."""
+    latch = cdef.latch
+    missing = [k for k in ("enable", "data_in", "clear") if not latch.get(k)]
+    if missing:
+        raise CharacteriseError(f"{cdef.name}: the latch group has no {', '.join(missing)}")
+    extra = set(latch) - {"enable", "data_in", "clear"}
+    if extra:
+        raise CharacteriseError(f"{cdef.name}: latch {', '.join(sorted(extra))} is not characterised yet")
+    enable, opens = _one_pin(cdef, "enable", latch["enable"])
+    data, level = _one_pin(cdef, "data_in", latch["data_in"])
+    clear, clears = _one_pin(cdef, "clear", latch["clear"])
+    if level != 1:
+        raise CharacteriseError(f"{cdef.name}: latch data_in {latch['data_in']!r} is inverted; "
+                                "only a plain data pin is characterised yet")
+    if len({enable, data, clear}) != 3 or len(inputs(cdef)) != 3:
+        raise CharacteriseError(f"{cdef.name}: a latch needs three inputs, its enable, data and "
+                                "clear, each its own pin")
+    outs = outputs(cdef)
+    if len(outs) != 1 or cdef.function.get(outs[0], "").replace(" ", "") != "IQ":
+        raise CharacteriseError(f"{cdef.name}: a latch needs one output whose function is IQ")
+    return LatchPins(data, enable, opens, clear, clears, outs[0])
+
+
+def latch_arcs(cdef: cells.CellDef) -> list[Arc]:
+    """Data to output through the open latch, the opening edge of enable, and the clear."""
+    p = latch_pins(cdef)
+    return [Arc(p.data, p.output, "positive_unate",
+                side=((p.enable, p.opens), (p.clear, 1 - p.clears))),
+            Arc(p.enable, p.output, "non_unate", "rising_edge" if p.opens else "falling_edge"),
+            Arc(p.clear, p.output, "positive_unate" if p.clears == 0 else "negative_unate", "clear")]
+
+
+def latch_constraints(cdef: cells.CellDef) -> list[Constraint]:
+    """Setup and hold of data for each edge, recovery and removal of the clear's release, all
+    against the closing edge of enable, and the least pulse that opens and that clears."""
+    p = latch_pins(cdef)
+    release = "rise" if p.clears == 0 else "fall"
+    return [Constraint("setup", p.data, p.enable, "rise"), Constraint("setup", p.data, p.enable, "fall"),
+            Constraint("hold", p.data, p.enable, "rise"), Constraint("hold", p.data, p.enable, "fall"),
+            Constraint("recovery", p.clear, p.enable, release),
+            Constraint("removal", p.clear, p.enable, release),
+            Constraint("width", p.enable, p.enable, "rise" if p.opens else "fall"),
+            Constraint("width", p.clear, p.clear, "fall" if p.clears == 0 else "rise")]
+
+
+def timing_type(cdef: cells.CellDef, constraint: Constraint) -> str:
+    """The Liberty timing_type of a latch constraint: against the edge that closes the latch."""
+    if constraint.kind == "width":
+        return "min_pulse_width"
+    return f"{constraint.kind}_{'falling' if latch_pins(cdef).opens else 'rising'}"
+
+
+def stored(p: LatchPins, levels: dict, before: int | None) -> int | None:
+    """The latch's state once its inputs stand at levels; before where it holds."""
+    if levels[p.clear] == p.clears:
+        return 0
+    if levels[p.enable] == p.opens:
+        return levels[p.data]
+    return before
+
+
+def latch_states(cdef: cells.CellDef) -> list[dict[str, int]]:
+    """Each input state with each stored value that it allows, the output named last."""
+    p = latch_pins(cdef)
+    found = []
+    for st in states(cdef):
+        forced = stored(p, st, None)
+        found += [st | {p.output: q} for q in ((0, 1) if forced is None else (forced,))]
     return found
 
 

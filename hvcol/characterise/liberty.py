@@ -7,7 +7,8 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import cells
 from . import conventions as C
-from .jobs import Corner, arcs, enable_of, inputs, outputs, state_name, states
+from .jobs import (Corner, arcs, enable_of, inputs, latch_constraints, latch_pins, latch_states,
+                   outputs, state_name, states, timing_type)
 
 GENERATOR = "python -m hvcol.characterise"
 
@@ -44,6 +45,17 @@ def _slew_table(kind: str, template: str, grid: C.Grid, values) -> Group:
 def slew_template(grid: C.Grid, cell: str) -> str:
     """The one-index power template of a three-state cell's enable pin."""
     return f"power_{cell.lower()}_{len(grid.slews_ns)}"
+
+
+def constraint_template(grid: C.Grid, cell: str) -> str:
+    """Related pin's slew by constrained pin's slew, for setup, hold, recovery and removal."""
+    n = len(grid.slews_ns)
+    return f"constraint_{cell.lower()}_{n}x{n}"
+
+
+def width_template(grid: C.Grid, cell: str) -> str:
+    """The pin's own slew, for its least pulse width."""
+    return f"width_{cell.lower()}_{len(grid.slews_ns)}"
 
 
 def area_um2(cdef: cells.CellDef) -> float:
@@ -101,6 +113,17 @@ def header(lib: Group, corner: Corner, names: list[str]) -> None:
             _attr(t, "variable_1", "input_transition_time")
             t.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
             lib.groups.append(t)
+        if cells.get(name).latch:
+            t = Group("lu_table_template", [constraint_template(grid, name)])
+            _attr(t, "variable_1", "related_pin_transition")
+            _attr(t, "variable_2", "constrained_pin_transition")
+            t.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
+            t.attributes.append(Attribute("index_2", [_row(grid.slews_ns)]))
+            lib.groups.append(t)
+            t = Group("lu_table_template", [width_template(grid, name)])
+            _attr(t, "variable_1", "constrained_pin_transition")
+            t.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
+            lib.groups.append(t)
 
 
 def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
@@ -115,16 +138,22 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
         _attr(g, "cell_leakage_power", 0)
         return g
 
-    # leakage per input state
+    # leakage per input state, and per stored value of a latch
     leak = results["leakage"]
-    values = [leak[state_name(st)] for st in states(cdef)]
+    every = latch_states(cdef) if cdef.latch else states(cdef)
+    values = [leak[state_name(st)] for st in every]
     _attr(g, "cell_leakage_power", leakage_pw(sum(values) / len(values)))
     if inputs(cdef):
-        for st in states(cdef):
+        for st in every:
             lp = Group("leakage_power")
             _attr(lp, "value", leakage_pw(leak[state_name(st)]))
             _attr(lp, "when", EscapedString(state_name(st)))
             g.groups.append(lp)
+    if cdef.latch:
+        state = Group("latch", ["IQ", "IQN"])
+        for key in ("enable", "data_in", "clear"):
+            _attr(state, key, EscapedString(cdef.latch[key]))
+        g.groups.append(state)
 
     # output pins and their arcs
     grid = C.GRIDS.get(cdef.name)
@@ -146,8 +175,9 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
             power = Group("internal_power")
             _attr(power, "related_pin", EscapedString(arc.pin))
             for edge in ("rise", "fall"):
-                power.groups.append(_table(f"{edge}_power", "power_" + grid.template(cdef.name),
-                                           grid, tables[edge]["energy"]))
+                if edge in tables:
+                    power.groups.append(_table(f"{edge}_power", "power_" + grid.template(cdef.name),
+                                               grid, tables[edge]["energy"]))
             pin.groups.append(power)
         g.groups.append(pin)
 
@@ -155,12 +185,47 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
     for p in inputs(cdef):
         pin = Group("pin", [p])
         _attr(pin, "direction", "input")
+        if cdef.latch and p == latch_pins(cdef).enable:
+            _attr(pin, "clock", "true")
         _capacitance(pin, results["pin_cap"][p])
         _attr(pin, "max_transition", grid.slews_ns[-1])
         for power in _disable_power(cdef, p, grid, results):
             pin.groups.append(power)
+        for timing in _constraints(cdef, p, grid, results):
+            pin.groups.append(timing)
         g.groups.append(pin)
     return g
+
+
+def _constraints(cdef: cells.CellDef, p: str, grid: C.Grid, results: dict) -> list[Group]:
+    """The constraint timing groups that pin p holds, one per kind and related pin."""
+    if not cdef.latch:
+        return []
+    found, done = [], set()
+    for c in latch_constraints(cdef):
+        key = (c.kind, c.pin, c.related)
+        if c.pin != p or key in done:
+            continue
+        done.add(key)
+        timing = Group("timing")
+        _attr(timing, "related_pin", EscapedString(c.related))
+        _attr(timing, "timing_type", timing_type(cdef, c))
+        tables = results["constraints"][key]
+        for edge in ("rise", "fall"):
+            if edge not in tables:
+                continue
+            values = [[v / C.TIME for v in row] for row in tables[edge]]
+            if c.kind == "width":
+                table = _slew_table(f"{edge}_constraint", width_template(grid, cdef.name), grid,
+                                    [row[0] for row in values])
+            else:
+                table = Group(f"{edge}_constraint", [constraint_template(grid, cdef.name)])
+                table.attributes.append(Attribute("index_1", [_row(grid.slews_ns)]))
+                table.attributes.append(Attribute("index_2", [_row(grid.slews_ns)]))
+                table.attributes.append(Attribute("values", [_row(r) for r in values]))
+            timing.groups.append(table)
+        found.append(timing)
+    return found
 
 
 def _capacitance(pin: Group, cap: dict) -> None:
@@ -177,6 +242,9 @@ def _timing(cdef: cells.CellDef, arc, grid: C.Grid, tables: dict) -> Group:
     _attr(timing, "timing_type", arc.kind)
     delay = "delay_" + grid.template(cdef.name)
     for edge in ("rise", "fall"):
+        # a clear makes only one edge
+        if edge not in tables:
+            continue
         timing.groups.append(_table(f"cell_{edge}", delay, grid, tables[edge]["delay"]))
 
         # A disabled output makes no edge. Write zeros: OpenSTA warns of a missing table.

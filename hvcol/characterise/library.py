@@ -12,9 +12,9 @@ from pathlib import Path
 
 from .. import cells
 from . import conventions as C
-from . import expected, liberty
+from . import expected, latch, liberty
 from . import spice
-from .jobs import (CharacteriseError, Corner, Job, execute, job_kind, off_arcs, run_arc,
+from .jobs import (CharacteriseError, Corner, Job, arcs, job_kind, latch_constraints, off_arcs,
                    simulated_arcs)
 
 CONFIG = Path("signoff/hvcol.toml")
@@ -77,7 +77,7 @@ def _start(queue) -> None:
 
 
 def _work(job: Job):
-    return measured_cpu(execute, job, _folder)
+    return measured_cpu(latch.execute, job, _folder)
 
 
 def measured_cpu(run, job: Job, folder: Path):
@@ -95,7 +95,24 @@ def _cpu() -> float:
 
 def with_expected(job: Job, tables: dict) -> Job:
     """The job with the edges that the committed library expects at its point."""
+    if job.kind == "latch":
+        return dataclasses.replace(job, expected=latch.expected_edges(job, tables))
     return dataclasses.replace(job, expected=expected.of(job, tables))
+
+
+def cell_jobs(d: cells.CellDef, corner: Corner, leak: dict, tables: dict) -> list[Job]:
+    """A cell's jobs at one corner: a latch's constraint searches first, as the longest, then
+    one job per arc and table point, and a three-state output's capacitance."""
+    grid = C.GRIDS[d.name]
+    points = [(i, j) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))]
+    if d.latch:
+        found = [Job("search", d.name, corner, leakage=leak, constraint=c)
+                 for c in latch_constraints(d)]
+        return found + [with_expected(Job("latch", d.name, corner, arc, point, leak), tables)
+                        for arc in arcs(d) for point in points]
+    found = [Job("off", d.name, corner, arc, grid.pin_point) for arc in off_arcs(d)]
+    return found + [with_expected(Job(job_kind(arc), d.name, corner, arc, point, leak), tables)
+                    for arc in simulated_arcs(d) for point in points]
 
 
 def run_jobs(jobs: list[Job], count: int) -> list[tuple[Job, object, float, float]]:
@@ -136,20 +153,16 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
 
         # arcs, one table point per job, and three-state outputs with the driver off
         tables = expected.read(Path(corner.lib))
-        jobs = []
-        for d in active:
-            grid = C.GRIDS.get(d.name)
-            jobs += [Job("off", d.name, corner, arc, grid.pin_point) for arc in off_arcs(d)]
-            for arc in simulated_arcs(d):
-                for i in range(len(grid.slews_ns)):
-                    for j in range(len(grid.loads_pf)):
-                        job = Job(job_kind(arc), d.name, corner, arc, (i, j), leak[d.name])
-                        jobs.append(with_expected(job, tables))
+        jobs = [job for d in active if d.kind == "logic"
+                for job in cell_jobs(d, corner, leak[d.name], tables)]
+        jobs.sort(key=lambda job: job.kind != "search")
         known = sum(1 for job in jobs if job.expected)
-        print(f"characterise: {corner.name} {len(jobs)} arc points on {count} workers, "
-              f"{known} with edges expected from {corner.lib}", flush=True)
-        results = {d.name: {"leakage": leak[d.name], "arcs": {}, "pin_cap": {}, "off_cap": {}}
-                   for d in active}
+        searches = sum(1 for job in jobs if job.kind == "search")
+        print(f"characterise: {corner.name} {len(jobs) - searches} arc points and {searches} "
+              f"constraint searches on {count} workers, {known} points with edges expected "
+              f"from {corner.lib}", flush=True)
+        results = {d.name: {"leakage": leak[d.name], "arcs": {}, "pin_cap": {}, "off_cap": {},
+                            "constraints": {}} for d in active}
         for job, edges, *_ in _timed(run_jobs(jobs, count), timing):
             _store(results[job.cell], job, edges)
 
@@ -162,33 +175,39 @@ def characterise(names: list[str], chosen: list[Corner], count: int) -> dict[str
 
     # record seconds per run for the budget
     with open(RUNS / "runs.tsv", "w") as f:
-        f.write("corner\tcell\tkind\tpoint\truns\tseconds\tcpu_seconds\n")
-        for job, runs, seconds, cpu in timing:
-            f.write(f"{job.corner.name}\t{job.cell}\t{job.kind}\t{job.point[0]},{job.point[1]}"
-                    f"\t{runs}\t{seconds:.3f}\t{cpu:.3f}\n")
+        f.write("corner\tcell\tkind\tpoint\truns\tseconds\tcpu_seconds\tpoints\n")
+        for job, runs, seconds, cpu, points in timing:
+            where = (job.constraint.name().replace(" ", "_") if job.kind == "search"
+                     else f"{job.point[0]},{job.point[1]}")
+            f.write(f"{job.corner.name}\t{job.cell}\t{job.kind}\t{where}"
+                    f"\t{runs}\t{seconds:.3f}\t{cpu:.3f}\t{points}\n")
     print(runs_table(timing), flush=True)
     return written
 
 
 def _timed(items, timing: list):
     for job, result, seconds, cpu in items:
-        timing.append((job, result.get("runs", 1), seconds, cpu))
+        timing.append((job, result.get("runs", 1), seconds, cpu, result.get("points", 1)))
         yield job, result, seconds, cpu
 
 
 def runs_table(timing: list) -> str:
-    """Jobs, runs per job and CPU seconds of each cell and corner, as a Markdown table."""
-    groups: dict[tuple[str, str], list] = {}
-    for job, runs, _, cpu in timing:
-        groups.setdefault((job.cell, job.corner.name), []).append((runs, cpu))
-    total = sum(cpu for rows in groups.values() for _, cpu in rows)
-    lines = ["| cell | corner | jobs | runs per job | CPU s per job | CPU s | share |",
-             "|---|---|---|---|---|---|---|"]
-    for (cell, corner), rows in groups.items():
-        cpu = sum(c for _, c in rows)
-        runs = sum(r for r, _ in rows) / len(rows)
-        lines.append(f"| {cell} | {corner} | {len(rows)} | {runs:.2f} | {cpu / len(rows):.2f} "
-                     f"| {cpu:.1f} | {cpu / total:.0%} |")
+    """Jobs, table points, runs per point and CPU seconds of each cell, corner and kind of job,
+    as a Markdown table; a constraint search's points each take several runs."""
+    groups: dict[tuple[str, str, str], list] = {}
+    for job, runs, _, cpu, points in timing:
+        kind = "search" if job.kind == "search" else "delay" if job.kind != "leakage" else "leakage"
+        groups.setdefault((job.cell, job.corner.name, kind), []).append((runs, cpu, points))
+    total = sum(cpu for rows in groups.values() for _, cpu, _ in rows)
+    lines = ["| cell | corner | jobs | points | runs per point | CPU s per job | CPU s | share |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (cell, corner, kind), rows in groups.items():
+        cpu = sum(c for _, c, _ in rows)
+        points = sum(p for _, _, p in rows)
+        runs = sum(r for r, _, _ in rows) / points
+        name = cell if kind == "delay" else f"{cell} {kind}"
+        lines.append(f"| {name} | {corner} | {len(rows)} | {points} | {runs:.2f} "
+                     f"| {cpu / len(rows):.2f} | {cpu:.1f} | {cpu / total:.0%} |")
     return "\n".join(lines)
 
 
@@ -205,12 +224,19 @@ def _store(cell: dict, job: Job, edges: dict) -> None:
     if job.kind == "off":
         cell["off_cap"][job.arc.output] = edges
         return
+    if job.kind == "search":
+        c = job.constraint
+        cell["constraints"].setdefault((c.kind, c.pin, c.related), {})[c.edge] = edges["values"]
+        return
     if job.kind == "three_state":
         _store_three_state(cell, job, edges, grid)
         return
     tables = _table(cell, job.arc.key(), grid, ("delay", "slew", "energy"))
     i, j = job.point
     for edge in ("rise", "fall"):
+        if job.kind == "latch" and edge not in edges:
+            tables.pop(edge, None)
+            continue
         m = edges[edge]
         tables[edge]["delay"][i][j] = m["delay"] / C.TIME
         tables[edge]["slew"][i][j] = m["slew"] / C.TIME
@@ -218,7 +244,10 @@ def _store(cell: dict, job: Job, edges: dict) -> None:
 
     # pin capacitance at the stated point
     if job.point == grid.pin_point:
-        caps = {edges[e]["in_sense"]: edges[e]["pin_cap"] for e in ("rise", "fall")}
+        if job.kind == "latch":
+            caps = edges["pin_cap"]
+        else:
+            caps = {edges[e]["in_sense"]: edges[e]["pin_cap"] for e in ("rise", "fall")}
         keep_largest(cell["pin_cap"], job.arc.pin, caps)
 
 
@@ -337,6 +366,8 @@ def main(argv: list[str]) -> int:
                     help="compare a point with a step 4x finer; repeat for more points")
     ap.add_argument("--point", default="0,0", help="slew and load index of the step check, or all")
     ap.add_argument("--budget", action="store_true", help="run-count table and projection")
+    ap.add_argument("--stand-in", action="store_true",
+                    help="HVHITLAT_X1 from its schematic, before its layout and extraction")
     args = ap.parse_args(argv)
     try:
         config = read_config()
@@ -361,6 +392,11 @@ def main(argv: list[str]) -> int:
         if args.corner and len(chosen) != len(set(args.corner)):
             raise CharacteriseError(f"unknown corner among {args.corner}")
         names = library_cells(config)
+        if args.stand_in:
+            from . import stand_in
+            stand_in.register()
+            print(f"characterise: {stand_in.NAME} stands in from {stand_in.netlist()}", flush=True)
+            names = names + [n for n in [stand_in.NAME] if n not in names]
         if args.cells:
             unknown = set(args.cells) - set(names)
             if unknown:
