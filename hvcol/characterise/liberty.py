@@ -7,8 +7,8 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import cells
 from . import conventions as C
-from .jobs import (Corner, arcs, enable_of, inputs, latch_constraints, latch_pins, latch_states,
-                   outputs, state_name, states, timing_type)
+from .jobs import (CharacteriseError, Corner, arcs, enable_of, inputs, latch_constraints,
+                   latch_pins, latch_states, outputs, state_name, states, timing_type)
 
 GENERATOR = "python -m hvcol.characterise"
 
@@ -210,7 +210,9 @@ def _constraints(cdef: cells.CellDef, p: str, grid: C.Grid, results: dict) -> li
         timing = Group("timing")
         _attr(timing, "related_pin", EscapedString(c.related))
         _attr(timing, "timing_type", timing_type(cdef, c))
-        tables = results["constraints"][key]
+        tables = results["constraints"].get(key)
+        if not tables:
+            raise CharacteriseError(f"{cdef.name}: no {c.kind} table of {c.pin} to {c.related}")
         for edge in ("rise", "fall"):
             if edge not in tables:
                 continue
