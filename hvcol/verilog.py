@@ -106,6 +106,13 @@ def _paths(name: str, out: str, timings, data: str | None = None) -> list[str]:
                 raise VerilogError(f"{name}: clear of {pin} to {out} has sense {sense!r}")
             paths.append(f"    ({edge} {pin} => ({out} +: 1'b0)) = {_delay(name, out, t, 'fall'):.3f};")
             continue
+        if kind == "combinational" and data is not None and not t.get_groups("cell_fall"):
+            # a latch's clear released into the open latch: the output rises to its data
+            edge = {"positive_unate": "posedge", "negative_unate": "negedge"}.get(sense)
+            if edge is None:
+                raise VerilogError(f"{name}: rising arc of {pin} to {out} has sense {sense!r}")
+            paths.append(f"    ({edge} {pin} => ({out} +: {data})) = {_delay(name, out, t, 'rise'):.3f};")
+            continue
         r, f = _delays(name, out, t)
         if kind == "combinational":
             paths.append(f"    ({pin} => {out}) = ({r:.3f}, {f:.3f});")

@@ -1,7 +1,6 @@
 """Latch characterisation: searches, trials, arcs, Liberty and Verilog."""
 import re
 import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -253,7 +252,8 @@ def test_latch_arcs_listed_for_the_cell(hitlat):
     assert jobs.arcs(hitlat) == [
         jobs.Arc("D", "Q", "positive_unate", side=(("G", 1), ("RN", 1))),
         jobs.Arc("G", "Q", "non_unate", "rising_edge"),
-        jobs.Arc("RN", "Q", "positive_unate", "clear")]
+        jobs.Arc("RN", "Q", "positive_unate", "clear"),
+        jobs.Arc("RN", "Q", "positive_unate", side=(("D", 1), ("G", 1)))]
     names = [(c.name(), jobs.timing_type(hitlat, c)) for c in jobs.latch_constraints(hitlat)]
     print(names)
     assert names == [("setup of D rise to G", "setup_falling"), ("setup of D fall to G", "setup_falling"),
@@ -267,7 +267,7 @@ def test_an_active_low_enable_and_clear_flip_the_edges(hitlat):
     low = variant(hitlat, latch={"enable": "!G", "data_in": "D", "clear": "RN"})
     kinds = [(a.kind, a.sense) for a in jobs.arcs(low)]
     assert kinds == [("combinational", "positive_unate"), ("falling_edge", "non_unate"),
-                     ("clear", "negative_unate")]
+                     ("clear", "negative_unate"), ("combinational", "negative_unate")]
     assert jobs.arcs(low)[0].side == (("G", 0), ("RN", 0))
     setup, *_, recovery, removal, width_g, width_rn = jobs.latch_constraints(low)
     assert jobs.timing_type(low, setup) == "setup_rising"
@@ -308,6 +308,8 @@ def test_each_delay_run_switches_the_latch_on_its_measured_edges(hitlat):
             sides = {tuple(sorted((p, v) for p, v in seq.levels_after[k].items() if p != "RN"))
                      for k in measured}
             assert len(measured) == 3 and len(sides) == 3
+        elif arc.pin == "RN":
+            assert [seq.after[k] for k in measured] == [1] and seq.start_q == 0
         else:
             assert sorted(seq.after[k] for k in measured) == [0, 1]
 
@@ -400,7 +402,8 @@ def synthetic_results(cdef, clear_rise=False):
         "leakage": {jobs.state_name(s): 2e-11 for s in jobs.latch_states(cdef)},
         "arcs": {("D", "Q"): {"rise": edge, "fall": edge},
                  ("G", "Q", "rising_edge"): {"rise": edge, "fall": edge},
-                 ("RN", "Q", "clear"): {"fall": edge} | ({"rise": edge} if clear_rise else {})},
+                 ("RN", "Q", "clear"): {"fall": edge} | ({"rise": edge} if clear_rise else {}),
+                 ("RN", "Q"): {"rise": edge}},
         "pin_cap": {p: {"rise": 9e-15, "fall": 1.1e-14} for p in ("D", "G", "RN")},
         "constraints": constraints}}
 
@@ -438,14 +441,19 @@ def test_the_latch_arcs_read_back(hitlat):
     q, = [p for p in cell.get_groups("pin") if str(p.args[0]) == "Q"]
     found = timings(q)
     print(sorted(found))
-    assert sorted(found) == [("D", "combinational"), ("G", "rising_edge"), ("RN", "clear")]
+    assert sorted(found) == [("D", "combinational"), ("G", "rising_edge"), ("RN", "clear"),
+                             ("RN", "combinational")]
     assert str(found[("D", "combinational")]["timing_sense"]) == "positive_unate"
     assert str(found[("RN", "clear")]["timing_sense"]) == "positive_unate"
     clear = found[("RN", "clear")]
     assert clear.get_groups("cell_fall") and not clear.get_groups("cell_rise")
     assert clear.get_groups("fall_transition") and not clear.get_groups("rise_transition")
+    release = found[("RN", "combinational")]
+    assert release.get_groups("cell_rise") and not release.get_groups("cell_fall")
+
+    # the clear and its release share RN's one internal_power group
     rn_power, = [g for g in q.get_groups("internal_power") if str(g["related_pin"]) == '"RN"']
-    assert rn_power.get_groups("fall_power") and not rn_power.get_groups("rise_power")
+    assert rn_power.get_groups("fall_power") and rn_power.get_groups("rise_power")
 
 
 def test_the_constraints_read_back_with_their_templates(hitlat):
@@ -518,6 +526,7 @@ def test_the_latch_model_and_its_specify_block(hitlat, tmp_path):
     assert re.search(r"\(D => Q\) = \([\d.]+, [\d.]+\);", body)
     assert re.search(r"\(posedge G => \(Q \+: D\)\) = \([\d.]+, [\d.]+\);", body)
     assert re.search(r"\(negedge RN => \(Q \+: 1'b0\)\) = [\d.]+;", body)
+    assert re.search(r"\(posedge RN => \(Q \+: D\)\) = [\d.]+;", body)
 
     # the centre point of each constraint table: 0.03 ns, and 0.15 ns for the widths
     assert "$setuphold(negedge G, posedge D, 0.030, 0.030);" in body

@@ -102,19 +102,22 @@ Conventions of every measurement in this library:
     input at 0. The enable pin's internal power holds the disable energy at the least load.
   Latch arcs: D to Q with G = 1 and RN = 1, combinational. G to Q on G rising, Q taking D against
     the value stored before. RN to Q, clear, Q falling from 1: the slowest of the three states
-    G = 1 with D = 1, and G = 0 with D = 0 and with D = 1. Each delay run sets up its stored
-    values with edges of the least slew of its grid before the measured edge.
+    G = 1 with D = 1, and G = 0 with D = 0 and with D = 1. RN to Q, combinational, Q rising as RN
+    rises into the open latch with D = 1. Each delay run sets up its stored value with edges
+    of the least slew of its grid before the measured edge.
   Latch constraints, each from the 50 % crossing of one pin to that of the other: setup from D
     to G falling, hold from G falling to D, recovery from RN rising to G falling, removal from G
     falling to RN rising, and the least pulse width of G high and of RN low, between the pin's
-    two crossings. Tables hold G's slew on index_1 and the constrained pin's on index_2; the
-    output carries the least load of the delay grid.
+    two crossings; a pulse whose crossings meet, a triangle up to 50 %, has width 0, and no
+    shorter one is tried. Tables hold G's slew on index_1 and the constrained pin's on index_2,
+    a width table its pin's own slew. The output carries the least load of the delay grid.
   Latch trial: it passes when, at the end of its window, Q and every storage node lie within
     {STORED:.0%} of VDD of the rails of the value that the latch must hold, and, where Q must keep
     its value (hold, removal), Q never crossed {KEPT:.0%} of VDD. The value to hold is the new D after
-    setup and after a G pulse, the old D after hold, D = 1 after recovery and 0 after removal
-    and after an RN pulse. The window runs two ramps of the slower pin, ten output time
-    constants and the cell's inner delay past the later edge; a state still moving then fails.
+    setup, the old D after hold, D = 1 after recovery, and 0 after removal and after an RN pulse.
+    A G pulse must write 1 over a stored 0 and then 0 over a stored 1 in the same trial. The
+    window runs two ramps of the slower pin, ten output time constants and the cell's inner
+    delay past the later edge; a state still moving then fails.
     A trial's ramps are straight between two corners, and its largest step is {TRIAL_STEP_NS * 1e3:g} ps.
   Latch search: each point is the least time seen to pass, found by bisection in a fixed count
     of steps, {WIDE_STEPS} over a {WIDE_NS:g} ns bracket at a table's first point, {SEARCH_STEPS} over a bracket about the

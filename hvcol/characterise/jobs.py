@@ -230,12 +230,15 @@ def latch_pins(cdef: cells.CellDef) -> LatchPins:
 
 
 def latch_arcs(cdef: cells.CellDef) -> list[Arc]:
-    """Data to output through the open latch, the opening edge of enable, and the clear."""
+    """Data to output through the open latch, the opening edge of enable, the clear, and the
+    clear's release into an open latch holding data 1, where the output rises."""
     p = latch_pins(cdef)
+    sense = "positive_unate" if p.clears == 0 else "negative_unate"
     return [Arc(p.data, p.output, "positive_unate",
                 side=((p.enable, p.opens), (p.clear, 1 - p.clears))),
             Arc(p.enable, p.output, "non_unate", "rising_edge" if p.opens else "falling_edge"),
-            Arc(p.clear, p.output, "positive_unate" if p.clears == 0 else "negative_unate", "clear")]
+            Arc(p.clear, p.output, sense, "clear"),
+            Arc(p.clear, p.output, sense, side=((p.data, 1), (p.enable, p.opens)))]
 
 
 def latch_constraints(cdef: cells.CellDef) -> list[Constraint]:

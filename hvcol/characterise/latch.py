@@ -174,7 +174,11 @@ def delay_sequence(job: Job) -> Sequence:
     load = grid.loads_pf[j] * C.CAP
     released, closed = 1 - p.clears, 1 - p.opens
     kind = job.arc.kind
-    if kind == "combinational":
+    if kind == "combinational" and job.arc.pin == p.clear:
+        # release the clear into the open latch holding 1
+        seq = Sequence(p, {p.data: 1, p.enable: p.opens, p.clear: p.clears}, load, grid)
+        seq.add(p.clear, released, slew, True)
+    elif kind == "combinational":
         seq = Sequence(p, {p.data: 0, p.enable: p.opens, p.clear: released}, load, grid)
         seq.add(p.data, 1, slew, True)
         seq.add(p.data, 0, slew, True)
@@ -231,6 +235,11 @@ def run_delay(job: Job, folder: Path, finer: int = 1) -> dict:
     return summarise(job, edges) | {"pin_cap": caps, "runs": runs, "step": step}
 
 
+def releases(job: Job) -> bool:
+    """Whether the job's arc is a clear's release, which makes one output edge."""
+    return job.arc.kind == "combinational" and job.arc.pin == latch_pins(cells.get(job.cell)).clear
+
+
 def summarise(job: Job, edges: list[dict]) -> dict:
     """Each output edge of the arc's table; the clear's is its slowest state."""
     found = {}
@@ -242,7 +251,8 @@ def summarise(job: Job, edges: list[dict]) -> dict:
         elif sense in found:
             raise CharacteriseError(f"the run gave two {sense} edges")
         found[sense] = e
-    want = {"fall"} if job.arc.kind == "clear" else {"rise", "fall"}
+    want = ({"rise"} if releases(job) else {"fall"} if job.arc.kind == "clear"
+            else {"rise", "fall"})
     if set(found) != want:
         raise CharacteriseError(f"the run gave {sorted(found)} edges, not {sorted(want)}")
     if job.arc.kind == "clear":
@@ -326,7 +336,8 @@ def expected_edges(job: Job, tables: dict) -> tuple:
     p = latch_pins(cells.get(job.cell))
     group = mine.get((p.output, job.arc.pin, job.arc.kind), {})
     i, j = job.point
-    senses = ("fall",) * 3 if job.arc.kind == "clear" else ("rise", "fall")
+    senses = (("fall",) * 3 if job.arc.kind == "clear" else ("rise",) if releases(job)
+              else ("rise", "fall"))
     found = []
     for sense in senses:
         delay, slew = group.get(f"cell_{sense}"), group.get(f"{sense}_transition")

@@ -167,18 +167,26 @@ def cell_group(cdef: cells.CellDef, results: dict | None) -> Group:
         mine = [a for a in arcs(cdef) if a.output == out]
         if mine:
             _attr(pin, "max_capacitance", grid.loads_pf[-1])
+        # a latch's clear and its release share one internal_power group of their pin
+        powers = {}
         for arc in mine:
             tables = results["arcs"][arc.key()]
             pin.groups.append(_timing(cdef, arc, grid, tables))
             if arc.kind == "three_state_disable":
                 continue
-            power = Group("internal_power")
-            _attr(power, "related_pin", EscapedString(arc.pin))
+            if arc.pin not in powers:
+                powers[arc.pin] = Group("internal_power")
+                _attr(powers[arc.pin], "related_pin", EscapedString(arc.pin))
+                if not cdef.latch:
+                    pin.groups.append(powers[arc.pin])
             for edge in ("rise", "fall"):
                 if edge in tables:
-                    power.groups.append(_table(f"{edge}_power", "power_" + grid.template(cdef.name),
-                                               grid, tables[edge]["energy"]))
-            pin.groups.append(power)
+                    powers[arc.pin].groups.append(_table(f"{edge}_power", "power_" + grid.template(cdef.name),
+                                                         grid, tables[edge]["energy"]))
+        if cdef.latch:
+            for power in powers.values():
+                power.groups.sort(key=lambda t: t.group_name != "rise_power")
+                pin.groups.append(power)
         g.groups.append(pin)
 
     # input pins

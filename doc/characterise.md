@@ -84,6 +84,7 @@ A window too short therefore fails its point; it never shortens a figure.
 | HVCOLDRV_X4 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.05, 0.2, 0.7, 2.0 | 4 | 4 |
 | HVTBUF_X8 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.1, 0.5, 1.5, 5.0 | 2 | 0 |
 | HVCOLDRV_X8 | 0.05, 0.15, 0.4, 1.0, 2.5 | 0.01, 0.1, 0.5, 1.5, 5.0 | 2 | 4 |
+| HVHITLAT_X1 | 0.1, 0.5, 2.0 | 0.005, 0.03, 0.1 | 10 | 1 |
 
 HVINV_X1 is rated for 0.15 pF. Its slowest output edge, about 2 ns at ss,
 sets the top of the slew index. HVTBUF_X4 is rated for the 2 pF column bus.
@@ -98,6 +99,14 @@ shoot-through rows compare HVCOLDRV_X8 with HVTBUF_X8. Pin
 capacitance is read at the middle point of the grid. HVTIE_X1 has no arcs. Its Liberty holds the constant functions
 HI = 1 and LO = 0 and its leakage. HVTAP_X1 and the fillers carry area only,
 with `dont_use`.
+
+HVHITLAT_X1's Q drives local column logic, a few gate inputs over short
+wires, so its loads stop at 0.1 pF. Its output inverter is HVINV_X1's and
+takes the same settle resistance. Three slews and three loads keep its runs
+few, since each constraint point is a search of about nine runs; the
+constraint tables use the same three slews on both axes. The inner delay
+holds the write path behind G: the NAND2, the inverter after it, the write
+gates and the DICE nodes.
 
 ### Time step
 
@@ -259,6 +268,124 @@ takes rise and fall as for an inverter. `(EN => Z)` takes six delays in the
 order 01, 10, 0z, z1, 1z, z0: the enable tables give z1 and z0, and 01 and
 10 too, and the disable tables give 0z and 1z.
 
+## Latches
+
+A cell whose CellDef has `latch` gets a Liberty `latch (IQ, IQN)` group with
+the CellDef's enable, data_in and clear, and its output's function is `IQ`.
+HVHITLAT_X1 has enable G, data_in D and clear !RN. Its arcs:
+
+| arc | timing_type | timing_sense | run |
+|---|---|---|---|
+| D -> Q | combinational | positive_unate | D up and down with G = 1 and RN = 1 |
+| G -> Q | rising_edge | non_unate | G writes 1 over a stored 0, then 0 over a stored 1 |
+| RN -> Q | clear | positive_unate | Q falls from 1: with G = 1 and D = 1, and with G = 0 and D = 1 and D = 0 |
+| RN -> Q | combinational | positive_unate | RN rises into the open latch with D = 1, and Q rises |
+
+Each arc point is one job, as for the other cells. Edges
+of other pins set up the stored value first, at the grid's least slew and
+with straight ramps. After every edge of a run, Q must have settled at the
+value that the latch should hold, so a run that never reached its state fails.
+The clear's table holds the slowest of its three states, because signoff's
+`arcs` check compares a delay with the slowest side state. At the centre
+point at tt that is the open latch, 453 ps against 357 ps with G = 0.
+
+The fourth arc carries only `cell_rise`. By the Liberty function, releasing
+the clear while G = 1 and D = 1 makes Q rise, and a `clear` arc holds only Q's
+fall, so signoff's `liberty` check would find no arc for that change.
+
+Leakage is given for each input state with each stored value that the state
+allows: one value where RN = 0 or G = 1, both where RN = 1 and G = 0, ten
+states in all. Each `when` names Q. A nodeset on the storage nodes holds the
+stored value at the DC point. The levels of the storage nodes for each value
+are read from the open latch in the same job, and the run fails if a node
+leaves its nodeset or Q shows the wrong value.
+
+### Constraints
+
+Each constraint is measured between the 50 % crossings of its two pins:
+
+| constraint | pin | timing_type | tables | the trial passes when the latch |
+|---|---|---|---|---|
+| setup | D | setup_falling | rise_constraint, fall_constraint | stores the new D |
+| hold | D | hold_falling | rise_constraint, fall_constraint | keeps the old D |
+| recovery | RN | recovery_falling | rise_constraint | stores D = 1 |
+| removal | RN | removal_falling | rise_constraint | stays cleared |
+| pulse width, G high | G | min_pulse_width | rise_constraint | writes 1 over 0, then 0 over 1 |
+| pulse width, RN low | RN | min_pulse_width | fall_constraint | clears a stored 1 |
+
+Setup, hold, recovery and removal tables have G's slew on `index_1` and the
+constrained pin's slew on `index_2`, three by three. A pulse width table has
+its own pin's three slews. Q carries the least load of the delay grid, as in
+signoff's check of these entries.
+
+A trial is one ngspice run. It passes when, at the end of its window, Q and
+every storage node lie within 10 % of VDD of the rails of the value to hold,
+and, for hold and removal, Q never crossed 50 % of VDD on the way. The
+storage nodes' levels for each value are read at the trial's DC start. A
+state that has not resolved by the end of the window fails, so near the
+boundary the answer leans to the safe side. A trial's ramps are straight, and
+its largest step is 20 ps. In trials at three points, the centre and the
+fastest at tt and the slowest at ss, a 2 ps step moved no constraint by more
+than 1 ps.
+
+### The searches
+
+Each table point is the least value seen to pass, by bisection in a fixed
+count of steps. No time-out decides anything.
+
+| search | bracket | steps | resolution |
+|---|---|---|---|
+| first point of a table | 4 ns about 0, or 0 to 4 ns for a pulse width | 12 | 1.0 ps |
+| each later point | the previous point's result, 0.1 ns plus half of each pin's ramp change either side | 8 | 2.7 ps where a slew steps from 0.1 to 0.5 ns, 8.1 ps from 0.5 to 2 ns |
+
+The points follow each other along the rows of the table, turning at each
+end, so each one starts from a neighbour's result. A trial at a bracket's end
+runs only when no trial has shown that side yet. If the answer lies outside
+the bracket, the bracket widens once by 4 ns on the answer's side and is
+bisected in 12 steps. An answer outside that fails the point, with its cell,
+corner, constraint and point.
+
+A pulse width is never searched below 0. A pulse whose crossings meet is a
+triangle up to 50 % of VDD, and where it already writes the latch the table
+holds 0. HVHITLAT_X1's G pulse does so at tt with a 2 ns slew.
+
+### Before the layout
+
+HVHITLAT_X1 is not in `signoff/hvcol.toml` until its layout exists. To
+characterise it from its schematic:
+
+    .venv/bin/python -m hvcol.characterise HVHITLAT_X1 --stand-in
+
+The option registers the cell as `hvcol/characterise/stand_in.py` gives it,
+with area 0, and writes `build/extracted/HVHITLAT_X1.spice` from
+`cdl/HVHITLAT_X1.cdl`, each device called as the kit's subcircuit. It leaves
+a netlist that `signoff extract` wrote alone. Drop the module and the option
+once `hvcol/cells/latch.py` registers the cell.
+
+### HVHITLAT_X1 at a glance
+
+From the schematic, at the centre point: 0.5 ns input slew and 0.03 pF for
+the delays, 0.5 ns on both pins for the constraints, 0.5 ns for the pulse
+widths.
+
+| figure | tt | ss |
+|---|---|---|
+| D to Q, Q rising / falling (ps) | 422 / 533 | 590 / 733 |
+| G to Q, Q rising / falling (ps) | 436 / 443 | 672 / 677 |
+| RN to Q, clear (ps) | 453 | 596 |
+| RN to Q, release with D = 1 (ps) | 457 | 691 |
+| setup, D rising / falling (ps) | -99.5 / -5.3 | -127.3 / 4.0 |
+| hold, D rising / falling (ps) | 111.2 / 14.3 | 139.1 / 7.8 |
+| recovery / removal (ps) | 188.4 / -176.6 | 288.0 / -278.9 |
+| pulse width, G high / RN low (ps) | 144.8 / 229.2 | 249.4 / 267.8 |
+| pin capacitance D / G / RN (fF) | 20.6 / 9.35 / 29.2 | 19.7 / 8.89 / 27.9 |
+| leakage, mean of the ten states (pW) | 19.8 | 1357 |
+
+The latch samples D about 100 ps after G's 50 % crossing at tt, as G passes
+through the NAND2 and the inverter to the write gates. So setup is negative
+and hold positive, and their sum, the time D must stand still, is 12 ps for
+D rising.
+
 ## Failures
 
 Nothing is guessed or defaulted. The run stops, names the cell, corner, arc
@@ -273,7 +400,12 @@ and point, and exits 1 when:
   never leaves its rail within its window;
 - a leakage or pin capacitance comes out of the wrong sign;
 - an edge still has too long a step after three runs;
-- the committed Liberty, read for the expected edges, is unreadable.
+- the committed Liberty, read for the expected edges, is unreadable;
+- a latch run's Q has not settled at the stored value after one of its edges;
+- a latch leakage state shows the wrong value on Q, or a storage node leaves
+  its nodeset;
+- a constraint trial does not start in its state, or a search's answer lies
+  outside its bracket widened once.
 
 For example, a garbled waveform stops the run with
 `HVINV_X1 tt arc A->Y point (1,2) slew 0.15 ns load 0.03 pF: ...`.
@@ -285,6 +417,23 @@ Each model has the Liberty function as a continuous assignment and one
 `cell_fall` of the tt Liberty at an input slew of 0.15 ns and a load of
 0.01 pF, read between grid points where needed. For HVINV_X1 that is
 `(A => Y) = (0.101, 0.079)`. The supplies are not ports of the models.
+
+A latch's model holds its state in `reg IQ`, cleared while the clear holds and
+following data_in while enable holds. Its `specify` block has:
+
+| entry | from the Liberty |
+|---|---|
+| `(D => Q) = (rise, fall)` | D to Q at the delay point above |
+| `(posedge G => (Q +: D)) = (rise, fall)` | G to Q, rising_edge |
+| `(negedge RN => (Q +: 1'b0)) = fall` | RN to Q, clear |
+| `(posedge RN => (Q +: D)) = rise` | RN to Q, the release |
+| `$setuphold(negedge G, posedge D, setup, hold)`, and `negedge D` | the rise and fall constraints of setup_falling and hold_falling |
+| `$recrem(posedge RN, negedge G, recovery, removal)` | recovery_falling and removal_falling |
+| `$width(posedge G, width)`, `$width(negedge RN, width)` | min_pulse_width of G and of RN |
+
+Each timing check takes its table's centre point, the middle slew of each
+index, which the model's header states. A simulator without negative timing
+checks takes a negative limit as 0.
 
 ## HVINV_X1 at a glance
 
@@ -335,6 +484,27 @@ on HVINV_X1 and the four drivers, the step took 13.94 minutes, over its line,
 which `signoff/pending` holds as `project:budget:characterise`. HVCOLDRV_X8
 alone takes 55 % of the CPU time: 73 devices in 134 extracted fingers, and a
 window that holds its 4 ns delay chain on every point.
+
+### HVHITLAT_X1
+
+Measured on the schematic with `taskset -c 5,6,7` and two workers, both
+corners in one call. Searches and delay points share the workers, the
+searches first as the longest jobs. The first call found no HVHITLAT_X1 in
+`lib/`, so no edge was expected and most delay points ran twice. The second
+ran in a copy whose `lib/` held the Liberty files of the first:
+
+| job | corner | jobs | points | runs per point, first call | CPU s, first call | runs per point, second call | CPU s, second call |
+|---|---|---|---|---|---|---|---|
+| constraint searches | tt | 8 | 60 | 8.55 | 147 | 8.55 | 224 |
+| delay points | tt | 36 | 36 | 1.94 | 111 | 1.03 | 65 |
+| constraint searches | ss | 8 | 60 | 8.53 | 195 | 8.53 | 235 |
+| delay points | ss | 36 | 36 | 2.00 | 114 | 1.03 | 83 |
+
+The calls took 4.8 and 5.1 minutes, with 1.3 s of leakage jobs each. The
+second call's searches ran the same trials as the first's, and still took
+up to half as much CPU time again: other work shared the machine. Its tables
+lay within 0.02 % of the first call's. At 0.29 to 0.46 CPU seconds a trial,
+of which ngspice's start-up is 0.15, the searches are most of the cost.
 
 ### Projection for the whole cell set
 
