@@ -375,6 +375,12 @@ def test_leakage_runs_check_the_stored_value(hitlat, monkeypatch, tmp_path, faul
 
     leak = -1.1 * C.LEAK_RESOLUTION if fault == "leak" else 1e-11
     monkeypatch.setattr(spice, "run", lambda text, folder, name: fake_leakage(text, q_of, leak))
+
+    # stand a netlist file in for the extracted one, which the unit tests run without
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / f"{CELL}.spice").write_text(f"* {CELL} stands in for the deck's include\n")
+    monkeypatch.setattr(jobs, "EXTRACTED", extracted)
     job = jobs.Job("leakage", CELL, TT)
     if fault is None:
         found = latch.run_leakage(job, tmp_path)
