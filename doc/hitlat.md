@@ -141,3 +141,50 @@ as a hard cell.
 | both nodes of a pair | G = 0, each pair in both states | the least pair critical charge, printed beside the pair's spacing |
 | one storage node | G = 1, D held | a separate figure: the write gates hold the node to D |
 | Q | G = 0 | a separate figure: a strike on Q only glitches the output |
+
+## Critical-charge bench
+
+`hvcol/benches/qcrit.py` is the critical-charge bench, as a signoff command
+bench (`python3 -m hvcol.benches.qcrit --cell HVHITLAT_X1`) and standalone
+on any netlist (`--corner tt --netlist FILE`). It writes the latch through D
+and G with RN = 1, closes it, strikes after the state is held, and reads the
+state 2 ns after the strike. With G = 0 an upset is any of X1 to X4 or Q on
+the other rail from its written value, and a node near neither rail fails
+the run as undecided. With G = 1 an upset is Q crossing VDD/2. For a strike
+on Q an upset is Q crossing VDD/2, and a flipped stored state fails the run.
+The search is a geometric bisection in 8 steps between 1 fC and 500 fC,
+which resolves the charge to about 2.5 %. It starts at the ceiling: a strike
+that does not upset there prints the ceiling and says so, and a struck node
+that does not pass VDD/2 there fails the run.
+
+Figures on the schematic, from `python -m hvcol.benches.qcrit --corner tt`
+and `--corner ss` on `cdl/HVHITLAT_X1.cdl` at 1c54636, in fC:
+
+| figure | tt | ss |
+|---|---|---|
+| single node, G = 0, least of 8 (qcrit_single_fC) | 500, the ceiling | 500, the ceiling |
+| pair X1 and X3, least of both states | 95.95 | 79.02 |
+| pair X2 and X4, least of both states | 111.0 | 89.21 |
+| single node, G = 1, least of 8 | 103.2 | 71.7 |
+| Q, G = 0, least of both states | 32.18 | 21.3 |
+
+Each search costs 112 runs and about 45 s on one core at each corner.
+
+## Bounds
+
+The row on single-node strikes, qcrit_single, asks for the ceiling, 500 fC,
+at tt and ss. The bench prints the ceiling only when no strike on one
+storage node up to 500 fC flips the state. Any lower figure means that one
+node can flip the latch, which a DICE cell cannot. The same devices rewired
+into two plain cross-coupled pairs read 46.3 fC at tt and 38.1 fC at ss, a
+tenth of the ceiling.
+
+The row on pair strikes, qcrit_pair, asks for at least 50 fC at tt and ss.
+That is more than a single strike needs to flip the same devices wired as
+plain cross-coupled pairs, 46.3 fC at tt. A DICE latch whose worst pair
+strike needs less charge than one strike on a plain latch of its own
+devices has lost what its interlocking buys. A hand floor sits below it:
+without help from the restoring devices, a pair strike must carry the
+charge of both nodes' swing to the switching point, 22.9 fC for X1 and X3
+at ss. A figure under that floor would mean that the bench hands over more
+charge than it says, or strikes the wrong nodes.
