@@ -4,8 +4,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from . import template as T
-from .draw import Layout, rnm
+from .draw import Layout, Shape, rnm
 from .rules import v
+
+PAIR = (rnm("cnt_w") + rnm("cnt_s")) // 2     # contact centre from the gate centre, two-contact pad
 
 
 @dataclass
@@ -15,6 +17,7 @@ class MosRow:
     w: int                    # finger width (Activ), nm
     sd: list[str]             # net of each source/drain column
     gates: list[str]          # net of each gate, len(sd) - 1
+    double: tuple[int, ...] = ()   # gates contacted by a pad of two Cont (HR.CNT)
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
@@ -24,6 +27,8 @@ class MosRow:
         lim = T.WN_MAX if self.kind == "n" else T.WP_MAX
         if self.w > lim or self.w < rnm("act_w"):
             raise ValueError(f"finger width {self.w} nm outside {rnm('act_w')}..{lim} nm")
+        if any(not 0 <= j < len(self.gates) for j in self.double):
+            raise ValueError(f"two-contact pad on gate {self.double} of a row of {len(self.gates)} gates")
 
     @property
     def pitch(self) -> int:
@@ -56,6 +61,14 @@ class MosRow:
         y0, y1 = self.act_y
         e = rnm("cnt_enc_act") + T.CNT // 2
         lo, hi = y0 + e, y1 - e
+
+        # keep the strips' Metal1 ends M1.b from a two-contact pad, whose Metal1 starts at Cnt.e
+        if self.double:
+            clear = rnm("cnt_gat_s_act") - rnm("m1_s") - rnm("m1_endcap_cnt") - T.CNT // 2
+            if self.kind == "n":
+                hi = min(hi, y1 + clear)
+            else:
+                lo = max(lo, y0 - clear)
         p = T.CNT + rnm("cnt_s")
         n = (hi - lo) // p + 1
 
@@ -90,7 +103,22 @@ class MosRow:
                 lay.rect("GatPoly", x - T.L // 2, ay0 - endcap, x + T.L // 2, ay1 + pad_far)
             else:
                 lay.rect("GatPoly", x - T.L // 2, ay0 - pad_far, x + T.L // 2, ay1 + endcap)
-            lay.cont(x, self.pad_y)
+            if j not in self.double:
+                lay.cont(x, self.pad_y)
+                continue
+
+            # widen the pad for two contacts side by side
+            hx = PAIR + T.CNT // 2 + rnm("cnt_enc_gat")
+            hy = T.CNT // 2 + rnm("cnt_enc_gat")
+            lay.rect("GatPoly", x - hx, self.pad_y - hy, x + hx, self.pad_y + hy)
+            lay.cont(x - PAIR, self.pad_y)
+            lay.cont(x + PAIR, self.pad_y)
+
+        # record each source/drain region with its net
+        for i, net in enumerate(self.sd):
+            left = self.gate_x(i - 1) + T.L // 2 if i > 0 else ax0
+            right = self.gate_x(i) - T.L // 2 if i < len(self.gates) else ax1
+            lay.regions.append(Shape("Activ", (left, ay0, right, ay1), net))
 
         # contact the source/drain columns
         s0, s1 = self.sd_span()
@@ -118,6 +146,10 @@ class MosRow:
 
     def gate_pad(self, lay: Layout, j: int, via_x: int | None = None, via: bool = True) -> tuple[int, int]:
         """Draw gate j's Metal1 pad and Via1 (at via_x, else over the contact); return the via centre."""
+        if j in self.double:
+            if via_x is not None:
+                raise ValueError(f"gate {j}: a two-contact pad takes its via on its own Metal1")
+            return self._double_pad(lay, j, via)
         x = self.gate_x(j)
         net = self.gates[j]
 
@@ -136,6 +168,24 @@ class MosRow:
         if via:
             lay.via1(vx, self.pad_y, net)
         return vx, self.pad_y
+
+    def _double_pad(self, lay: Layout, j: int, via: bool) -> tuple[int, int]:
+        """Metal1 over both contacts of a two-contact pad, with the via on its ring side."""
+        x = self.gate_x(j)
+        sign = 1 if self.kind == "n" else -1
+
+        # start the Metal1 at the contacts' edge towards the Activ, as the strips keep M1.b from it
+        near = self.pad_y - sign * T.CNT // 2
+        vy = near + sign * (rnm("v1_enc_m1") + rnm("v1_w") // 2)
+        far = vy + sign * (rnm("v1_w") // 2 + rnm("v1_enc_m1"))
+        hx = PAIR + T.CNT // 2 + rnm("m1_endcap_cnt")
+        lay.rect("Metal1", x - hx, min(near, far), x + hx, max(near, far), self.gates[j])
+
+        # add the via without a pad of its own: the wide Metal1 encloses it
+        if via:
+            h = rnm("v1_w") // 2
+            lay.rect("Via1", x - h, vy - h, x + h, vy + h)
+        return x, vy
 
     def gate_bar(self, lay: Layout, first: int, last: int) -> None:
         """Join gates first..last in GatPoly across their contact row."""

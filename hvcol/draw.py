@@ -53,6 +53,7 @@ class Layout:
     shapes: list[Shape] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     pins: dict[str, str] = field(default_factory=dict)   # net -> metal layer of its pin
+    regions: list[Shape] = field(default_factory=list)   # source/drain Activ of each strip and its net; not drawn
 
     def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> None:
         if layer not in LAYERS:
@@ -109,6 +110,24 @@ class Layout:
         if not any(s.net == net and s.layer == layer and s.box[0] <= x <= s.box[2] and s.box[1] <= y <= s.box[3]
                    for s in self.shapes):
             raise ValueError(f"{self.name}: label {net} at ({x / 1000}, {y / 1000}) is not on {layer} of net {net}")
+
+    def check_spacing(self) -> None:
+        """Refuse metal of two nets closer than M1.b or M2.b: a short or a spacing error drawn by the generator."""
+        for layer, rule in (("Metal1", "m1_s"), ("Metal2", "m2_s")):
+            space = rnm(rule)
+            shapes = sorted((s for s in self.shapes if s.layer == layer and s.net), key=lambda s: s.box[0])
+            for i, a in enumerate(shapes):
+                for b in shapes[i + 1:]:
+                    if b.box[0] >= a.box[2] + space:
+                        break
+                    if a.net == b.net:
+                        continue
+                    dx = max(0, b.box[0] - a.box[2], a.box[0] - b.box[2])
+                    dy = max(0, b.box[1] - a.box[3], a.box[1] - b.box[3])
+                    if dx * dx + dy * dy < space * space:
+                        x, y = (max(a.box[0], b.box[0]) / 1000, max(a.box[1], b.box[1]) / 1000)
+                        raise ValueError(f"{self.name}: {layer} of {a.net} and {b.net} closer than {space / 1000} um "
+                                         f"near ({x}, {y})")
 
     def net_shapes(self, net: str | None) -> list[Shape]:
         return [s for s in self.shapes if s.net == net and s.layer in ("Metal1", "Metal2")]

@@ -9,7 +9,7 @@ import gdstk
 from tests.conftest import ROOT
 
 CELLS = {"HVINV_X1", "HVINVHT_X1", "HVINVLT_X1", "HVTBUF_X4", "HVCOLDRV_X4", "HVTBUF_X8", "HVCOLDRV_X8",
-         "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4"}
+         "HVHITLAT_X1", "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4"}
 
 
 def run(args, cwd=ROOT):
@@ -85,3 +85,22 @@ def test_label_off_its_net_is_refused():
         lay.pin("A", "Metal2", 480, 2005)          # one grid step past the metal
     with pytest.raises(ValueError):
         lay.probe("B", "Metal2", 480, 1260)        # metal of another net
+
+
+def test_metal_of_two_nets_is_held_apart():
+    import pytest
+    from hvcol.draw import Layout
+
+    def pair(layer, gap, dy=0, net="B"):
+        lay = Layout("t", 9600, 9660)
+        lay.rect(layer, 1000, 1000, 1200, 2000, "A")
+        lay.rect(layer, 1200 + gap, 1000 + dy, 1400 + gap, 2000 + dy, net)
+        return lay
+
+    pair("Metal1", 180).check_spacing()                 # M1.b
+    pair("Metal2", 210).check_spacing()                 # M2.b
+    pair("Metal2", 0, net="A").check_spacing()          # one net may touch
+    pair("Metal2", 150, dy=1150).check_spacing()        # corner to corner: 0.150 x 0.150 um, 0.212 um
+    for layer, gap, dy in (("Metal1", 175, 0), ("Metal2", 205, 0), ("Metal2", 145, 1145)):
+        with pytest.raises(ValueError, match=f"{layer} of A and B"):
+            pair(layer, gap, dy).check_spacing()

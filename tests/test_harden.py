@@ -11,7 +11,7 @@ from hvcol.layers import LAYERS
 from tests.conftest import ROOT
 
 CASES = sorted((ROOT / "tests" / "cases" / "harden").glob("*.json"))
-CELLS = ("HVINV_X1", "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4")
+CELLS = ("HVINV_X1", "HVHITLAT_X1", "HVTIE_X1", "HVTAP_X1", "HVFILL_X1", "HVFILL_X2", "HVFILL_X4")
 RULES = ("HR.RING", "HR.NP", "HR.CNT")
 OPEN_RING = "HVINV_X1: HR.RING: NMOS gate at (1.440, 2.170) is not inside a closed ptap1 ring"
 

@@ -22,4 +22,4 @@ def all_cells() -> list[CellDef]:
 
 
 def _load():
-    from . import coldrv, inv, physical, tbuf  # noqa: F401  (registering on import)
+    from . import coldrv, inv, latch, physical, tbuf  # noqa: F401  (registering on import)

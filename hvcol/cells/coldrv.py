@@ -1,7 +1,7 @@
 """HVCOLDRV_X4 segmented column driver."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import template as T
 from ..devices import MosRow
@@ -105,12 +105,47 @@ RAILS = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
+class Column:
+    """One Metal2 column of an island: row kind n or p, "sd" or "gate", and the index in the row."""
+    island: str
+    kind: str
+    part: str
+    index: int
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A stretch of a net's trunk, on the Metal2 track at y = track or on channel line number line.
+
+    It takes the net's columns from the previous arc's end up to the column upto, or to the last
+    column, so the column where two arcs meet reaches both.
+    """
+    track: int | None = None
+    line: int | None = None
+    upto: Column | None = None
+
+
+@dataclass(frozen=True)
 class Design:
-    """A cell drawn from islands: its Metal2 tracks, pin columns and probed nets."""
+    """A cell drawn from islands: its Metal2 tracks, pin columns and probed nets.
+
+    An island row is (finger width nm, source/drain nets, gate nets), with an optional fourth
+    item that shifts the row right by whole source/drain pitches. plate is the output joined by a
+    Metal1 plate across the channel and pinned on the output island; routes give a net's trunk
+    arc by arc in place of tracks and the channel; double lists the gate nets whose pads take two
+    contacts; vias moves a run's via from its middle gate, keyed (island, kind, net).
+    """
     islands: list
     tracks: dict[str, int]
     pins: dict[str, tuple[str, int]]
     probes: tuple[str, ...]
+    channel: tuple[int, ...] = CHANNEL
+    line_pad: int | None = None       # half height of a channel via's Metal1 pad; None: square
+    plate: str | None = "Z"
+    strip_pins: dict[str, tuple[str, int]] = field(default_factory=dict)
+    routes: dict[str, tuple[Arc, ...]] = field(default_factory=dict)
+    double: tuple[str, ...] = ()
+    vias: dict[tuple[str, str, str], int] = field(default_factory=dict)
 
 
 @dataclass
@@ -123,6 +158,10 @@ def _on_track(x: int) -> int:
     return -x % T.M2_PITCH
 
 
+def _shift(spec) -> int:
+    return spec[3] if len(spec) > 3 else 0
+
+
 def _place(design: Design) -> tuple[dict[str, dict[str, MosRow]], int]:
     """Rows of every island and the cell's width in sites."""
     pitch = T.L + T.SD_MID
@@ -130,14 +169,18 @@ def _place(design: Design) -> tuple[dict[str, dict[str, MosRow]], int]:
     gap = 2 * half + rnm("act_s")
     gate_off = T.CNT // 2 + rnm("cnt_act_s_gat") + T.L // 2
     pin_islands = {island: column for island, column in design.pins.values()}
+    strip_islands = {island: column for island, column in design.strip_pins.values()}
 
     rows: dict[str, dict[str, MosRow]] = {}
     x = T.SD_X0
     for name, nrow, prow in design.islands:
         # put pin columns on a Metal2 track
+        n_shift = _shift(nrow) * pitch if nrow else 0
         if name in pin_islands:
-            x += _on_track(x + gate_off + pin_islands[name] * pitch)
-        if name == "output":
+            x += _on_track(x + n_shift + gate_off + pin_islands[name] * pitch)
+        if name in strip_islands:
+            x += _on_track(x + n_shift + strip_islands[name] * pitch)
+        if design.plate and name == "output":
             x += _on_track(x + pitch)
 
         rows[name] = {}
@@ -145,9 +188,10 @@ def _place(design: Design) -> tuple[dict[str, dict[str, MosRow]], int]:
         for kind, spec in (("n", nrow), ("p", prow)):
             if spec is None:
                 continue
-            w, sd, gates = spec
-            rows[name][kind] = MosRow(kind, x, w, list(sd), list(gates))
-            span = max(span, len(sd) - 1)
+            w, sd, gates = spec[:3]
+            double = tuple(j for j, net in enumerate(gates) if net in design.double)
+            rows[name][kind] = MosRow(kind, x + _shift(spec) * pitch, w, list(sd), list(gates), double)
+            span = max(span, _shift(spec) + len(sd) - 1)
         x += span * pitch + gap
     right = x - gap + T.SD_X0
     return rows, -(-right // T.SITE)
@@ -186,18 +230,22 @@ def draw_islands(cell: str, design: Design) -> Layout:
             for first, last in _bars(row):
                 seen[row.gates[first]] = seen.get(row.gates[first], 0) + 1
 
-    # gate pads: one via per run of gates, in the run's middle
-    for island in rows.values():
+    # gate pads: one via per run of gates, in the run's middle unless the design moves it
+    for name, island in rows.items():
         for kind, row in island.items():
             for first, last in _bars(row):
                 if last > first:
                     row.gate_bar(lay, first, last)
-                middle = (first + last) // 2
+                net = row.gates[first]
+                at = design.vias.get((name, kind, net), (first + last) // 2)
+                if not first <= at <= last:
+                    raise ValueError(f"{cell}: via of {net} at gate {at} lies outside its run {first}..{last}")
                 for j in range(first, last + 1):
-                    row.gate_pad(lay, j, via=(j == middle))
-                net = row.gates[middle]
-                side = _side(island, kind, row.gate_x(middle), net)
-                columns.setdefault((row.gate_x(middle), side, net), []).append(Stop(row.pad_y, True))
+                    _, y = row.gate_pad(lay, j, via=(j == at))
+                    if j == at:
+                        via_y = y
+                side = _side(island, kind, row.gate_x(at), net)
+                columns.setdefault((row.gate_x(at), side, net), []).append(Stop(via_y, True))
 
     # strip vias on every routed source/drain strip
     for island in rows.values():
@@ -215,26 +263,30 @@ def draw_islands(cell: str, design: Design) -> Layout:
     for (x, _, net) in columns:
         xs_of.setdefault(net, set()).add(x)
     channel_nets = sorted(net for net, xs in xs_of.items()
-                          if net not in design.tracks and net != "Z" and len(xs) > 1)
+                          if net not in design.tracks and net not in design.routes and net != design.plate
+                          and len(xs) > 1)
+    if channel_nets and any(arc.line is not None for arcs in design.routes.values() for arc in arcs):
+        raise ValueError(f"{cell}: {', '.join(channel_nets)} need a route: the channel lines are routed by hand")
     spans = {}
     for (x, _, net) in columns:
         if net in channel_nets:
             lo, hi = spans.get(net, (x, x))
             spans[net] = (min(lo, x), max(hi, x))
-    track_of = _assign(cell, spans)
+    track_of = _assign(cell, design, spans)
 
     # add the trunk stops
     for (x, side, net), stops in columns.items():
         if net in design.tracks:
             stops.append(Stop(design.tracks[net], False))
         elif net in track_of:
-            stops.append(Stop(CHANNEL[track_of[net]], True))
-            lay.via1(x, CHANNEL[track_of[net]], net)
-        elif net == "Z":
-            for y in CHANNEL:
+            stops.append(Stop(design.channel[track_of[net]], True))
+            _line_via(lay, design, x, design.channel[track_of[net]], net)
+        elif net == design.plate:
+            for y in design.channel:
                 stops.append(Stop(y, True))
                 half = rnm("v1_w") // 2
                 lay.rect("Via1", x - half, y - half, x + half, y + half)
+    arcs = _routes(cell, design, rows, columns, lay)
 
     # draw the Metal2 columns
     hw = rnm("v1_w") // 2 + rnm("m2_enc_v1")
@@ -246,36 +298,100 @@ def draw_islands(cell: str, design: Design) -> Layout:
         y1 = high.y + (cap if high.via else hw)
         lay.rect("Metal2", x - hw, y0, x + hw, y1, net)
 
-    # draw the tracks
+    # draw the tracks and the routed arcs
     by_net: dict[str, list[int]] = {}
     for (x, _, net) in columns:
         by_net.setdefault(net, []).append(x)
     for net, xs in by_net.items():
         if net in design.tracks and len(set(xs)) > 1:
-            y = design.tracks[net]
-            lay.rect("Metal2", min(xs) - hw, y - hw, max(xs) + hw, y + hw, net)
+            _trunk(lay, design, net, Arc(track=design.tracks[net]), xs)
         elif net in track_of:
-            y = CHANNEL[track_of[net]]
-            line = T.CNT // 2
-            lay.rect("Metal1", min(xs), y - line, max(xs), y + line, net)
+            _trunk(lay, design, net, Arc(line=track_of[net]), xs)
+    for net, arc, xs in arcs:
+        _trunk(lay, design, net, arc, xs)
 
-    # join Z in one Metal1 plate, held to V1.c across the channel for M1.e to the rings
+    # join the plate net in one Metal1 plate, held to V1.c across the channel for M1.e to the rings
     half = rnm("v1_w") // 2
-    zs = by_net["Z"]
-    lay.rect("Metal1", min(zs) - half - rnm("v1_endcap_m1"), CHANNEL[0] - half - rnm("v1_enc_m1"),
-             max(zs) + half + rnm("v1_endcap_m1"), CHANNEL[-1] + half + rnm("v1_enc_m1"), "Z")
+    if design.plate:
+        zs = by_net[design.plate]
+        lay.rect("Metal1", min(zs) - half - rnm("v1_endcap_m1"), design.channel[0] - half - rnm("v1_enc_m1"),
+                 max(zs) + half + rnm("v1_endcap_m1"), design.channel[-1] + half + rnm("v1_enc_m1"), design.plate)
 
-    # label the pins and the segment gates
+    # label the pins and the probed nets
     mid = (T.Y_PTAP + T.Y_NTAP) // 2
     track = round(mid / T.TRACK) * T.TRACK
     for net, (island, j) in design.pins.items():
         lay.pin(net, "Metal2", rows[island]["n"].gate_x(j), track)
-    z_x = rows["output"]["n"].sd_x(1)
-    lay.pin("Z", "Metal2", z_x, track)
+    for net, (island, i) in design.strip_pins.items():
+        lay.pin(net, "Metal2", rows[island]["n"].sd_x(i), track)
+    if design.plate:
+        lay.pin(design.plate, "Metal2", rows["output"]["n"].sd_x(1), track)
     for net in design.probes:
-        x, side = next((x, side) for (x, side, n) in columns if n == net)
-        lay.probe(net, "Metal2", x, design.tracks[net])
+        if net in design.tracks:
+            x, side = next((x, side) for (x, side, n) in columns if n == net)
+            lay.probe(net, "Metal2", x, design.tracks[net])
+        else:
+            _, arc, xs = next(item for item in arcs if item[0] == net and item[1].track is not None)
+            lay.probe(net, "Metal2", min(xs), arc.track)
+
+    lay.check_spacing()
     return lay
+
+
+def _routes(cell: str, design: Design, rows, columns, lay: Layout) -> list[tuple[str, Arc, list[int]]]:
+    """Each routed net's arcs with the columns they take; add their stops and channel vias."""
+    out = []
+    for net, arcs in design.routes.items():
+        xs = sorted({x for (x, _, n) in columns if n == net})
+        if len(xs) < 2:
+            raise ValueError(f"{cell}: routed net {net} has {len(xs)} column")
+        start = xs[0]
+        for k, arc in enumerate(arcs):
+            # take the columns up to the arc's end
+            end = xs[-1] if arc.upto is None else _column_x(rows, arc.upto)
+            if end not in xs or end <= start or (arc.upto is None) != (k == len(arcs) - 1):
+                raise ValueError(f"{cell}: arc {k} of {net} does not end on a column of {net} past its start")
+            taken = [x for x in xs if start <= x <= end]
+            start = end
+
+            # stop each column on the arc
+            for (x, side, n), stops in columns.items():
+                if n != net or x not in taken:
+                    continue
+                if arc.track is not None:
+                    stops.append(Stop(arc.track, False))
+                else:
+                    stops.append(Stop(design.channel[arc.line], True))
+                    _line_via(lay, design, x, design.channel[arc.line], net)
+            out.append((net, arc, taken))
+    return out
+
+
+def _column_x(rows, column: Column) -> int:
+    row = rows[column.island][column.kind]
+    return row.sd_x(column.index) if column.part == "sd" else row.gate_x(column.index)
+
+
+def _line_via(lay: Layout, design: Design, x: int, y: int, net: str) -> None:
+    """Via1 onto a channel line, with a square pad, or one held to V1.c across the line."""
+    if design.line_pad is None:
+        lay.via1(x, y, net)
+        return
+    half = rnm("v1_w") // 2
+    lay.rect("Via1", x - half, y - half, x + half, y + half)
+    along = half + rnm("v1_endcap_m1")
+    lay.rect("Metal1", x - along, y - design.line_pad, x + along, y + design.line_pad, net)
+
+
+def _trunk(lay: Layout, design: Design, net: str, arc: Arc, xs: list[int]) -> None:
+    """A Metal2 track or a Metal1 channel line joining the columns at xs."""
+    if arc.track is not None:
+        hw = rnm("v1_w") // 2 + rnm("m2_enc_v1")
+        lay.rect("Metal2", min(xs) - hw, arc.track - hw, max(xs) + hw, arc.track + hw, net)
+    else:
+        y = design.channel[arc.line]
+        line = T.CNT // 2
+        lay.rect("Metal1", min(xs), y - line, max(xs), y + line, net)
 
 
 def _side(island: dict[str, MosRow], kind: str, x: int, net: str) -> str:
@@ -288,11 +404,11 @@ def _side(island: dict[str, MosRow], kind: str, x: int, net: str) -> str:
     return "np" if net in at_other else kind
 
 
-def _assign(cell: str, spans: dict[str, tuple[int, int]]) -> dict[str, int]:
+def _assign(cell: str, design: Design, spans: dict[str, tuple[int, int]]) -> dict[str, int]:
     """Channel track of each net, left edge first; too many nets at one x is an error."""
     pad = rnm("v1_w") // 2 + rnm("v1_endcap_m1")
     clear = 2 * pad + rnm("m1_s")
-    ends = [None] * len(CHANNEL)
+    ends = [None] * len(design.channel)
     track_of = {}
     for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
         for t, end in enumerate(ends):

@@ -20,6 +20,7 @@ class CellDef:
     about: str = ""
     three_state: dict = field(default_factory=dict)   # output -> Liberty three_state (disabled when true)
     latch: dict = field(default_factory=dict)         # Liberty latch group: enable, data_in, clear; state IQ
+    pairs: tuple[tuple[str, str], ...] = ()           # storage nodes that hold one value, kept apart in Activ
 
 
 REGISTRY: dict[str, CellDef] = {}
@@ -33,6 +34,9 @@ def register(cell: CellDef) -> CellDef:
     for p in cell.ports:
         if p not in cell.directions:
             raise ValueError(f"cell {cell.name}: port {p} has no direction")
+    for pair in cell.pairs:
+        if len(pair) != 2 or not set(pair) <= set(cell.storage):
+            raise ValueError(f"cell {cell.name}: pair {pair} is not two of its storage nodes")
     for out in cell.three_state:
         if cell.directions.get(out) != "OUTPUT TRISTATE":
             raise ValueError(f"cell {cell.name}: three-state output {out} is not OUTPUT TRISTATE")
