@@ -27,9 +27,10 @@ setup: $(VENV)/.installed
 steps-reset:
 	@rm -f build/steps.tsv
 
-# Every built cell goes through HR.RING, HR.NP and HR.CNT before signoff sees it.
+# Every built cell goes through HR.RING, HR.NP, HR.CNT and the node spacing before signoff sees it.
 gds: setup
-	$(STEP) layout 1 -- sh -c 'rm -rf build/gds && $(PY) -m hvcol build && $(PY) -m hvcol.harden build/gds/*.gds'
+	$(STEP) layout 1 -- sh -c 'rm -rf build/gds && $(PY) -m hvcol build && $(PY) -m hvcol.harden build/gds/*.gds && \
+	  $(PY) -m hvcol.harden.spacing build/gds/*.gds'
 
 # Verilog reads the committed tt Liberty, which rebuilt holds equal to a fresh one.
 views: setup
