@@ -26,6 +26,7 @@ built yet.
 | HVCOLDRV_X4 | Z = EN ? A : z, segmented column driver for the 2 pF column bus | 47.04 x 9.66 | 454.41 |
 | HVTBUF_X8 | Z = EN ? A : z, three-state buffer for a 5 pF bus | 18.72 x 9.66 | 180.84 |
 | HVCOLDRV_X8 | Z = EN ? A : z, segmented column driver for a 5 pF bus | 72.48 x 9.66 | 700.16 |
+| HVHITLAT_X1 | D latch with clear, Q = D while G = 1, RN = 0 gives Q = 0; DICE storage (`doc/hitlat.md`) | 35.52 x 9.66 | 343.12 |
 | HVTIE_X1 | HI = 1 and LO = 0, each through a transistor | 2.88 x 9.66 | 27.821 |
 | HVTAP_X1 | tap, also an end cap | 0.96 x 9.66 | 9.2736 |
 | HVFILL_X1 | filler | 0.48 x 9.66 | 4.6368 |
@@ -34,7 +35,9 @@ built yet.
 
 The areas are signoff's `CELL.area_um2` figures, as the figures line of
 `signoff run signoff/hvcol.toml` (signoff 1.6c) printed them in the CI run of
-90bd5c1.
+90bd5c1. HVHITLAT_X1's comes from a run of that command limited to the drc,
+lvs, pex, lef, original and abutment checks, on the layout of 9128873; its
+Liberty and Verilog are not written yet.
 
 ## Use
 
@@ -83,6 +86,13 @@ breaks one stops the build:
 Run them on any GDS with `python -m hvcol.harden [--rule HR.RING] FILE.gds`.
 Each line names the cell, the rule and the place in um, and the exit code is
 1 for a violation and 2 for a check that could not run.
+
+`make gds` then measures the node spacing of every cell with storage pairs:
+`python -m hvcol.harden.spacing FILE.gds` prints the least distance between
+the source/drain Activ of the two nodes of each same-state pair, as
+`spacing_x1x3_um` and so on. It measures each distance on the generator's
+rows and again on the GDS in KLayout, and fails, with exit code 1, when the
+two differ by more than 5 nm or a storage node is missing.
 
 `make ruletest` holds the rule table to the kit's own deck. It draws each kit
 entry at its value and a grid step past it, runs the kit's `run_drc.py` once

@@ -115,6 +115,76 @@ track must bring. The nodes of different pairs may sit side by side.
 Every storage node carries a label in the top cell, X1 to X4, so that the
 critical-charge bench probes them under a layout fault too.
 
+## Layout
+
+HVHITLAT_X1 is 35.52 x 9.66 um, 74 sites. The island generator of the column
+drivers draws it from the table in `hvcol/cells/latch.py`, with the islands
+of the plan in their order. X2 and X3 each stand in two islands, and the
+logic in five:
+
+| island | NMOS row | PMOS row |
+|---|---|---|
+| x1 | MNW1, MNC1, MN1 | MPW1, MP1 |
+| x2 | MN2 | MP2, MPW2 |
+| x2_clear | MNW2 | MPC2 |
+| output | MNQ | MPQ |
+| data_b | MNB | MPB |
+| clear | MNR | MPR |
+| enable | MNG1, MNG0, MNE | MPG1, MPG0, MPE |
+| data_n | MNI, MND | MPI, MPD |
+| x3 | MNC3, MNW3 | MPW3, MP3 |
+| x3_hold | MN3 | |
+| x4 | MNW4, MN4 | MP4, MPW4, MPC4 |
+
+Every row that holds a storage node has fingers of 1.0 um, so a device of
+2.0 or 3.0 um there is two or three fingers, and each storage strip takes
+three contacts. Each gate on a storage node has a pad of two contacts side by
+side, and the rows with such a pad keep their contacts 20 nm further from it,
+so that the strips' Metal1 stays M1.b from the wide pad. HR.CNT therefore
+finds at least two contacts on every Activ region and GatPoly shape of X1 to
+X4. The netlist is the CDL's: LVS merges the fingers of a device.
+
+The nets that span the cell run as follows. A Metal2 column that reaches a far
+track crosses the nearer ones, so the trunks on each side are nested, and the
+islands are ordered to allow it. The four channel lines between the rings are
+counted 1 to 4 from the bottom.
+
+| net | trunk |
+|---|---|
+| X1, X3 | Metal2 tracks at y = 0.56 and 0.97 um, below the NMOS rows |
+| X4, X2 | Metal2 tracks at y = 7.93 and 7.52 um, above the PMOS rows |
+| GE, GE_N | channel lines 1 and 4 |
+| DB, R | channel lines 3 and 2 up to their driver, then Metal2 at y = 7.11 and 6.70 um |
+| DN, RN | Metal2 at y = 1.38 and 1.79 um up to their driver, then channel lines 3 and 2 |
+| DI | channel line 3, between DB's and DN's stretches |
+
+The pins are Metal2 columns, labelled at y = 4.20 um:
+
+| port | x (um) | column |
+|---|---|---|
+| Q | 12.48 | drains of MNQ and MPQ |
+| RN | 15.84 | gate of MNR and MPR |
+| G | 18.24 | gate of MNG0 and MPG0 |
+| D | 22.08 | gates of MNI, MND, MPI and MPD |
+
+X1 to X4 carry text labels on their Metal2 tracks in the top cell.
+
+## Node spacing
+
+`python -m hvcol.harden.spacing build/gds/HVHITLAT_X1.gds` measures the least
+distance between the source/drain Activ of the two nodes of each pair. It
+takes the regions from the generator's rows, measures them again on the
+written GDS in KLayout, and fails if the two differ by more than 5 nm or a
+node is missing. `make gds` runs it on every cell.
+
+| pair | figure | nearest Activ | spacing (um) |
+|---|---|---|---|
+| A: X1, X3 | spacing_x1x3_um | X1 beside MN1 in x1, up to x = 4.110 um; X3 at the left end of x3, from 23.685 um | 19.575 |
+| B: X2, X4 | spacing_x2x4_um | X2 at the right end of x2_clear, up to 10.900 um; X4 beside MP4 in x4, from 30.475 um | 19.575 |
+
+Both pairs stand nearly twice as far apart as the plan aims. The GDS gives
+the same figures to the nm.
+
 ## Strike model
 
 A strike is a current pulse into the struck node, a double exponential
