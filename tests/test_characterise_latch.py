@@ -7,22 +7,23 @@ import pytest
 from liberty.parser import parse_liberty
 
 from hvcol import cells, verilog
-from hvcol.characterise import jobs, latch, liberty, library, search, spice, stand_in
+from hvcol.benches.shoot import schematic_netlist
+from hvcol.characterise import jobs, latch, liberty, library, search, spice
 from hvcol.characterise import conventions as C
+from tests.conftest import ROOT
 
 VDD = 3.3
 TT = jobs.Corner("tt", "tt", 3.3, 25, "lib/hvcol_tt_3p30V_25C.lib")
-CELL = stand_in.NAME
+CELL = "HVHITLAT_X1"
 PS = 1e-12
 
 
 @pytest.fixture
-def hitlat(monkeypatch):
-    """HVHITLAT_X1 registered as the stand-in registers it."""
-    cells.get("HVINV_X1")
-    monkeypatch.setitem(cells.REGISTRY, CELL, stand_in.CELL)
-    print(f"registered {CELL} for this test")
-    return stand_in.CELL
+def hitlat():
+    """HVHITLAT_X1 as the cell library registers it."""
+    cdef = cells.get(CELL)
+    print(f"{CELL}: {cdef.latch}")
+    return cdef
 
 
 def variant(cdef, **changes):
@@ -574,43 +575,23 @@ def test_unmodelled_latch_timing_fails(hitlat, tmp_path, old, new, reason):
         verilog.write_all(path, tmp_path / "v")
 
 
-# --- the stand-in ---
-
-def test_the_stand_in_netlist_calls_each_device(tmp_path):
-    path = stand_in.netlist(folder=tmp_path)
-    text = path.read_text()
-    assert text.startswith(stand_in.MARK)
-    assert "*.PININFO" not in text
-    assert all(not line.startswith("M") for line in text.splitlines())
-    assert sum(line.startswith("XM") for line in text.splitlines()) == 36
-
-
-def test_the_stand_in_leaves_an_extraction_and_needs_its_schematic(tmp_path):
-    (tmp_path / f"{CELL}.spice").write_text("* HVHITLAT_X1, extracted by Magic\n")
-    with pytest.raises(jobs.CharacteriseError, match="extracted netlist"):
-        stand_in.netlist(folder=tmp_path)
-    with pytest.raises(jobs.CharacteriseError, match="no "):
-        stand_in.netlist(tmp_path / "none.cdl", tmp_path / "other")
-    bad = tmp_path / "bad.cdl"
-    bad.write_text(".SUBCKT OTHER A B\n.ENDS\n")
-    with pytest.raises(jobs.CharacteriseError, match="no subcircuit"):
-        stand_in.netlist(bad, tmp_path / "other")
-
-
 # --- ngspice ---
 
 @pytest.fixture
 def netlist(hitlat, tmp_path, monkeypatch):
+    """The schematic as the netlist, since the unit tests run before extraction."""
     folder = tmp_path / "extracted"
-    stand_in.netlist(folder=folder)
+    folder.mkdir()
+    cdl = (ROOT / "cdl" / f"{CELL}.cdl").read_text()
+    (folder / f"{CELL}.spice").write_text(schematic_netlist(cdl) + "\n")
     monkeypatch.setattr(jobs, "EXTRACTED", folder)
     return folder
 
 
-def test_a_setup_trial_in_ngspice_passes_early_and_fails_late(netlist, tmp_path):
+def test_a_setup_trial_in_ngspice_passes_early_and_fails_late(hitlat, netlist, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    c = jobs.latch_constraints(stand_in.CELL)[0]
+    c = jobs.latch_constraints(hitlat)[0]
     job = jobs.Job("search", CELL, TT, constraint=c)
     folder = spice.prepare(tmp_path / "run")
     early = latch.run_trial(job, folder, (1, 1), 1.0e-9)

@@ -366,8 +366,6 @@ def main(argv: list[str]) -> int:
                     help="compare a point with a step 4x finer; repeat for more points")
     ap.add_argument("--point", default="0,0", help="slew and load index of the step check, or all")
     ap.add_argument("--budget", action="store_true", help="run-count table and projection")
-    ap.add_argument("--stand-in", action="store_true",
-                    help="HVHITLAT_X1 from its schematic, before its layout and extraction")
     args = ap.parse_args(argv)
     try:
         config = read_config()
@@ -392,11 +390,6 @@ def main(argv: list[str]) -> int:
         if args.corner and len(chosen) != len(set(args.corner)):
             raise CharacteriseError(f"unknown corner among {args.corner}")
         names = library_cells(config)
-        if args.stand_in:
-            from . import stand_in
-            stand_in.register()
-            print(f"characterise: {stand_in.NAME} stands in from {stand_in.netlist()}", flush=True)
-            names = names + [n for n in [stand_in.NAME] if n not in names]
         if args.cells:
             unknown = set(args.cells) - set(names)
             if unknown:
