@@ -2,13 +2,15 @@
 
 // Every row cell of the library appears at least once: four hit paths of six
 // HVINV_X1 each, a skewed pre-drive pair, HVTBUF_X4 and HVCOLDRV_X4 sharing the column bus,
-// HVTBUF_X8 and HVCOLDRV_X8 sharing a second one, one HVTIE_X1 on both outputs, one HVTAP_X1
-// and one fill of each width, since the flow's filler step may leave a width out.
-module column_slice (hit, column, column_bus, column_bus_x8, pull_up_n, pull_down_n, level_hi, level_lo);
+// HVTBUF_X8 and HVCOLDRV_X8 sharing a second one, one HVHITLAT_X1 holding a hit, one HVTIE_X1
+// on both outputs, one HVTAP_X1 and one fill of each width, since the flow's filler step may
+// leave a width out.
+module column_slice (hit, column, column_bus, column_bus_x8, hit_held, pull_up_n, pull_down_n, level_hi, level_lo);
   input [3:0] hit;
   output [3:0] column;
   output column_bus;
   output column_bus_x8;
+  output hit_held;
   output pull_up_n;
   output pull_down_n;
   output level_hi;
@@ -62,6 +64,9 @@ module column_slice (hit, column, column_bus, column_bus_x8, pull_up_n, pull_dow
   // Second column bus: hit[3] and its inverse enable one driver each
   HVTBUF_X8 bus_drive_c (.A(path1[4]), .EN(hit[3]), .Z(column_bus_x8));
   HVCOLDRV_X8 bus_drive_d (.A(path3[2]), .EN(path3[0]), .Z(column_bus_x8));
+
+  // Hit latch: hit[0] is held while path0[1] is low, and hit[2] low clears it
+  HVHITLAT_X1 hit_latch (.D(hit[0]), .G(path0[1]), .RN(hit[2]), .Q(hit_held));
 
   // Tie levels
   HVTIE_X1 levels (.HI(level_hi), .LO(level_lo));

@@ -11,7 +11,11 @@ review of HVCOLDRV_X8 and HVTBUF_X8. That review was asked for before
 their layout; the layouts were drawn while it ran, and its figures come from
 the schematics and, once they existed, the extracted cells. K1 came out of
 the kit comparison (``doc/studies/kit_comparison.md``), whose bench holds
-EN at the cell's own rail.
+EN at the cell's own rail. H1 to H10 are the review of the hit latch's
+design (``doc/hitlat.md``, ``cdl/HVHITLAT_X1.cdl``). It was asked for before
+the layout, but the layout, the critical-charge bench and the latch's
+characterisation were built while it ran; its figures come from the
+schematic at tt and ss, with fs, sf and ff where it says so.
 For each you find the failing case, its severity, the fix in the plan, and
 what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -536,3 +540,87 @@ signoff/hvcol.toml``).
      - ``signoff sim`` of ``noise_logic`` and ``noise_logic_x8`` on the cells
        of 773cc9e (``doc/coldrv.md``); ``hvcol:spec:bounce_ratio_logic_x8``
        in ``signoff/pending``
+
+   * - H1
+     - a single strike on a net that reaches two storage nodes of one value
+       flips the latch with G = 0: R at 78.5 fC (tt) and 63.1 fC (ss) clears
+       a stored 1, GE_N at 125 and 100 fC, GE_S at 125 and 106 fC and GE at
+       161 and 130 fC write the other value. The storage row strikes X1 to X4
+       only, so it reads the ceiling
+     - high
+     - none yet in the circuit: each node is to get its own write enable and
+       X1 and X3 their own clear inverters. The bench strikes the control
+       nets, which carry labels in the top cell, and the row qcrit_control
+       asks for the ceiling like the storage row; it is a listed miss
+     - ``hvcol/benches/qcrit.py`` in signoff's spec check;
+       ``hvcol:spec:qcrit_control`` in ``signoff/pending``
+   * - H2
+     - neighbouring nodes of opposite values flip the latch at less charge
+       than the same-state pairs: X4 and X1 at 69.6 fC (tt) and 54.9 fC (ss),
+       X3 and X4 at 70.8 and 56.2 fC. The layout puts X1 and X2, and X3 and
+       X4, about 4.6 to 4.8 um apart, while the same-state pairs stand 19.6
+       um apart
+     - high
+     - the bench strikes the four opposite pairs as well, and prints their
+       figure beside the same-state one; the island order is to put logic
+       between every two node islands when the circuit is mended
+     - ``hvcol/benches/qcrit.py``; ``project:hitlat:opposite_pairs`` in
+       ``signoff/pending``
+   * - H3
+     - Q comes from X2 alone, so a storage strike that leaves the state
+       whole still pulses Q past VDD/2: X2 from 60.5 fC (tt) and 48 fC (ss),
+       for 283 to 544 ps, a false hit for an edge-triggered reader
+     - medium
+     - the bench prints the least such charge; a C-element of X2 and X4 for
+       Q is the mend, not made yet
+     - ``hvcol/benches/qcrit.py``; ``project:hitlat:q_glitch`` in
+       ``signoff/pending``
+   * - H4
+     - strikes in the few hundred ps after G falls, while GE is still
+       closing, flip the latch at 323 to 432 fC (ss), and the bench struck
+       450 ps after G began to fall
+     - medium
+     - the G = 0 strikes come at least 1 ns after G has fallen; the closing
+       window as its own figure is not built
+     - ``tests/test_qcrit.py``; ``project:hitlat:closing_window`` in
+       ``signoff/pending``
+   * - H5
+     - the latch's constraints need criteria and arcs of their own: rise and
+       fall tables for setup and hold, verdicts on all four storage nodes and
+       Q, and the RN release into an open latch
+     - medium
+     - the characteriser judges Q and X1 to X4 within 10 % of VDD at the end
+       of each trial, writes rise and fall constraint tables, and adds the RN
+       release arc
+     - ``tests/test_characterise_latch.py``; signoff's liberty and arcs
+       checks on HVHITLAT_X1
+   * - H6
+     - the plan's islands mixed finger widths in one row, and single gate
+       contacts cannot meet HR.CNT
+     - low
+     - the layout splits devices into 1.0 and 2.0 um fingers and gives
+       every storage gate a pad of two contacts
+     - HR.CNT in ``make gds``; signoff's lvs check
+   * - H7
+     - the 10 um argument rested on no source
+     - low
+     - ``doc/hitlat.md`` keeps 10 um as an aim without the claim
+     - none
+   * - H8
+     - the doc said both neighbours of a struck node move part way; one
+       floats. GE_S floats with G = 0
+     - low
+     - ``doc/hitlat.md`` corrected; GE_S is struck as a control net (H1)
+     - none
+   * - H9
+     - struck nodes swing to -5.5 V and +8.3 V at 500 fC, so the VDD/2
+       excursion check says little near the ceiling
+     - low
+     - the bench prints each struck node's peak excursion beside its figure
+     - ``hvcol/benches/qcrit.py``
+   * - H10
+     - the critical-charge searches were undercounted in the CI budget
+     - low
+     - the budget of ``doc/characterise.md`` takes the bench's measured
+       seconds of the CI run
+     - the step table of the CI run

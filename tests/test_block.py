@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "block"
 NETLIST = Path(__file__).parents[1] / "block" / "column_slice.v"
 KINDS = {"HVINV_X1": "logic", "HVINVHT_X1": "logic", "HVINVLT_X1": "logic",
          "HVTBUF_X4": "logic", "HVCOLDRV_X4": "logic", "HVTBUF_X8": "logic", "HVCOLDRV_X8": "logic",
-         "HVTIE_X1": "tie", "HVTAP_X1": "tap",
+         "HVHITLAT_X1": "logic", "HVTIE_X1": "tie", "HVTAP_X1": "tap",
          "HVFILL_X1": "fill", "HVFILL_X2": "fill", "HVFILL_X4": "fill"}
 
 
@@ -29,7 +29,8 @@ def test_netlist_holds_every_row_cell_of_the_library():
     counts = block.netlist_counts(NETLIST.read_text())
     assert counts == Counter({"HVINV_X1": 24, "HVINVHT_X1": 1, "HVINVLT_X1": 1,
                               "HVTBUF_X4": 1, "HVCOLDRV_X4": 1, "HVTBUF_X8": 1, "HVCOLDRV_X8": 1,
-                              "HVTIE_X1": 1, "HVTAP_X1": 1, "HVFILL_X1": 1, "HVFILL_X2": 1, "HVFILL_X4": 1})
+                              "HVHITLAT_X1": 1, "HVTIE_X1": 1, "HVTAP_X1": 1, "HVFILL_X1": 1, "HVFILL_X2": 1,
+                              "HVFILL_X4": 1})
     assert set(counts) == set(block.library_kinds())
 
 
@@ -149,7 +150,7 @@ def run_check(tmp_path, monkeypatch, body: str | None, odb: bool = True) -> int:
 
 def test_check_passes_on_a_matching_listing(tmp_path, monkeypatch, capsys):
     assert run_check(tmp_path, monkeypatch, f"cat {CASES / 'routed.txt'}") == 0
-    assert "masters match (184 instances placed)" in capsys.readouterr().out
+    assert "masters match (185 instances placed)" in capsys.readouterr().out
 
 
 def test_check_fails_naming_the_master(tmp_path, monkeypatch, capsys):

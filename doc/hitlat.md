@@ -80,13 +80,19 @@ MPQ) take pads with two contacts each.
 | A | X1, X3 | D |
 | B | X2, X4 | !D |
 
-A strike that pulls one node of a pair towards the other value turns on one
-device of each neighbouring node, but the other device of that neighbour is
-still held by the untouched node of the pair, so the neighbour only moves
-part way and the struck node recovers. A strike on both nodes of a pair at
-once turns both neighbours over, and the latch flips. The bench strikes the
-same-state pairs, as architecture section 10 asks; strikes on two nodes of
-opposite values are not part of it.
+A strike that pulls one node towards the other value turns on one device
+of one neighbour, which the untouched node of the pair still holds, so that
+neighbour fights and moves only part way. It turns off the device that held
+the other neighbour, which then floats at its value. The struck node then
+recovers. A strike on both nodes of a same-state pair at once turns both
+neighbours over, and the latch flips.
+
+The design review found two more ways (design review H1 and H2). A strike on
+one of the nets that reach two nodes of one value, GE, GE_N, GE_S and R,
+writes or clears a whole pair at once. And every pair of neighbouring nodes
+of opposite values flips the latch in one of the two states, at less charge
+than the same-state pairs. The bench strikes both; the circuit keeps these
+weaknesses until per-node enables and clears replace the shared ones.
 
 ## Layout plan
 
@@ -105,12 +111,13 @@ from left to right:
 So the two nodes of pair A have the X2 island and the logic between them,
 and those of pair B the logic and the X3 island. The aim is at least 10 um
 between the Activ of the two nodes of each pair, measured from the gdstk
-geometry. A heavy ion's charge is collected by drift and diffusion within a
-few um of its track in bulk silicon, and the closed guard ring round every
-row collects part of what diffuses further. 10 um keeps a track that hits one
-node of a pair at normal incidence off the other. A track at a grazing angle
-can still reach both, and the pair strike gives the charge that such a
-track must bring. The nodes of different pairs may sit side by side.
+geometry. 10 um is an aim, not a figure with a source: neither reference
+document gives a collection length for this process, and the closed guard
+ring round every row collects part of the charge that diffuses from a track.
+A track that reaches both nodes of a pair must bring the pair strike's
+charge. The plan let the nodes of different pairs sit side by side, which
+design review H2 found wrong: neighbouring nodes of opposite values flip the
+latch too.
 
 Every storage node carries a label in the top cell, X1 to X4, so that the
 critical-charge bench probes them under a layout fault too.
