@@ -125,7 +125,9 @@ too late and runs the master-count check, which must find a second HVTIE_X1.
 The faults `no_delay_element`, `swapped_en_a`, `swapped_skew` and
 `no_disable_pullup` rebuild only HVCOLDRV_X4's layout and name a spec row or
 LVS: min_gap_tt, lvs, shoot_fall_least and handover_gap_tt. The fault `no_delay_element_x8` rebuilds only HVCOLDRV_X8's
-layout and names min_gap_x8_tt.
+layout and names min_gap_x8_tt. The fault `dice_to_plain` rewires HVHITLAT_X1's
+storage into two plain cross-coupled pairs in its layout and schematic and
+names qcrit_single.
 
 The benches are decks in `benches/` and commands in `hvcol/`:
 
@@ -140,6 +142,7 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge on the 2 pF bus | `doc/coldrv.md` |
 | `shoot_least` | HVCOLDRV_X4's shoot-through at 10 fF as a share of HVTBUF_X4's | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
+| `qcrit` | critical charge of HVHITLAT_X1's storage nodes and pairs | `doc/hitlat.md` |
 | `order_mismatch` | the order of the A edges in 30 mismatch samples at tt | `doc/coldrv.md` |
 | `delay_x8` | HVCOLDRV_X8's delay at 2.42 pF, beside sg13g2_ebufn_8 | `doc/coldrv.md` |
 
