@@ -146,7 +146,7 @@ The benches are decks in `benches/` and commands in `hvcol/`:
 | `order_mismatch` | the order of the A edges in 30 mismatch samples at tt | `doc/coldrv.md` |
 | `delay_x8` | HVCOLDRV_X8's delay at 2.42 pF, beside sg13g2_ebufn_8 | `doc/coldrv.md` |
 
-Each bench but `threshold` and `delay_x8` has an X8 twin of the same name with `_x8` added,
+Each driver bench but `delay_x8` has an X8 twin of the same name with `_x8` added,
 which runs HVCOLDRV_X8 beside HVTBUF_X8 on their rated 5 pF (50 pF in
 `noise_pad_x8`). Its rows carry the same suffix.
 
