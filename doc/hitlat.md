@@ -192,6 +192,33 @@ node is missing. `make gds` runs it on every cell.
 Both pairs stand nearly twice as far apart as the plan aims. The GDS gives
 the same figures to the nm.
 
+## Timing
+
+The Liberty files in `lib/` hold HVHITLAT_X1 as a `latch` group with enable G,
+data_in D and clear !RN, from `make characterise` on the extracted cell
+(`doc/characterise.md`, latches). Its arcs are D to Q through the open latch,
+G rising to Q, RN falling to Q (clear), and RN rising to Q, which an open latch
+holding D = 1 gives. Its constraints are setup and hold of D against G
+falling, recovery and removal of RN against G falling, and the least pulse
+widths of G high and RN low. Figures at the centre of each 3 x 3 table
+(input slew 0.5 ns, load 0.03 pF; both pins at 0.5 ns for constraints), in
+ns, from the committed Liberty of e808f5d:
+
+| figure | tt | ss |
+|---|---|---|
+| D to Q, Q rising / falling | 0.516 / 0.646 | 0.727 / 0.914 |
+| G to Q, Q rising / falling | 0.564 / 0.583 | 0.872 / 0.900 |
+| RN to Q, clear / release | 0.543 / 0.595 | 0.747 / 0.902 |
+| setup, D rising / falling | -0.091 / 0.014 | -0.133 / 0.040 |
+| hold, D rising / falling | 0.102 / -0.010 | 0.137 / -0.028 |
+| recovery / removal of RN | 0.262 / -0.258 | 0.398 / -0.387 |
+| least pulse width, G high / RN low | 0.219 / 0.314 | 0.355 / 0.394 |
+
+The latch samples D about 0.1 ns after G's 50 % point, since G reaches the
+write gates through the NAND2 and an inverter, so setup for D rising is
+negative and hold positive. The pin capacitances at tt are 19.0 fF (D),
+9.2 fF (G) and 36.5 fF (RN).
+
 ## Strike model
 
 A strike is a current pulse into the struck node, a double exponential
