@@ -59,7 +59,7 @@ def test_a_node_at_1_is_discharged_and_a_node_at_0_charged():
     at_one = qcrit.strike_sources(LATCH, qcrit.Strike("single", ("x1",), 1), 100.0, qcrit.Pulse())
     at_zero = qcrit.strike_sources(LATCH, qcrit.Strike("single", ("x1",), 0), 100.0, qcrit.Pulse())
     print(at_one, at_zero)
-    assert at_one.startswith("istrike1 x1.x1 vss exp(0 2.222222222e-03 9.000000e-10 5.000000e-12 9.000000e-10")
+    assert at_one.startswith("istrike1 x1.x1 vss exp(0 2.222222222e-03 1.500000e-09 5.000000e-12 1.500000e-09")
     assert at_zero.startswith("istrike1 vdd x1.x1 exp(0 2.222222222e-03 ")
 
 
@@ -68,7 +68,7 @@ def test_a_pair_strike_puts_half_the_charge_on_each_node_at_once():
     lines = text.splitlines()
     assert [line.split()[:3] for line in lines] == [["istrike1", "vdd", "x1.x2"], ["istrike2", "vdd", "x1.x4"]]
     half = qcrit.Pulse().amplitude(50.0)
-    assert all(f"exp(0 {half:.9e} 9.000000e-10 " in line for line in lines)
+    assert all(f"exp(0 {half:.9e} 1.500000e-09 " in line for line in lines)
 
 
 def test_a_strike_on_q_goes_on_the_port():

@@ -33,7 +33,12 @@ FLOOR = "floor"
 EDGE_S = 50e-12
 DATA_AT_S = 0.05e-9
 HOLD_AT_S = 0.45e-9
-STRIKE_AT_S = 0.9e-9
+
+# Strike 1 ns after G has fallen. For a few hundred ps after G falls, GE and GE_N are still
+# closing the write gates, and a strike then flips the latch at far less charge than on a
+# closed latch (at ss, X2 struck 225 to 350 ps after G starts to fall). That is a strike on
+# the write, not on the stored state.
+STRIKE_AT_S = HOLD_AT_S + EDGE_S + 1e-9
 
 # The state before the strike is read 20 ps before it: a reading at the strike's own instant
 # is interpolated into the first step of the pulse.
