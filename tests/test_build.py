@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import pytest
 
 from tests.conftest import ROOT
 
@@ -104,3 +105,27 @@ def test_metal_of_two_nets_is_held_apart():
     for layer, gap, dy in (("Metal1", 175, 0), ("Metal2", 205, 0), ("Metal2", 145, 1145)):
         with pytest.raises(ValueError, match=f"{layer} of A and B"):
             pair(layer, gap, dy).check_spacing()
+
+
+def test_the_hit_latch_labels_its_storage_and_control_nets():
+    from hvcol import cells
+    from hvcol.layers import TEXT_OF
+
+    layout = cells.get("HVHITLAT_X1").generate()
+    texts = {label.text: label.layer for label in layout.labels if label.layer in TEXT_OF.values()}
+    print(texts)
+    assert set(texts) == {"X1", "X2", "X3", "X4", "GE", "GE_N", "GE_S", "R", "DB", "DN"}
+
+    # GE and GE_N run on channel lines alone, GE_S has only its strip
+    assert texts["GE"] == texts["GE_N"] == texts["GE_S"] == TEXT_OF["Metal1"]
+    assert texts["DB"] == texts["X1"] == TEXT_OF["Metal2"]
+
+
+def test_a_probe_on_no_metal_of_its_net_fails():
+    from hvcol.cells import coldrv, latch
+
+    design = coldrv.Design(latch.ISLANDS, {}, latch.DESIGN.pins, ("VSS_NONE",), channel=latch.LINES,
+                           line_pad=latch.PAD, plate=None, strip_pins=latch.DESIGN.strip_pins, routes=latch.ROUTES,
+                           double=latch.STORAGE, vias=latch.DESIGN.vias)
+    with pytest.raises(ValueError, match="probed net VSS_NONE has no track, channel line or strip"):
+        coldrv.draw_islands("HVHITLAT_X1", design)

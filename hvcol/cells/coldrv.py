@@ -327,15 +327,36 @@ def draw_islands(cell: str, design: Design) -> Layout:
     if design.plate:
         lay.pin(design.plate, "Metal2", rows["output"]["n"].sd_x(1), track)
     for net in design.probes:
-        if net in design.tracks:
-            x, side = next((x, side) for (x, side, n) in columns if n == net)
-            lay.probe(net, "Metal2", x, design.tracks[net])
-        else:
-            _, arc, xs = next(item for item in arcs if item[0] == net and item[1].track is not None)
-            lay.probe(net, "Metal2", min(xs), arc.track)
+        _probe(cell, design, rows, columns, arcs, lay, net)
 
     lay.check_spacing()
     return lay
+
+
+def _probe(cell: str, design: Design, rows, columns, arcs, lay: Layout, net: str) -> None:
+    """Label a probed net on its Metal2 track, else on its channel line, else on its strip.
+
+    A net on channel lines alone has no Metal2 trunk, and a net of one strip has no column.
+    """
+    if net in design.tracks:
+        x = next(x for (x, _, n) in columns if n == net)
+        lay.probe(net, "Metal2", x, design.tracks[net])
+        return
+    routed = [(arc, xs) for n, arc, xs in arcs if n == net]
+    for arc, xs in routed:
+        if arc.track is not None:
+            lay.probe(net, "Metal2", min(xs), arc.track)
+            return
+    for arc, xs in routed:
+        lay.probe(net, "Metal1", min(xs), design.channel[arc.line])
+        return
+    for island in rows.values():
+        for row in island.values():
+            if net in row.sd:
+                low, high = row.sd_span()
+                lay.probe(net, "Metal1", row.sd_x(row.sd.index(net)), (low + high) // 2)
+                return
+    raise ValueError(f"{cell}: probed net {net} has no track, channel line or strip")
 
 
 def _routes(cell: str, design: Design, rows, columns, lay: Layout) -> list[tuple[str, Arc, list[int]]]:

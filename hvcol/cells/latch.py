@@ -68,13 +68,17 @@ ROUTES = {
 STORAGE = ("X1", "X2", "X3", "X4")
 PAIRS = (("X1", "X3"), ("X2", "X4"))
 
+# The control nets each reach two storage nodes of one value, so the critical-charge bench
+# strikes them too (doc/hitlat.md). GE_S, the series node of the NAND, has only its strip.
+CONTROLS = ("GE", "GE_N", "GE_S", "R", "DB", "DN")
+
 # DI leaves the DB inverter at its second PMOS gate, one pitch clear of DB's channel via.
-DESIGN = Design(ISLANDS, {}, {"D": ("data_n", 1), "G": ("enable", 1), "RN": ("clear", 0)}, STORAGE,
+DESIGN = Design(ISLANDS, {}, {"D": ("data_n", 1), "G": ("enable", 1), "RN": ("clear", 0)}, STORAGE + CONTROLS,
                 channel=LINES, line_pad=PAD, plate=None, strip_pins={"Q": ("output", 1)}, routes=ROUTES,
                 double=STORAGE, vias={("data_b", "p", "DI"): 1})
 
 register(CellDef("HVHITLAT_X1", ("D", "G", "RN", "Q", "VDD", "VSS"),
                  {"D": "INPUT", "G": "INPUT", "RN": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
                  {"Q": "IQ"}, lambda: draw_islands("HVHITLAT_X1", DESIGN), "logic", storage=STORAGE,
-                 probes=STORAGE, about="hardened D latch with clear, Q = D while G = 1",
+                 probes=STORAGE + CONTROLS, about="hardened D latch with clear, Q = D while G = 1",
                  latch={"enable": "G", "data_in": "D", "clear": "!RN"}, pairs=PAIRS))
