@@ -5,12 +5,14 @@ import argparse
 import math
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
 from hvcol.benches.shoot import CORNERS, ShootError, corner_header, run, schematic_netlist, signoff_run, subcircuit
+from hvcol import cells
 from hvcol.characterise import spice
+from hvcol.harden import spacing
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -39,6 +41,10 @@ HOLD_AT_S = 0.45e-9
 # closed latch (at ss, X2 struck 225 to 350 ps after G starts to fall). That is a strike on
 # the write, not on the stored state.
 STRIKE_AT_S = HOLD_AT_S + EDGE_S + 1e-9
+
+# A strike on a control net takes D at the value that the net needs to reach the storage. D
+# moves there halfway between G's fall and the strike, and the data drivers settle well before it.
+CONTROL_DATA_AT_S = (HOLD_AT_S + EDGE_S + STRIKE_AT_S) / 2
 
 # The state before the strike is read 20 ps before it: a reading at the strike's own instant
 # is interpolated into the first step of the pulse.
@@ -104,6 +110,8 @@ class Latch:
     ports: tuple[str, ...]
     storage: dict[str, int]
     output: str | None = None
+    controls: dict[str, str] = field(default_factory=dict)
+    same_data: tuple[str, ...] = ()
     written: bool = True
     strike_at: float = STRIKE_AT_S
     decide_after: float = DECIDE_AFTER_S
@@ -119,10 +127,17 @@ class Latch:
     def watched(self) -> list[str]:
         return list(self.storage) + ([self.output] if self.output else [])
 
+    def data(self, net: str, state: int) -> int:
+        """D during a strike on a control net: the stored state's complement, or the state itself."""
+        return state if net in self.same_data else 1 - state
+
     def held(self, node: str, state: int) -> int:
-        """The value a node holds when the latch is written with state."""
+        """The value a node holds when the latch is written with state and closed."""
         if node == self.output:
             return state
+        if node in self.controls:
+            level, data = self.controls[node], self.data(node, state)
+            return {"0": 0, "1": 1, "d": data, "!d": 1 - data}[level]
         return state if self.storage[node] else 1 - state
 
     def path(self, node: str) -> str:
@@ -134,9 +149,22 @@ class Latch:
         groups = [tuple(node for node, polarity in self.storage.items() if polarity == value) for value in (1, 0)]
         return [group for group in groups if len(group) == 2]
 
+    def opposites(self) -> list[tuple[str, str]]:
+        """Neighbouring storage nodes round the ring that hold opposite values."""
+        nodes = list(self.storage)
+        ring = [(nodes[k], nodes[(k + 1) % len(nodes)]) for k in range(len(nodes))] if len(nodes) > 2 else []
+        return [pair for pair in ring if self.storage[pair[0]] != self.storage[pair[1]]]
 
+
+# The control nets' levels with G = 0 and RN = 1. GE_S sits a threshold below VDD behind MNG1.
+# GE, GE_N, GE_S and R reach the storage when struck with D at the stored state's complement.
+# DB and DN only reach it by overshooting a rail, which opens their write gates onto nodes of
+# their own value; with D at the complement the overshoot would push X1 to X4 further towards
+# what they hold, so these two are struck with D at the stored state.
 HIT_LATCH = Latch("HVHITLAT_X1", ("d", "g", "rn", "q", "vdd", "vss"),
-                  {"x1": 1, "x2": 0, "x3": 1, "x4": 0}, output="q")
+                  {"x1": 1, "x2": 0, "x3": 1, "x4": 0}, output="q",
+                  controls={"ge": "0", "ge_n": "1", "ge_s": "1", "r": "0", "db": "d", "dn": "!d"},
+                  same_data=("db", "dn"))
 LATCHES = {HIT_LATCH.cell: HIT_LATCH}
 
 # What counts as an upset depends on the kind of strike. A strike on one storage node or on a
@@ -146,7 +174,13 @@ LATCHES = {HIT_LATCH.cell: HIT_LATCH}
 # glitch: Q crossing VDD/2 at any time after the strike, or a flipped state when it is read. A
 # strike on Q with G = 0 upsets when Q crosses VDD/2; Q drives no storage node, so a stored
 # state that flips fails the run.
-KINDS = {"single": "G = 0", "pair": "G = 0", "open": "G = 1", "output": "G = 0"}
+#
+# A strike on a control net or on two neighbouring nodes of opposite values upsets by the rule
+# of the storage strikes with G = 0. The glitch strike is the single storage strike read for Q
+# alone: it upsets when Q crosses VDD/2 at any time after the strike, the state held or not.
+KINDS = {"single": "G = 0", "pair": "G = 0", "open": "G = 1", "output": "G = 0", "control": "G = 0",
+         "opposite": "G = 0", "glitch": "G = 0, Q read"}
+FLIP_KINDS = ("single", "pair", "control", "opposite")
 
 
 @dataclass(frozen=True)
@@ -155,6 +189,15 @@ class Strike:
     nodes: tuple[str, ...]
     state: int
 
+    @property
+    def run_kind(self) -> str:
+        """The kind whose run this strike shares: a glitch strike is a single strike read otherwise."""
+        return "single" if self.kind == "glitch" else self.kind
+
+    def watched(self, latch: Latch) -> list[str]:
+        """The latch's watched nodes and any struck net beside them."""
+        return latch.watched() + [node for node in self.nodes if node not in latch.watched()]
+
     def held(self, latch: Latch) -> int:
         values = {latch.held(node, self.state) for node in self.nodes}
         if len(values) != 1:
@@ -162,7 +205,12 @@ class Strike:
         return values.pop()
 
     def name(self, latch: Latch) -> str:
-        """The figure's name; its last number is the value the struck nodes hold."""
+        """The figure's name; its last number is the value the struck nodes hold, or for a
+        control net or an opposite pair the stored state."""
+        if self.kind == "control":
+            return f"qcrit_{self.nodes[0].upper()}_{self.state}_fC"
+        if self.kind == "opposite":
+            return f"qcrit_pair_opposite_{''.join(self.nodes)}_{self.state}_fC"
         held = self.held(latch)
         if self.kind == "single":
             return f"qcrit_{self.nodes[0].upper()}_{held}_fC"
@@ -172,21 +220,35 @@ class Strike:
             return f"qcrit_g1_{self.nodes[0].upper()}_{held}_fC"
         if self.kind == "output":
             return f"qcrit_q_{held}_fC"
+        if self.kind == "glitch":
+            return f"qcrit_q_glitch_{self.nodes[0].upper()}_{held}_fC"
         raise QcritError(f"no kind of strike {self.kind!r}; known: {', '.join(KINDS)}")
 
     def label(self, latch: Latch) -> str:
+        if self.kind == "control":
+            net = self.nodes[0]
+            return (f"{net.upper()} at {latch.held(net, self.state)}, stored {self.state}, "
+                    f"D = {latch.data(net, self.state)}, {KINDS[self.kind]}")
+        if self.kind == "opposite":
+            nodes = " and ".join(f"{node.upper()} holding {latch.held(node, self.state)}" for node in self.nodes)
+            return f"{nodes}, {KINDS[self.kind]}"
         nodes = " and ".join(node.upper() for node in self.nodes)
         return f"{nodes} holding {self.held(latch)}, {KINDS[self.kind]}"
 
 
 def strikes(latch: Latch) -> list[Strike]:
-    """Every strike of the bench: storage nodes, pairs, storage nodes with G = 1, the output."""
+    """Every strike of the bench: storage nodes, pairs, storage nodes with G = 1, the output,
+    control nets, opposite pairs and the glitches of single strikes on Q."""
     found = [Strike("single", (node,), state) for node in latch.storage for state in (1, 0)]
     found += [Strike("pair", pair, state) for pair in latch.pairs() for state in (1, 0)]
     if latch.written:
         found += [Strike("open", (node,), state) for node in latch.storage for state in (1, 0)]
     if latch.output:
         found += [Strike("output", (latch.output,), state) for state in (1, 0)]
+    found += [Strike("control", (net,), state) for net in latch.controls for state in (1, 0)]
+    found += [Strike("opposite", pair, state) for pair in latch.opposites() for state in (1, 0)]
+    if latch.output:
+        found += [Strike("glitch", (node,), state) for node in latch.storage for state in (1, 0)]
     return found
 
 
@@ -224,6 +286,9 @@ def check_netlist(text: str, latch: Latch) -> list[str]:
             pieces = sorted(net for net in found if net.startswith(node + "__"))
             also = f" (only its pieces {', '.join(pieces)})" if pieces else ""
             raise QcritError(f"{latch.cell}: no storage node {node.upper()} in the netlist{also}")
+    for net in latch.controls:
+        if net not in found:
+            raise QcritError(f"{latch.cell}: no control net {net.upper()} in the netlist")
     return ports
 
 
@@ -233,10 +298,10 @@ def tag(node: str) -> str:
     return node.replace(".", "_")
 
 
-def measured(latch: Latch) -> list[str]:
+def measured(latch: Latch, strike: Strike | None = None) -> list[str]:
     """The names that a run prints: the supply, and four readings of each watched node."""
-    return ["vdd_level"] + [f"{tag(node)}_{when}" for node in latch.watched()
-                            for when in ("before", "after", "low", "high")]
+    nodes = strike.watched(latch) if strike else latch.watched()
+    return ["vdd_level"] + [f"{tag(node)}_{when}" for node in nodes for when in ("before", "after", "low", "high")]
 
 
 def stimulus(latch: Latch, strike: Strike) -> str:
@@ -244,8 +309,10 @@ def stimulus(latch: Latch, strike: Strike) -> str:
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0"]
     if latch.written:
         was, becomes = ("{vdd}", "0") if strike.state == 0 else ("0", "{vdd}")
-        lines += ["vrn rn 0 {vdd}",
-                  f"vd d 0 pwl(0 {was} {DATA_AT_S:.6e} {was} {DATA_AT_S + EDGE_S:.6e} {becomes})"]
+        data = f"pwl(0 {was} {DATA_AT_S:.6e} {was} {DATA_AT_S + EDGE_S:.6e} {becomes}"
+        if strike.kind == "control" and latch.data(strike.nodes[0], strike.state) != strike.state:
+            data += f" {CONTROL_DATA_AT_S:.6e} {becomes} {CONTROL_DATA_AT_S + EDGE_S:.6e} {was}"
+        lines += ["vrn rn 0 {vdd}", f"vd d 0 {data})"]
         if strike.kind == "open":
             lines.append("vg g 0 {vdd}")
         else:
@@ -273,13 +340,13 @@ def deck(latch: Latch, ports: list[str], strike: Strike, charge_fc: float, heade
     """One strike's deck: write, hold, strike, and the readings of every watched node."""
     start, end = latch.strike_at, latch.decide_at
     readings = [f"meas tran vdd_level find v(vdd) at={start - BEFORE_S:.6e}"]
-    for node in latch.watched():
+    for node in strike.watched(latch):
         vector, name = f"v({latch.path(node)})", tag(node)
         readings += [f"meas tran {name}_before find {vector} at={start - BEFORE_S:.6e}",
                      f"meas tran {name}_after find {vector} at={end:.6e}",
                      f"meas tran {name}_low min {vector} from={start:.6e} to={end:.6e}",
                      f"meas tran {name}_high max {vector} from={start:.6e} to={end:.6e}"]
-    vectors = " ".join(f"v({latch.path(node)})" for node in latch.watched())
+    vectors = " ".join(f"v({latch.path(node)})" for node in strike.watched(latch))
     return (f"{title}\n"
             f".include \"{header}\"\n"
             f".include \"{netlist}\"\n"
@@ -291,7 +358,7 @@ def deck(latch: Latch, ports: list[str], strike: Strike, charge_fc: float, heade
             f"save v(vdd) {vectors}\n"
             f"tran {pulse.step:.6e} {latch.stop:.6e} 0 {pulse.step:.6e}\n"
             + "\n".join(readings) + "\n"
-            f"print {' '.join(measured(latch))}\n"
+            f"print {' '.join(measured(latch, strike))}\n"
             ".endc\n"
             ".end\n")
 
@@ -309,15 +376,16 @@ class Reading:
     high: dict[str, float]
 
 
-def reading(log: str, latch: Latch) -> Reading:
+def reading(log: str, latch: Latch, strike: Strike | None = None) -> Reading:
     """The printed readings of a run, each exactly once."""
+    nodes = strike.watched(latch) if strike else latch.watched()
     try:
-        found = spice.figures(log, measured(latch))
+        found = spice.figures(log, measured(latch, strike))
     except spice.SpiceError as error:
         raise QcritError(str(error)) from None
     if not found["vdd_level"] > 0:
         raise QcritError(f"VDD is {found['vdd_level']} V in the run")
-    parts = {when: {node: found[f"{tag(node)}_{when}"] for node in latch.watched()}
+    parts = {when: {node: found[f"{tag(node)}_{when}"] for node in nodes}
              for when in ("before", "after", "low", "high")}
     return Reading(found["vdd_level"], **parts)
 
@@ -366,7 +434,7 @@ def judge(latch: Latch, strike: Strike, got: Reading) -> Outcome:
                          f"strike, within {SETTLED_BAND * vdd:.3g} V of neither rail: undecided")
 
     # verdict
-    if strike.kind in ("single", "pair"):
+    if strike.kind in FLIP_KINDS:
         return Outcome(bool(flipped), passes, excursions)
     output = latch.output
     glitch = glitched(latch.held(output, strike.state), got.low[output], got.high[output], half)
@@ -447,25 +515,31 @@ class Bench:
         self.ports = check_netlist(netlist.read_text(errors="replace"), latch)
         self.runs = 0
         self.seconds = 0.0
+        self.readings: dict[tuple, Reading] = {}
 
     def strike(self, strike: Strike, charge_fc: float) -> Outcome:
-        """One run: write, strike with charge_fc, read and judge."""
+        """One run: write, strike with charge_fc, read and judge. A run with the same deck is
+        not repeated: its readings are judged again by the strike's own rule."""
         latch = self.latch
-        self.runs += 1
-        name = f"{strike.name(latch).removeprefix('qcrit_').removesuffix('_fC').lower()}_{self.runs:03d}"
-        title = (f"Critical charge of {latch.cell} at {self.corner}: {strike.label(latch)}, "
-                 f"{charge_fc:.4g} fC")
-        text = deck(latch, self.ports, strike, charge_fc, self.header, self.netlist, self.pulse, title)
-        began = time.monotonic()
-        try:
-            log = run(text, self.folder, name)
-        except ShootError as error:
-            raise QcritError(str(error)) from None
-        self.seconds += time.monotonic() - began
-        outcome = judge(latch, strike, reading(log, latch))
+        key = (strike.run_kind, strike.nodes, strike.state, charge_fc)
+        reused = key in self.readings
+        if not reused:
+            self.runs += 1
+            name = f"{strike.name(latch).removeprefix('qcrit_').removesuffix('_fC').lower()}_{self.runs:03d}"
+            title = (f"Critical charge of {latch.cell} at {self.corner}: {strike.label(latch)}, "
+                     f"{charge_fc:.4g} fC")
+            text = deck(latch, self.ports, strike, charge_fc, self.header, self.netlist, self.pulse, title)
+            began = time.monotonic()
+            try:
+                log = run(text, self.folder, name)
+            except ShootError as error:
+                raise QcritError(str(error)) from None
+            self.seconds += time.monotonic() - began
+            self.readings[key] = reading(log, latch, strike)
+        outcome = judge(latch, strike, self.readings[key])
         moved = ", ".join(f"{node.upper()} {volts:.3f} V" for node, volts in outcome.excursions.items())
         print(f"qcrit: {strike.label(latch)}, {charge_fc:.4g} fC: {'upset' if outcome.upset else 'held'}, "
-              f"peak excursion {moved}", flush=True)
+              f"peak excursion {moved}{' (run reused)' if reused else ''}", flush=True)
         return outcome
 
     def search(self, strike: Strike) -> Result:
@@ -474,28 +548,54 @@ class Bench:
         return result
 
 
-def figures(latch: Latch, results: dict[Strike, Result]) -> list[tuple[str, float]]:
-    """Every strike's figure, then the least of each kind and of each pair, with progress lines."""
+def figures(latch: Latch, results: dict[Strike, Result],
+            spacing: dict[tuple[str, str], float] | None = None) -> list[tuple[str, float]]:
+    """Every strike's figure, then the least of each kind and of each pair with the pair's
+    spacing in um beside it, with progress lines."""
+    spacing = spacing or {}
     found = [(strike.name(latch), result.charge_fc) for strike, result in results.items()]
-    groups = {"qcrit_single_fC": "single", "qcrit_pair_fC": "pair", "qcrit_g1_fC": "open", "qcrit_q_fC": "output"}
+    groups = {"qcrit_single_fC": "single", "qcrit_pair_fC": "pair", "qcrit_g1_fC": "open", "qcrit_q_fC": "output",
+              "qcrit_control_fC": "control", "qcrit_pair_opposite_fC": "opposite", "qcrit_q_glitch_fC": "glitch"}
     rows = {row: {s.name(latch): r for s, r in results.items() if s.kind == kind} for row, kind in groups.items()}
-    for pair in latch.pairs():
-        rows[f"qcrit_pair_{''.join(pair)}_fC"] = {s.name(latch): r for s, r in results.items()
-                                                   if s.kind == "pair" and s.nodes == pair}
+    beside = {}
+    for kind, pairs in (("pair", latch.pairs()), ("opposite", latch.opposites())):
+        for pair in pairs:
+            row = f"qcrit_pair_{'opposite_' if kind == 'opposite' else ''}{''.join(pair)}_fC"
+            rows[row] = {s.name(latch): r for s, r in results.items() if s.kind == kind and s.nodes == pair}
+            beside[row] = pair
     for row, members in rows.items():
         if not members:
             continue
         name, result = least(members)
         print(f"qcrit: {row}: least is {name}, which {describe(result)}", flush=True)
         found.append((row, result.charge_fc))
+        if beside.get(row) in spacing:
+            found.append((f"spacing_{''.join(beside[row])}_um", spacing[beside[row]]))
     return found
+
+
+def node_spacing(latch: Latch) -> dict[tuple[str, str], float]:
+    """Least Activ distance in um of each pair and opposite pair, from the cell's generated layout.
+
+    A cell outside the registry, such as the plain latch, has none.
+    """
+    try:
+        cell = cells.get(latch.cell)
+    except cells.UnknownCell:
+        return {}
+    pairs = latch.pairs() + latch.opposites()
+    try:
+        layout = cell.generate()
+        return {pair: spacing.between(layout, pair[0].upper(), pair[1].upper()) / 1000 for pair in pairs}
+    except spacing.Missing as error:
+        raise QcritError(str(error)) from None
 
 
 def measure(bench: Bench, chosen: list[Strike]) -> list[tuple[str, float]]:
     """Each strike's search and the figures, with the runs and seconds of the corner."""
     began = time.monotonic()
     results = {strike: bench.search(strike) for strike in chosen}
-    found = figures(bench.latch, results)
+    found = figures(bench.latch, results, node_spacing(bench.latch))
     print(f"qcrit: {bench.runs} runs at {bench.corner} in {time.monotonic() - began:.1f} s "
           f"({bench.seconds:.1f} s in ngspice)", flush=True)
     return found

@@ -25,16 +25,18 @@ def figure(pair: tuple[str, str]) -> str:
 
 def drawn(layout: Layout, pairs) -> dict[tuple[str, str], float]:
     """Least distance in nm between the source/drain regions of each pair, from the generator's rows."""
-    out = {}
-    for pair in pairs:
-        boxes = []
-        for node in pair:
-            found = [region.box for region in layout.regions if region.net == node]
-            if not found:
-                raise Missing(f"{layout.name}: storage node {node} has no source/drain Activ in the drawn rows")
-            boxes.append(found)
-        out[pair] = min(_box_distance(a, b) for a in boxes[0] for b in boxes[1])
-    return out
+    return {pair: between(layout, *pair) for pair in pairs}
+
+
+def between(layout: Layout, first: str, second: str) -> float:
+    """Least distance in nm between the source/drain regions of any two nets, from the generator's rows."""
+    boxes = []
+    for net in (first, second):
+        found = [region.box for region in layout.regions if region.net == net]
+        if not found:
+            raise Missing(f"{layout.name}: net {net} has no source/drain Activ in the drawn rows")
+        boxes.append(found)
+    return min(_box_distance(a, b) for a in boxes[0] for b in boxes[1])
 
 
 def read_back(cell: Cell, pairs) -> dict[tuple[str, str], float]:
