@@ -82,6 +82,7 @@ def test_the_hit_latch_has_every_strike_once():
     found = qcrit.strikes(LATCH)
     kinds = [strike.kind for strike in found]
     assert (kinds.count("single"), kinds.count("pair"), kinds.count("open"), kinds.count("output")) == (8, 4, 8, 2)
+    assert (kinds.count("control"), kinds.count("opposite"), kinds.count("glitch")) == (12, 8, 8)
     names = [strike.name(LATCH) for strike in found]
     assert len(set(names)) == len(names)
     assert "qcrit_X1_1_fC" in names and "qcrit_X2_0_fC" in names
@@ -420,3 +421,183 @@ def test_the_hand_figure_needs_a_switching_point_inside_the_supply():
     assert qcrit.hand_figure(38e-15, 3.3, 1.5) == pytest.approx(68.4)
     with pytest.raises(qcrit.QcritError, match="give no hand figure"):
         qcrit.hand_figure(38e-15, 3.3, 3.4)
+
+
+# Control nets
+
+def test_a_control_net_is_struck_with_d_where_it_reaches_the_storage():
+    # GE, GE_N, GE_S and R with D at the complement of the stored state; DB and DN at the state
+    assert [LATCH.held(net, 1) for net in ("ge", "ge_n", "ge_s", "r", "db", "dn")] == [0, 1, 1, 0, 1, 0]
+    assert [LATCH.held(net, 0) for net in ("ge", "ge_n", "ge_s", "r", "db", "dn")] == [0, 1, 1, 0, 0, 1]
+    assert (LATCH.data("ge_n", 1), LATCH.data("db", 1)) == (0, 1)
+
+    # a net at 1 is discharged, a net at 0 charged
+    at_one = qcrit.strike_sources(LATCH, qcrit.Strike("control", ("ge_n",), 0), 100.0, qcrit.Pulse())
+    at_zero = qcrit.strike_sources(LATCH, qcrit.Strike("control", ("ge",), 0), 100.0, qcrit.Pulse())
+    assert at_one.split()[:3] == ["istrike1", "x1.ge_n", "vss"]
+    assert at_zero.split()[:3] == ["istrike1", "vdd", "x1.ge"]
+
+
+def test_d_moves_to_the_complement_after_g_falls_and_before_the_strike(tmp_path):
+    ports = qcrit.check_netlist(netlist_text(), LATCH)
+    lines = qcrit.deck(LATCH, ports, qcrit.Strike("control", ("ge_n",), 1), 10.0, tmp_path / "h", tmp_path / "n",
+                       qcrit.Pulse(), "Title").splitlines()
+    assert ("vd d 0 pwl(0 0 5.000000e-11 0 1.000000e-10 {vdd} 1.000000e-09 {vdd} 1.050000e-09 0)" in lines)
+    assert qcrit.HOLD_AT_S + qcrit.EDGE_S < qcrit.CONTROL_DATA_AT_S
+    assert qcrit.CONTROL_DATA_AT_S + qcrit.EDGE_S < qcrit.STRIKE_AT_S - qcrit.BEFORE_S
+
+    # the struck net is read as well
+    assert "meas tran ge_n_low min v(x1.ge_n) from=1.500000e-09 to=3.500000e-09" in lines
+
+    # DB keeps D at the stored state
+    same = qcrit.deck(LATCH, ports, qcrit.Strike("control", ("db",), 1), 10.0, tmp_path / "h", tmp_path / "n",
+                      qcrit.Pulse(), "Title").splitlines()
+    assert "vd d 0 pwl(0 0 5.000000e-11 0 1.000000e-10 {vdd})" in same
+
+
+def test_a_missing_control_net_fails():
+    text = netlist_text().replace(" GE_S ", " GE_T ")
+    with pytest.raises(qcrit.QcritError, match="no control net GE_S in the netlist"):
+        qcrit.check_netlist(text, LATCH)
+
+
+def control_reading(state, net, **parts):
+    got = reading(state=state, **{key: value for key, value in parts.items() if key != "net_low"})
+    level = LATCH.held(net, state) * 3.3
+    for when in ("before", "after", "low", "high"):
+        getattr(got, when)[net] = level
+    got.low[net] = parts.get("net_low", level)
+    return got
+
+
+def test_a_control_strike_upsets_when_the_state_flips():
+    strike = qcrit.Strike("control", ("ge_n",), 1)
+    quiet = qcrit.judge(LATCH, strike, control_reading(1, "ge_n", net_low=1.0))
+    assert not quiet.upset and quiet.passes and quiet.excursions == pytest.approx({"ge_n": 2.3})
+    flipped = control_reading(1, "ge_n", net_low=-1.0,
+                              after={"x1": 0.0, "x2": 3.3, "x3": 0.0, "x4": 3.3, "q": 0.0})
+    assert qcrit.judge(LATCH, strike, flipped).upset
+
+    # a Q glitch alone is no upset of a control strike
+    assert not qcrit.judge(LATCH, strike, control_reading(1, "ge_n", net_low=1.0, low={"q": 0.0})).upset
+
+    # the struck net just short of VDD/2
+    assert not qcrit.judge(LATCH, strike, control_reading(1, "ge_n", net_low=1.66)).passes
+
+
+def test_a_control_reading_without_its_net_fails():
+    strike = qcrit.Strike("control", ("r",), 1)
+    text = log_of(reading())
+    with pytest.raises(qcrit.QcritError, match="r_before printed 0 times"):
+        qcrit.reading(text, LATCH, strike)
+
+
+# Opposite pairs
+
+def test_the_opposite_pairs_are_the_neighbours_round_the_ring():
+    assert LATCH.opposites() == [("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x4", "x1")]
+    assert qcrit.PLAIN_LATCH.opposites() == []
+
+
+def test_an_opposite_pair_strike_takes_each_nodes_own_sign():
+    text = qcrit.strike_sources(LATCH, qcrit.Strike("opposite", ("x4", "x1"), 1), 100.0, qcrit.Pulse())
+    lines = text.splitlines()
+    assert [line.split()[:3] for line in lines] == [["istrike1", "vdd", "x1.x4"], ["istrike2", "x1.x1", "vss"]]
+    half = qcrit.Pulse().amplitude(50.0)
+    assert all(f"exp(0 {half:.9e} " in line for line in lines)
+
+
+def test_an_opposite_pair_upsets_when_the_state_flips_and_passes_when_both_nodes_do():
+    strike = qcrit.Strike("opposite", ("x1", "x2"), 1)
+    both = qcrit.judge(LATCH, strike, reading(low={"x1": 1.0}, high={"x2": 2.0}))
+    assert both.passes and not both.upset
+    assert not qcrit.judge(LATCH, strike, reading(low={"x1": 1.0}, high={"x2": 1.6})).passes
+    flipped = reading(low={"x1": 1.0}, high={"x2": 2.0}, after={"x1": 0.0, "x2": 3.3, "x3": 0.0, "x4": 3.3, "q": 0.0})
+    assert qcrit.judge(LATCH, strike, flipped).upset
+
+
+# Q glitches
+
+@pytest.mark.parametrize("state, high_or_low, q, upset", [
+    (1, "low", 1.64, True), (1, "low", 1.66, False), (0, "high", 1.66, True), (0, "high", 1.64, False)])
+def test_a_glitch_strike_upsets_when_q_crosses_vdd_half(state, high_or_low, q, upset):
+    strike = qcrit.Strike("glitch", ("x2",), state)
+    outcome = qcrit.judge(LATCH, strike, reading(state=state, **{high_or_low: {"q": q}}))
+    assert outcome.upset is upset
+
+    # the same run holds for the flip rule
+    assert not qcrit.judge(LATCH, qcrit.Strike("single", ("x2",), state),
+                           reading(state=state, **{high_or_low: {"q": q}})).upset
+
+
+def made_up_log(latch, strike, q_low):
+    def fake(text, folder, name):
+        got = reading(low={"q": q_low})
+        lines = [f"vdd_level = {got.vdd:e}"]
+        for node in strike.watched(latch):
+            for when in ("before", "after", "low", "high"):
+                lines.append(f"{node}_{when} = {getattr(got, when).get(node, 0.0):e}")
+        return "\n".join(lines) + "\n"
+    return fake
+
+
+def test_a_glitch_search_reuses_the_runs_of_the_single_strike(tmp_path, monkeypatch):
+    runner = bench_on(tmp_path, CDL)
+    single, glitch = qcrit.Strike("single", ("x1",), 1), qcrit.Strike("glitch", ("x1",), 1)
+    monkeypatch.setattr(qcrit, "run", made_up_log(LATCH, single, 0.0))
+    assert not runner.strike(single, 120.0).upset
+    assert runner.strike(glitch, 120.0).upset
+    assert runner.runs == 1
+
+    # another charge is another run
+    runner.strike(glitch, 60.0)
+    assert runner.runs == 2
+
+
+# Rows of the new kinds
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_new_rows_are_the_least_of_their_strikes_in_either_order(order):
+    chosen = {
+        qcrit.Strike("control", ("r",), 1): result(78.5), qcrit.Strike("control", ("ge_n",), 1): result(125.0),
+        qcrit.Strike("opposite", ("x4", "x1"), 1): result(69.6), qcrit.Strike("opposite", ("x3", "x4"), 0): result(70.8),
+        qcrit.Strike("glitch", ("x2",), 0): result(60.5), qcrit.Strike("glitch", ("x3",), 1): result(104.5)}
+    items = list(chosen.items())
+    results = dict(items if order == 0 else items[::-1])
+    spacing = {("x4", "x1"): 26.405, ("x3", "x4"): 1.83}
+    found = qcrit.figures(LATCH, results, spacing)
+    print(found)
+    rows = dict(found)
+    assert (rows["qcrit_control_fC"], rows["qcrit_pair_opposite_fC"], rows["qcrit_q_glitch_fC"]) == (78.5, 69.6, 60.5)
+    assert (rows["qcrit_R_1_fC"], rows["qcrit_pair_opposite_x3x4_fC"]) == (78.5, 70.8)
+
+    # each pair's spacing follows its figure
+    names = [name for name, _ in found]
+    at = names.index("qcrit_pair_opposite_x4x1_fC")
+    assert found[at + 1] == ("spacing_x4x1_um", 26.405)
+    assert "qcrit_pair_opposite_x1x2_fC" not in rows
+
+
+def test_the_hit_latch_spacing_comes_from_its_layout():
+    found = qcrit.node_spacing(LATCH)
+    print(found)
+    assert set(found) == {("x1", "x3"), ("x2", "x4"), ("x1", "x2"), ("x2", "x3"), ("x3", "x4"), ("x4", "x1")}
+    assert found[("x1", "x3")] == pytest.approx(19.575) and found[("x2", "x4")] == pytest.approx(19.575)
+    assert qcrit.node_spacing(qcrit.PLAIN_LATCH) == {}
+
+
+# Runs of the new kinds through ngspice
+
+def test_the_control_opposite_and_glitch_strikes_run_on_the_schematic(tmp_path):
+    runner = bench_on(tmp_path, CDL)
+
+    # GE_N flips the latch at 200 fC, well over its figure at tt
+    assert runner.strike(qcrit.Strike("control", ("ge_n",), 1), 200.0).upset
+
+    # X4 and X1 flip it at 100 fC
+    assert runner.strike(qcrit.Strike("opposite", ("x4", "x1"), 1), 100.0).upset
+
+    # X2 at 100 fC pulses Q past VDD/2 and the state holds
+    assert runner.strike(qcrit.Strike("glitch", ("x2",), 0), 100.0).upset
+    assert not runner.strike(qcrit.Strike("single", ("x2",), 0), 100.0).upset
+    assert runner.runs == 3

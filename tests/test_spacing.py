@@ -140,3 +140,30 @@ def test_hit_latch_without_a_storage_label_fails(latch, tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == spacing.FAIL
     assert "HVHITLAT_X1: storage node X3 has no label in the layout" in r.stdout
+
+
+# Any two nets
+
+def drawn_only(nodes):
+    lay = Layout("CASE_BETWEEN", 40000, 9660)
+    for net, boxes in nodes.items():
+        lay.regions += [Shape("Activ", box, net) for box in boxes]
+    return lay
+
+
+@pytest.mark.parametrize("first, second", [("X1", "X2"), ("X2", "X1")])
+def test_two_nets_of_opposite_values_take_their_least_distance_in_either_order(first, second):
+    lay = drawn_only({"X1": [(0, 0, 1000, 1000), (2000, 0, 3000, 1000)], "X2": [(4830, 0, 5830, 1000)]})
+    assert spacing.between(lay, first, second) == 1830.0
+
+
+def test_two_nets_just_apart_and_touching():
+    lay = drawn_only({"X1": [(0, 0, 1000, 1000)], "X2": [(1005, 0, 2000, 1000)], "X4": [(1000, 0, 1200, 1000)]})
+    assert spacing.between(lay, "X1", "X2") == 5.0
+    assert spacing.between(lay, "X1", "X4") == 0.0
+
+
+def test_a_net_without_activ_has_no_distance():
+    lay = drawn_only({"X1": [(0, 0, 1000, 1000)]})
+    with pytest.raises(spacing.Missing, match="net GE has no source/drain Activ in the drawn rows"):
+        spacing.between(lay, "X1", "GE")
