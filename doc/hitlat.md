@@ -85,8 +85,8 @@ device of each neighbouring node, but the other device of that neighbour is
 still held by the untouched node of the pair, so the neighbour only moves
 part way and the struck node recovers. A strike on both nodes of a pair at
 once turns both neighbours over, and the latch flips. The bench strikes the
-same-state pairs, as architecture section 10 asks; strikes on two nodes of
-opposite values are not part of it.
+same-state pairs, as architecture section 10 asks, and the neighbouring
+nodes of opposite values as well, which flip the latch at less charge.
 
 ## Layout plan
 
@@ -112,8 +112,9 @@ node of a pair at normal incidence off the other. A track at a grazing angle
 can still reach both, and the pair strike gives the charge that such a
 track must bring. The nodes of different pairs may sit side by side.
 
-Every storage node carries a label in the top cell, X1 to X4, so that the
-critical-charge bench probes them under a layout fault too.
+Every storage node carries a label in the top cell, X1 to X4, and so does
+every control net that reaches two of them, so that the critical-charge
+bench probes them under a layout fault too.
 
 ## Layout
 
@@ -167,7 +168,10 @@ The pins are Metal2 columns, labelled at y = 4.20 um:
 | G | 18.24 | gate of MNG0 and MPG0 |
 | D | 22.08 | gates of MNI, MND, MPI and MPD |
 
-X1 to X4 carry text labels on their Metal2 tracks in the top cell.
+X1 to X4 carry text labels on their Metal2 tracks in the top cell, and so
+do DB, DN and R. GE and GE_N have no Metal2 trunk and are labelled on
+Metal1 at the left end of their channel lines. GE_S, the node between MNG0
+and MNG1, is labelled on its Metal1 strip.
 
 ## Node spacing
 
@@ -217,15 +221,59 @@ as a hard cell.
 `hvcol/benches/qcrit.py` is the critical-charge bench, as a signoff command
 bench (`python3 -m hvcol.benches.qcrit --cell HVHITLAT_X1`) and standalone
 on any netlist (`--corner tt --netlist FILE`). It writes the latch through D
-and G with RN = 1, closes it, strikes after the state is held, and reads the
-state 2 ns after the strike. With G = 0 an upset is any of X1 to X4 or Q on
-the other rail from its written value, and a node near neither rail fails
-the run as undecided. With G = 1 an upset is Q crossing VDD/2. For a strike
-on Q an upset is Q crossing VDD/2, and a flipped stored state fails the run.
+and G with RN = 1 and closes it. G starts to fall at 0.45 ns and the strike
+comes at 1.5 ns, 1 ns after G is down. For a few hundred ps after G falls,
+GE and GE_N are still closing the write gates, and a strike then flips the
+latch at far less charge: that is a strike on the write, not on the stored
+state. The state is read 2 ns after the strike.
+
+| strike | on | with | upset |
+|---|---|---|---|
+| single | each of X1 to X4, both states | G = 0 | the stored state flips |
+| pair | X1 and X3, X2 and X4, both states | G = 0 | the stored state flips |
+| opposite pair | X1 and X2, X2 and X3, X3 and X4, X4 and X1, both states | G = 0 | the stored state flips |
+| control | GE, GE_N, GE_S, R, DB and DN, both states | G = 0 | the stored state flips |
+| glitch | each of X1 to X4, both states | G = 0 | Q crosses VDD/2 |
+| open | each of X1 to X4, both states | G = 1, D held | Q crosses VDD/2, or the state flips |
+| output | Q, both states | G = 0 | Q crosses VDD/2 |
+
+A pair strike of either kind puts half of Q on each node, and each node
+takes the sign of the value it holds. A control net takes the same rule: a
+net at 1 is discharged and a net at 0 charged.
+
+The stored state flips when any of X1 to X4 or Q lies on the other rail from
+its written value as the state is read. A node near neither rail fails the
+run as undecided. For a strike on Q a flipped stored state fails the run.
+
+A control net reaches two storage nodes of one value, so one strike on it
+can flip the latch. GE, GE_N and GE_S open the write gates, and R clears X1
+and X3. These four are struck with D at the complement of the stored state,
+which D takes at 1.0 ns, between G's fall and the strike. DB and DN reach
+the storage only when the strike drives them past a rail and opens their
+write gates. With D at the complement that would push X1 to X4 further
+towards what they hold, so they are struck with D at the stored state.
+
+The glitch strike is the single strike read for Q alone. It finds the least
+charge on one storage node that pulses Q past VDD/2 while the state holds,
+and reuses the runs of the single strikes at the same charge.
+
 The search is a geometric bisection in 8 steps between 1 fC and 500 fC,
 which resolves the charge to about 2.5 %. It starts at the ceiling: a strike
 that does not upset there prints the ceiling and says so, and a struck node
 that does not pass VDD/2 there fails the run.
+
+| figure | least over |
+|---|---|
+| qcrit_single_fC | single strikes |
+| qcrit_pair_fC | pairs, with spacing_x1x3_um and spacing_x2x4_um |
+| qcrit_pair_opposite_fC | opposite pairs, each with the least distance between its Activ |
+| qcrit_control_fC | control nets; each net has qcrit_NET_STATE_fC, STATE being the stored state |
+| qcrit_q_glitch_fC | glitch strikes |
+| qcrit_g1_fC | open strikes |
+| qcrit_q_fC | output strikes |
+
+The bench prints its runs and seconds at each corner. A netlist without one
+of the storage nodes or control nets fails.
 
 Figures on the schematic, from `python -m hvcol.benches.qcrit --corner tt`
 and `--corner ss` on `cdl/HVHITLAT_X1.cdl` at 1c54636, in fC:
