@@ -60,4 +60,5 @@ def test_models_of_the_committed_library(tmp_path):
     assert inv.startswith("// HVINV_X1 behavioural model\n")
     assert "assign Y = ~A;" in inv and "(A => Y) = (" in inv
     assert "assign HI = 1'b1;" in (tmp_path / "HVTIE_X1.v").read_text()
-    assert len(written) == 12
+    assert len(written) == 13
+    assert "$setuphold(negedge G, posedge D," in (tmp_path / "HVHITLAT_X1.v").read_text()
