@@ -129,7 +129,7 @@ layout and names min_gap_x8_tt. The fault `dice_to_plain` rewires HVHITLAT_X1's
 storage into two plain cross-coupled pairs in its layout and schematic and
 names qcrit_single.
 
-The benches are decks in `benches/` and commands in `hvcol/`:
+The benches are decks in `benches/` and commands in `hvcol/benches/`:
 
 | bench | what it measures | doc |
 |---|---|---|
@@ -177,7 +177,7 @@ is locked: it is an equal copy of the locked file, and you never edit it.
 
     hvcol/        rules.py (the rule table), template.py, draw.py, devices.py, cells/, build.py, lef.py,
                   harden/ (HR checks), ruletest/ (rule-table acceptance), characterise/ (Liberty), verilog.py, block.py, steps.py,
-                  benches/ (bench post scripts and commands: order.py, noise.py, noise_bypass.py, shoot.py, handover.py),
+                  benches/ (bench post scripts and commands: order.py, noise.py, noise_bypass.py, shoot.py, handover.py, qcrit.py),
                   en_split.py (the EN-edge droop probe), kit_compare.py (the kit comparison study)
     cdl/          hand-written CDL, one file per cell
     lef/          generated LEF (python -m hvcol lef), one per cell and one for the site

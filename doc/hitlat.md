@@ -309,18 +309,39 @@ that does not pass VDD/2 there fails the run.
 The bench prints its runs and seconds at each corner. A netlist without one
 of the storage nodes or control nets fails.
 
-Figures on the schematic, from `python -m hvcol.benches.qcrit --corner tt`
-and `--corner ss` on `cdl/HVHITLAT_X1.cdl` at 1c54636, in fC:
+Figures on the extracted cell, from `signoff sim signoff/hvcol.toml qcrit`
+on the cells of 6c7aa9f, in fC, with the spacing of each pair's nearest
+Activ from the gdstk geometry in um:
 
-| figure | tt | ss |
-|---|---|---|
-| single node, G = 0, least of 8 (qcrit_single_fC) | 500, the ceiling | 500, the ceiling |
-| pair X1 and X3, least of both states | 95.95 | 79.02 |
-| pair X2 and X4, least of both states | 111.0 | 89.21 |
-| single node, G = 1, least of 8 | 103.2 | 71.7 |
-| Q, G = 0, least of both states | 32.18 | 21.3 |
+| figure | tt | ss | spacing |
+|---|---|---|---|
+| single node, least of 8 (qcrit_single) | 500, the ceiling | 500, the ceiling | |
+| pair X1 and X3 | 138.1 | 116.5 | 19.57 |
+| pair X2 and X4 | 148.5 | 125.3 | 19.57 |
+| opposite pair X1 and X2 | 134.8 | 111.0 | 1.83 |
+| opposite pair X2 and X3 | 134.8 | 113.7 | 13.21 |
+| opposite pair X3 and X4 | 113.7 | 95.95 | 1.83 |
+| opposite pair X4 and X1 | 108.3 | 89.21 | 26.41 |
+| control net R, X1 holding 1 | 113.7 | 95.95 | |
+| control net GE_N | 167.7 | 138.1 | |
+| control net GE_S | 194.0 | 184.8 | |
+| control net GE | 219.0 | 180.4 | |
+| control nets DB and DN | 500, the ceiling | 500, the ceiling | |
+| Q glitch from X2 holding 1 (qcrit_q_glitch) | 82.95 | 66.67 | |
+| single node, G = 1 (qcrit_g1) | 138.1 | 100.7 | |
+| Q (qcrit_q) | 35.46 | 23.47 | |
 
-Each search costs 112 runs and about 45 s on one core at each corner.
+Each opposite pair flips in one stored state only, and reaches the ceiling
+in the other. The extracted cell's wiring adds capacitance to every node, so
+each figure lies 1.4 to 1.6 times its value on the schematic. The bench took
+249 runs and 222 s on one core at tt, and 258 runs and 232 s at ss.
+
+Three figures show the weaknesses of design review H1 to H3. One strike on R
+clears a stored 1 at 113.7 fC (tt), under a single node's ceiling, so the row
+qcrit_control is a listed miss. The opposite pairs X1 and X2, and X3 and X4,
+sit 1.83 um apart and flip at 108 to 135 fC, less than the same-state pairs
+19.6 um apart. And a strike on X2 that leaves the state whole still pulses Q
+past VDD/2 from 82.95 fC.
 
 ## Bounds
 
@@ -328,8 +349,11 @@ The row on single-node strikes, qcrit_single, asks for the ceiling, 500 fC,
 at tt and ss. The bench prints the ceiling only when no strike on one
 storage node up to 500 fC flips the state. Any lower figure means that one
 node can flip the latch, which a DICE cell cannot. The same devices rewired
-into two plain cross-coupled pairs read 46.3 fC at tt and 38.1 fC at ss, a
-tenth of the ceiling.
+into two plain cross-coupled pairs read 46.3 fC at tt and 38.1 fC at ss on
+the schematic, a tenth of the ceiling, and 56.25 fC at tt on the extracted
+cell of the guard patch `dice_to_plain` (tests/faults), which that row must
+catch. The row on control nets, qcrit_control, asks for the ceiling as well,
+since one strike on a net that reaches two nodes is still one strike.
 
 The row on pair strikes, qcrit_pair, asks for at least 50 fC at tt and ss.
 That is more than a single strike needs to flip the same devices wired as
@@ -339,4 +363,5 @@ devices has lost what its interlocking buys. A hand floor sits below it:
 without help from the restoring devices, a pair strike must carry the
 charge of both nodes' swing to the switching point, 22.9 fC for X1 and X3
 at ss. A figure under that floor would mean that the bench hands over more
-charge than it says, or strikes the wrong nodes.
+charge than it says, or strikes the wrong nodes. The row on opposite pairs,
+qcrit_pair_opposite, takes the same 50 fC.
