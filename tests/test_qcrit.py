@@ -601,3 +601,24 @@ def test_the_control_opposite_and_glitch_strikes_run_on_the_schematic(tmp_path):
     assert runner.strike(qcrit.Strike("glitch", ("x2",), 0), 100.0).upset
     assert not runner.strike(qcrit.Strike("single", ("x2",), 0), 100.0).upset
     assert runner.runs == 3
+
+
+def test_signoffs_run_takes_only_the_kinds_it_is_given(monkeypatch, tmp_path, capsys):
+    taken = []
+
+    # stand in for signoff's environment and for the searches
+    monkeypatch.setattr(qcrit, "signoff_run", lambda name: (tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "tt"))
+    monkeypatch.setattr(qcrit, "measure", lambda runner, chosen: taken.extend(chosen) or [])
+    monkeypatch.setattr(qcrit, "Bench", lambda *args, **kwargs: type("Runner", (), {"runs": 0})())
+
+    assert qcrit.main(["--cell", "HVHITLAT_X1", "--kind", "single"]) == 0
+    print(sorted({strike.kind for strike in taken}), len(taken))
+    assert {strike.kind for strike in taken} == {"single"} and len(taken) == 8
+    taken.clear()
+    assert qcrit.main(["--cell", "HVHITLAT_X1", "--kind", "pair", "--kind", "control"]) == 0
+    assert {strike.kind for strike in taken} == {"pair", "control"}
+    taken.clear()
+    assert qcrit.main(["--cell", "HVHITLAT_X1"]) == 0
+    assert {strike.kind for strike in taken} == set(qcrit.KINDS)
+    with pytest.raises(SystemExit):
+        qcrit.main(["--cell", "HVHITLAT_X1", "--folder", str(tmp_path)])

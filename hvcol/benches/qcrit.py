@@ -618,17 +618,19 @@ def prepared_netlist(netlist: Path, folder: Path) -> Path:
     return path
 
 
-def bench(cell: str) -> int:
-    """signoff's command: one corner's searches in $SIGNOFF_DIR."""
+def bench(cell: str, kinds: list[str] | None = None) -> int:
+    """signoff's command: one corner's searches in $SIGNOFF_DIR, of every kind or of those given."""
     found = signoff_run("qcrit")
     if found is None:
         return 1
     folder, header, netlist, corner = found
     try:
         latch = known(cell)
-        print(f"qcrit: {cell} at {corner} from {netlist} in {folder}", flush=True)
+        print(f"qcrit: {cell} at {corner} from {netlist} in {folder}, strikes: {', '.join(kinds or ['all'])}",
+              flush=True)
         runner = Bench(latch, header, netlist, folder, corner)
-        report(measure(runner, strikes(latch)), runner.runs)
+        chosen = [strike for strike in strikes(latch) if kinds is None or strike.kind in kinds]
+        report(measure(runner, chosen), runner.runs)
     except (QcritError, OSError) as error:
         print(f"qcrit: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
@@ -798,7 +800,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="with --corner: the netlist, or a .cdl file (default: build/extracted/CELL.spice)")
     parser.add_argument("--folder", type=Path, help="outside signoff: the run folder (default: under build/qcrit/)")
     parser.add_argument("--kind", action="append", choices=sorted(KINDS),
-                        help="with --corner: only strikes of this kind (may be given more than once)")
+                        help="only strikes of this kind (may be given more than once)")
     parser.add_argument("--second-check", action="store_true",
                         help="a plain latch's Qcrit against C_node x (VDD - V_M), at tt")
     args = parser.parse_args(argv)
@@ -812,9 +814,9 @@ def main(argv: list[str] | None = None) -> int:
         netlist = args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice"
         folder = args.folder or ROOT / "build" / "qcrit" / f"{args.cell}_{args.corner}"
         return standalone(args.cell, args.corner, netlist, folder, args.kind)
-    if args.netlist or args.folder or args.kind:
-        parser.error("--netlist, --folder and --kind go with --corner")
-    return bench(args.cell)
+    if args.netlist or args.folder:
+        parser.error("--netlist and --folder go with --corner")
+    return bench(args.cell, args.kind)
 
 
 if __name__ == "__main__":

@@ -142,7 +142,7 @@ The benches are decks in `benches/` and commands in `hvcol/benches/`:
 | `shoot_coldrv`, `shoot_tbuf` | shoot-through charge per edge on the 2 pF bus | `doc/coldrv.md` |
 | `shoot_least` | HVCOLDRV_X4's shoot-through at 10 fF as a share of HVTBUF_X4's | `doc/coldrv.md` |
 | `handover` | two HVCOLDRV_X4 handing the bus over | `doc/coldrv.md` |
-| `qcrit` | critical charge of HVHITLAT_X1's storage nodes and pairs | `doc/hitlat.md` |
+| `qcrit`, `qcrit_pairs` | critical charge of HVHITLAT_X1: single storage nodes, and pairs, control nets and Q | `doc/hitlat.md` |
 | `order_mismatch` | the order of the A edges in 30 mismatch samples at tt | `doc/coldrv.md` |
 | `delay_x8` | HVCOLDRV_X8's delay at 2.42 pF, beside sg13g2_ebufn_8 | `doc/coldrv.md` |
 
