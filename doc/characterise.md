@@ -525,33 +525,29 @@ Together with the measured 1406 s that is 2572 CPU seconds, 21.4 minutes on
 two workers, and about 24 minutes with the step checks, which took 2.2
 minutes of this run: twice the line.
 
-The whole CI run of 9c95dec took 32.0 minutes on 2 cores. It holds the kit
-comparison study and the order under mismatch, which are measured now, so
-they leave the projection's basis column:
+The whole CI run of f693b3c, the first with HVHITLAT_X1, took 47.3 minutes
+on 2 cores. HVHITLAT_X1's characterisation took 672 CPU s, against the
+618 projected: its constraint searches 494 s (8.53 trials a point), its
+delay points 177 s at 1.03 runs a point, and its leakage 1.5 s. Its
+critical-charge benches took most of the signoff step's growth: the spec
+check ran 827 s against 461 s in the CI run of 9c95dec.
 
 | step | measured (min) | projected, full set (min) | basis of the projection |
 |---|---|---|---|
-| setup, tests, layout, ruletest, views, extraction | 2.4 | 2.6 | a tenth more for six cells |
-| characterise | 13.7 | 24.0 | the table above, and the step checks of two more drivers |
-| study-cases, study-coldrv, second-checks, study-kit | 4.4 | 5.4 | the speed-select corner study |
-| block | 1.8 | 2.2 | six more cells in the slice |
-| signoff | 9.7 | 14.7 | the latch's and counter's logic and arcs, as X4's and X8's drivers cost now (2 min); the critical-charge searches of the latch and the counter (3 min) |
-| total | 32.0 | 48.9 | |
+| setup, tests, layout, ruletest, views, extraction | 2.9 | 3.1 | a tenth more for five cells |
+| characterise | 19.4 | 24.5 | the table above for HVINV_X4, HVBUF_X2, HVTCNT_X1 and the speed-select drivers (548 CPU s), and the step checks of two more drivers |
+| study-cases, study-coldrv, second-checks, study-kit | 4.9 | 5.9 | the speed-select corner study |
+| block | 1.6 | 2.0 | five more cells in the slice |
+| signoff | 18.4 | 25.4 | the counter's and speed-select drivers' logic and arcs (2 min); the counter's critical-charge benches, as the latch's cost now (4 min); the speed-select benches (1 min) |
+| total | 47.3 | 60.9 | |
 
-The sampled order runs of both drivers, 60 runs at tt, cost the signoff step
-no measurable time: it took 9.57 minutes in the CI run of 773cc9e without
-them and 9.75 minutes with them, since its spec check runs them beside its
-other benches. The critical-charge bench of HVHITLAT_X1 took 112 runs and
-44 to 46 s on one core at each corner on the schematic, so two latches at
-two corners on two cores cost about 1.5 minutes; the 3 minutes above leave
-room for the extracted netlists.
-
-The projection leaves 11.1 minutes of the 60-minute limit free, above the 10
-that section 14 keeps, but only with the characterise step twice over its
-line. Three levers are open: the plan's own fallback for the plain buffers
-(architecture section 6: HVTBUF_X4 and X8 as bench-only references, 229 CPU
-s now); a shorter inner window for the drivers, whose 4 ns now runs on every
-point; and warm-started constraint searches for the latch and the counter,
-which the projection counts at 12 steps each. The projection is arithmetic
-on this run's table, not a measurement of the cells that are not drawn
-yet.
+The projection no longer fits the 60-minute limit, let alone the 10 free
+minutes that section 14 keeps. `signoff/pending` holds it as
+`project:budget:projection`. The levers are the plan's fallback for the plain
+buffers (HVTBUF_X4 and X8 as bench-only references, 212 CPU s of
+characterisation now), the drivers' inner window, and the critical-charge
+benches. Of the latter's 507 runs per latch, only the 8 of `qcrit` and the
+pair, control and opposite searches bind rows. The strikes with G = 1, on Q
+and the glitches of Q are separate figures, and they could move to a study.
+The projection is arithmetic on this run's table, not a measurement of the
+cells that are not drawn yet.

@@ -333,8 +333,11 @@ Activ from the gdstk geometry in um:
 
 Each opposite pair flips in one stored state only, and reaches the ceiling
 in the other. The extracted cell's wiring adds capacitance to every node, so
-each figure lies 1.4 to 1.6 times its value on the schematic. The bench took
-249 runs and 222 s on one core at tt, and 258 runs and 232 s at ss.
+each figure lies 1.4 to 1.6 times its value on the schematic. signoff runs
+the strikes as two benches: `qcrit`, the single-node strikes alone, which
+the guard patch reruns, took 8 runs at each corner, and `qcrit_pairs`, every
+other strike, took 249 runs and 222 s on one core at tt, and 258 runs and
+232 s at ss.
 
 Three figures show the weaknesses of design review H1 to H3. One strike on R
 clears a stored 1 at 113.7 fC (tt), under a single node's ceiling, so the row
