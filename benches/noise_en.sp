@@ -5,7 +5,9 @@ Supply noise of HVCOLDRV_X4 beside HVTBUF_X4 on EN edges, 2 pF column bus
 * Each cell brings Z to the opposite rail itself and leaves it there in the Z state; Z is
 * never set by .ic. EN falls at 5 ns with A = 0 and Z at VSS, A rises at 10 ns, and EN rises
 * at 15 ns: the pull-up turns on. EN falls at 45 ns with Z at VDD, A falls at 50 ns, and EN
-* rises at 55 ns: the pull-down turns on. Figures go to the post script
+* rises at 55 ns: the pull-down turns on. Each rail figure is taken over its own event, from
+* the EN rise to the next EN edge, so that A switching with EN = 0 does not enter it: VDD
+* droop on the first, VSS bounce on the second. Figures go to the post script
 * `python3 -m hvcol.benches.noise`, which finds both events from EN, the column after time in
 * noise_wave.txt, and adds the ratios and the second checks (hvcol/benches/noise.py).
 .param lbond=20n
@@ -56,14 +58,27 @@ let lbond_nh = lbond_value*1e9
 let cload_pf = cload_value*1e12
 print vdd_v lbond_nh cload_pf
 
+* event windows: EN rising with A = 1, then with A = 0, each to the next EN edge
+let droop_from = 15n
+let droop_to = 45n
+let bounce_from = 55n
+let bounce_to = 85n
+let droop_from_ns = droop_from*1e9
+let droop_to_ns = droop_to*1e9
+let bounce_from_ns = bounce_from*1e9
+let bounce_to_ns = bounce_to*1e9
+print droop_from_ns droop_to_ns bounce_from_ns bounce_to_ns
+
 foreach cell coldrv tbuf
   * lead currents, pull-up on into VDD and pull-down on out of VSS
-  meas tran {$cell}_ivdd max i(lvdd_{$cell}) from=15n to=45n
-  meas tran {$cell}_ivss max i(lvss_{$cell}) from=55n to=85n
+  meas tran {$cell}_ivdd max i(lvdd_{$cell}) from=$&droop_from to=$&droop_to
+  meas tran {$cell}_ivss max i(lvss_{$cell}) from=$&bounce_from to=$&bounce_to
 
-  * rail and output excursions over the run
-  meas tran {$cell}_vdd_least min v(vdd_{$cell}) from=0 to=85n
-  meas tran {$cell}_vss_most max v(vss_{$cell}) from=0 to=85n
+  * rail excursions, each on its own event
+  meas tran {$cell}_vdd_least min v(vdd_{$cell}) from=$&droop_from to=$&droop_to
+  meas tran {$cell}_vss_most max v(vss_{$cell}) from=$&bounce_from to=$&bounce_to
+
+  * output excursions over the run
   meas tran {$cell}_z_most max v(z_{$cell}) from=0 to=85n
   meas tran {$cell}_z_least min v(z_{$cell}) from=0 to=85n
 

@@ -118,6 +118,9 @@ def synthetic_figures(driving="v(a)"):
         if driving == "v(en)":
             figures[f"{cell}_z_held_low_v"] = float(np.interp(up - 0.1e-9, time, z))
             figures[f"{cell}_z_held_high_v"] = float(np.interp(down - 0.1e-9, time, z))
+    if driving == "v(en)":
+        figures.update(droop_from_ns=up * 1e9, droop_to_ns=EN_TIMES["off_2"] * 1e9,
+                       bounce_from_ns=down * 1e9, bounce_to_ns=stop * 1e9)
     return figures
 
 
@@ -412,6 +415,92 @@ def test_a_missing_or_garbled_event_fails_the_run(tmp_path, capsys, case):
     assert message in capsys.readouterr().err
 
 
+# The EN deck's event windows
+
+# A steeper current bump than either EN event, as A switches while EN = 0 (10 and 50 ns)
+A_EDGES_EN_LOW = (10e-9, 50e-9)
+STRAY = (0.1e-9, 0.3e-9)
+
+
+def en_wave_with_strays():
+    """The made-up EN run with a steep bump into VDD and out of VSS as A switches with EN = 0."""
+    columns = synthetic_wave("v(en)")
+    for cell in noise.CELLS:
+        for lead, at in zip(("lvdd", "lvss"), A_EDGES_EN_LOW):
+            columns[f"i({lead}_{cell})"] = columns[f"i({lead}_{cell})"] + bump(columns["time"], at, *STRAY) / 2
+    return columns
+
+
+def stray_rail_mv():
+    """lbond x di/dt of the stray bump at its steepest, in mV."""
+    up, down = STRAY
+    return LBOND * peak_current(up, down) / 2 * math.pi / (2 * up) * 1e3
+
+
+def test_a_larger_excursion_outside_the_window_does_not_enter_the_figure(tmp_path, capsys):
+    figures = synthetic_figures("v(en)")
+    for cell in noise.CELLS:
+        print(f"{cell}: droop {figures[f'{cell}_droop_mv']:.1f} mV and bounce {figures[f'{cell}_bounce_mv']:.1f} mV "
+              f"on EN's rises, stray {stray_rail_mv():.1f} mV as A switches")
+        assert stray_rail_mv() > 2 * max(figures[f"{cell}_droop_mv"], figures[f"{cell}_bounce_mv"])
+    columns = en_wave_with_strays()
+    assert noise.post(run_folder(tmp_path, figures=figures, columns=columns, driving="v(en)")) == 0
+    checks = printed(capsys.readouterr().out)
+    for cell in noise.CELLS:
+        for check in ("droop", "bounce"):
+            assert checks[f"{cell}_{check}_check"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("figure, check", [("coldrv_droop_mv", "coldrv_droop_check"),
+                                           ("tbuf_bounce_mv", "tbuf_bounce_check")])
+def test_a_figure_taken_over_the_whole_en_run_fails_its_second_check(tmp_path, capsys, figure, check):
+    figures = synthetic_figures("v(en)")
+    figures[figure] = stray_rail_mv()
+    folder = run_folder(tmp_path, figures=figures, columns=en_wave_with_strays(), driving="v(en)")
+    assert noise.post(folder) == 1
+    assert check in capsys.readouterr().err
+
+
+def test_an_a_run_takes_its_rail_figures_over_the_whole_run():
+    columns = synthetic_wave()
+    windows = noise.event_windows(synthetic_figures(), noise.Wave(columns["time"], columns, "v(a)"))
+    assert windows == {"droop": (-math.inf, math.inf), "bounce": (-math.inf, math.inf)}
+
+
+def en_window_cases():
+    """Each window bound just inside and just past the EN edges it must hold or leave out (ns)."""
+    rise, fall, again = (EN_TIMES[name] * 1e9 + INPUT_EDGE * 1e9 / 2 for name in ("up", "off_2", "down"))
+    stop = EN_TIMES["stop"] * 1e9
+    return [
+        ("droop_from_ns", rise - 0.001, None),
+        ("droop_from_ns", rise + 0.001, "not EN's rise"),
+        ("droop_to_ns", fall - 0.001, None),
+        ("droop_to_ns", fall + 0.001, "holds EN edges at 15.050, 45.050 ns"),
+        ("bounce_from_ns", fall - 0.001, "holds EN edges at 45.050, 55.050 ns"),
+        ("bounce_from_ns", fall + 0.001, None),
+        ("bounce_to_ns", again - 0.001, "holds EN edges at none"),
+        ("bounce_to_ns", stop + 0.001, "does not lie within the run"),
+        ("droop_from_ns", -0.001, "does not lie within the run"),
+        ("droop_to_ns", EN_TIMES["up"] * 1e9, "does not lie within the run"),
+    ]
+
+
+@pytest.mark.parametrize("name, value, message", en_window_cases())
+def test_each_en_window_holds_its_own_rise_alone(tmp_path, capsys, name, value, message):
+    figures = synthetic_figures("v(en)")
+    figures[name] = value
+    assert noise.post(run_folder(tmp_path, figures=figures, driving="v(en)")) == (0 if message is None else 1)
+    if message is not None:
+        assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", sum(noise.EVENT_WINDOWS.values(), ()))
+def test_an_en_run_without_a_window_fails(tmp_path, capsys, name):
+    log = log_text(synthetic_figures("v(en)"), drop=[name])
+    assert noise.post(run_folder(tmp_path, log=log, driving="v(en)")) == 1
+    assert f"{name}: not printed" in capsys.readouterr().err
+
+
 def test_an_a_run_read_as_an_en_run_fails(tmp_path, capsys):
     wave = wave_text(synthetic_wave(), "v(a)").replace("v(a)", "v(en)", 1)
     assert noise.post(run_folder(tmp_path, figures=synthetic_figures(), wave=wave)) == 1
@@ -424,8 +513,12 @@ def en_deck_times(text):
         words = re.search(rf"^v{name} {name} 0 pwl\((.*)\)$", text, re.M)[1].split()
         return [(float(t.rstrip("n")), word) for t, word in zip(words[::2], words[1::2])]
     stop = float(re.search(r"^tran \S+ ([\d.]+)n 0 \d+p$", text, re.M)[1])
-    windows = {name: (float(start), float(end)) for name, start, end in
-               re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=([\d.]+)n? to=([\d.]+)n", text)}
+    bounds = {name: float(value) for name, value in re.findall(r"^let (\w+) = ([\d.]+)n$", text, re.M)}
+
+    def bound(word):
+        return bounds[word] if word in bounds else float(word.rstrip("n"))
+    windows = {name: (bound(start), bound(end)) for name, start, end in
+               re.findall(r"meas tran \{\$cell\}_(\w+) \w+ \S+ from=(?:\$&)?(\w+) to=(?:\$&)?(\w+)", text)}
     probes = {name: float(at) for name, at in re.findall(r"meas tran \{\$cell\}_(z_\w+) find \S+ at=([\d.]+)n", text)}
     return points("en"), points("a"), stop, windows, probes
 
@@ -454,10 +547,12 @@ def test_the_en_deck_holds_z_then_raises_en_with_each_a(deck):
     assert first_off + 0.1 < a_edges[0] and a_edges[0] + 0.1 < pull_up
     assert second_off + 0.1 < a_edges[1] and a_edges[1] + 0.1 < pull_down
 
-    # windows and probes against the events
-    assert windows["ivdd"] == (pull_up, second_off)
-    assert windows["ivss"] == (pull_down, stop)
-    for name in ("vdd_least", "vss_most", "z_most", "z_least"):
+    # windows and probes against the events; neither rail window holds an A edge
+    assert windows["ivdd"] == windows["vdd_least"] == (pull_up, second_off)
+    assert windows["ivss"] == windows["vss_most"] == (pull_down, stop)
+    for start, end in (windows["vdd_least"], windows["vss_most"]):
+        assert not any(start <= edge <= end for edge in a_edges)
+    for name in ("z_most", "z_least"):
         assert windows[name] == (0.0, stop)
     assert probes == {"z_held_low": pytest.approx(pull_up - 0.1), "z_high": pytest.approx(second_off - 0.1),
                       "z_held_high": pytest.approx(pull_down - 0.1), "z_low": pytest.approx(stop - 0.1)}
@@ -471,6 +566,8 @@ def test_the_en_deck_prints_what_the_post_script_reads(deck):
         assert name in printed_lines
     for figure in noise.CELL_FIGURES + tuple(noise.HELD_FIGURES):
         assert f"{{$cell}}_{figure}" in printed_lines
+    for name in sum(noise.EVENT_WINDOWS.values(), ()):
+        assert name in printed_lines
     assert re.search(r"^wrdata (\S+) (.*)$", text, re.M).groups() == (
         noise.WAVE_FILE, " ".join(noise.wave_columns("v(en)")[1:]))
     assert "trig v(en) val=$&half rise=1 targ v(z_{$cell}) val=$&half rise=1" in text

@@ -33,6 +33,16 @@ INPUTS = {"v(a)": "A", "v(en)": "EN"}
 # An EN deck also prints Z just before each EN rise: at VSS before the pull-up's, at VDD
 # before the pull-down's, where the driver left it in the Z state. Each is a share of VDD.
 HELD_FIGURES = {"z_held_low_v": (0.0, "VSS"), "z_held_high_v": (1.0, "VDD")}
+
+# An EN deck takes each rail figure over its own event and prints the window in ns: the VDD
+# droop from the first EN rise (A = 1) to the next EN edge, the VSS bounce from the second
+# EN rise (A = 0) to the next. A switching while EN = 0 lies outside both; on an A deck the
+# rail figures are the whole run's.
+EVENT_WINDOWS = {"droop": ("droop_from_ns", "droop_to_ns"), "bounce": ("bounce_from_ns", "bounce_to_ns")}
+
+# Compare moments to a femtosecond: a window printed in ns and read back in s misses the
+# run's last time point by a rounding step.
+TIME_SLACK = 1e-15
 RATIOS = ("peak_ma", "droop_mv", "bounce_mv", "delay_rise_ns", "delay_fall_ns")
 EXCURSIONS = ("overshoot_mv", "undershoot_mv")
 
@@ -83,7 +93,8 @@ def cells_of(driver: str) -> dict[str, str]:
 
 def printed_names(cells: dict[str, str] = CELLS, driving: str = "v(a)") -> set[str]:
     figures = CELL_FIGURES + (tuple(HELD_FIGURES) if driving == "v(en)" else ())
-    return set(LEVEL_NAMES) | {f"{cell}_{figure}" for cell in cells for figure in figures}
+    levels = LEVEL_NAMES + (sum(EVENT_WINDOWS.values(), ()) if driving == "v(en)" else ())
+    return set(levels) | {f"{cell}_{figure}" for cell in cells for figure in figures}
 
 
 def number(figures: dict[str, float | None], name: str) -> float:
@@ -221,6 +232,38 @@ def input_edges(wave: Wave, vdd: float) -> tuple[float, float]:
     return rise, again
 
 
+def input_crossings(wave: Wave, vdd: float) -> np.ndarray:
+    """Every crossing of VDD/2 by the driving input, either way, interpolated."""
+    values = wave[wave.driving]
+    above = values >= vdd / 2
+    index = np.flatnonzero(above[1:] != above[:-1])
+    share = (vdd / 2 - values[index]) / (values[index + 1] - values[index])
+    return wave.time[index] + share * (wave.time[index + 1] - wave.time[index])
+
+
+def event_windows(figures: dict[str, float], wave: Wave) -> dict[str, tuple[float, float]]:
+    """The span in s of each rail figure: on an EN deck its printed window, which must hold
+    its own EN rise and no other EN edge; on an A deck the whole run."""
+    if wave.driving != "v(en)":
+        return {figure: (-math.inf, math.inf) for figure in EVENT_WINDOWS}
+    events = dict(zip(EVENT_WINDOWS, input_edges(wave, figures["vdd_v"])))
+    crossings = input_crossings(wave, figures["vdd_v"])
+    windows = {}
+    for figure, (start_name, end_name) in EVENT_WINDOWS.items():
+        start, end = figures[start_name] * 1e-9, figures[end_name] * 1e-9
+        span = f"the {figure} window from {start * 1e9:.3f} to {end * 1e9:.3f} ns"
+        if not (wave.time[0] - TIME_SLACK <= start < end <= wave.time[-1] + TIME_SLACK):
+            raise NoiseError(f"{span} does not lie within the run, {wave.time[0] * 1e9:.3f} to "
+                             f"{wave.time[-1] * 1e9:.3f} ns")
+        inside = crossings[(crossings >= start) & (crossings <= end)]
+        if len(inside) != 1 or abs(inside[0] - events[figure]) > TIME_SLACK:
+            held = ", ".join(f"{moment * 1e9:.3f}" for moment in inside) or "none"
+            raise NoiseError(f"{span} holds EN edges at {held} ns, not EN's rise at "
+                             f"{events[figure] * 1e9:.3f} ns alone")
+        windows[figure] = (start, end)
+    return windows
+
+
 def steepest(time: np.ndarray, values: np.ndarray, start: float = -math.inf,
              end: float = math.inf) -> float:
     """Greatest rate of rise over one step with both ends in [start, end]."""
@@ -258,6 +301,7 @@ def second_checks(figures: dict[str, float], wave: Wave, cells: dict[str, str] =
     cload = figures["cload_pf"] * 1e-12
     lbond = figures["lbond_nh"] * 1e-9
     rise, fall = input_edges(wave, vdd)
+    windows = event_windows(figures, wave)
     checks = []
     for cell in cells:
         z = wave[f"v(z_{cell})"]
@@ -269,10 +313,12 @@ def second_checks(figures: dict[str, float], wave: Wave, cells: dict[str, str] =
             cload * steepest(wave.time, -z, fall) * 1e3, "mA", "C_load x dV/dt of Z falling", CURRENT_TOLERANCE))
         checks.append(SecondCheck(
             f"{cell}_droop_check", figures[f"{cell}_droop_mv"],
-            lbond * steepest(wave.time, wave[f"i(lvdd_{cell})"]) * 1e3, "mV", "lbond x di/dt into VDD", RAIL_TOLERANCE))
+            lbond * steepest(wave.time, wave[f"i(lvdd_{cell})"], *windows["droop"]) * 1e3, "mV",
+            "lbond x di/dt into VDD", RAIL_TOLERANCE))
         checks.append(SecondCheck(
             f"{cell}_bounce_check", figures[f"{cell}_bounce_mv"],
-            lbond * steepest(wave.time, wave[f"i(lvss_{cell})"]) * 1e3, "mV", "lbond x di/dt out of VSS", RAIL_TOLERANCE))
+            lbond * steepest(wave.time, wave[f"i(lvss_{cell})"], *windows["bounce"]) * 1e3, "mV",
+            "lbond x di/dt out of VSS", RAIL_TOLERANCE))
     return checks
 
 
