@@ -15,7 +15,8 @@ EN at the cell's own rail. H1 to H10 are the review of the hit latch's
 design (``doc/hitlat.md``, ``cdl/HVHITLAT_X1.cdl``). It was asked for before
 the layout, but the layout, the critical-charge bench and the latch's
 characterisation were built while it ran; its figures come from the
-schematic at tt and ss, with fs, sf and ff where it says so.
+schematic at tt and ss, with fs, sf and ff where it says so. E1 came from a
+run of the EN-edge benches split into their events.
 For each you find the failing case, its severity, the fix in the plan, and
 what shows the fix. Where the part is not built yet, the last column names its row in
 ``signoff/pending``.
@@ -125,9 +126,11 @@ signoff/hvcol.toml``).
        ``tests/test_three_state.py`` stand in (``project:tool:disable_arcs``).
        The ``handover`` bench hands the bus over at EN edges both ways
        (row D1). The ``noise_en`` bench raises EN onto Z held at either rail,
-       with EN from two HVINV_X1 on each cell's own rails: the droop ratio
-       to HVTBUF_X4 is 0.285 at tt and 0.510 at ss against 0.375, a listed
-       miss (``hvcol:spec:droop_ratio_en``, row D5); bounce and peak rows
+       with EN from two HVINV_X1 on each cell's own rails, and takes each
+       rail figure on its own EN rise. Against HVTBUF_X4 the droop ratio is
+       0.285 at tt and 0.644 at ss, and the bounce ratio 0.329 and 0.720,
+       against 0.375: listed misses at ss (``hvcol:spec:droop_ratio_en``,
+       row D5, and ``hvcol:spec:bounce_ratio_en``, row E1). The peak rows
        pass
    * - L3
      - a fixed 20 ps order margin passes the no-delay-element fault, and
@@ -373,7 +376,7 @@ signoff/hvcol.toml``).
        the CI run of 0dfea2d
    * - D5
      - on EN rising with A = 1, HVCOLDRV_X4's VDD droop on 20 nH leads is
-       0.510 of HVTBUF_X4's at ss against a bound of 0.375, while on A edges
+       0.644 of HVTBUF_X4's at ss against a bound of 0.375, while on A edges
        it is 0.154
      - medium
      - none in the circuit. The droop comes 80 ps after EN's input edge,
@@ -383,7 +386,7 @@ signoff/hvcol.toml``).
        at 1.0 um instead of 3.0 um leave the droop at 129.3 mV against
        129.5 mV. Only capacitance between the cell's rails lowers it, and
        500 fF, about three quarters more cell width, still leaves 86.4 mV,
-       0.35 of HVTBUF_X4's droop in the bench. The row stays a listed miss
+       0.44 of HVTBUF_X4's droop in the probe. The row stays a listed miss
      - ``make study-en-split`` (``benches/studies/coldrv_en_split.sp``,
        ``python -m hvcol.en_split``) at 3013283 on the extracted cells, at
        tt and ss with the variants at ss (``doc/coldrv.md``, where the droop
@@ -540,6 +543,12 @@ signoff/hvcol.toml``).
      - ``signoff sim`` of ``noise_logic`` and ``noise_logic_x8`` on the cells
        of 773cc9e (``doc/coldrv.md``); ``hvcol:spec:bounce_ratio_logic_x8``
        in ``signoff/pending``
+   * - E1
+     - ``noise_en`` read droop and bounce over its whole run, whose A edges
+       move HVTBUF_X4's rails most; bounce_ratio_en passed at ss
+     - high
+     - each rail figure over its own EN event
+     - ``tests/test_noise.py``; listed miss ``hvcol:spec:bounce_ratio_en``
 
    * - H1
      - a single strike on a net that reaches two storage nodes of one value

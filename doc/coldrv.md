@@ -410,6 +410,11 @@ falls in 100 ps with EN = 1. The load is 2 pF, the column bus, in
 script (`python3 -m hvcol.benches.noise`) forms the ratios of HVCOLDRV_X4 to
 HVTBUF_X4.
 
+VSS bounce is the highest rise of the die VSS above ground, and VDD droop the
+deepest fall of the die VDD below its supply. The rails also ring the other
+way, and HVCOLDRV_X4's die VSS dips below ground by more than it rises as A
+switches.
+
 Figures at 2 pF, from signoff's `noise_bus` bench in the CI run of 863692e
 on 2 cores:
 
@@ -590,19 +595,23 @@ column logic. Driven from an ideal source on the pin, the charge of
 HVCOLDRV_X4's 14.5 um of EN gate, most of it in MPE1 to MPE3, crossed the
 cell's own leads and read as droop and bounce above 1.2 times HVTBUF_X4's:
 a property of the source, not of the cell. The rows take the A edges'
-bounds, since EN rising starts the same gating and delay chain. Figures from
-`signoff sim` of `noise_en` on the extracted cells of 863692e:
+bounds, since EN rising starts the same gating and delay chain. Each rail
+figure is taken over its own event, from the EN rise to the next EN edge.
+A also switches while EN = 0 in the same run, and at ss that moves
+HVTBUF_X4's rails more than EN rising does. Figures from `signoff sim` of
+`noise_en` on the extracted cells of 42d640b:
 
 | figure | HVCOLDRV_X4, tt | HVTBUF_X4, tt | ratio, tt | HVCOLDRV_X4, ss | HVTBUF_X4, ss | ratio, ss |
 |---|---|---|---|---|---|---|
 | peak supply current (mA) | 2.057 | 2.143 | 0.960 | 1.297 | 1.379 | 0.940 |
-| VDD droop, EN rising with A = 1 (mV) | 136.0 | 476.9 | 0.285 | 126.7 | 248.7 | 0.510 |
-| VSS bounce, EN rising with A = 0 (mV) | 136.3 | 368.2 | 0.370 | 105.9 | 296.9 | 0.357 |
+| VDD droop, EN rising with A = 1 (mV) | 136.0 | 476.9 | 0.285 | 126.7 | 196.7 | 0.644 |
+| VSS bounce, EN rising with A = 0 (mV) | 121.1 | 368.2 | 0.329 | 105.9 | 146.9 | 0.720 |
 
-The droop row misses its bound at ss. There, HVTBUF_X4's droop on EN (249 mV)
-is about half its droop on A (452 mV), while HVCOLDRV_X4's is larger on EN
-(127 mV) than on A (70 mV). The next section finds the cause. The row is a
-listed miss in `signoff/pending`.
+Both rail rows miss their bound at ss. There, HVTBUF_X4's droop on EN is
+under half its droop on A, and its bounce about half, while HVCOLDRV_X4's
+droop and bounce are both larger on EN than on A. The next section finds the
+cause of the droop. The bounce event has not been split in the same way. Both
+rows are listed misses in `signoff/pending`.
 
 ## Where the droop on EN edges comes from
 
@@ -658,16 +667,16 @@ does not set the droop: narrowing MPE1 to MPE3 takes 23.5 fC off the
 charge into EN and 0.2 mV off the droop. The driver's own capacitance halves
 the inverters' kick, and HVTBUF_X4, with less, sees a larger kick. At tt
 HVTBUF_X4's output then droops by far more than any kick, so the ratio
-holds. At ss its output droops by only 249 mV in the bench, and the bound
-allows HVCOLDRV_X4 93 mV.
+holds. At ss HVTBUF_X4's droop on the whole event is only 196.1 mV in the
+probe, and the bound allows HVCOLDRV_X4 73.5 mV.
 
 A mend in the circuit would have to add capacitance between the cell's
-rails. 500 fF still leaves 86.4 mV, 0.35 of HVTBUF_X4's droop in the bench,
-and a capacitor of that size is about 170 um2 of thick-oxide gate, at the
-2.9 fF per um2 that MPE1 to MPE3 show here (35.6 fC into 4.05 um2 of gate
-over 3.0 V). In rows of 2.0 and 3.0 um device height that is some 35 um of
-cell width, three quarters of HVCOLDRV_X4, for a margin of 7 %. The circuit
-is therefore unchanged, and the row stays a listed miss. The same kick
+rails. 500 fF still leaves 86.4 mV, 0.44 of HVTBUF_X4's droop in the probe
+and over the bound, and a capacitor of that size is about 170 um2 of
+thick-oxide gate, at the 2.9 fF per um2 that MPE1 to MPE3 show here
+(35.6 fC into 4.05 um2 of gate over 3.0 V). In rows of 2.0 and 3.0 um device
+height that is some 35 um of cell width, three quarters of HVCOLDRV_X4. The
+circuit is therefore unchanged, and the row stays a listed miss. The same kick
 reaches any cell on undecoupled rails, so its remedy is the chip's
 decoupling, which the bench leaves out on purpose.
 
@@ -845,7 +854,9 @@ the extracted netlist has one device per finger and the schematic one device
 with ng = 2, and fails unless it rewires two of each kind per segment gate.
 
 Figures from `signoff sim signoff/hvcol.toml BENCH` of each X8 bench on this
-machine, on the extracted cells of 52abebd:
+machine, on the extracted cells of 52abebd, but for the three rows of
+`noise_en_x8`, which come from the same command at 42d640b, where each rail
+figure is taken on its own EN event:
 
 | row | tt | ss | bound |
 |---|---|---|---|
@@ -864,8 +875,8 @@ machine, on the extracted cells of 52abebd:
 | droop_ratio_pad_x8 | 0.2247 | 0.1611 | 0.375 |
 | bounce_ratio_pad_x8 | 0.3651 | 0.2358 | 0.375 |
 | peak_ratio_pad_x8 | 0.9837 | 0.9722 | 1.0 |
-| droop_ratio_en_x8 | 0.2109 | 0.1734 | 0.375 |
-| bounce_ratio_en_x8 | 0.2526 | 0.1849 | 0.375 |
+| droop_ratio_en_x8 | 0.1887 | 0.2826 | 0.375 |
+| bounce_ratio_en_x8 | 0.1465 | 0.3224 | 0.375 |
 | peak_ratio_en_x8 | 0.9572 | 0.9491 | 1.0 |
 | droop_ratio_bypass_x8 | 0.6798 | 0.8431 | 1.0 |
 | bounce_ratio_bypass_x8 | 0.5982 | 0.8120 | 1.0 |
@@ -880,11 +891,11 @@ least-load charge, printed beside the shares, is 36.6 fC (Z rising) and
 is 188 ps at tt and 296 ps at ss from a driver at 1, and 315 ps and 479 ps
 from a driver at 0.
 
-On EN edges droop_ratio_en_x8 holds at ss, where HVCOLDRV_X4's row is a
-listed miss. HVCOLDRV_X8 droops by 123 mV there, about as much as
-HVCOLDRV_X4 (127 mV), but HVTBUF_X8 droops by 709 mV where HVTBUF_X4 droops
-by 249 mV. The row holds because its reference is larger, not because the
-kick of the EN inverters is smaller.
+On EN edges droop_ratio_en_x8 and bounce_ratio_en_x8 hold at ss, where
+HVCOLDRV_X4's rows are listed misses. HVCOLDRV_X8 droops by 103.0 mV there,
+less than HVCOLDRV_X4, but HVTBUF_X8 droops by 364.6 mV, nearly twice as
+much as HVTBUF_X4. The rows hold because their reference is larger, not
+because the kick of the EN inverters is smaller.
 
 With the second pull-up delay element removed (the fault
 `no_delay_element_x8`), a `signoff sim` of `order_x8` at tt on a patched copy
@@ -892,7 +903,11 @@ gives min_gap_ps = -0.63 ps, against the bound of 178 ps: pull-up segments 2
 and 3 turn on together on A rising and on EN rising with A = 1.
 
 The X8 decks step at most 20 ps (order) and 50 ps and 100 ps (noise), as the
-X4 decks do; their figures at a smaller step were not taken. Wall times of
+X4 decks do. Only `noise_en_x8` has been run at a smaller step: at 10 ps, on
+the cells of 42d640b, its droop ratio at tt falls from 0.1887 to 0.1794, by
+4.9 %, its bounce ratio at tt rises from 0.1465 to 0.1491, by 1.8 %, and its
+ratios at ss move by less than 1 %. HVCOLDRV_X4's `noise_en` ratios move by
+less than 1 % in the same runs. Wall times of
 `signoff sim`, both corners on two cores, in two runs:
 
 | bench | first run (s) | second run (s) |
