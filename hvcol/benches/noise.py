@@ -43,6 +43,7 @@ EVENT_WINDOWS = {"droop": ("droop_from_ns", "droop_to_ns"), "bounce": ("bounce_f
 # Compare moments to a femtosecond: a window printed in ns and read back in s misses the
 # run's last time point by a rounding step.
 TIME_SLACK = 1e-15
+
 RATIOS = ("peak_ma", "droop_mv", "bounce_mv", "delay_rise_ns", "delay_fall_ns")
 EXCURSIONS = ("overshoot_mv", "undershoot_mv")
 
@@ -336,6 +337,10 @@ def post(folder: Path, cells: dict[str, str] = CELLS) -> int:
               flush=True)
         figures = read_figures(log.read_text(errors="replace"), cells, wave.driving)
         check_windows(figures, cells, wave.driving)
+        if wave.driving == "v(en)":
+            for figure, (start, end) in event_windows(figures, wave).items():
+                print(f"noise: {figure} taken from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
+                      f"the event of its own EN rise", flush=True)
         found, notes = ratios(figures, cells)
         checks = second_checks(figures, wave, cells)
         for check in checks:
